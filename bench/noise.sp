@@ -1,0 +1,44 @@
+kinrx noise figure estimate: conversion transient for the gain, then .noise on the fixture
+.include ../circuit/xfmr.sp
+.include ../circuit/kinrx.sp
+.include lib/stimulus.sp
+.include lib/fixture.sp
+
+.param flo=2.44e9 fif=10e6 emf=2.828e-3
+.option method=gear reltol=1e-4
+
+* FIXTURE
+xcore rf_p rf_n lo_0 lo_90 lo_180 lo_270 bbi_p bbi_n bbq_p bbq_n bbi_p bbi_n bbq_p bbq_n
++ cmi cmi cmq cmq ib_i ib_q ib_cmi ib_cmq vcmref vdd 0 kinrx_core
+inoise 0 xcore.ifi_p dc 0 ac 0
+
+* RECEIVER FOR THE GAIN
+xrlo rlo_0 rlo_90 rlo_180 rlo_270 lo_quad flo={flo}
+xrf ant_p ant_n emf_p emf_n rf_source frf={flo+fif} emf={emf}
+xdut ant_p ant_n rlo_0 rlo_90 rlo_180 rlo_270 range en obi_p obi_n obq_p obq_n vdd 0 kinrx
+xrload obi_p obi_n obq_p obq_n bb_load
+iinjip 0 xdut.xcore.ifi_p dc 0 ac 1
+iinjin xdut.xcore.ifi_n 0 dc 0 ac 1
+iinjqp 0 xdut.xcore.ifq_p dc 0 ac 1
+iinjqn xdut.xcore.ifq_n 0 dc 0 ac 1
+
+.control
+ac lin 1 2.44g 2.44g
+let r_term_ohm = 1/real(1/v(tp,tn))
+print r_term_ohm
+alter rterm = $&r_term_ohm
+let r_series_ohm = @n.xcore.xmix.xrsp.nr1[r_dc] + @n.xcore.xmix.xrsn.nr1[r_dc]
+let r_switch_ohm = r_term_ohm + r_series_ohm
+print r_switch_ohm
+noise v(bbi_p,bbi_n) inoise dec 50 5k 1meg
+setplot noise1
+wrdata noise.txt onoise_spectrum
+
+ac dec 20 100k 10meg
+wrdata zt.txt v(obi_p,obi_n) v(obq_p,obq_n) v(xdut.xcore.ifi_p,xdut.xcore.ifi_n)
+save v(obi_p) v(obi_n) v(obq_p) v(obq_n) v(emf_p) v(emf_n)
+tran 10p 300n
+wrdata tran.txt v(obi_p,obi_n) v(obq_p,obq_n) v(emf_p,emf_n)
+
+.endc
+.end

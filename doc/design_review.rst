@@ -1,0 +1,227 @@
+Design review
+=============
+
+The plan was read against the specification by reviewers who had no part in
+writing it. They worked concrete cases by hand at the corners and against the
+budgets, and nothing was simulated for the review. DR-1 to DR-14 come from the
+first reading, DR-15 to DR-18 from a second reading of the fixes, and SR-1 to
+SR-5 from a second review of the revised plan.
+
+Benches are plain ngspice decks run by signoff at typ, slow_cold and fast_hot.
+The Python measurements in kinrx have their own unit tests under tests.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 32 8 30 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-1
+     - Driving the mixer straight from the tank needed Cf of 111 pF per side,
+       about 297,000 um2 of MIM in all. The kit's DRC allows 174,800 um2 on a
+       chip (MIM.gR) and 5,625 um2 in one device (MIM.g).
+     - serious
+     - A series rppd of about 1.3 kohm per leg sets the current, with Rf about
+       7.5 kohm and Cf sized from the closed-loop .ac. The core's MIM budget is
+       110,000 um2 in units of at most 5,625 um2.
+     - DRC and LVS of the drawn core in signoff/core.toml (pending). Until
+       then scripts/mim_total.py prints the MIM total from the netlist.
+   * - DR-2
+     - P1dB in the low range missed -10 dBm by 2 to 5 dB. The output clipped
+       near 0.26 V differential against the 0.46 V a tanh needs.
+     - serious
+     - Rf of 7.5 kohm cuts the output current to 30 uA. A 20 uA DC sink at each
+       TIA input lifts the output common mode (see SR-2).
+     - The model's p1db_low_dbm and one transistor run at -10 dBm compared
+       with the model (pending).
+   * - DR-3
+     - A 50 ohm NMOS attenuator did not track the mixer's input resistance,
+       which is mostly the TIA input. The step read 8.6 dB at ss, 1.08 V and
+       85 C, and 16.6 dB at typ, against 12 +/- 3 dB.
+     - serious
+     - The attenuator is about 180 ohm of rppd across the tank, with an NMOS
+       switch below 20 ohm at ss, 1.08 V and 85 C. The step becomes a ratio of
+       rppd values and the fixed transformer.
+     - ranges bench with both ranges in one deck (range_step_db).
+   * - DR-4
+     - The noise termination was undefined. Re(Z) = 46 ohm from .ac of the
+       transformer put the estimate near 34 dB, and other readings gave 18 to
+       34 dB.
+     - serious
+     - R_term is 1/Re(Y) of the transformer with its 100 ohm antenna, seen
+       from RF_P and RF_N at 2.44 GHz, about 680 ohm.
+     - noise bench, which computes R_term by .ac in the same deck and prints
+       r_term_ohm beside nf_db. tests/test_rf.py checks R_term.
+   * - DR-5
+     - The feedback factor at 650 kHz was about 0.2 and the loop gain about 3.
+       The corner came out at 442 to 460 kHz at typ and 358 kHz at slow_cold,
+       below 480 kHz (the specification, Binding rows).
+     - serious
+     - The unity-gain frequency is at least 15 MHz, for a loop gain of 5 at
+       650 kHz. Cf is sized from the closed-loop .ac of the baseband fixture,
+       with the typical corner aimed at 680 kHz.
+     - baseband bench (f3db_khz) and tests/test_filter.py.
+   * - DR-6
+     - An attenuator across the mixer input cut the TIA's source to about
+       150 ohm per side and the corner to about 300 kHz. The low range must
+       not change the TIA (the specification, Invariants).
+     - serious
+     - The attenuator shunts the tank ahead of the series resistors. The TIA's
+       source changes by about 15% between ranges.
+     - baseband bench in both ranges (see SR-5).
+   * - DR-7
+     - With outputs and inputs at VDD the pair and output devices are off and
+       no branch carries current. The CMFB needs pair current to pull the
+       outputs down.
+     - serious
+     - The CMFB also drives an NMOS sink at each output.
+     - startup bench (see SR-1).
+   * - DR-8
+     - Tian's probe must sit in series inside the loop, but the loop nets were
+       inside the drawn core, where a bench cannot split a node.
+     - serious
+     - The amplifier outputs and output nodes, and the CMFB outputs and TIA
+       common-mode inputs, are separate ports of kinrx_core, joined in
+       kinrx.sp.
+     - loop_tia at the joined AI/BBI pairs in antiphase, and loop_cm at the
+       joined CMFB output and TIA CM input pairs. tests/test_loop.py checks
+       the return ratio of a known loop.
+   * - DR-9
+     - The 245 ns baseband pole has not settled in the run. A plain DFT over
+       100 to 300 ns gives up to 3 degrees and 0.5 dB of I/Q error on a
+       perfect circuit.
+     - serious
+     - Amplitude and phase come from a least-squares fit of cosine, sine,
+       offset and a slow decay over the last two IF periods.
+     - tests/test_tone.py, on tones of known gain and phase with a decaying
+       tail.
+   * - DR-10
+     - The nominal corners are symmetric, so switch_dc read zero for any
+       design. The method also divided by 2 Rf and averaged before settling.
+     - serious
+     - Each switch's current is read from its own series resistor (see DR-15).
+       A 6-sample mismatch run is kept as a project row.
+     - supply bench and tests/test_switch.py. The mismatch row is pending.
+   * - DR-11
+     - The .ac took the switches at the LO's t = 0 level (off) while the
+       transient switches them, so the 10 MHz transimpedance depended on the
+       switch state.
+     - minor
+     - The .ac current is injected at the virtual-ground nodes by name with the
+       switches off, in the same run.
+     - conversion bench.
+   * - DR-12
+     - The noise budget used 4 nV/rtHz and a gain of 8.9 where the gain budget
+       gives 8. At 5 nV/rtHz the estimate is about 16 dB, 17 dB with the input
+       sinks.
+     - minor
+     - No circuit change. The 20 dB row holds. The 16 dB stretch row would need
+       about 60 uA per input device and stays a stretch.
+     - noise bench (nf_db). tests/test_rf.py checks the arithmetic.
+   * - DR-13
+     - About 30 transients of 5 CPU-minutes with the layout checks and flow
+       come to about 170 CPU-minutes, about 95 minutes on two cores.
+     - minor
+     - Planted faults are aimed at short benches (filter corner, p1db at
+       typical).
+     - The README records the CI time on this machine's cores. A two-core run
+       is pending.
+   * - DR-14
+     - The tank sees a series branch of about 3 kohm against its own 680 ohm,
+       so S11 is about -4 dB against the -10 dB stretch row.
+     - minor
+     - None. The series branch sets the current and the MIM area (DR-1), so
+       the stretch row stays unmet and gates nothing.
+     - match bench, LO 10 MHz below the tone. tests/test_rf.py checks S11.
+   * - DR-15
+     - DR-10's fix subtracted the nominal 20 uA sink current from the current
+       in Rf. Rf spreads about 9% over the res corners, so a circuit with no
+       switch current read about 1.8 uA against 1.0 uA.
+     - serious
+     - Each switch's DC current is the mean voltage across its series resistor
+       over its own quarters, divided by the resistance and by four, after the
+       RF side has settled.
+     - supply bench (switch_dc_ua). tests/test_switch.py uses a known DC share
+       in one quarter.
+   * - DR-16
+     - DR-4's 3.3 kohm across RF_P and RF_N already held both series
+       resistors. The TIAs saw about 5.9 kohm, and noise, corner and phase
+       margin all read optimistic.
+     - serious
+     - R_term across RF_P and RF_N is about 680 ohm, and the attenuator stays
+       in place.
+     - noise, baseband, loop_tia and loop_cm share the fixture. The noise
+       bench prints r_term_ohm and r_switch_ohm (about 3.3 kohm).
+   * - DR-17
+     - Two 20 uA input sinks at about 0.2 mS add about 19 nV/rtHz at the
+       output, close to 1 dB of NF, and draw their DC from the output stage.
+     - minor
+     - The sinks get a noise budget row and at least 10 um2 of gate each. Each
+       output stage stands at the sink current plus at least 45 uA.
+     - noise bench, and the low-range compression run (pending).
+   * - DR-18
+     - The RF-removal capacitors take 4 to 6% of the injected 10 MHz current,
+       so DR-11's 3% check would fail on a correct design. The gain moves well
+       under 0.1 dB.
+     - minor
+     - The share is printed with no limit.
+     - conversion bench.
+   * - SR-1
+     - With the outputs at VDD and EN high, Rf holds the inputs near VDD. The
+       pair and the second stage are off and the 65 uA loads hold the outputs
+       at VDD, yet iref_ua passes.
+     - serious
+     - The CMFB sink must take about 45 uA per output. iref_ua reads zero for
+       any start whose output common modes do not settle between
+       VCMREF + 0.05 V and VCMREF + 0.30 V with each output within 50 mV of
+       its channel's common mode.
+     - startup bench, four starts from outputs at VDD (10 ns and 10 us ramps,
+       EN high through the ramp or raised late). tests/test_start.py checks
+       the gate.
+   * - SR-2
+     - The CMFB held the outputs at VCMREF while the plan put the inputs there.
+       The inputs then sit at 0.3 V - 20 uA x 7.5 kohm = 0.15 V, the low range
+       needs the outputs to reach 0.07 V, and the sinks leave saturation at
+       -40 C.
+     - serious
+     - VCMREF is the input level. The CMFB regulates the outputs to VCMREF plus
+       the sink current times Rf, using a replica sink in a replica rppd.
+     - startup bench, whose window rejects outputs left at VCMREF, and the
+       low-range compression run (pending).
+   * - SR-3
+     - loop_tia ran only with the I switches on, which adds 13 degrees of phase lead
+       (Cf 25 pF, 5 pF at the input, 13 MHz crossover). With the LO low a
+       60 degree reading becomes about 46, against 55.
+     - serious
+     - loop_tia also runs with all four LO phases low.
+     - loop_tia with the I switches on in both ranges and with the LO low.
+       Every margin is printed under pm_deg and judged.
+       tests/test_loop.py checks a known two-pole loop.
+   * - SR-4
+     - iq_gain_db and gain_error_db were signed against a 1.0 dB maximum, so I
+       3 dB below Q read -3 dB and passed.
+     - serious
+     - iq_gain_db is the absolute I/Q difference. The model's gain_error_db
+       will be the absolute error, a rule written into its pending entry.
+     - conversion bench. tests/test_tone.py runs the pair in both orders.
+   * - SR-5
+     - The filter row reported one range, which can hide a miss of 900 kHz by
+       the other (910 kHz high against 885 kHz low at fast_hot).
+     - serious
+     - Both ranges' corners are printed under f3db_khz and each is judged.
+     - baseband bench.
+
+Open covers
+-----------
+
+These covers are not built yet and stand in signoff/pending:
+
+- the drawn core with its DRC and LVS (DR-1)
+- the Verilog-A model and its fit, with p1db_low_dbm and the comparison with
+  the transistors (DR-2, DR-17, SR-2, SR-4)
+- the mismatch row of switch_dc (DR-10)
+- a CI run on two cores (DR-13)
+- the planted faults

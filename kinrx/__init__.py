@@ -1,0 +1,1 @@
+"""Measurements of the kinrx receive front end, run after its ngspice benches."""

@@ -1,0 +1,92 @@
+"""Amplitude and phase of a tone that rides on a settling baseband pole."""
+
+import math
+from dataclasses import dataclass
+
+import numpy as np
+
+from .wave import MeasurementError, uniform
+
+
+@dataclass
+class Tone:
+    amplitude: float
+    phase_deg: float  # y = amplitude * cos(2 pi f t + phase)
+    offset: float
+    tail: float  # size of the decaying term at the start of the window
+    tau: float
+
+
+def _solve(t, y, omega, tau):
+    start = t[0]
+    basis = [np.cos(omega * t), np.sin(omega * t), np.ones_like(t)]
+    if tau:
+        basis.append(np.exp(-(t - start) / tau))
+    matrix = np.column_stack(basis)
+    solution, *_ = np.linalg.lstsq(matrix, y, rcond=None)
+    residual = float(np.sum((matrix @ solution - y) ** 2))
+    return solution, residual
+
+
+def fit(t, y, frequency, start, stop, step=None, decay=True):
+    """Least-squares fit of cosine, sine, offset and a slow exponential decay over [start, stop].
+
+    The decay's time constant is found by a search over 10 ns to 10 us; the rest is linear. The
+    window should hold whole periods of the tone (two IF periods in the conversion bench). With
+    decay False the fit is of cosine, sine and offset alone.
+    """
+    t, y = np.asarray(t, float), np.asarray(y, float)
+    if len(t) != len(y) or len(t) < 8:
+        raise MeasurementError("too few samples for a tone fit")
+    if not (t[0] <= start < stop <= t[-1] * (1 + 1e-9)):
+        raise MeasurementError(f"the fit window {start:g} to {stop:g} s is not inside the trace ({t[0]:g} to {t[-1]:g} s)")
+    periods = (stop - start) * frequency
+    if periods < 1:
+        raise MeasurementError("the fit window holds less than one period")
+    step = step or 1 / (frequency * 200)
+    grid, values = uniform(t, y, step)
+    inside = (grid >= start) & (grid <= stop)
+    grid, values = grid[inside], values[inside]
+    omega = 2 * math.pi * frequency
+    if not decay:
+        (a, b, offset), _ = _solve(grid, values, omega, None)
+        return Tone(math.hypot(a, b), math.degrees(math.atan2(-b, a)), offset, 0.0, math.inf)
+
+    best = None
+    for tau in np.geomspace(10e-9, 10e-6, 61):
+        solution, residual = _solve(grid, values, omega, tau)
+        if best is None or residual < best[1]:
+            best = (solution, residual, tau)
+    low, high = best[2] / 1.13, best[2] * 1.13
+    for _ in range(40):
+        middle_low, middle_high = low + (high - low) / 3, high - (high - low) / 3
+        if _solve(grid, values, omega, middle_low)[1] < _solve(grid, values, omega, middle_high)[1]:
+            high = middle_high
+        else:
+            low = middle_low
+    tau = (low + high) / 2
+    solution, _ = _solve(grid, values, omega, tau)
+    a, b, offset, tail = solution
+    return Tone(math.hypot(a, b), math.degrees(math.atan2(-b, a)), offset, tail, tau)
+
+
+def wrapped(degrees):
+    """An angle in (-180, 180]."""
+    angle = math.fmod(degrees, 360.0)
+    if angle <= -180:
+        angle += 360
+    elif angle > 180:
+        angle -= 360
+    return angle
+
+
+def quadrature(i_tone, q_tone):
+    """(phase of Q against I in degrees, I over Q in dB as a magnitude).
+
+    For a tone above the LO, Q leads I by 90 degrees in this receiver, so the phase reads +90 and a
+    swapped pair reads -90.
+    """
+    if i_tone.amplitude <= 0 or q_tone.amplitude <= 0:
+        raise MeasurementError("a channel has no tone")
+    phase = wrapped(q_tone.phase_deg - i_tone.phase_deg)
+    return phase, abs(20 * math.log10(i_tone.amplitude / q_tone.amplitude))

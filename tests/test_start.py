@@ -1,0 +1,35 @@
+import math
+
+import pytest
+
+from kinrx.start import Start, reference_current
+from kinrx.wave import MeasurementError
+
+
+def start(name, iref, outputs=None, vcmref=0.30, drift=0.001):
+    return Start(name, iref, vcmref, outputs or {"i": (0.45, 0.45), "q": (0.46, 0.44)}, drift)
+
+
+def test_smallest_current_of_good_starts_in_both_orders():
+    starts = [start("a", 10e-6), start("b", 8e-6)]
+    assert reference_current(starts) == pytest.approx(8e-6)
+    assert reference_current(starts[::-1]) == pytest.approx(8e-6)
+
+
+def test_outputs_latched_at_vdd_give_zero():
+    latched = start("c", 10e-6, {"i": (1.2, 1.2), "q": (0.45, 0.45)})
+    assert reference_current([start("a", 10e-6), latched]) == 0.0
+    assert reference_current([latched, start("a", 10e-6)]) == 0.0
+
+
+def test_outputs_at_vcmref_or_split_or_drifting_give_zero():
+    assert reference_current([start("a", 10e-6, {"i": (0.31, 0.31), "q": (0.45, 0.45)})]) == 0.0
+    assert reference_current([start("a", 10e-6, {"i": (0.60, 0.30), "q": (0.45, 0.45)})]) == 0.0
+    assert reference_current([start("a", 10e-6, drift=0.02)]) == 0.0
+
+
+def test_no_start_or_nan_fails():
+    with pytest.raises(MeasurementError):
+        reference_current([])
+    with pytest.raises(MeasurementError):
+        reference_current([start("a", math.nan)])

@@ -1,0 +1,59 @@
+# Design notes
+
+Design failures met while building the first cut, with cause and fix. Figures are from the
+schematic, in the runs named beside them.
+
+## Bias
+
+- **Start-up pull-up drew a standing current.** The weak PMOS that lifts the start-up node was
+  0.5/20 um and drew 0.84 uA at typ after start. It is now 0.3/60 um, which leaves 0.1 to 0.3 uA
+  over the corners (block bench of the bias at the five corners).
+- **The zero-current state is stable without the start-up at slow_cold.** With the injector
+  removed the core stayed at 60 pA for 40 us at slow_cold, while at typ it started on leakage. The
+  start-up stays, and the startup bench covers both ramps and a late enable.
+
+## Mixer and attenuator
+
+- **Tank tuned low.** The first tank peaked at 2.379 GHz because the open attenuator switch adds
+  about 90 fF across the tank. The tank MIM was cut from 9.6 um to 9.25 um a side.
+- **The open attenuator loads the tank.** With 90 ohm halves the switch's off capacitance sits
+  behind the resistors and dissipates, so the high-range tank load fell to 1.36 kohm and the range
+  step fell to 9.6 dB at the slow corners. The halves are now 73 ohm, which brought the step back to
+  11.2 to 12.7 dB over the corners. The switch is still 320 um for 20 ohm at ss, 1.08 V and 85 C,
+  and its off capacitance still costs high-range gain; a smaller switch is the next step now that
+  the RF side is known to sit at VCMREF rather than 0.45 V.
+- **Mixer switches oversized.** The first cut sized the switches for 100 ohm with the source at
+  0.45 V, which took 110 um and about 240 fF of gate per LO phase. The IF nodes sit at VCMREF
+  (0.23 V at slow_cold, 0.35 V at ss, 1.08 V, 85 C), where 48 um gives 34 and 62 ohm, so the
+  switches are now 48 um.
+
+## TIA and CMFB
+
+- **Low loop gain.** The first-stage NMOS loads at L = 1 um sat at Vds near Vgs with poor output
+  resistance, so the DC loop gain was about 20. Loads and second stage moved to L = 2 um.
+- **Inputs 21 mV above VCMREF.** The CMFB's copy mirror at L = 1 um worked at 0.72 V against 0.30 V
+  on its diode. L = 2 um for the copy and diodes, a wider error pair and twelve source units bring
+  the error under 1 mV at the three corners.
+- **Nulling resistor too large.** At 4 kohm or more the loop gain flattened near unity at
+  slow_cold, the crossover moved to 50 to 70 MHz and the margin with the inputs open fell to 27 to
+  40 degrees. It is now 3.4 kohm.
+- **A large-L/C loop break read 114 degrees where Tian's probe read 64** at fast_hot, because the
+  break leaves the amplifier output unloaded. Only Tian's probe is used.
+- **Input noise above the plan.** A 100 um2 pair gave 14.6 nV/rtHz at 100 kHz; at 200 um2 it is
+  12 nV/rtHz against the plan's 5. The pair's thermal floor alone is about 7.5 nV/rtHz
+  differential at 60 uA, the NMOS loads add about 3 nV/rtHz each, and the PMOS 1/f corner is
+  100 to 200 kHz. The noise bench gives the effect on the noise figure.
+- **Gain 4.6 dB below the plan.** With Rf = 7.5 kohm the conversion bench read 13.4 dB at typ
+  against the 18 dB budget. The 10 MHz test tone sees a virtual ground of a few hundred ohm, the
+  open attenuator loads the tank, and the transimpedance at 10 MHz is taken with the switches off.
+  Rf is now 10 kohm with Cf 20.6 pF (corner 668 to 686 kHz in the baseband bench at typ), and the
+  CMFB's replica legs follow Rf so the output lift tracks.
+
+## Benches
+
+- **A measure built on another measure reran the analysis.** In the supply bench,
+  `.meas tran idd_ma param='-idd_avg*1e3'` made ngspice run the transient a second time at the end
+  of the control section and then report the measure as failed. Figures derived from a measure are
+  now computed with `let` in the control section.
+- **Vectors made with `let` belong to the plot of the last analysis**, so a value computed before
+  an .ac was gone after it. Each derived value is printed before the next analysis.
