@@ -77,7 +77,9 @@ The Python measurements in kinrx have their own unit tests under tests.
        no branch carries current. The CMFB needs pair current to pull the
        outputs down.
      - serious
-     - The CMFB also drives an NMOS sink at each output.
+     - The CMFB drives the gates of the TIA's output PMOS sources, so outputs
+       near VDD turn the sources off, and the input sinks pull the outputs down
+       through Rf. The CMFB has no output sink of its own.
      - startup bench (see SR-1).
    * - DR-8
      - Tian's probe must sit in series inside the loop, but the loop nets were
@@ -104,7 +106,8 @@ The Python measurements in kinrx have their own unit tests under tests.
      - serious
      - Each switch's current is read from its own series resistor (see DR-15).
        A 6-sample mismatch run is kept as a project row.
-     - supply bench and tests/test_switch.py. The mismatch row is pending.
+     - supply bench, tests/test_switch.py, and the project row
+       switch_dc_mismatch (6 samples at typ).
    * - DR-11
      - The .ac took the switches at the LO's t = 0 level (off) while the
        transient switches them, so the 10 MHz transimpedance depended on the
@@ -118,9 +121,11 @@ The Python measurements in kinrx have their own unit tests under tests.
        gives 8. At 5 nV/rtHz the estimate is about 16 dB, 17 dB with the input
        sinks.
      - minor
-     - No circuit change. The 20 dB row holds. The 16 dB stretch row would need
-       about 60 uA per input device and stays a stretch.
-     - noise bench (nf_db). tests/test_rf.py checks the arithmetic.
+     - No circuit change from the review. The first cut misses the 20 dB row:
+       its TIA input noise is about 12 nV/rtHz at 100 kHz, well above the
+       5 nV/rtHz of the budget.
+     - noise bench (nf_db), with the row on the pending list.
+       tests/test_rf.py checks the arithmetic.
    * - DR-13
      - About 30 transients of 5 CPU-minutes with the layout checks and flow
        come to about 170 CPU-minutes, about 95 minutes on two cores.
@@ -136,6 +141,8 @@ The Python measurements in kinrx have their own unit tests under tests.
      - None. The series branch sets the current and the MIM area (DR-1), so
        the stretch row stays unmet and gates nothing.
      - match bench, LO 10 MHz below the tone. tests/test_rf.py checks S11.
+       The bench reads -13 to -20 dB at typ, better than the review's estimate,
+       because the open attenuator loads the tank as well.
    * - DR-15
      - DR-10's fix subtracted the nominal 20 uA sink current from the current
        in Rf. Rf spreads about 9% over the res corners, so a circuit with no
@@ -168,13 +175,16 @@ The Python measurements in kinrx have their own unit tests under tests.
        under 0.1 dB.
      - minor
      - The share is printed with no limit.
-     - conversion bench.
+     - conversion bench (rf_cap_share_pct). It reads 11% at typ, because the
+       virtual ground with the switches off is higher at 10 MHz than the
+       review assumed.
    * - SR-1
      - With the outputs at VDD and EN high, Rf holds the inputs near VDD. The
        pair and the second stage are off and the 65 uA loads hold the outputs
        at VDD, yet iref_ua passes.
      - serious
-     - The CMFB sink must take about 45 uA per output. iref_ua reads zero for
+     - The CMFB turns the output sources off when the outputs are high (see
+       DR-7), so no output sink has to beat them. iref_ua reads zero for
        any start whose output common modes do not settle between
        VCMREF + 0.05 V and VCMREF + 0.30 V with each output within 50 mV of
        its channel's common mode.
@@ -222,6 +232,6 @@ These covers are not built yet and stand in signoff/pending:
 - the drawn core with its DRC and LVS (DR-1)
 - the Verilog-A model and its fit, with p1db_low_dbm and the comparison with
   the transistors (DR-2, DR-17, SR-2, SR-4)
-- the mismatch row of switch_dc (DR-10)
+- a noise figure within 20 dB (DR-12)
 - a CI run on two cores (DR-13)
 - the planted faults

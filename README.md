@@ -18,7 +18,41 @@ resistor corners. A low range shunts the tank with a switched rppd and leaves th
 
 ## Results
 
-RESULTS_TABLE
+All figures are from the schematic (transistors, with estimated wire loads), made by the run
+`signoff run signoff/kinrx.toml` of the first cut at commit 565e1ac plus the noise and
+conversion reruns named below. The core is not drawn yet, so nothing here is extracted.
+
+| Figure | Specification | typ | slow_cold | fast_hot | Status |
+|---|---|---|---|---|---|
+| Conversion gain, high range (dB) | 12 to 22 | 16.03 | 14.91 | 16.75 | met |
+| Range step, low below high (dB) | 9 to 15 | 12.23 | 11.22 | 12.90 | met |
+| I/Q phase, -50 dBm tone (deg) | 85 to 95 | 90.00 | 90.00 | 90.00 | met |
+| I/Q phase, 6 mismatch samples at typ (deg) | 85 to 95 | 89.55 to 90.84 | | | met |
+| I/Q gain difference (dB) | at most 1.0 | 0.0004 | 0.0005 | 0.0004 | met |
+| I/Q gain difference, 6 mismatch samples (dB) | at most 1.0 | at most 0.040 | | | met |
+| DC current in a mixer switch (uA) | at most 1.0 | 0.053 | 0.038 | 0.072 | met |
+| DC current in a mixer switch, 6 mismatch samples (uA) | at most 1.0 (project row) | at most 0.36 | | | met |
+| Channel-filter corner, both ranges (kHz) | 480 to 900 | 668 to 686 | 561 to 575 | 820 to 842 | met |
+| TIA loop phase margin, worst state (deg) | at least 55 | 76.4 | 79.4 | 71.1 | met |
+| Common-mode loop phase margin (deg) | at least 55 | 79.7 | 82.3 | 77.5 | met |
+| Noise figure 10 to 500 kHz, estimate (dB) | at most 20 | 24.2 | 24.4 | 23.9 | missed, pending |
+| Supply current of the receiver (mA) | at most 1.0 at typ | 0.529 | 0.341 | 0.797 | met |
+| Bias reference current after start-up (uA) | at least 2 | 10.04 | 6.82 | 14.64 | met |
+| Differential S11, 2.40 / 2.44 / 2.48 GHz (dB, stretch) | at most -10 | -13.2 / -16.4 / -20.2 | | | met |
+| Input P1dB, low range (dBm, model) | at least -10 | | | | model not built |
+| Model against transistors, gain (dB) | at most 1.0 | | | | model not built |
+
+Other figures of the same runs: TIA transimpedance at 100 kHz 19.0 kohm (baseband bench, typ),
+R_term 680.5 ohm, total resistance seen by each switch 3.28 kohm at typ, output common mode
+0.51 V at typ (supply bench), and an RF-removal share of 11% of the injected current at 10 MHz
+(conversion bench, typ, `signoff sim signoff/kinrx.toml conversion --corner typ --samples 0`).
+The MIM area is 73,735 um2, all of it in the drawn core (`make mim`), and the largest single
+MIM device is 3,422 um2. The conversion transient (300 ns, 20 ps LO edges) takes about 3.4
+CPU-minutes at each corner. The whole `signoff run` took 13 minutes on 8 cores and 81
+CPU-minutes in all; it has not been timed on 2 cores.
+
+The open items are listed in `signoff/pending`: the noise figure, the Verilog-A model, the control
+logic with its flow, the drawn core, the planted faults, the datasheet and the crossings run.
 
 ## Use
 

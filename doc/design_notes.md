@@ -57,3 +57,10 @@ schematic, in the runs named beside them.
   now computed with `let` in the control section.
 - **Vectors made with `let` belong to the plot of the last analysis**, so a value computed before
   an .ac was gone after it. Each derived value is printed before the next analysis.
+
+## Margins to watch
+
+- The start-up gate accepts an output common mode up to VCMREF + 0.30 V. At fast_hot the designed
+  lift is 0.29 V (VCMREF 0.40 V, output common mode 0.69 V), because the input sinks follow the
+  constant-gm current up with temperature. A change that raises the lift further will trip the
+  gate before anything else fails.
