@@ -5,7 +5,7 @@ CONFIG := signoff/kinrx.toml
 .PHONY: demo check test signoff setup mim clean
 
 demo: setup
-	$(SIGNOFF) sim $(CONFIG) conversion --corner typ
+	$(SIGNOFF) sim $(CONFIG) conversion --corner typ --samples 0
 
 check: test signoff
 

@@ -37,3 +37,11 @@ def switch_dc(t, v_resistor, gate, resistance, start, period, threshold, step=No
     if not 0.15 < share < 0.35:
         raise MeasurementError(f"the LO phase is high for {share:.2f} of the period, not a quarter")
     return float(volts[on].sum() / inside.sum() / resistance)
+
+
+def largest(currents):
+    """The switch DC current of largest magnitude, with its sign dropped."""
+    currents = list(currents)
+    if not currents:
+        raise MeasurementError("no switch current was measured")
+    return max(abs(current) for current in currents)

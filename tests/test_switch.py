@@ -55,3 +55,12 @@ def test_too_short_a_window_fails(trace):
         switch_dc(t, v, lo(t, 0), R, 39.5 * PERIOD, PERIOD, 0.6)
     with pytest.raises(MeasurementError):
         switch_dc(t[:10], v, lo(t, 0), R, 10 * PERIOD, PERIOD, 0.6)
+
+
+def test_largest_magnitude_in_both_orders():
+    from kinrx.switch import largest
+
+    assert largest([0.2e-6, -0.9e-6, 0.1e-6]) == pytest.approx(0.9e-6)
+    assert largest([0.1e-6, -0.9e-6, 0.2e-6][::-1]) == pytest.approx(0.9e-6)
+    with pytest.raises(MeasurementError):
+        largest([])

@@ -3,7 +3,7 @@
 import os
 from pathlib import Path
 
-from ..switch import switch_dc
+from ..switch import largest, switch_dc
 from ..wave import logged, read, report
 
 START = 20e-9
@@ -25,7 +25,7 @@ def currents(folder):
 
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    report("switch_dc_ua", max(abs(current) for current in currents(folder)) * 1e6)
+    report("switch_dc_ua", largest(currents(folder)) * 1e6)
 
 
 if __name__ == "__main__":

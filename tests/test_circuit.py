@@ -1,0 +1,70 @@
+"""The circuit files keep to the project's rules: kit devices only, no ideal parts, no m= on our own cells."""
+
+import re
+import tomllib
+from pathlib import Path
+
+import pytest
+
+from kinrx.netlist import mim_area_um2
+
+ROOT = Path(__file__).resolve().parents[1]
+CIRCUIT = ROOT / "circuit"
+KIT = {"sg13_lv_nmos", "sg13_lv_pmos", "cap_cmim", "rppd"}
+KIT_CELLS = re.compile(r"sg13g2_\w+_\d+$")
+BLOCKS = ["atten.sp", "mixer.sp", "tia.sp", "cmfb.sp", "bias.sp", "ctrl.sp", "core.sp", "kinrx.sp"]
+
+
+def elements(path):
+    """(subcircuit, element line words) of every element in a file."""
+    text = re.sub(r"\n\+", " ", path.read_text())
+    current = None
+    for line in text.splitlines():
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        head = words[0].lower()
+        if head == ".subckt":
+            current = words[1].lower()
+        elif head == ".ends":
+            current = None
+        elif not head.startswith("."):
+            yield current, words
+
+
+def own_cells():
+    return {words[1].lower() for name in BLOCKS + ["xfmr.sp"] for words in
+            (line.split() for line in (CIRCUIT / name).read_text().splitlines()) if words and words[0].lower() == ".subckt"}
+
+
+@pytest.mark.parametrize("name", BLOCKS)
+def test_blocks_hold_kit_devices_only(name):
+    own = own_cells()
+    for cell, words in elements(CIRCUIT / name):
+        head = words[0].lower()
+        assert cell, f"{name}: element outside a subcircuit: {words}"
+        if head.startswith("x"):
+            model = [word for word in words[1:] if "=" not in word][-1].lower()
+            assert model in KIT or model in own or KIT_CELLS.match(model), f"{name}: {words[0]} is {model}"
+            if model in own:
+                assert not any(word.lower().startswith("m=") for word in words), f"{name}: m= on {words[0]}"
+        else:
+            # only the core's estimated wire loads may be plain capacitors
+            assert name == "core.sp" and head.startswith("cw_"), f"{name}: ideal element {words[0]}"
+
+
+def test_mim_units_within_the_kit_rule():
+    total, largest = mim_area_um2([CIRCUIT / "core.sp", CIRCUIT / "atten.sp", CIRCUIT / "bias.sp", CIRCUIT / "kinrx.sp"], "kinrx_core")
+    assert largest <= 5625
+    assert total <= 110000
+
+
+def test_configuration_keeps_three_corners_and_the_leaf_cells():
+    limits = tomllib.loads((ROOT / "signoff/kinrx.limits.toml").read_text())
+    config = tomllib.loads((ROOT / "signoff/kinrx.toml").read_text())
+    assert config["include"] == "signoff/kinrx.limits.toml"
+    assert {corner["name"] for corner in limits["corner"]} == {"typ", "slow_cold", "fast_hot"}
+    cells = {cell["name"]: cell for cell in config["cell"]}
+    assert set(cells) == {"kinrx_core", "atten", "bias", "ctrl"}
+    for cell in cells.values():
+        assert (ROOT / cell["schematic"]).is_file()
