@@ -19,8 +19,8 @@ resistor corners. A low range shunts the tank with a switched rppd and leaves th
 ## Results
 
 All figures are from the schematic (transistors, with estimated wire loads), made by the run
-`signoff run signoff/kinrx.toml` of the first cut at commit 565e1ac plus the noise and
-conversion reruns named below. The core is not drawn yet, so nothing here is extracted.
+`signoff run signoff/kinrx.toml` of the first cut at commit 565e1ac, and by the conversion
+rerun named below. The core is not drawn yet, so nothing here is extracted.
 
 | Figure | Specification | typ | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|

@@ -64,3 +64,14 @@ schematic, in the runs named beside them.
   lift is 0.29 V (VCMREF 0.40 V, output common mode 0.69 V), because the input sinks follow the
   constant-gm current up with temperature. A change that raises the lift further will trip the
   gate before anything else fails.
+
+## Noise figure attempts
+
+The noise figure row is missed. Each attempt is recorded here with its command, figures and date.
+
+1. 2026-12-22, first cut (pair 2 x 400/0.5 um at 60 uA, NMOS loads 24/2 um, sinks 40/2 um at
+   20 uA, Rf 10 kohm). `signoff run signoff/kinrx.toml`: 24.2 dB at typ, 24.4 dB at slow_cold,
+   23.9 dB at fast_hot. Integrated output noise 64.4 uV rms at typ, of which the input pair gives
+   43 uV (flicker and channel noise about equal), the NMOS loads 27 uV, the input sinks 25 uV and
+   the series resistors 24 uV. The passive part alone (series resistors, R_term and Rf) would give
+   about 17.7 dB, so the TIA's own devices must fall to about 25 uV for 20 dB.
