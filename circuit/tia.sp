@@ -6,27 +6,38 @@
 xbias IBIAS IBIAS VDD VDD sg13_lv_pmos w=4u l=1u ng=2
 * one 5 uA unit feeds the sink reference
 xsinkfeed VBN IBIAS VDD VDD sg13_lv_pmos w=2u l=1u ng=1
-* a quarter of an input sink
-xsinkref VBN VBN VSS VSS sg13_lv_nmos w=10u l=2u ng=1
+* a quarter of an input sink, four times its degeneration
+xsinkref VBN VBN SREF VSS sg13_lv_nmos w=20u l=2u ng=2
+xsinkrefdeg1 SREF SREF1 VSS rppd w=1u l=28u b=0
+xsinkrefdeg2 SREF1 SREF2 VSS rppd w=1u l=28u b=0
+xsinkrefdeg3 SREF2 SREF3 VSS rppd w=1u l=28u b=0
+xsinkrefdeg4 SREF3 VSS VSS rppd w=1u l=28u b=0
 
 * INPUT SINKS
-* 20 uA with Vdsat near 0.1 V at -40 C, 80 um2 of gate for 1/f
-xsinkp INP VBN VSS VSS sg13_lv_nmos w=40u l=2u ng=4
-xsinkn INN VBN VSS VSS sg13_lv_nmos w=40u l=2u ng=4
+* 20 uA. The 7.2 kohm source resistor takes most of the headroom, which
+* halves the sink noise and cuts its 1/f by five. It is sized for 30 mV of
+* drain margin over Vdsat at -40 C with the inputs at 0.23 V.
+xsinkp INP VBN SP VSS sg13_lv_nmos w=80u l=2u ng=8
+xsinkdegp SP VSS VSS rppd w=1u l=28u b=0
+xsinkn INN VBN SN VSS sg13_lv_nmos w=80u l=2u ng=8
+xsinkdegn SN VSS VSS rppd w=1u l=28u b=0
 
 * FIRST STAGE
-* twelve 5 uA units, 60 uA
-xtail TAIL IBIAS VDD VDD sg13_lv_pmos w=24u l=1u ng=12
-* 200 um2 of gate per side for 1/f, short and wide for gm
-xinp XN INP TAIL TAIL sg13_lv_pmos w=400u l=0.5u ng=40
-xinn XP INN TAIL TAIL sg13_lv_pmos w=400u l=0.5u ng=40
-* two second stage units, 30 uA each
-xloadp XP XG VSS VSS sg13_lv_nmos w=24u l=2u ng=4
-xloadn XN XG VSS VSS sg13_lv_nmos w=24u l=2u ng=4
+* 36 units, 180 uA, because the pair thermal noise sets the floor
+xtail TAIL IBIAS VDD VDD sg13_lv_pmos w=72u l=1u ng=36
+* weak inversion at 90 uA, 4800 um2 of gate per side for 1/f
+xinp XN INP TAIL TAIL sg13_lv_pmos w=4000u l=1.2u ng=400
+xinn XP INN TAIL TAIL sg13_lv_pmos w=4000u l=1.2u ng=400
+* wide for a low Vgs, which leaves room for the degeneration
+xloadp XP XG LP VSS sg13_lv_nmos w=384u l=2u ng=48
+xloadn XN XG LN VSS sg13_lv_nmos w=384u l=2u ng=48
+* 1.5 kohm, 0.13 V at 90 uA
+xloaddegp LP VSS VSS rppd w=1u l=5.8u b=0
+xloaddegn LN VSS VSS rppd w=1u l=5.8u b=0
 
 * FIRST STAGE COMMON MODE
 * The load gates sense XP and XN through 200 kohm per side. This holds the
-* first stage outputs at the load Vgs, so the second stage mirrors the loads.
+* first stage outputs at the load Vgs plus the degeneration drop.
 xsensep1 XP XP1 VSS rppd w=0.5u l=96u b=0
 xsensep2 XP1 XP2 VSS rppd w=0.5u l=96u b=0
 xsensep3 XP2 XP3 VSS rppd w=0.5u l=96u b=0
@@ -37,34 +48,39 @@ xsensen3 XN2 XN3 VSS rppd w=0.5u l=96u b=0
 xsensen4 XN3 XG VSS rppd w=0.5u l=96u b=0
 
 * SECOND STAGE
-* three load units, 45 uA
-xdrivep AOP XP VSS VSS sg13_lv_nmos w=36u l=2u ng=6
-xdriven AON XN VSS VSS sg13_lv_nmos w=36u l=2u ng=6
-* twelve 5 uA units of the cmfb output diode, short for a fast CMC node
-xsourcep AOP CMC VDD VDD sg13_lv_pmos w=48u l=0.5u ng=12
-xsourcen AON CMC VDD VDD sg13_lv_pmos w=48u l=0.5u ng=12
+* The drivers do not mirror the loads, because their gates sit a degeneration
+* drop above the load Vgs. They are sized for 42 uA at that level, which keeps
+* the cmfb amplifier balanced (a 64 uA output source). The current follows the
+* bias within 15 % over the corners.
+xdrivep AOP XP VSS VSS sg13_lv_nmos w=17u l=2u ng=4
+xdriven AON XN VSS VSS sg13_lv_nmos w=17u l=2u ng=4
+* twelve units of the cmfb output diode, long for low 1/f
+xsourcep AOP CMC VDD VDD sg13_lv_pmos w=96u l=2u ng=12
+xsourcen AON CMC VDD VDD sg13_lv_pmos w=96u l=2u ng=12
 
 * MILLER COMPENSATION
-* 3.4 kohm puts the zero near the output pole with the inputs open
-xnullp XP NULLP VSS rppd w=1u l=13u b=0
-xnulln XN NULLN VSS rppd w=1u l=13u b=0
-* 4 pF
-xmillerp NULLP AOP cap_cmim w=52u l=52u
-xmillern NULLN AON cap_cmim w=52u l=52u
+* 5.5 kohm, zero near the output pole with the inputs open
+xnullp XP NULLP VSS rppd w=1u l=21u b=0
+xnulln XN NULLN VSS rppd w=1u l=21u b=0
+* 10 pF in two units, for the loop gain at 650 kHz with the larger pair gm
+xmillerp1 NULLP AOP cap_cmim w=58u l=58u
+xmillerp2 NULLP AOP cap_cmim w=58u l=58u
+xmillern1 NULLN AON cap_cmim w=58u l=58u
+xmillern2 NULLN AON cap_cmim w=58u l=58u
 
 * FEEDBACK NETWORK
 * Current into INP lowers OUTP and raises OUTN.
 * Rf 10 kohm sets the gain with the 1.3 kohm series resistors
 xrfp OUTP INP VSS rppd w=1u l=38.7u b=0
 xrfn OUTN INN VSS rppd w=1u l=38.7u b=0
-* Cf 20.6 pF in four units, sized for the closed-loop corner
-xcfp1 OUTP INP cap_cmim w=58.5u l=58.5u
-xcfp2 OUTP INP cap_cmim w=58.5u l=58.5u
-xcfp3 OUTP INP cap_cmim w=58.5u l=58.5u
-xcfp4 OUTP INP cap_cmim w=58.5u l=58.5u
-xcfn1 OUTN INN cap_cmim w=58.5u l=58.5u
-xcfn2 OUTN INN cap_cmim w=58.5u l=58.5u
-xcfn3 OUTN INN cap_cmim w=58.5u l=58.5u
-xcfn4 OUTN INN cap_cmim w=58.5u l=58.5u
+* Cf 21 pF in four units, sized for the closed-loop corner
+xcfp1 OUTP INP cap_cmim w=59u l=59u
+xcfp2 OUTP INP cap_cmim w=59u l=59u
+xcfp3 OUTP INP cap_cmim w=59u l=59u
+xcfp4 OUTP INP cap_cmim w=59u l=59u
+xcfn1 OUTN INN cap_cmim w=59u l=59u
+xcfn2 OUTN INN cap_cmim w=59u l=59u
+xcfn3 OUTN INN cap_cmim w=59u l=59u
+xcfn4 OUTN INN cap_cmim w=59u l=59u
 
 .ends tia
