@@ -18,41 +18,43 @@ resistor corners. A low range shunts the tank with a switched rppd and leaves th
 
 ## Results
 
-All figures are from the schematic (transistors, with estimated wire loads), made by the run
-`signoff run signoff/kinrx.toml` of the first cut at commit 565e1ac, and by the conversion
-rerun named below. The core is not drawn yet, so nothing here is extracted.
+All figures are from the schematic (transistors, with estimated wire loads), made by
+`bash .ci/run` (which calls `signoff run signoff/kinrx.toml`) in a fresh clone of commit 96b5c83,
+unless another run is named. The core is not drawn yet, so nothing here is extracted.
 
 | Figure | Specification | typ | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
-| Conversion gain, high range (dB) | 12 to 22 | 16.03 | 14.91 | 16.75 | met |
-| Range step, low below high (dB) | 9 to 15 | 12.23 | 11.22 | 12.90 | met |
+| Conversion gain, high range (dB) | 12 to 22 | 16.38 | 15.50 | 16.89 | met |
+| Range step, low below high (dB) | 9 to 15 | 12.19 | 11.18 | 12.86 | met |
 | I/Q phase, -50 dBm tone (deg) | 85 to 95 | 90.00 | 90.00 | 90.00 | met |
-| I/Q phase, 6 mismatch samples at typ (deg) | 85 to 95 | 89.55 to 90.84 | | | met |
-| I/Q gain difference (dB) | at most 1.0 | 0.0004 | 0.0005 | 0.0004 | met |
-| I/Q gain difference, 6 mismatch samples (dB) | at most 1.0 | at most 0.040 | | | met |
-| DC current in a mixer switch (uA) | at most 1.0 | 0.053 | 0.038 | 0.072 | met |
-| DC current in a mixer switch, 6 mismatch samples (uA) | at most 1.0 (project row) | at most 0.36 | | | met |
-| Channel-filter corner, both ranges (kHz) | 480 to 900 | 668 to 686 | 561 to 575 | 820 to 842 | met |
-| TIA loop phase margin, worst state (deg) | at least 55 | 76.4 | 79.4 | 71.1 | met |
-| Common-mode loop phase margin (deg) | at least 55 | 79.7 | 82.3 | 77.5 | met |
-| Noise figure 10 to 500 kHz, estimate (dB) | at most 20 | 24.2 | 24.4 | 23.9 | missed, pending |
-| Supply current of the receiver (mA) | at most 1.0 at typ | 0.529 | 0.341 | 0.797 | met |
+| I/Q phase, 6 mismatch samples at typ (deg) | 85 to 95 | 88.50 to 92.58 | | | met |
+| I/Q gain difference (dB) | at most 1.0 | 0.0003 | 0.0003 | 0.0002 | met |
+| I/Q gain difference, 6 mismatch samples (dB) | at most 1.0 | at most 0.029 | | | met |
+| DC current in a mixer switch (uA) | at most 1.0 | 0.051 | 0.038 | 0.065 | met |
+| DC current in a mixer switch, 6 mismatch samples (uA) | at most 1.0 (project row) | at most 0.29 | | | met |
+| Channel-filter corner, both ranges (kHz) | 480 to 900 | 677 to 695 | 567 to 581 | 832 to 855 | met |
+| TIA loop phase margin, worst state (deg) | at least 55 | 64.6 | 65.6 | 63.4 | met |
+| Common-mode loop phase margin (deg) | at least 55 | 86.3 | 87.9 | 82.2 | met |
+| Noise figure 10 to 500 kHz, estimate (dB) | at most 20 | 19.4 | 19.4 | 19.3 | met |
+| Noise figure, stretch (dB) | at most 16 | 19.4 | 19.4 | 19.3 | missed (stretch) |
+| Supply current of the receiver (mA) | at most 1.0 at typ | 0.739 | 0.484 | 1.106 | met at typ |
 | Bias reference current after start-up (uA) | at least 2 | 10.04 | 6.82 | 14.64 | met |
-| Differential S11, 2.40 / 2.44 / 2.48 GHz (dB, stretch) | at most -10 | -13.2 / -16.4 / -20.2 | | | met |
+| Differential S11, 2.40 / 2.44 / 2.48 GHz (dB, stretch) | at most -10 | -13.2 / -16.3 / -19.8 | | | met |
 | Input P1dB, low range (dBm, model) | at least -10 | | | | model not built |
 | Model against transistors, gain (dB) | at most 1.0 | | | | model not built |
 
-Other figures of the same runs: TIA transimpedance at 100 kHz 19.0 kohm (baseband bench, typ),
-R_term 680.5 ohm, total resistance seen by each switch 3.28 kohm at typ, output common mode
-0.51 V at typ (supply bench), and an RF-removal share of 11% of the injected current at 10 MHz
-(conversion bench, typ, `signoff sim signoff/kinrx.toml conversion --corner typ --samples 0`).
-The MIM area is 73,735 um2, all of it in the drawn core (`make mim`), and the largest single
-MIM device is 3,422 um2. The conversion transient (300 ns, 20 ps LO edges) takes about 3.4
-CPU-minutes at each corner. The whole `signoff run` took 13 minutes on 8 cores and 81
+The noise figure is an estimate from .noise with the I switches held on, as the specification
+asks. The supply current binds only at typ; at fast_hot the constant-gm bias runs 46% higher.
+Other figures of the same run at typ: TIA transimpedance at 100 kHz 19.4 kohm (baseband bench),
+R_term 680.5 ohm, total resistance seen by each switch 3.28 kohm, output common mode 0.51 V
+(supply bench), and an RF-removal share of 7.6% of the injected current at 10 MHz (conversion
+bench). The MIM area is 90,771 um2, all of it in the drawn core (`make mim`), and the largest
+single MIM device is 3,481 um2. The conversion transient (300 ns, 20 ps LO edges) takes about
+3.4 CPU-minutes at each corner. The whole of `.ci/run` took 14.6 minutes on 8 cores and 91
 CPU-minutes in all; it has not been timed on 2 cores.
 
-The open items are listed in `signoff/pending`: the noise figure, the Verilog-A model, the control
-logic with its flow, the drawn core, the planted faults, the datasheet and the crossings run.
+The open items are listed in `signoff/pending`: the Verilog-A model, the control logic with its
+flow, the drawn core, the planted faults, the datasheet and the crossings run.
 
 ## Use
 
@@ -91,7 +93,7 @@ pytest. Only a run whose last line is `SIGNOFF PASS` is signed off. While rows s
 | atten | RF_P RF_N ATT_ON VSS | 2 x 73 ohm rppd with a 320 um NMOS switch, across the tank |
 | kinrx_core | RF_P RF_N LO_0 LO_90 LO_180 LO_270 BBI_P BBI_N BBQ_P BBQ_N AI_P AI_N AQ_P AQ_N CMI_O CMI_I CMQ_O CMQ_I IB_I IB_Q IB_CMI IB_CMQ VCMREF VDD VSS | mixer, two TIAs, two CMFB amplifiers, estimated wire loads |
 | mixer | RF_P RF_N LO_0 LO_90 LO_180 LO_270 IFI_P IFI_N IFQ_P IFQ_N VSS | tank MIM, 1.3 kohm rppd per leg, eight 48 um NMOS switches, 3 pF on each IF node |
-| tia | INP INN AOP AON OUTP OUTN CMC IBIAS VDD VSS | PMOS pair, NMOS second stage, Miller compensation, Rf 10 kohm, Cf 20.6 pF, 20 uA input sinks |
+| tia | INP INN AOP AON OUTP OUTN CMC IBIAS VDD VSS | PMOS pair at 180 uA with degenerated NMOS loads, NMOS second stage, Miller compensation, Rf 10 kohm, Cf 21 pF, degenerated 20 uA input sinks |
 | cmfb | OUTP OUTN VCMREF CMC IBIAS VDD VSS | resistive sense with a replica sink, so the outputs sit at VCMREF plus the input-sink lift |
 | bias | BIAS_EN BIAS_ENB IB_I IB_Q IB_CMI IB_CMQ VCMREF VDD VSS | constant-gm beta multiplier with start-up, four 10 uA outputs, VCMREF |
 | ctrl | EN RANGE BIAS_EN BIAS_ENB ATT_ON VDD VSS | kit standard cells: BIAS_EN = EN, BIAS_ENB = not EN, ATT_ON = EN and not RANGE |

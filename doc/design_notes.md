@@ -39,10 +39,10 @@ schematic, in the runs named beside them.
   40 degrees. It is now 3.4 kohm.
 - **A large-L/C loop break read 114 degrees where Tian's probe read 64** at fast_hot, because the
   break leaves the amplifier output unloaded. Only Tian's probe is used.
-- **Input noise above the plan.** A 100 um2 pair gave 14.6 nV/rtHz at 100 kHz; at 200 um2 it is
-  12 nV/rtHz against the plan's 5. The pair's thermal floor alone is about 7.5 nV/rtHz
-  differential at 60 uA, the NMOS loads add about 3 nV/rtHz each, and the PMOS 1/f corner is
-  100 to 200 kHz. The noise bench gives the effect on the noise figure.
+- **Input noise above the plan.** A 100 um2 pair gave 14.6 nV/rtHz at 100 kHz; at 200 um2 it was
+  12 nV/rtHz against the plan's 5. The pair's thermal floor alone was about 7.5 nV/rtHz
+  differential at 60 uA, the NMOS loads added about 3 nV/rtHz each, and the PMOS 1/f corner was
+  100 to 200 kHz. The noise figure read 24 dB; the fix is the second attempt below.
 - **Gain 4.6 dB below the plan.** With Rf = 7.5 kohm the conversion bench read 13.4 dB at typ
   against the 18 dB budget. The 10 MHz test tone sees a virtual ground of a few hundred ohm, the
   open attenuator loads the tank, and the transimpedance at 10 MHz is taken with the switches off.
@@ -63,11 +63,15 @@ schematic, in the runs named beside them.
 - The start-up gate accepts an output common mode up to VCMREF + 0.30 V. At fast_hot the designed
   lift is 0.29 V (VCMREF 0.40 V, output common mode 0.69 V), because the input sinks follow the
   constant-gm current up with temperature. A change that raises the lift further will trip the
-  gate before anything else fails.
+  gate before anything else fails. With the second TIA the lift at fast_hot is 0.27 V.
+- The noise figure is met with only about 0.6 dB to spare at every corner.
+- The TIA loop margin with the inputs open is 63 to 66 degrees, and its crossover has fallen to
+  9 to 12 MHz, below the plan's 15 MHz. The filter corner still holds at every corner.
 
 ## Noise figure attempts
 
-The noise figure row is missed. Each attempt is recorded here with its command, figures and date.
+The noise figure row was missed by the first cut. Each attempt is recorded here with its command,
+figures and date.
 
 1. 2026-12-22, first cut (pair 2 x 400/0.5 um at 60 uA, NMOS loads 24/2 um, sinks 40/2 um at
    20 uA, Rf 10 kohm). `signoff run signoff/kinrx.toml`: 24.2 dB at typ, 24.4 dB at slow_cold,
@@ -75,3 +79,19 @@ The noise figure row is missed. Each attempt is recorded here with its command, 
    43 uV (flicker and channel noise about equal), the NMOS loads 27 uV, the input sinks 25 uV and
    the series resistors 24 uV. The passive part alone (series resistors, R_term and Rf) would give
    about 17.7 dB, so the TIA's own devices must fall to about 25 uV for 20 dB.
+2. 2026-12-22, pair tail 180 uA with 2 x 4000/1.2 um devices in weak inversion (4800 um2 of gate
+   each), NMOS loads 384/2 um with 1.5 kohm of rppd degeneration, sinks 80/2 um with 7.2 kohm,
+   Miller capacitor 10 pF and nulling resistor 5.5 kohm, Cf 21 pF. The TIA devices now give
+   23.7 uV of the output noise instead of 56 uV (TIA fixture at typ), and each TIA draws about
+   105 uA more. `signoff sim signoff/kinrx.toml noise --corner typ --samples 0`: 19.4 dB at typ,
+   38.6 uV rms at the output. The CI run of commit 96b5c83 gives 19.4 dB at typ and slow_cold
+   and 19.3 dB at fast_hot, so the row is met with about 0.6 dB to spare.
+
+What did not help in the second attempt: rppd first-stage loads into a shared common-mode sink
+(the first-stage gain collapsed and the loop gain at 650 kHz fell to 3.1); long or wide loads
+without degeneration (7 to 11 uV a side); more pair current at the old 200 um2 (its 1/f stayed at
+21 uV a device); a 1.5 um pair at equal area (moderate inversion, more thermal noise); 9.3 kohm of
+sink degeneration (no drain margin left at any corner). The pair's thermal noise now sets the
+floor, and the degenerated sinks come second, limited by the 0.23 V input level at slow_cold.
+PSP's 'igig' term at baseband is the part of the channel noise that is correlated with the
+induced gate noise; it is flat below 1 MHz and falls with the channel noise.
