@@ -65,8 +65,9 @@ schematic, in the runs named beside them.
   constant-gm current up with temperature. A change that raises the lift further will trip the
   gate before anything else fails. With the second TIA the lift at fast_hot is 0.27 V.
 - The noise figure is met with only about 0.6 dB to spare at every corner.
-- The TIA loop margin with the inputs open is 63 to 66 degrees, and its crossover has fallen to
-  9 to 12 MHz, below the plan's 15 MHz. The filter corner still holds at every corner.
+- The TIA loop margin with the inputs open is 63 to 66 degrees, with the loop crossing over at
+  9 to 12 MHz. The loop gain at 650 kHz is 5.7 to 7.9 in the TIA fixture, close to the plan's
+  minimum of 5, so a slower amplifier would pull the filter corner down.
 
 ## Noise figure attempts
 
