@@ -232,5 +232,6 @@ These covers are not built yet and stand in signoff/pending:
 - the drawn core with its DRC and LVS (DR-1)
 - the Verilog-A model and its fit, with p1db_low_dbm and the comparison with
   the transistors (DR-2, DR-17, SR-2, SR-4)
-- a CI run on two cores (DR-13)
 - the planted faults
+
+CI has been timed on 8 cores only; a run on two cores is still to be made (DR-13).
