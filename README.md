@@ -19,7 +19,7 @@ resistor corners. A low range shunts the tank with a switched rppd and leaves th
 ## Results
 
 All figures are from the schematic (transistors, with estimated wire loads), made by
-`bash .ci/run` (which calls `signoff run signoff/kinrx.toml`) in a fresh clone of commit 96b5c83,
+`bash .ci/run` (which calls `signoff run signoff/kinrx.toml`) in a fresh clone of commit 481ca2d,
 unless another run is named. The core is not drawn yet, so nothing here is extracted.
 
 | Figure | Specification | typ | slow_cold | fast_hot | Status |
@@ -50,7 +50,7 @@ R_term 680.5 ohm, total resistance seen by each switch 3.28 kohm, output common 
 (supply bench), and an RF-removal share of 7.6% of the injected current at 10 MHz (conversion
 bench). The MIM area is 90,771 um2, all of it in the drawn core (`make mim`), and the largest
 single MIM device is 3,481 um2. The conversion transient (300 ns, 20 ps LO edges) takes about
-3.4 CPU-minutes at each corner. The whole of `.ci/run` took 14.6 minutes on 8 cores and 91
+3.4 CPU-minutes at each corner. The whole of `.ci/run` took 13.4 minutes on 8 cores and 82
 CPU-minutes in all; it has not been timed on 2 cores.
 
 The open items are listed in `signoff/pending`: the Verilog-A model, the control logic with its

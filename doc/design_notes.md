@@ -85,7 +85,7 @@ figures and date.
    Miller capacitor 10 pF and nulling resistor 5.5 kohm, Cf 21 pF. The TIA devices now give
    23.7 uV of the output noise instead of 56 uV (TIA fixture at typ), and each TIA draws about
    105 uA more. `signoff sim signoff/kinrx.toml noise --corner typ --samples 0`: 19.4 dB at typ,
-   38.6 uV rms at the output. The CI run of commit 96b5c83 gives 19.4 dB at typ and slow_cold
+   38.6 uV rms at the output. The CI run of commit 481ca2d gives 19.4 dB at typ and slow_cold
    and 19.3 dB at fast_hot, so the row is met with about 0.6 dB to spare.
 
 What did not help in the second attempt: rppd first-stage loads into a shared common-mode sink
