@@ -15,6 +15,24 @@ def value(text):
     return float(match[1]) * SCALE[match[2]]
 
 
+def cards(path):
+    """(subcircuit or None, words) of each line of a SPICE file, continuations joined, comments dropped."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path} is missing")
+    current = None
+    for line in re.sub(r"\n\+", " ", path.read_text()).splitlines():
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        head = words[0].lower()
+        if head == ".subckt":
+            current = words[1].lower()
+        yield current, words
+        if head == ".ends":
+            current = None
+
+
 def subcircuits(paths):
     """{name: [(instance model, parameters)]} of every .subckt in the files, with their .include files."""
     found, seen = {}, set()
@@ -24,23 +42,12 @@ def subcircuits(paths):
         if path in seen:
             return
         seen.add(path)
-        if not path.is_file():
-            raise MeasurementError(f"{path} is missing")
-        text = re.sub(r"\n\+", " ", path.read_text())
-        current = None
-        for line in text.splitlines():
-            line = line.strip()
-            if not line or line.startswith("*"):
-                continue
-            words = line.split()
+        for current, words in cards(path):
             head = words[0].lower()
             if head.startswith(".inc"):
                 read(path.parent / words[1].strip("'\""))
             elif head == ".subckt":
-                current = words[1].lower()
                 found[current] = []
-            elif head == ".ends":
-                current = None
             elif current and head.startswith("x"):
                 nodes = [word for word in words[1:] if "=" not in word]
                 parameters = dict(word.lower().split("=", 1) for word in words[1:] if "=" in word)

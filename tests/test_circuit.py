@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from kinrx.netlist import mim_area_um2
+from kinrx.netlist import cards, mim_area_um2
 
 ROOT = Path(__file__).resolve().parents[1]
 CIRCUIT = ROOT / "circuit"
@@ -16,25 +16,12 @@ BLOCKS = ["atten.sp", "mixer.sp", "tia.sp", "cmfb.sp", "bias.sp", "ctrl.sp", "co
 
 
 def elements(path):
-    """(subcircuit, element line words) of every element in a file."""
-    text = re.sub(r"\n\+", " ", path.read_text())
-    current = None
-    for line in text.splitlines():
-        words = line.split()
-        if not words or words[0].startswith("*"):
-            continue
-        head = words[0].lower()
-        if head == ".subckt":
-            current = words[1].lower()
-        elif head == ".ends":
-            current = None
-        elif not head.startswith("."):
-            yield current, words
+    """(subcircuit, words) of every element line in a file."""
+    return [(cell, words) for cell, words in cards(path) if not words[0].startswith(".")]
 
 
 def own_cells():
-    return {words[1].lower() for name in BLOCKS + ["xfmr.sp"] for words in
-            (line.split() for line in (CIRCUIT / name).read_text().splitlines()) if words and words[0].lower() == ".subckt"}
+    return {cell for name in BLOCKS + ["xfmr.sp"] for cell, words in cards(CIRCUIT / name) if words[0].lower() == ".subckt"}
 
 
 @pytest.mark.parametrize("name", BLOCKS)
