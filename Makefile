@@ -2,7 +2,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/kinrx.toml
 
-.PHONY: demo check test signoff setup mim clean
+.PHONY: demo check test signoff setup mim crossings clean
 
 demo: setup
 	$(SIGNOFF) sim $(CONFIG) conversion --corner typ --samples 0
@@ -16,6 +16,9 @@ signoff: setup
 	$(SIGNOFF) run $(CONFIG)
 	@echo "Open items (signoff/pending):"
 	@grep -Ev '^\s*(#|$$)' signoff/pending
+
+crossings: setup
+	$(SIGNOFF) run bench/crossings.toml
 
 mim:
 	$(PYTHON) scripts/mim_total.py

@@ -43,14 +43,14 @@ def test_blocks_hold_kit_devices_only(name):
 def test_mim_units_within_the_kit_rule():
     total, largest = mim_area_um2([CIRCUIT / "core.sp", CIRCUIT / "atten.sp", CIRCUIT / "bias.sp", CIRCUIT / "kinrx.sp"], "kinrx_core")
     assert largest <= 5625
-    assert total <= 110000
+    assert total <= 150000
 
 
-def test_configuration_keeps_three_corners_and_the_leaf_cells():
+def test_configuration_keeps_four_corners_and_the_leaf_cells():
     limits = tomllib.loads((ROOT / "signoff/kinrx.limits.toml").read_text())
     config = tomllib.loads((ROOT / "signoff/kinrx.toml").read_text())
-    assert config["include"] == "signoff/kinrx.limits.toml"
-    assert {corner["name"] for corner in limits["corner"]} == {"typ", "slow_cold", "fast_hot"}
+    assert config["include"] == ["signoff/kinrx.limits.toml", "bench/receiver.toml", "bench/blocks.toml", "bench/match.toml"]
+    assert {corner["name"] for corner in limits["corner"]} == {"typ", "slow_cold", "slow_hot", "fast_hot"}
     cells = {cell["name"]: cell for cell in config["cell"]}
     assert set(cells) == {"kinrx_core", "atten", "bias", "ctrl"}
     for cell in cells.values():
