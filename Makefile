@@ -2,7 +2,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/kinrx.toml
 
-.PHONY: demo check test signoff setup mim crossings clean
+.PHONY: demo check test signoff setup mim crossings mismatch clean
 
 demo: setup
 	$(SIGNOFF) sim $(CONFIG) conversion --corner typ --samples 0
@@ -19,6 +19,9 @@ signoff: setup
 
 crossings: setup
 	$(SIGNOFF) run bench/crossings.toml
+
+mismatch: setup
+	$(SIGNOFF) run bench/mismatch.toml
 
 mim:
 	$(PYTHON) scripts/mim_total.py
