@@ -22,6 +22,14 @@ r180 LO_180 0 50
 r270 LO_270 0 50
 .ends lo_held
 
+* LO low: every phase low through 50 ohm, so all eight switches are off
+.subckt lo_low LO_0 LO_90 LO_180 LO_270
+r0 LO_0 0 50
+r90 LO_90 0 50
+r180 LO_180 0 50
+r270 LO_270 0 50
+.ends lo_low
+
 * RF: a 100 ohm differential source; EMF is the open-circuit amplitude, so the matched port sees EMF/2
 .subckt rf_source ANT_P ANT_N EMF_P EMF_N frf=2.45e9 emf=2.828e-3
 vp EMF_P 0 sin(0 {emf/2} {frf})
