@@ -16,21 +16,4 @@ xcmfbi BBI_P BBI_N VCMREF CMI_O IB_CMI VDD VSS cmfb
 xtiaq ifq_p ifq_n AQ_P AQ_N BBQ_P BBQ_N CMQ_I IB_Q VDD VSS tia
 xcmfbq BBQ_P BBQ_N VCMREF CMQ_O IB_CMQ VDD VSS cmfb
 
-* WIRE LOADS
-* Estimates until the core is drawn; extraction replaces them.
-cw_rfp RF_P VSS 20f
-cw_rfn RF_N VSS 20f
-cw_lo0 LO_0 VSS 15f
-cw_lo90 LO_90 VSS 15f
-cw_lo180 LO_180 VSS 15f
-cw_lo270 LO_270 VSS 15f
-cw_ifip ifi_p VSS 10f
-cw_ifin ifi_n VSS 10f
-cw_ifqp ifq_p VSS 10f
-cw_ifqn ifq_n VSS 10f
-cw_bbip BBI_P VSS 10f
-cw_bbin BBI_N VSS 10f
-cw_bbqp BBQ_P VSS 10f
-cw_bbqn BBQ_N VSS 10f
-cw_vcm VCMREF VSS 20f
 .ends kinrx_core

@@ -1,0 +1,550 @@
+# SIZES
+# MOS as in the netlists: total width, length, fingers. Resistors: width, length, units in
+# series. MIM: width, length, units in parallel.
+array set mos {
+    sw          {48 0.13 12}
+    tia.bias    {4 1 2}
+    tia.feed    {2 1 1}
+    tia.tail    {72 1 36}
+    tia.sinkref {20 2 2}
+    tia.sink    {80 2 8}
+    tia.in      {4000 1.2 400}
+    tia.load    {384 2 48}
+    tia.drive   {17 2 4}
+    tia.source  {96 2 12}
+    cm.bias     {4 1 2}
+    cm.tail     {4 1 2}
+    cm.feed     {2 1 1}
+    cm.repref   {20 2 2}
+    cm.repsink  {20 2 2}
+    cm.pair     {20 0.5 2}
+    cm.diode    {8 4 1}
+    cm.copy     {8 4 1}
+    cm.out      {8 2 1}
+}
+array set res {
+    rs          {2 9.8 1}
+    tia.refdeg  {1 28 4}
+    tia.sinkdeg {1 28 1}
+    tia.loaddeg {1 5.8 1}
+    tia.sense   {0.5 96 4}
+    tia.null    {1 21 1}
+    tia.rf      {1 38.7 1}
+    cm.refdeg   {1 28 4}
+    cm.sense    {1 38.7 8}
+    cm.sinkdeg  {1 28 4}
+}
+array set mim {
+    tank        {9.25 9.25 1}
+    rfremoval   {44.7 44.7 1}
+    tia.miller  {58 58 2}
+    tia.cf      {59 59 4}
+}
+set cap_columns 6                 ;# MIM units in a row of the capacitor field
+
+# FLOORPLAN
+set gap 2.5                       ;# between devices in a row
+set track_pitch 0.9
+set power_width 2.0
+set x_start 0.0                   ;# left edge of the device rows
+set u_mixer 14.0                  ;# switch row, from the axis
+
+# DRAWING
+proc snap {v} { return [expr {round($v * 200.0) / 200.0}] }
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [snap [expr {min($x1, $x2)}]] [snap [expr {min($y1, $y2)}]] \
+        [snap [expr {max($x1, $x2)}]] [snap [expr {max($y1, $y2)}]]
+    paint $layer
+}
+
+proc square {layer x y size} {
+    set h [expr {$size / 2.0}]
+    rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+}
+
+# Via stack from metal $from to metal $to; 6 is TopMetal1, whose via needs a 2 um pad.
+proc stack {x y from to} {
+    for {set k $from} {$k < $to} {incr k} {
+        if {$k == 5} {
+            square metal5 $x $y 2.0
+            square metal6 $x $y 2.0
+            square via5 $x $y 1.0
+        } else {
+            square via$k $x $y 0.4
+        }
+    }
+}
+
+# Local frame: u is the distance from the mixer axis, and s is +1 for I and -1 for Q.
+proc y {u} { return [expr {$::s * $u}] }
+proc urect {layer x1 u1 x2 u2} { rect $layer $x1 [y $u1] $x2 [y $u2] }
+proc ustack {x u from to} { stack $x [y $u] $from $to }
+
+# Places a generated cell with its lower left corner (in the local frame) at x, u.
+proc place {name device x u params} {
+    box 0 0 0 0
+    magic::gencell sg13g2::$device $name {*}$params
+    select cell $name
+    lassign [box values] x1 y1 x2 y2
+    set width [expr {$x2 - $x1}]
+    set height [expr {$y2 - $y1}]
+    if {$::s > 0} { move to $x $u } else { move to $x [expr {-$u - $height}] }
+    select clear
+    return [list $width $height]
+}
+
+# CHANNELS
+# A terminal is an M3 point. Its stub is an M4 line to the net's M3 track in a channel.
+proc net {name} {
+    if {[dict exists $::ports $name]} { return [dict get $::ports $name] }
+    if {$name in {VDD VSS VCMREF}} { return $name }
+    return "$::half.$name"
+}
+
+proc stub {name x u {channel ""}} {
+    if {$channel eq ""} { set channel $::channel }
+    set net [net $name]
+    lappend ::stubs [list $channel $net $x $u $::s]
+    if {![dict exists $::tracks $channel] || $net ni [dict get $::tracks $channel]} {
+        dict lappend ::tracks $channel $net
+    }
+}
+
+proc track_width {net} {
+    if {$net in {VDD VSS}} { return $::power_width }
+    return 0.3
+}
+
+# Fixes the channel's tracks above u and returns its outer edge.
+proc open_channel {channel u} {
+    set position [expr {$u + 1.0}]
+    foreach net [dict get $::tracks $channel] {
+        set width [track_width $net]
+        set position [expr {$position + $width / 2.0}]
+        dict set ::track_u $channel $net $position
+        set position [expr {$position + $width / 2.0 + $::track_pitch - 0.3}]
+    }
+    return [expr {$position + 2.0}]
+}
+
+# DEVICES
+proc advance {width height} {
+    set ::cursor [expr {$::cursor + $width + $::gap}]
+    if {$height > $::row_height} { set ::row_height $height }
+}
+
+# MOS with drain and source joined on M3 bars and the gate strap led out on the right.
+proc mos {name type total l nf d g s {inward ""}} {
+    set w [expr {double($total) / $nf}]
+    lassign [place $::half.$name sg13_lv_$type $::cursor $::row_u \
+        [list w $w l $l nf $nf conn_gates 1 viagate 0 guard 0]] width height
+    set xc [expr {$::cursor + $width / 2.0}]
+    set uc [expr {$::row_u + $height / 2.0}]
+    set pitch [expr {$l + 0.38}]
+    set first [expr {$xc - $nf * $pitch / 2.0}]
+    set last [expr {$xc + $nf * $pitch / 2.0}]
+    set ud [expr {$uc + $w / 4.0}]
+    set us [expr {$uc - $w / 4.0}]
+    urect metal3 [expr {$first - 0.15}] [expr {$ud - 0.15}] [expr {$last + 0.15}] [expr {$ud + 0.15}]
+    urect metal3 [expr {$first - 0.15}] [expr {$us - 0.15}] [expr {$last + 0.15}] [expr {$us + 0.15}]
+    for {set i 0} {$i <= $nf} {incr i} {
+        set x [expr {$first + $i * $pitch}]
+        if {$i % 2 == 0} { square via2 $x [y $ud] 0.3 } else { square via2 $x [y $us] 0.3 }
+    }
+    set ug [expr {$uc + $w / 2.0 + 0.22}]
+    set xg [expr {$last + 0.7}]
+    urect metal1 $first [expr {$ug - 0.105}] [expr {$xg + 0.2}] [expr {$ug + 0.105}]
+    ustack $xg $ug 1 3
+    set xs [expr {$first + ($nf >= 3 ? 3 : 1) * $pitch}]
+    if {$inward eq ""} { stub $d $first $ud } else { lappend ::inward [list [net $d] $first $ud $::s] }
+    stub $s $xs $us
+    stub $g $xg $ug
+    advance [expr {$width + 0.9}] $height
+}
+
+# Unit resistors in series, meandering between the inner and outer ends.
+proc chain {name key a b} {
+    lassign $::res($key) w l units
+    set pad [expr {$l / 2.0 + 0.28}]
+    for {set k 0} {$k < $units} {incr k} {
+        lassign [place $::half.$name$k rppd $::cursor $::row_u [list w $w l $l bar 0 guard 0]] width height
+        set x($k) [expr {$::cursor + $width / 2.0}]
+        set uc [expr {$::row_u + $height / 2.0}]
+        if {$k > 0} {
+            set u [expr {$k % 2 ? $uc - $pad : $uc + $pad}]
+            urect metal2 $x([expr {$k - 1}]) [expr {$u - 0.15}] $x($k) [expr {$u + 0.15}]
+        }
+        set ::cursor [expr {$::cursor + $width + 2.0}]
+    }
+    ustack $x(0) [expr {$uc + $pad}] 2 3
+    stub $a $x(0) [expr {$uc + $pad}]
+    set last $x([expr {$units - 1}])
+    if {$units % 2 == 0} {
+        ustack $last [expr {$uc + $pad}] 2 3
+        stub $b $last [expr {$uc + $pad}]
+    } else {
+        set u [expr {$uc - $pad}]
+        ustack $last $u 2 3
+        urect metal3 $last [expr {$u - 0.15}] [expr {$last + 1.0}] [expr {$u + 0.15}]
+        stub $b [expr {$last + 1.0}] $u
+        set ::cursor [expr {$::cursor + 1.0}]
+    }
+    advance 0 [expr {$l + 0.86}]
+}
+
+# MIM unit with its plates led out on the side facing its channel (side +1 outward, -1 inward).
+proc cap {name key top bottom side offset} {
+    lassign $::mim($key) w l
+    lassign [place $::half.$name cap_cmim $::cursor $::row_u [list w $w l $l wmax 80 lmax 80]] width height
+    set xc [expr {$::cursor + $width / 2.0}]
+    set uc [expr {$::row_u + $height / 2.0}]
+    set edge [expr {$uc + $side * $height / 2.0}]
+    set xb [expr {$xc - $offset}]
+    set xt [expr {$xc + $offset}]
+    urect metal5 [expr {$xb - 1.0}] [expr {$edge - $side * 0.5}] [expr {$xb + 1.0}] [expr {$edge + $side * 3.0}]
+    ustack $xb [expr {$edge + $side * 2.0}] 3 5
+    urect metal6 [expr {$xt - 1.0}] $uc [expr {$xt + 1.0}] [expr {$edge + $side * 6.0}]
+    ustack $xt [expr {$edge + $side * 5.0}] 3 6
+    stub $bottom $xb [expr {$edge + $side * 2.0}]
+    stub $top $xt [expr {$edge + $side * 5.0}]
+    advance $width $height
+}
+
+# Substrate or well tie along the inner side of a row, led out at its left end.
+proc tie {type net x1 x2} {
+    set u [expr {$::row_u - 1.0}]
+    set diffusion [string map {cont ""} $type]
+    urect $diffusion [expr {$x1 - 1.8}] [expr {$u - 0.5}] [expr {$x2 + 0.3}] [expr {$u + 0.5}]
+    urect $type [expr {$x1 - 1.5}] [expr {$u - 0.2}] $x2 [expr {$u + 0.2}]
+    ustack [expr {$x1 - 1.0}] $u 1 3
+    stub $net [expr {$x1 - 1.0}] $u
+}
+
+proc row {channel} {
+    set ::channel $channel
+    set ::cursor $::x_start
+    set ::row_height 0
+}
+
+# Closes a row: ties, wells, then the channel above it.
+proc end_row {kind {well ""}} {
+    set right [expr {$::cursor - $::gap + 1.0}]
+    if {$kind eq "n"} {
+        tie psubdiffcont VSS [expr {$::x_start}] $right
+    } elseif {$kind eq "p"} {
+        tie nsubdiffcont $well [expr {$::x_start}] $right
+        urect nwell [expr {$::x_start - 3.0}] [expr {$::row_u - 2.5}] [expr {$right + 1.0}] \
+            [expr {$::row_u + $::row_height + 0.8}]
+    }
+    set ::row_u [open_channel $::channel [expr {$::row_u + $::row_height}]]
+}
+
+proc declare {channel names} {
+    foreach name $names {
+        set net [net $name]
+        if {![dict exists $::tracks $channel] || $net ni [dict get $::tracks $channel]} {
+            dict lappend ::tracks $channel $net
+        }
+    }
+}
+
+# Splits a MOS of the table into equal pieces.
+proc piece {key count} {
+    lassign $::mos($key) total l nf
+    if {$nf % $count} { error "$key: $nf fingers do not split into $count pieces" }
+    return [list [expr {double($total) / $count}] $l [expr {$nf / $count}]]
+}
+
+# Two fingers of the piece's size, every terminal on one net
+proc dummy {name type key net} {
+    lassign $::mos($key) total l nf
+    mos $name $type [expr {2.0 * $total / $nf}] $l 2 $net $net $net
+}
+
+# ONE CHANNEL
+# Everything of a TIA and its CMFB, drawn outward from the axis. The Q channel is the
+# same drawing mirrored (s = -1).
+proc channel {name sign ports} {
+    set ::half $name
+    set ::s $sign
+    set ::ports $ports
+    set ::row_u $::u_mixer
+
+    # MIXER SWITCHES
+    row $name.c1
+    cap rfp rfremoval INP VSS 1 8
+    mos sw_ap nmos {*}$::mos(sw) legp LO_A INP inward
+    mos sw_bn nmos {*}$::mos(sw) legn LO_B INP inward
+    mos sw_bp nmos {*}$::mos(sw) legp LO_B INN inward
+    mos sw_an nmos {*}$::mos(sw) legn LO_A INN inward
+    cap rfn rfremoval INN VSS 1 8
+    end_row n
+
+    # NMOS: SINKS, LOADS, DRIVERS, CMFB
+    row $name.c2
+    mos sinkp nmos {*}$::mos(tia.sink) INP VBN SP
+    mos drivep nmos {*}$::mos(tia.drive) AOP XP VSS
+    dummy loaddl nmos tia.load VSS
+    foreach {k side} {0 p 1 n 2 n 3 p} {
+        set drain [expr {$side eq "p" ? "XP" : "XN"}]
+        mos load$k nmos {*}[piece tia.load 2] $drain XG L[string toupper $side]
+    }
+    dummy loaddr nmos tia.load VSS
+    mos driven nmos {*}$::mos(tia.drive) AON XN VSS
+    mos sinkn nmos {*}$::mos(tia.sink) INN VBN SN
+    mos sinkref nmos {*}$::mos(tia.sinkref) VBN VBN SREF
+    mos cmref nmos {*}$::mos(cm.repref) CVBN CVBN RREF
+    mos cmsink nmos {*}$::mos(cm.repsink) SENSE CVBN RS
+    mos cmsdiode nmos {*}$::mos(cm.diode) SOUT SOUT VSS
+    mos cmrdiode nmos {*}$::mos(cm.diode) ROUT ROUT VSS
+    mos cmcopy nmos {*}$::mos(cm.copy) CMO SOUT VSS
+    end_row n
+
+    # INPUT PAIR
+    # Eight pieces a side, ABBA over BAAB, in the tail's own well.
+    foreach r {0 1 2 3} pattern {ABBA BAAB ABBA BAAB} {
+        row $name.c3$r
+        dummy indl$r pmos tia.in TAIL
+        foreach k {0 1 2 3} side [split $pattern ""] {
+            if {$side eq "A"} {
+                mos in$r$k pmos {*}[piece tia.in 8] XN INP TAIL
+            } else {
+                mos in$r$k pmos {*}[piece tia.in 8] XP INN TAIL
+            }
+        }
+        dummy indr$r pmos tia.in TAIL
+        end_row p TAIL
+    }
+
+    # PMOS: MIRRORS AND SOURCES
+    row $name.c4
+    dummy taildl pmos tia.tail VDD
+    mos tail0 pmos {*}[piece tia.tail 2] TAIL IBIAS VDD
+    mos bias0 pmos {*}[piece tia.bias 2] IBIAS IBIAS VDD
+    mos feed pmos {*}$::mos(tia.feed) VBN IBIAS VDD
+    mos bias1 pmos {*}[piece tia.bias 2] IBIAS IBIAS VDD
+    mos tail1 pmos {*}[piece tia.tail 2] TAIL IBIAS VDD
+    dummy taildr pmos tia.tail VDD
+    mos sourcep pmos {*}$::mos(tia.source) AOP CMC VDD
+    mos sourcen pmos {*}$::mos(tia.source) AON CMC VDD
+    dummy cmdl pmos cm.tail VDD
+    mos cmtail0 pmos {*}[piece cm.tail 2] CTAIL IBCM VDD
+    mos cmbias0 pmos {*}[piece cm.bias 2] IBCM IBCM VDD
+    mos cmfeed pmos {*}$::mos(cm.feed) CVBN IBCM VDD
+    mos cmbias1 pmos {*}[piece cm.bias 2] IBCM IBCM VDD
+    mos cmtail1 pmos {*}[piece cm.tail 2] CTAIL IBCM VDD
+    dummy cmdr pmos cm.tail VDD
+    mos cmout pmos {*}$::mos(cm.out) CMO CMO VDD
+    end_row p VDD
+
+    # CMFB PAIR
+    row $name.c5
+    dummy cmpdl pmos cm.pair CTAIL
+    foreach k {0 1 2 3} side {A B B A} {
+        if {$side eq "A"} {
+            mos cmpair$k pmos {*}[piece cm.pair 2] SOUT SENSE CTAIL
+        } else {
+            mos cmpair$k pmos {*}[piece cm.pair 2] ROUT VCMREF CTAIL
+        }
+    }
+    dummy cmpdr pmos cm.pair CTAIL
+    end_row p CTAIL
+
+    # RESISTORS
+    row $name.c6
+    chain refdeg tia.refdeg SREF VSS
+    chain sinkdegp tia.sinkdeg SP VSS
+    chain sinkdegn tia.sinkdeg SN VSS
+    chain loaddegp tia.loaddeg LP VSS
+    chain loaddegn tia.loaddeg LN VSS
+    chain sensep tia.sense XP XG
+    chain sensen tia.sense XN XG
+    chain nullp tia.null XP NULLP
+    chain nulln tia.null XN NULLN
+    chain rfp tia.rf OUTP INP
+    chain rfn tia.rf OUTN INN
+    chain cmrefdeg cm.refdeg RREF VSS
+    chain cmsensep cm.sense OUTP SENSE
+    chain cmsensen cm.sense OUTN SENSE
+    chain cmsinkdeg cm.sinkdeg RS VSS
+    declare $name.c6 {NULLP AOP NULLN AON}
+    end_row r
+
+    # CAPACITOR FIELD
+    # Feedback and Miller units alternate between the two sides; leads run inward under the field.
+    set units {}
+    for {set k 0} {$k < [lindex $::mim(tia.cf) 2]} {incr k} {
+        lappend units [list cfp$k tia.cf OUTP INP] [list cfn$k tia.cf OUTN INN]
+    }
+    for {set k 0} {$k < [lindex $::mim(tia.miller) 2]} {incr k} {
+        lappend units [list millerp$k tia.miller NULLP AOP] [list millern$k tia.miller NULLN AON]
+    }
+    set field_u [expr {$::row_u + 6.0}]
+    set ::channel $name.c6
+    foreach unit $units index [lsearch -all $units *] {
+        set column [expr {$index % $::cap_columns}]
+        set line [expr {$index / $::cap_columns}]
+        set ::cursor [expr {$::x_start + $column * 64.0}]
+        set ::row_u [expr {$field_u + $line * 72.0}]
+        lassign $unit unit_name key top bottom
+        cap $unit_name $key $top $bottom -1 [expr {8.0 + 3.0 * $line}]
+    }
+}
+
+# MIXER AXIS
+# The legs cross the axis as straight M4 lines from the I switches to the Q switches, and
+# are joined on the axis itself (legp on M3, legn on M5), so both channels see the same legs.
+proc axis {x_first_switch} {
+    set ::s 1
+    set ::half axis
+    lassign $::res(rs) w l
+    lassign $::mim(tank) cw cl
+    set pad [expr {$l / 2.0 + 0.28}]
+    set x [expr {$x_first_switch - 8.0}]
+
+    # series resistors, RF_P end and RF_N end up
+    set ::cursor [expr {$x - $w}]
+    lassign [place rsp rppd $::cursor [expr {-($l + 0.86) / 2.0}] [list w $w l $l bar 0 guard 0]] width
+    set xp [expr {$::cursor + $width / 2.0}]
+    set ::cursor [expr {$xp - 6.0 - $width / 2.0}]
+    place rsn rppd $::cursor [expr {-($l + 0.86) / 2.0}] [list w $w l $l bar 0 guard 0]
+    set xn [expr {$::cursor + $width / 2.0}]
+
+    stack $xp [expr {-$pad}] 2 3
+    rect metal3 [expr {$xp - 0.15}] [expr {-$pad}] [expr {$xp + 0.15}] 0
+    stack $xn [expr {-$pad}] 2 5
+    rect metal5 [expr {$xn - 0.2}] [expr {-$pad}] [expr {$xn + 0.2}] 0
+
+    # tank pair, mirrored plates
+    set x_tank [expr {$xn - 8.0}]
+    foreach name {ctankp ctankn} top {RF_P RF_N} {
+        set ::cursor [expr {$x_tank - $cw - 1.2}]
+        lassign [place $name cap_cmim $::cursor [expr {-($cl + 1.2) / 2.0}] [list w $cw l $cl wmax 80 lmax 80]] width height
+        set xc [expr {$::cursor + $width / 2.0}]
+        set edge [expr {$height / 2.0}]
+        set xt [expr {$top eq "RF_P" ? $xc + 2.5 : $xc - 2.5}]
+        set xb [expr {$top eq "RF_P" ? $xc - 2.5 : $xc + 2.5}]
+        rect metal6 [expr {$xt - 1.0}] 0 [expr {$xt + 1.0}] [expr {$top eq "RF_P" ? 11.0 : 8.0}]
+        rect metal5 [expr {$xb - 1.0}] [expr {$edge - 0.5}] [expr {$xb + 1.0}] [expr {$top eq "RF_P" ? 8.0 : 11.0}]
+        lappend rf_p [expr {$top eq "RF_P" ? $xt : $xb}]
+        lappend rf_n [expr {$top eq "RF_P" ? $xb : $xt}]
+        set x_tank [expr {$::cursor - 4.0}]
+    }
+
+    # RF_P on M4 at 10 um, RF_N on M2 at 7 um
+    foreach xt $rf_p {
+        if {$xt == [lindex $rf_p 0]} { stack $xt 10.0 4 6 } else { stack $xt 10.0 4 5 }
+    }
+    foreach xb $rf_n {
+        if {$xb == [lindex $rf_n 1]} { stack $xb 7.0 2 6 } else { stack $xb 7.0 2 5 }
+    }
+    set x_left [expr {min([lindex $rf_p 1], [lindex $rf_n 1]) - 2.0}]
+    stack $xp $pad 2 4
+    rect metal4 [expr {$xp - 0.2}] $pad [expr {$xp + 0.2}] 10.2
+    rect metal4 $x_left 9.8 [expr {$xp + 0.2}] 10.2
+    rect metal2 [expr {$xn - 0.2}] $pad [expr {$xn + 0.2}] 7.2
+    rect metal2 $x_left 6.8 [expr {$xn + 0.2}] 7.2
+    label_port RF_P $x_left 9.8 [expr {$x_left + 0.4}] 10.2 metal4
+    label_port RF_N $x_left 6.8 [expr {$x_left + 0.4}] 7.2 metal2
+
+    # legs
+    set ends {legp {} legn {}}
+    foreach entry $::inward {
+        lassign $entry net x u sign
+        rect metal4 [expr {$x - 0.15}] 0 [expr {$x + 0.15}] [expr {$sign * $u}]
+        square via3 $x [expr {$sign * $u}] 0.4
+        if {$net eq "legp"} { square via3 $x 0 0.4 } else { square via4 $x 0 0.4 }
+        dict lappend ends $net $x
+    }
+    set right_p [tcl::mathfunc::max {*}[dict get $ends legp]]
+    set right_n [tcl::mathfunc::max {*}[dict get $ends legn]]
+    rect metal3 [expr {$xp - 0.15}] -0.15 [expr {$right_p + 0.2}] 0.15
+    rect metal5 [expr {$xn - 0.2}] -0.2 [expr {$right_n + 0.2}] 0.2
+}
+
+proc label_port {name x1 y1 x2 y2 layer} {
+    rect $layer $x1 $y1 $x2 $y2
+    label $name c $layer
+    select area label
+    port make
+    select clear
+}
+
+# TRACKS, STUBS AND SPINES
+proc finish {} {
+    set extent [dict create]
+    foreach entry $::stubs {
+        lassign $entry channel net x u sign
+        set ut [dict get $::track_u $channel $net]
+        rect metal4 [expr {$x - 0.15}] [expr {$sign * $u}] [expr {$x + 0.15}] [expr {$sign * $ut}]
+        square via3 $x [expr {$sign * $u}] 0.4
+        square via3 $x [expr {$sign * $ut}] 0.4
+        dict lappend extent "$channel $net" $x
+    }
+
+    # a net in two channels of a half, or shared by the halves, gets a spine
+    foreach half {i q} sign {1 -1} {
+        set members [dict create]
+        dict for {channel nets} $::tracks {
+            if {![string match $half.* $channel]} continue
+            foreach net $nets { dict lappend members $net $channel }
+        }
+        set position [expr {$::x_start - 5.0}]
+        dict for {net channels} $members {
+            if {[llength $channels] < 2 && $net ni {VDD VSS VCMREF}} continue
+            set width [expr {$net in {VDD VSS} ? 4.0 : 0.4}]
+            set x [expr {$position - $width / 2.0}]
+            set position [expr {$position - $width - 1.0}]
+            set ends {}
+            foreach channel $channels {
+                set ut [dict get $::track_u $channel $net]
+                lappend ends $ut
+                dict lappend extent "$channel $net" $x
+                square via3 $x [expr {$sign * $ut}] [expr {min($width, 2.0)}]
+            }
+            set low [expr {$net in {VDD VSS VCMREF} ? 0 : [tcl::mathfunc::min {*}$ends]}]
+            set high [tcl::mathfunc::max {*}$ends]
+            rect metal4 [expr {$x - $width / 2.0}] [expr {$sign * $low}] [expr {$x + $width / 2.0}] [expr {$sign * ($high + 1.0)}]
+            if {$sign > 0 || $net ni {VDD VSS VCMREF}} {
+                if {![string match *.* $net]} {
+                    label_port $net [expr {$x - $width / 2.0}] [expr {$sign * $high}] [expr {$x + $width / 2.0}] \
+                        [expr {$sign * ($high + 1.0)}] metal4
+                }
+                lappend ::labelled $net
+            }
+        }
+    }
+
+    dict for {key xs} $extent {
+        lassign $key channel net
+        set sign [expr {[string match i.* $channel] ? 1 : -1}]
+        set ut [dict get $::track_u $channel $net]
+        set width [track_width $net]
+        set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.2}]
+        set x2 [expr {[tcl::mathfunc::max {*}$xs] + 0.2}]
+        rect metal3 $x1 [expr {$sign * $ut - $width / 2.0}] $x2 [expr {$sign * $ut + $width / 2.0}]
+        if {![string match *.* $net] && $net ni $::labelled} {
+            label_port $net $x1 [expr {$sign * $ut - 0.15}] [expr {$x1 + 0.4}] [expr {$sign * $ut + 0.15}] metal3
+            lappend ::labelled $net
+        }
+    }
+}
+
+# CELL
+set stubs {}
+set inward {}
+set tracks [dict create]
+set track_u [dict create]
+set labelled {}
+cellname rename (UNNAMED) kinrx_core
+load kinrx_core
+channel i 1 {OUTP BBI_P OUTN BBI_N AOP AI_P AON AI_N CMC CMI_I CMO CMI_O IBIAS IB_I IBCM IB_CMI \
+    LO_A LO_0 LO_B LO_180 legp legp legn legn}
+channel q -1 {OUTP BBQ_P OUTN BBQ_N AOP AQ_P AON AQ_N CMC CMQ_I CMO CMQ_O IBIAS IB_Q IBCM IB_CMQ \
+    LO_A LO_90 LO_B LO_270 legp legp legn legn}
+axis [expr {$x_start + [lindex $mim(rfremoval) 0] + 1.2 + $gap}]
+finish
+select top cell
+gds write kinrx_core
+quit -noprompt
