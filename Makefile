@@ -1,21 +1,32 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/kinrx.toml
+CONFIGS := signoff/kinrx.toml signoff/core.toml
+LAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: demo check test signoff setup mim clean
+.PHONY: demo check test signoff layout setup mim clean
 
 demo: setup
 	$(SIGNOFF) sim $(CONFIG) conversion --corner typ --samples 0
 
-check: test signoff
+check: test layout signoff
 
 test: setup
 	$(PYTHON) -m pytest -q tests
 
-signoff: setup
-	$(SIGNOFF) run $(CONFIG)
+signoff: setup layout
+	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
 	@echo "Open items (signoff/pending):"
 	@grep -Ev '^\s*(#|$$)' signoff/pending
+
+# Magic writes the GDS, which then gets the EXTBlock that Magic leaves out, and the PNG in doc/.
+layout:
+	rm -rf build/layout && mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/kinrx_core.tcl </dev/null >magic.log 2>&1
+	@test -s build/layout/kinrx_core.gds || { tail -20 build/layout/magic.log; echo "layout: no GDS written" >&2; exit 1; }
+	$(LAYOUT_PYTHON) layout/extblock.py build/layout/kinrx_core.gds
+	$(LAYOUT_PYTHON) layout/render.py build/layout/kinrx_core.gds doc/kinrx_core.png
 
 mim:
 	$(PYTHON) scripts/mim_total.py
