@@ -83,7 +83,7 @@ proc ustack {x u from to} { stack $x [y $u] $from $to }
 
 # Places a generated cell with its lower left corner (in the local frame) at x, u.
 proc place {name device x u params} {
-    box 0 0 0 0
+    box values 0 0 0 0
     magic::gencell sg13g2::$device $name {*}$params
     select cell $name
     lassign [box values] x1 y1 x2 y2
@@ -273,12 +273,13 @@ proc channel {name sign ports} {
 
     # MIXER SWITCHES
     row $name.c1
-    cap rfp rfremoval INP VSS 1 8
+    for {set k 0} {$k < [lindex $::mim(rfremoval) 2]} {incr k} { cap rfp$k rfremoval INP VSS 1 8 }
+    set ::first_switch $::cursor
     mos sw_ap nmos {*}$::mos(sw) legp LO_A INP inward
     mos sw_bn nmos {*}$::mos(sw) legn LO_B INP inward
     mos sw_bp nmos {*}$::mos(sw) legp LO_B INN inward
     mos sw_an nmos {*}$::mos(sw) legn LO_A INN inward
-    cap rfn rfremoval INN VSS 1 8
+    for {set k 0} {$k < [lindex $::mim(rfremoval) 2]} {incr k} { cap rfn$k rfremoval INN VSS 1 8 }
     end_row n
 
     # NMOS: SINKS, LOADS, DRIVERS, CMFB
@@ -543,7 +544,7 @@ channel i 1 {OUTP BBI_P OUTN BBI_N AOP AI_P AON AI_N CMC CMI_I CMO CMI_O IBIAS I
     LO_A LO_0 LO_B LO_180 legp legp legn legn}
 channel q -1 {OUTP BBQ_P OUTN BBQ_N AOP AQ_P AON AQ_N CMC CMQ_I CMO CMQ_O IBIAS IB_Q IBCM IB_CMQ \
     LO_A LO_90 LO_B LO_270 legp legp legn legn}
-axis [expr {$x_start + [lindex $mim(rfremoval) 0] + 1.2 + $gap}]
+axis $first_switch
 finish
 select top cell
 gds write kinrx_core
