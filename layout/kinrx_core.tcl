@@ -82,7 +82,10 @@ proc urect {layer x1 u1 x2 u2} { rect $layer $x1 [y $u1] $x2 [y $u2] }
 proc ustack {x u from to} { stack $x [y $u] $from $to }
 
 # Places a generated cell with its lower left corner (in the local frame) at x, u.
+# A second gencell under a name in use would redraw the first instance.
 proc place {name device x u params} {
+    if {[info exists ::placed($name)]} { error "$name is placed twice" }
+    set ::placed($name) 1
     box values 0 0 0 0
     magic::gencell sg13g2::$device $name {*}$params
     select cell $name
@@ -273,13 +276,13 @@ proc channel {name sign ports} {
 
     # MIXER SWITCHES
     row $name.c1
-    for {set k 0} {$k < [lindex $::mim(rfremoval) 2]} {incr k} { cap rfp$k rfremoval INP VSS 1 8 }
+    for {set k 0} {$k < [lindex $::mim(rfremoval) 2]} {incr k} { cap rfremovalp$k rfremoval INP VSS 1 8 }
     set ::first_switch $::cursor
     mos sw_ap nmos {*}$::mos(sw) legp LO_A INP inward
     mos sw_bn nmos {*}$::mos(sw) legn LO_B INP inward
     mos sw_bp nmos {*}$::mos(sw) legp LO_B INN inward
     mos sw_an nmos {*}$::mos(sw) legn LO_A INN inward
-    for {set k 0} {$k < [lindex $::mim(rfremoval) 2]} {incr k} { cap rfn$k rfremoval INN VSS 1 8 }
+    for {set k 0} {$k < [lindex $::mim(rfremoval) 2]} {incr k} { cap rfremovaln$k rfremoval INN VSS 1 8 }
     end_row n
 
     # NMOS: SINKS, LOADS, DRIVERS, CMFB
