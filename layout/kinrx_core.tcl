@@ -105,13 +105,18 @@ proc net {name} {
     return "$::half.$name"
 }
 
-proc stub {name x u {channel ""}} {
-    if {$channel eq ""} { set channel $::channel }
-    set net [net $name]
-    lappend ::stubs [list $channel $net $x $u $::s]
-    if {![dict exists $::tracks $channel] || $net ni [dict get $::tracks $channel]} {
-        dict lappend ::tracks $channel $net
+proc declare {channel names} {
+    foreach name $names {
+        set net [net $name]
+        if {![dict exists $::tracks $channel] || $net ni [dict get $::tracks $channel]} {
+            dict lappend ::tracks $channel $net
+        }
     }
+}
+
+proc stub {name x u} {
+    lappend ::stubs [list $::channel [net $name] $x $u $::s]
+    declare $::channel [list $name]
 }
 
 proc track_width {net} {
@@ -234,22 +239,13 @@ proc row {channel} {
 proc end_row {kind {well ""}} {
     set right [expr {$::cursor - $::gap + 1.0}]
     if {$kind eq "n"} {
-        tie psubdiffcont VSS [expr {$::x_start}] $right
+        tie psubdiffcont VSS $::x_start $right
     } elseif {$kind eq "p"} {
-        tie nsubdiffcont $well [expr {$::x_start}] $right
+        tie nsubdiffcont $well $::x_start $right
         urect nwell [expr {$::x_start - 3.0}] [expr {$::row_u - 2.5}] [expr {$right + 1.0}] \
             [expr {$::row_u + $::row_height + 0.8}]
     }
     set ::row_u [open_channel $::channel [expr {$::row_u + $::row_height}]]
-}
-
-proc declare {channel names} {
-    foreach name $names {
-        set net [net $name]
-        if {![dict exists $::tracks $channel] || $net ni [dict get $::tracks $channel]} {
-            dict lappend ::tracks $channel $net
-        }
-    }
 }
 
 # Splits a MOS of the table into equal pieces.
