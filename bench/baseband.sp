@@ -15,9 +15,6 @@ ac lin 1 2.44g 2.44g
 let r_term_ohm = 1/real(1/v(tp,tn))
 print r_term_ohm
 alter rterm = $&r_term_ohm
-let r_series_ohm = @n.xcore.xmix.xrsp.nr1[r_dc] + @n.xcore.xmix.xrsn.nr1[r_dc]
-let r_switch_ohm = r_term_ohm + r_series_ohm
-print r_switch_ohm
 ac dec 50 10k 100meg
 wrdata high.txt v(bbi_p,bbi_n)
 alter vrange dc=0

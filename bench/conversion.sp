@@ -24,8 +24,6 @@ iinjqn xdut.xcore.ifq_n 0 dc 0 ac 1
 * The LO starts low, so the switches are off for the .ac, as the method asks.
 ac dec 20 100k 10meg
 wrdata zt.txt v(bbi_p,bbi_n) v(bbq_p,bbq_n) v(xdut.xcore.ifi_p,xdut.xcore.ifi_n)
-let rf_cap_f = @c.xdut.xcore.xmix.xcifip.c1[capacitance]
-print rf_cap_f
 save v(bbi_p) v(bbi_n) v(bbq_p) v(bbq_n) v(emf_p) v(emf_n)
 tran 10p 300n
 wrdata tran.txt v(bbi_p,bbi_n) v(bbq_p,bbq_n) v(emf_p,emf_n)

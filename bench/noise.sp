@@ -21,15 +21,34 @@ iinjip 0 xdut.xcore.ifi_p dc 0 ac 1
 iinjin xdut.xcore.ifi_n 0 dc 0 ac 1
 iinjqp 0 xdut.xcore.ifq_p dc 0 ac 1
 iinjqn xdut.xcore.ifq_n 0 dc 0 ac 1
+irsp 0 xdut.xcore.legp dc 0 ac 0
+irsn xdut.xcore.legn 0 dc 0 ac 0
 
 .control
 ac lin 1 2.44g 2.44g
 let r_term_ohm = 1/real(1/v(tp,tn))
 print r_term_ohm
 alter rterm = $&r_term_ohm
-let r_series_ohm = @n.xcore.xmix.xrsp.nr1[r_dc] + @n.xcore.xmix.xrsn.nr1[r_dc]
-let r_switch_ohm = r_term_ohm + r_series_ohm
+set r_term_value = $&r_term_ohm
+
+* Both series resistors of the receiver, all switches off at the LO's start: a unit current
+* through the legs and the secondary alone
+alter iinjip acmag=0
+alter iinjin acmag=0
+alter iinjqp acmag=0
+alter iinjqn acmag=0
+alter irsp acmag=1
+alter irsn acmag=1
+ac lin 1 100k 100k
+let r_switch_ohm = $r_term_value + real(v(xdut.xcore.legp,xdut.xcore.legn) - v(xdut.rf_p,xdut.rf_n))
 print r_switch_ohm
+alter irsp acmag=0
+alter irsn acmag=0
+alter iinjip acmag=1
+alter iinjin acmag=1
+alter iinjqp acmag=1
+alter iinjqn acmag=1
+
 noise v(bbi_p,bbi_n) inoise dec 50 5k 1meg
 setplot noise1
 wrdata noise.txt onoise_spectrum

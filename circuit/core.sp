@@ -6,7 +6,8 @@
 .subckt kinrx_core RF_P RF_N LO_0 LO_90 LO_180 LO_270 BBI_P BBI_N BBQ_P BBQ_N AI_P AI_N AQ_P AQ_N
 + CMI_O CMI_I CMQ_O CMQ_I IB_I IB_Q IB_CMI IB_CMQ VCMREF VDD VSS
 
-xmix RF_P RF_N LO_0 LO_90 LO_180 LO_270 ifi_p ifi_n ifq_p ifq_n VSS mixer
+* The legs are core nets, so benches reach them by one name on the schematic and the extracted core.
+xmix RF_P RF_N LO_0 LO_90 LO_180 LO_270 ifi_p ifi_n ifq_p ifq_n legp legn VSS mixer
 
 * I CHANNEL
 xtiai ifi_p ifi_n AI_P AI_N BBI_P BBI_N CMI_I IB_I VDD VSS tia

@@ -3,7 +3,6 @@ import math
 import pytest
 
 from kinrx.gain import conversion_gain, db
-from kinrx.post.conversion import rf_share
 from kinrx.wave import MeasurementError
 
 
@@ -23,8 +22,3 @@ def test_gain_needs_every_input():
     with pytest.raises(MeasurementError):
         db(0.0)
 
-
-def test_rf_share_of_a_known_capacitor():
-    # 3 pF at 10 MHz is 5.305 kohm, so 5.305 kV across it would take the whole unit current
-    assert rf_share(5305.16, 3e-12, 10e6) == pytest.approx(1.0, rel=1e-4)
-    assert rf_share(265.26, 3e-12, 10e6) == pytest.approx(0.05, rel=1e-3)

@@ -1,12 +1,11 @@
 """Gain and I/Q balance of the conversion bench."""
 
-import math
 import os
 from pathlib import Path
 
 from ..gain import conversion_gain, db
 from ..tone import fit, quadrature
-from ..wave import at, logged, read, report
+from ..wave import at, read, report
 
 FLO, FIF = 2.44e9, 10e6
 START, STOP = 100e-9, 300e-9
@@ -24,11 +23,6 @@ def channels(folder, transient="tran.txt", impedance="zt.txt"):
     return tones, gains, (frequency, zt)
 
 
-def rf_share(node_volts, capacitance, frequency):
-    """Share of a unit current injected at a virtual ground that its RF-removal capacitor takes."""
-    return 2 * math.pi * frequency * capacitance * node_volts
-
-
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     tones, gains, (frequency, zt) = channels(folder)
@@ -39,9 +33,6 @@ def main():
     report("iq_gain_db", imbalance)
     report("zt_100k_kohm", abs(at(frequency, zt["i"], 100e3)) / 1e3)
     report("zt_10meg_kohm", abs(at(frequency, zt["i"], FIF)) / 1e3)
-    # Each virtual ground takes a unit current in the .ac; its RF-removal MIM takes omega C V of it.
-    capacitance = logged(folder / "run.log", "rf_cap_f")
-    report("rf_cap_share_pct", 100 * rf_share(abs(at(frequency, zt["vg"], FIF)) / 2, capacitance, FIF))
 
 
 if __name__ == "__main__":
