@@ -16,25 +16,25 @@ xreprefdeg3 RREF2 RREF3 VSS rppd w=1u l=28u b=0
 xreprefdeg4 RREF3 VSS VSS rppd w=1u l=28u b=0
 
 * SENSE AND LIFT
-* The replica sink holds SENSE 5 uA times 40 kohm below the output common
+* The replica sink holds SENSE 5 uA times 30 kohm below the output common
 * mode, which is the 20 uA input sink current times Rf. Each leg is eight Rf
 * units and the sink is a quarter of an input sink, so the lift tracks.
-xsensep1 OUTP SP1 VSS rppd w=1u l=38.7u b=0
-xsensep2 SP1 SP2 VSS rppd w=1u l=38.7u b=0
-xsensep3 SP2 SP3 VSS rppd w=1u l=38.7u b=0
-xsensep4 SP3 SP4 VSS rppd w=1u l=38.7u b=0
-xsensep5 SP4 SP5 VSS rppd w=1u l=38.7u b=0
-xsensep6 SP5 SP6 VSS rppd w=1u l=38.7u b=0
-xsensep7 SP6 SP7 VSS rppd w=1u l=38.7u b=0
-xsensep8 SP7 SENSE VSS rppd w=1u l=38.7u b=0
-xsensen1 OUTN SN1 VSS rppd w=1u l=38.7u b=0
-xsensen2 SN1 SN2 VSS rppd w=1u l=38.7u b=0
-xsensen3 SN2 SN3 VSS rppd w=1u l=38.7u b=0
-xsensen4 SN3 SN4 VSS rppd w=1u l=38.7u b=0
-xsensen5 SN4 SN5 VSS rppd w=1u l=38.7u b=0
-xsensen6 SN5 SN6 VSS rppd w=1u l=38.7u b=0
-xsensen7 SN6 SN7 VSS rppd w=1u l=38.7u b=0
-xsensen8 SN7 SENSE VSS rppd w=1u l=38.7u b=0
+xsensep1 OUTP SP1 VSS rppd w=1u l=29u b=0
+xsensep2 SP1 SP2 VSS rppd w=1u l=29u b=0
+xsensep3 SP2 SP3 VSS rppd w=1u l=29u b=0
+xsensep4 SP3 SP4 VSS rppd w=1u l=29u b=0
+xsensep5 SP4 SP5 VSS rppd w=1u l=29u b=0
+xsensep6 SP5 SP6 VSS rppd w=1u l=29u b=0
+xsensep7 SP6 SP7 VSS rppd w=1u l=29u b=0
+xsensep8 SP7 SENSE VSS rppd w=1u l=29u b=0
+xsensen1 OUTN SN1 VSS rppd w=1u l=29u b=0
+xsensen2 SN1 SN2 VSS rppd w=1u l=29u b=0
+xsensen3 SN2 SN3 VSS rppd w=1u l=29u b=0
+xsensen4 SN3 SN4 VSS rppd w=1u l=29u b=0
+xsensen5 SN4 SN5 VSS rppd w=1u l=29u b=0
+xsensen6 SN5 SN6 VSS rppd w=1u l=29u b=0
+xsensen7 SN6 SN7 VSS rppd w=1u l=29u b=0
+xsensen8 SN7 SENSE VSS rppd w=1u l=29u b=0
 * a quarter of a TIA input sink with four times its degeneration, 5 uA
 xrepsink SENSE VBN RS VSS sg13_lv_nmos w=20u l=2u ng=2
 xrepsinkdeg1 RS RS1 VSS rppd w=1u l=28u b=0

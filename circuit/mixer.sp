@@ -8,9 +8,10 @@ xctankp RF_P RF_N cap_cmim w=9.25u l=9.25u
 xctankn RF_N RF_P cap_cmim w=9.25u l=9.25u
 
 * SERIES RESISTORS
-* 1.3 kohm, 2 um wide for leg matching
-xrsp RF_P legp VSS rppd w=2u l=9.8u b=0
-xrsn RF_N legn VSS rppd w=2u l=9.8u b=0
+* 655 ohm, half the first cut, because the series resistors set the passive noise.
+* 2 um wide for leg matching
+xrsp RF_P legp VSS rppd w=2u l=4.8u b=0
+xrsn RF_N legn VSS rppd w=2u l=4.8u b=0
 
 * I SWITCHES
 * 48 um keeps ron below 65 ohm at ss and 1.08 V with the source at VCMREF (0.23 V cold, 0.35 V hot)
