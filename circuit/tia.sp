@@ -70,7 +70,7 @@ xmillern2 NULLN AON cap_cmim w=58u l=58u
 
 * FEEDBACK NETWORK
 * Current into INP lowers OUTP and raises OUTN.
-* Rf 7.5 kohm keeps the gain near 17 dB with the 655 ohm series resistors
+* Rf 7.5 kohm sets the gain near 18.5 dB with the 655 ohm series resistors
 xrfp OUTP INP VSS rppd w=1u l=29u b=0
 xrfn OUTN INN VSS rppd w=1u l=29u b=0
 * Cf 28 pF in four units, sized for the closed-loop corner
@@ -86,7 +86,7 @@ xcfn4 OUTN INN cap_cmim w=68.3u l=68.3u
 * INPUT DAMPING
 * 500 ohm and 15 pF across the inputs take the peak out of the input impedance
 * near 10 MHz, where the loop crosses over. This raises the 10 MHz current from
-* the mixer by about 2 dB at ss, 85 C. The capacitor keeps its noise out of the band.
+* the mixer by about 1.8 dB at ss, 85 C. The capacitor keeps its noise out of the band.
 xdampp INP DP VSS rppd w=2u l=1.7u b=0
 xdampn INN DN VSS rppd w=2u l=1.7u b=0
 * 15 pF in four units, alternated to balance the bottom plate
