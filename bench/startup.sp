@@ -4,12 +4,12 @@ kinrx bias start-up with the outputs forced to VDD until enable, both VDD ramps,
 .option method=gear reltol=1e-4
 .model force sw vt=0.5 vh=0.1 ron=200 roff=1e12
 
-* Bias, control and core with the LO held low; the I reference current flows from IB_CORE to IB_BIAS.
+* Bias, control and core with the LO held low. Both TIA outputs of the bias feed IB_CORE, the first through IB_BIAS and the meter.
 .subckt rx_start VDD EN HOLD BBI_P BBI_N BBQ_P BBQ_N VCMREF IB_CORE IB_BIAS
 xctrl EN VDD bias_en bias_enb att_on VDD 0 ctrl
-xbias bias_en bias_enb IB_BIAS ib_q ib_cmi ib_cmq VCMREF VDD 0 bias
+xbias bias_en bias_enb IB_BIAS IB_CORE ib_cmi ib_cmq VCMREF VDD 0 bias
 xcore rf_p rf_n 0 0 0 0 BBI_P BBI_N BBQ_P BBQ_N BBI_P BBI_N BBQ_P BBQ_N
-+ cmi cmi cmq cmq IB_CORE ib_q ib_cmi ib_cmq VCMREF VDD 0 kinrx_core
++ cmi cmi cmq cmq IB_CORE ib_cmi ib_cmq VCMREF VDD 0 kinrx_core
 xatt rf_p rf_n att_on 0 atten
 xload BBI_P BBI_N BBQ_P BBQ_N bb_load
 * Outputs held at VDD until release

@@ -2,10 +2,14 @@
 .subckt tia INP INN AOP AON OUTP OUTN CMC IBIAS VDD VSS
 
 * BIAS
-* two 5 uA units take the 10 uA bias current
-xbias IBIAS IBIAS VDD VDD sg13_lv_pmos w=4u l=1u ng=2
-* one 5 uA unit feeds the sink reference
-xsinkfeed VBN IBIAS VDD VDD sg13_lv_pmos w=2u l=1u ng=1
+* IBIAS is shared by the I and Q amplifiers, so this diode and its twin in
+* the other channel form one reference for both tails. Separate references
+* let the two loops cross over at different frequencies under mismatch.
+* Units are 2u/2u, long for matching.
+* four 2.5 uA units take this channel's 10 uA share
+xbias IBIAS IBIAS VDD VDD sg13_lv_pmos w=8u l=2u ng=4
+* two units feed the sink reference
+xsinkfeed VBN IBIAS VDD VDD sg13_lv_pmos w=4u l=2u ng=2
 * a quarter of an input sink, four times its degeneration
 xsinkref VBN VBN SREF VSS sg13_lv_nmos w=20u l=2u ng=2
 xsinkrefdeg1 SREF SREF1 VSS rppd w=1u l=28u b=0
@@ -23,8 +27,9 @@ xsinkn INN VBN SN VSS sg13_lv_nmos w=80u l=2u ng=8
 xsinkdegn SN VSS VSS rppd w=1u l=28u b=0
 
 * FIRST STAGE
-* 36 units, 180 uA, because the pair thermal noise sets the floor
-xtail TAIL IBIAS VDD VDD sg13_lv_pmos w=72u l=1u ng=36
+* 72 units, 180 uA, because the pair thermal noise sets the floor; 288 um2
+* of gate holds the I and Q tails to 0.2 % (one sigma) of each other
+xtail TAIL IBIAS VDD VDD sg13_lv_pmos w=144u l=2u ng=72
 * weak inversion at 90 uA, 4800 um2 of gate per side for 1/f
 xinp XN INP TAIL TAIL sg13_lv_pmos w=4000u l=1.2u ng=400
 xinn XP INN TAIL TAIL sg13_lv_pmos w=4000u l=1.2u ng=400

@@ -7,7 +7,7 @@ ven en 0 {vdd}
 vrange range 0 {vdd}
 xlo lo_0 lo_90 lo_180 lo_270 lo_held
 xctrl en range bias_en bias_enb att_on vdd 0 ctrl
-xbias bias_en bias_enb ib_i ib_q ib_cmi ib_cmq vcmref vdd 0 bias
+xbias bias_en bias_enb ib_tia ib_tia ib_cmi ib_cmq vcmref vdd 0 bias
 xatt rf_p rf_n att_on 0 atten
 rterm rf_p rf_n 680
 xload bbi_p bbi_n bbq_p bbq_n bb_load

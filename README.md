@@ -91,9 +91,9 @@ pytest. Only a run whose last line is `SIGNOFF PASS` is signed off. While rows s
 | kinrx | ANT_P ANT_N LO_0 LO_90 LO_180 LO_270 RANGE EN BBI_P BBI_N BBQ_P BBQ_N VDD VSS | top level, joins the loop port pairs |
 | xfmr | ANT_P ANT_N RF_P RF_N | lumped transformer, outside the drawn core |
 | atten | RF_P RF_N ATT_ON VSS | 2 x 73 ohm rppd with a 320 um NMOS switch, across the tank |
-| kinrx_core | RF_P RF_N LO_0 LO_90 LO_180 LO_270 BBI_P BBI_N BBQ_P BBQ_N AI_P AI_N AQ_P AQ_N CMI_O CMI_I CMQ_O CMQ_I IB_I IB_Q IB_CMI IB_CMQ VCMREF VDD VSS | mixer, two TIAs, two CMFB amplifiers, estimated wire loads |
+| kinrx_core | RF_P RF_N LO_0 LO_90 LO_180 LO_270 BBI_P BBI_N BBQ_P BBQ_N AI_P AI_N AQ_P AQ_N CMI_O CMI_I CMQ_O CMQ_I IB_TIA IB_CMI IB_CMQ VCMREF VDD VSS | mixer, two TIAs sharing one tail reference (IB_TIA, 20 uA), two CMFB amplifiers, estimated wire loads |
 | mixer | RF_P RF_N LO_0 LO_90 LO_180 LO_270 IFI_P IFI_N IFQ_P IFQ_N VSS | tank MIM, 1.3 kohm rppd per leg, eight 48 um NMOS switches, 3 pF on each IF node |
 | tia | INP INN AOP AON OUTP OUTN CMC IBIAS VDD VSS | PMOS pair at 180 uA with degenerated NMOS loads, NMOS second stage, Miller compensation, Rf 10 kohm, Cf 21 pF, degenerated 20 uA input sinks |
 | cmfb | OUTP OUTN VCMREF CMC IBIAS VDD VSS | resistive sense with a replica sink, so the outputs sit at VCMREF plus the input-sink lift |
-| bias | BIAS_EN BIAS_ENB IB_I IB_Q IB_CMI IB_CMQ VCMREF VDD VSS | constant-gm beta multiplier with start-up, four 10 uA outputs, VCMREF |
+| bias | BIAS_EN BIAS_ENB IB_I IB_Q IB_CMI IB_CMQ VCMREF VDD VSS | constant-gm beta multiplier with start-up, four 10 uA outputs (IB_I and IB_Q are joined to feed IB_TIA), VCMREF |
 | ctrl | EN RANGE BIAS_EN BIAS_ENB ATT_ON VDD VSS | kit standard cells: BIAS_EN = EN, BIAS_ENB = not EN, ATT_ON = EN and not RANGE |
