@@ -36,9 +36,9 @@ xinn XP INN TAIL TAIL sg13_lv_pmos w=4000u l=1.2u ng=400
 * wide for a low Vgs, which leaves room for the degeneration
 xloadp XP XG LP VSS sg13_lv_nmos w=384u l=2u ng=48
 xloadn XN XG LN VSS sg13_lv_nmos w=384u l=2u ng=48
-* 1.5 kohm, 0.13 V at 90 uA
-xloaddegp LP VSS VSS rppd w=1u l=5.8u b=0
-xloaddegn LN VSS VSS rppd w=1u l=5.8u b=0
+* 1.5 kohm, 0.13 V at 90 uA; 93 um2 each, because their mismatch sets the I/Q phase at 10 MHz
+xloaddegp LP VSS VSS rppd w=4u l=23.2u b=0
+xloaddegn LN VSS VSS rppd w=4u l=23.2u b=0
 
 * FIRST STAGE COMMON MODE
 * The load gates sense XP and XN through 200 kohm per side. This holds the
@@ -56,9 +56,10 @@ xsensen4 XN3 XG VSS rppd w=0.5u l=96u b=0
 * The drivers do not mirror the loads, because their gates sit a degeneration
 * drop above the load Vgs. They are sized for 42 uA at that level, which keeps
 * the cmfb amplifier balanced (a 64 uA output source). The current follows the
-* bias within 15 % over the corners.
-xdrivep AOP XP VSS VSS sg13_lv_nmos w=17u l=2u ng=4
-xdriven AON XN VSS VSS sg13_lv_nmos w=17u l=2u ng=4
+* bias within 15 % over the corners. L = 4 um and 136 um2 of gate hold the I and
+* Q second stages together, since their gm sets the phase at 10 MHz.
+xdrivep AOP XP VSS VSS sg13_lv_nmos w=34u l=4u ng=8
+xdriven AON XN VSS VSS sg13_lv_nmos w=34u l=4u ng=8
 * twelve units of the cmfb output diode, long for low 1/f
 xsourcep AOP CMC VDD VDD sg13_lv_pmos w=96u l=2u ng=12
 xsourcen AON CMC VDD VDD sg13_lv_pmos w=96u l=2u ng=12
