@@ -3,14 +3,14 @@
 # series. MIM: width, length, units in parallel.
 array set mos {
     sw          {48 0.13 12}
-    tia.bias    {4 1 2}
-    tia.feed    {2 1 1}
-    tia.tail    {72 1 36}
+    tia.bias    {8 2 4}
+    tia.feed    {4 2 2}
+    tia.tail    {144 2 72}
     tia.sinkref {20 2 2}
     tia.sink    {80 2 8}
     tia.in      {4000 1.2 400}
     tia.load    {384 2 48}
-    tia.drive   {17 2 4}
+    tia.drive   {34 4 8}
     tia.source  {96 2 12}
     cm.bias     {4 1 2}
     cm.tail     {4 1 2}
@@ -23,24 +23,26 @@ array set mos {
     cm.out      {8 2 1}
 }
 array set res {
-    rs          {2 9.8 1}
+    rs          {2 4.8 1}
     tia.refdeg  {1 28 4}
     tia.sinkdeg {1 28 1}
-    tia.loaddeg {1 5.8 1}
+    tia.loaddeg {4 23.2 1}
     tia.sense   {0.5 96 4}
     tia.null    {1 21 1}
-    tia.rf      {1 38.7 1}
+    tia.rf      {1 29 1}
+    tia.damp    {2 1.7 1}
     cm.refdeg   {1 28 4}
-    cm.sense    {1 38.7 8}
+    cm.sense    {1 29 8}
     cm.sinkdeg  {1 28 4}
 }
 array set mim {
     tank        {9.25 9.25 1}
     rfremoval   {44.7 44.7 1}
     tia.miller  {58 58 2}
-    tia.cf      {59 59 4}
+    tia.cf      {68.3 68.3 4}
+    tia.damp    {50 50 4}
 }
-set cap_columns 6                 ;# MIM units in a row of the capacitor field
+set cap_columns 5                 ;# MIM units in a row of the capacitor field
 
 # FLOORPLAN
 set gap 2.5                       ;# between devices in a row
@@ -48,6 +50,7 @@ set track_pitch 0.9
 set power_width 2.0
 set x_start 0.0                   ;# left edge of the device rows
 set u_mixer 14.0                  ;# switch row, from the axis
+set axis_nets {VDD VSS VCMREF IB_TIA} ;# spines of both halves meet on the axis
 
 # DRAWING
 proc snap {v} { return [expr {round($v * 200.0) / 200.0}] }
@@ -114,8 +117,8 @@ proc declare {channel names} {
     }
 }
 
-proc stub {name x u} {
-    lappend ::stubs [list $::channel [net $name] $x $u $::s]
+proc stub {name x u {layer metal4}} {
+    lappend ::stubs [list $::channel [net $name] $x $u $::s $layer]
     declare $::channel [list $name]
 }
 
@@ -202,7 +205,9 @@ proc chain {name key a b} {
 }
 
 # MIM unit with its plates led out on the side facing its channel (side +1 outward, -1 inward).
-proc cap {name key top bottom side offset} {
+# Leads on metal2 pass under the resistor row's metal4 stubs where both reach the channel.
+proc cap {name key top bottom side offset {lead metal4}} {
+    set from [expr {$lead eq "metal4" ? 3 : 2}]
     lassign $::mim($key) w l
     lassign [place $::half.$name cap_cmim $::cursor $::row_u [list w $w l $l wmax 80 lmax 80]] width height
     set xc [expr {$::cursor + $width / 2.0}]
@@ -211,11 +216,11 @@ proc cap {name key top bottom side offset} {
     set xb [expr {$xc - $offset}]
     set xt [expr {$xc + $offset}]
     urect metal5 [expr {$xb - 1.0}] [expr {$edge - $side * 0.5}] [expr {$xb + 1.0}] [expr {$edge + $side * 3.0}]
-    ustack $xb [expr {$edge + $side * 2.0}] 3 5
+    ustack $xb [expr {$edge + $side * 2.0}] $from 5
     urect metal6 [expr {$xt - 1.0}] $uc [expr {$xt + 1.0}] [expr {$edge + $side * 6.0}]
-    ustack $xt [expr {$edge + $side * 5.0}] 3 6
-    stub $bottom $xb [expr {$edge + $side * 2.0}]
-    stub $top $xt [expr {$edge + $side * 5.0}]
+    ustack $xt [expr {$edge + $side * 5.0}] $from 6
+    stub $bottom $xb [expr {$edge + $side * 2.0}] $lead
+    stub $top $xt [expr {$edge + $side * 5.0}] $lead
     advance $width $height
 }
 
@@ -238,6 +243,7 @@ proc row {channel} {
 # Closes a row: ties, wells, then the channel above it.
 proc end_row {kind {well ""}} {
     set right [expr {$::cursor - $::gap + 1.0}]
+    set ::widest [expr {max($::widest, $right)}]
     if {$kind eq "n"} {
         tie psubdiffcont VSS $::x_start $right
     } elseif {$kind eq "p"} {
@@ -279,9 +285,15 @@ proc channel {name sign ports} {
     mos sw_bp nmos {*}$::mos(sw) legp LO_B INN inward
     mos sw_an nmos {*}$::mos(sw) legn LO_A INN inward
     for {set k 0} {$k < [lindex $::mim(rfremoval) 2]} {incr k} { cap rfremovaln$k rfremoval INN VSS 1 8 }
+    mos sinkref nmos {*}$::mos(tia.sinkref) VBN VBN SREF
+    mos cmref nmos {*}$::mos(cm.repref) CVBN CVBN RREF
+    mos cmsink nmos {*}$::mos(cm.repsink) SENSE CVBN RS
+    mos cmsdiode nmos {*}$::mos(cm.diode) SOUT SOUT VSS
+    mos cmrdiode nmos {*}$::mos(cm.diode) ROUT ROUT VSS
+    mos cmcopy nmos {*}$::mos(cm.copy) CMO SOUT VSS
     end_row n
 
-    # NMOS: SINKS, LOADS, DRIVERS, CMFB
+    # NMOS: SINKS, LOADS, DRIVERS
     row $name.c2
     mos sinkp nmos {*}$::mos(tia.sink) INP VBN SP
     mos drivep nmos {*}$::mos(tia.drive) AOP XP VSS
@@ -293,12 +305,6 @@ proc channel {name sign ports} {
     dummy loaddr nmos tia.load VSS
     mos driven nmos {*}$::mos(tia.drive) AON XN VSS
     mos sinkn nmos {*}$::mos(tia.sink) INN VBN SN
-    mos sinkref nmos {*}$::mos(tia.sinkref) VBN VBN SREF
-    mos cmref nmos {*}$::mos(cm.repref) CVBN CVBN RREF
-    mos cmsink nmos {*}$::mos(cm.repsink) SENSE CVBN RS
-    mos cmsdiode nmos {*}$::mos(cm.diode) SOUT SOUT VSS
-    mos cmrdiode nmos {*}$::mos(cm.diode) ROUT ROUT VSS
-    mos cmcopy nmos {*}$::mos(cm.copy) CMO SOUT VSS
     end_row n
 
     # INPUT PAIR
@@ -351,6 +357,22 @@ proc channel {name sign ports} {
     dummy cmpdr pmos cm.pair CTAIL
     end_row p CTAIL
 
+    # CAPACITOR UNITS
+    # Units of a kind alternate between the two sides. Pairs go beside the resistors while the
+    # row stays within the widest row, and the rest fill a field beyond, centred on one pitch
+    # so that each line of leads keeps its own offset.
+    set units {}
+    for {set k 0} {$k < [lindex $::mim(tia.cf) 2]} {incr k} {
+        lappend units [list cfp$k tia.cf OUTP INP] [list cfn$k tia.cf OUTN INN]
+    }
+    for {set k 0} {$k < [lindex $::mim(tia.miller) 2]} {incr k} {
+        lappend units [list millerp$k tia.miller NULLP AOP] [list millern$k tia.miller NULLN AON]
+    }
+    for {set k 0} {$k < [lindex $::mim(tia.damp) 2]} {incr k} {
+        if {$k % 2} { lappend units [list cdamp$k tia.damp DN DP] } else { lappend units [list cdamp$k tia.damp DP DN] }
+    }
+    set size [tcl::mathfunc::max {*}[lmap key [array names ::mim tia.*] {lindex $::mim($key) 0}]]
+
     # RESISTORS
     row $name.c6
     chain refdeg tia.refdeg SREF VSS
@@ -364,31 +386,30 @@ proc channel {name sign ports} {
     chain nulln tia.null XN NULLN
     chain rfp tia.rf OUTP INP
     chain rfn tia.rf OUTN INN
+    chain dampp tia.damp INP DP
+    chain dampn tia.damp INN DN
     chain cmrefdeg cm.refdeg RREF VSS
     chain cmsensep cm.sense OUTP SENSE
     chain cmsensen cm.sense OUTN SENSE
     chain cmsinkdeg cm.sinkdeg RS VSS
     declare $name.c6 {NULLP AOP NULLN AON}
+    set pitch [expr {$size + 5.0}]
+    while {$::cursor + 2.0 * $pitch <= $::widest} {
+        foreach unit [lrange $units 0 1] { cap {*}$unit 1 8 }
+        set units [lrange $units 2 end]
+    }
     end_row r
 
     # CAPACITOR FIELD
-    # Feedback and Miller units alternate between the two sides; leads run inward under the field.
-    set units {}
-    for {set k 0} {$k < [lindex $::mim(tia.cf) 2]} {incr k} {
-        lappend units [list cfp$k tia.cf OUTP INP] [list cfn$k tia.cf OUTN INN]
-    }
-    for {set k 0} {$k < [lindex $::mim(tia.miller) 2]} {incr k} {
-        lappend units [list millerp$k tia.miller NULLP AOP] [list millern$k tia.miller NULLN AON]
-    }
     set field_u [expr {$::row_u + 6.0}]
     set ::channel $name.c6
     foreach unit $units index [lsearch -all $units *] {
         set column [expr {$index % $::cap_columns}]
         set line [expr {$index / $::cap_columns}]
-        set ::cursor [expr {$::x_start + $column * 64.0}]
-        set ::row_u [expr {$field_u + $line * 72.0}]
-        lassign $unit unit_name key top bottom
-        cap $unit_name $key $top $bottom -1 [expr {8.0 + 3.0 * $line}]
+        lassign $unit unit_name key
+        set ::cursor [expr {$::x_start + $column * $pitch + ($size - [lindex $::mim($key) 0]) / 2.0}]
+        set ::row_u [expr {$field_u + $line * ($size + 13.0)}]
+        cap {*}$unit -1 [expr {8.0 + 3.0 * $line}] metal2
     }
 }
 
@@ -475,11 +496,12 @@ proc label_port {name x1 y1 x2 y2 layer} {
 proc finish {} {
     set extent [dict create]
     foreach entry $::stubs {
-        lassign $entry channel net x u sign
+        lassign $entry channel net x u sign layer
+        set via [expr {$layer eq "metal4" ? "via3" : "via2"}]
         set ut [dict get $::track_u $channel $net]
-        rect metal4 [expr {$x - 0.15}] [expr {$sign * $u}] [expr {$x + 0.15}] [expr {$sign * $ut}]
-        square via3 $x [expr {$sign * $u}] 0.4
-        square via3 $x [expr {$sign * $ut}] 0.4
+        rect $layer [expr {$x - 0.15}] [expr {$sign * $u}] [expr {$x + 0.15}] [expr {$sign * $ut}]
+        square $via $x [expr {$sign * $u}] 0.4
+        square $via $x [expr {$sign * $ut}] 0.4
         dict lappend extent "$channel $net" $x
     }
 
@@ -492,7 +514,7 @@ proc finish {} {
         }
         set position [expr {$::x_start - 5.0}]
         dict for {net channels} $members {
-            if {[llength $channels] < 2 && $net ni {VDD VSS VCMREF}} continue
+            if {[llength $channels] < 2 && $net ni $::axis_nets} continue
             set width [expr {$net in {VDD VSS} ? 4.0 : 0.4}]
             set x [expr {$position - $width / 2.0}]
             set position [expr {$position - $width - 1.0}]
@@ -503,13 +525,13 @@ proc finish {} {
                 dict lappend extent "$channel $net" $x
                 square via3 $x [expr {$sign * $ut}] [expr {min($width, 2.0)}]
             }
-            set low [expr {$net in {VDD VSS VCMREF} ? 0 : [tcl::mathfunc::min {*}$ends]}]
+            set low [expr {$net in $::axis_nets ? 0 : [tcl::mathfunc::min {*}$ends]}]
             set high [tcl::mathfunc::max {*}$ends]
             rect metal4 [expr {$x - $width / 2.0}] [expr {$sign * $low}] [expr {$x + $width / 2.0}] [expr {$sign * ($high + 1.0)}]
-            if {$sign > 0 || $net ni {VDD VSS VCMREF}} {
+            if {$sign > 0 || $net ni $::axis_nets} {
+                set u [expr {$net eq "IB_TIA" ? -0.5 : $sign * $high}]
                 if {![string match *.* $net]} {
-                    label_port $net [expr {$x - $width / 2.0}] [expr {$sign * $high}] [expr {$x + $width / 2.0}] \
-                        [expr {$sign * ($high + 1.0)}] metal4
+                    label_port $net [expr {$x - $width / 2.0}] $u [expr {$x + $width / 2.0}] [expr {$u + 1.0}] metal4
                 }
                 lappend ::labelled $net
             }
@@ -537,11 +559,12 @@ set inward {}
 set tracks [dict create]
 set track_u [dict create]
 set labelled {}
+set widest 0
 cellname rename (UNNAMED) kinrx_core
 load kinrx_core
-channel i 1 {OUTP BBI_P OUTN BBI_N AOP AI_P AON AI_N CMC CMI_I CMO CMI_O IBIAS IB_I IBCM IB_CMI \
+channel i 1 {OUTP BBI_P OUTN BBI_N AOP AI_P AON AI_N CMC CMI_I CMO CMI_O IBIAS IB_TIA IBCM IB_CMI \
     LO_A LO_0 LO_B LO_180 legp legp legn legn}
-channel q -1 {OUTP BBQ_P OUTN BBQ_N AOP AQ_P AON AQ_N CMC CMQ_I CMO CMQ_O IBIAS IB_Q IBCM IB_CMQ \
+channel q -1 {OUTP BBQ_P OUTN BBQ_N AOP AQ_P AON AQ_N CMC CMQ_I CMO CMQ_O IBIAS IB_TIA IBCM IB_CMQ \
     LO_A LO_90 LO_B LO_270 legp legp legn legn}
 axis $first_switch
 finish
