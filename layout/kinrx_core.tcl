@@ -42,7 +42,8 @@ array set mim {
     tia.cf      {68.3 68.3 4}
     tia.damp    {50 50 4}
 }
-set cap_columns 5                 ;# MIM units in a row of the capacitor field
+set cap_columns 5                 ;# MIM units in a line of the capacitor field
+set field_gap 9.0                 ;# between lines, room for the leads
 
 # FLOORPLAN
 set gap 2.5                       ;# between devices in a row
@@ -285,7 +286,9 @@ proc channel {name sign ports} {
     mos sw_bp nmos {*}$::mos(sw) legp LO_B INN inward
     mos sw_an nmos {*}$::mos(sw) legn LO_A INN inward
     for {set k 0} {$k < [lindex $::mim(rfremoval) 2]} {incr k} { cap rfremovaln$k rfremoval INN VSS 1 8 }
+    mos sinkp nmos {*}$::mos(tia.sink) INP VBN SP
     mos sinkref nmos {*}$::mos(tia.sinkref) VBN VBN SREF
+    mos sinkn nmos {*}$::mos(tia.sink) INN VBN SN
     mos cmref nmos {*}$::mos(cm.repref) CVBN CVBN RREF
     mos cmsink nmos {*}$::mos(cm.repsink) SENSE CVBN RS
     mos cmsdiode nmos {*}$::mos(cm.diode) SOUT SOUT VSS
@@ -293,9 +296,8 @@ proc channel {name sign ports} {
     mos cmcopy nmos {*}$::mos(cm.copy) CMO SOUT VSS
     end_row n
 
-    # NMOS: SINKS, LOADS, DRIVERS
+    # NMOS: LOADS AND DRIVERS
     row $name.c2
-    mos sinkp nmos {*}$::mos(tia.sink) INP VBN SP
     mos drivep nmos {*}$::mos(tia.drive) AOP XP VSS
     dummy loaddl nmos tia.load VSS
     foreach {k side} {0 p 1 n 2 n 3 p} {
@@ -304,7 +306,6 @@ proc channel {name sign ports} {
     }
     dummy loaddr nmos tia.load VSS
     mos driven nmos {*}$::mos(tia.drive) AON XN VSS
-    mos sinkn nmos {*}$::mos(tia.sink) INN VBN SN
     end_row n
 
     # INPUT PAIR
@@ -401,15 +402,18 @@ proc channel {name sign ports} {
     end_row r
 
     # CAPACITOR FIELD
-    set field_u [expr {$::row_u + 6.0}]
     set ::channel $name.c6
-    foreach unit $units index [lsearch -all $units *] {
-        set column [expr {$index % $::cap_columns}]
-        set line [expr {$index / $::cap_columns}]
-        lassign $unit unit_name key
-        set ::cursor [expr {$::x_start + $column * $pitch + ($size - [lindex $::mim($key) 0]) / 2.0}]
-        set ::row_u [expr {$field_u + $line * ($size + 13.0)}]
-        cap {*}$unit -1 [expr {8.0 + 3.0 * $line}] metal2
+    set left [expr {$::widest - $::cap_columns * $pitch}]
+    set ::row_u [expr {$::row_u + 6.0}]
+    for {set line 0} {[llength $units]} {incr line} {
+        set ::row_height 0
+        set group [lrange $units 0 [expr {$::cap_columns - 1}]]
+        set units [lrange $units $::cap_columns end]
+        foreach unit $group column [lsearch -all $group *] {
+            set ::cursor [expr {$left + $column * $pitch + ($size - [lindex $::mim([lindex $unit 1]) 0]) / 2.0}]
+            cap {*}$unit -1 [expr {8.0 + 3.0 * $line}] metal2
+        }
+        set ::row_u [expr {$::row_u + $::row_height + $::field_gap}]
     }
 }
 
