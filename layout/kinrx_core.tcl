@@ -206,7 +206,7 @@ proc chain {name key a b} {
 }
 
 # MIM unit with its plates led out on the side facing its channel (side +1 outward, -1 inward).
-# Leads on metal2 pass under the resistor row's metal4 stubs where both reach the channel.
+# Leads on metal2 can cross the metal4 stubs that come up from the row below.
 proc cap {name key top bottom side offset {lead metal4}} {
     set from [expr {$lead eq "metal4" ? 3 : 2}]
     lassign $::mim($key) w l
@@ -533,6 +533,7 @@ proc finish {} {
             set high [tcl::mathfunc::max {*}$ends]
             rect metal4 [expr {$x - $width / 2.0}] [expr {$sign * $low}] [expr {$x + $width / 2.0}] [expr {$sign * ($high + 1.0)}]
             if {$sign > 0 || $net ni $::axis_nets} {
+                # The shared tail reference is fed where its two spines meet, so both halves see the same wire.
                 set u [expr {$net eq "IB_TIA" ? -0.5 : $sign * $high}]
                 if {![string match *.* $net]} {
                     label_port $net [expr {$x - $width / 2.0}] $u [expr {$x + $width / 2.0}] [expr {$u + 1.0}] metal4
