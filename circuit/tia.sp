@@ -56,10 +56,10 @@ xsensen4 XN3 XG VSS rppd w=0.5u l=96u b=0
 * The drivers do not mirror the loads, because their gates sit a degeneration
 * drop above the load Vgs. They are sized for 42 uA at that level, which keeps
 * the cmfb amplifier balanced (a 64 uA output source). The current follows the
-* bias within 15 % over the corners. L = 4 um and 136 um2 of gate hold the I and
-* Q second stages together, since their gm sets the phase at 10 MHz.
-xdrivep AOP XP VSS VSS sg13_lv_nmos w=34u l=4u ng=8
-xdriven AON XN VSS VSS sg13_lv_nmos w=34u l=4u ng=8
+* bias within 15 % over the corners. Larger drivers would match the I and Q
+* second stages better, but their gate capacitance on XP costs TIA phase margin.
+xdrivep AOP XP VSS VSS sg13_lv_nmos w=17u l=2u ng=4
+xdriven AON XN VSS VSS sg13_lv_nmos w=17u l=2u ng=4
 * twelve units of the cmfb output diode, long for low 1/f
 xsourcep AOP CMC VDD VDD sg13_lv_pmos w=96u l=2u ng=12
 xsourcen AON CMC VDD VDD sg13_lv_pmos w=96u l=2u ng=12

@@ -10,7 +10,7 @@ array set mos {
     tia.sink    {80 2 8}
     tia.in      {4000 1.2 400}
     tia.load    {384 2 48}
-    tia.drive   {34 4 8}
+    tia.drive   {17 2 4}
     tia.source  {96 2 12}
     cm.bias     {4 1 2}
     cm.tail     {4 1 2}
