@@ -2,10 +2,14 @@
 .subckt tia INP INN AOP AON OUTP OUTN CMC IBIAS VDD VSS
 
 * BIAS
-* two 5 uA units take the 10 uA bias current
-xbias IBIAS IBIAS VDD VDD sg13_lv_pmos w=4u l=1u ng=2
-* one 5 uA unit feeds the sink reference
-xsinkfeed VBN IBIAS VDD VDD sg13_lv_pmos w=2u l=1u ng=1
+* IBIAS is shared by the I and Q amplifiers, so this diode and its twin in
+* the other channel form one reference for both tails. Separate references
+* let the two loops cross over at different frequencies under mismatch.
+* Units are 2u/2u, long for matching.
+* four 2.5 uA units take this channel's 10 uA share
+xbias IBIAS IBIAS VDD VDD sg13_lv_pmos w=8u l=2u ng=4
+* two units feed the sink reference
+xsinkfeed VBN IBIAS VDD VDD sg13_lv_pmos w=4u l=2u ng=2
 * a quarter of an input sink, four times its degeneration
 xsinkref VBN VBN SREF VSS sg13_lv_nmos w=20u l=2u ng=2
 xsinkrefdeg1 SREF SREF1 VSS rppd w=1u l=28u b=0
@@ -23,17 +27,18 @@ xsinkn INN VBN SN VSS sg13_lv_nmos w=80u l=2u ng=8
 xsinkdegn SN VSS VSS rppd w=1u l=28u b=0
 
 * FIRST STAGE
-* 36 units, 180 uA, because the pair thermal noise sets the floor
-xtail TAIL IBIAS VDD VDD sg13_lv_pmos w=72u l=1u ng=36
+* 72 units, 180 uA, because the pair thermal noise sets the floor; 288 um2
+* of gate holds the I and Q tails to 0.2 % (one sigma) of each other
+xtail TAIL IBIAS VDD VDD sg13_lv_pmos w=144u l=2u ng=72
 * weak inversion at 90 uA, 4800 um2 of gate per side for 1/f
 xinp XN INP TAIL TAIL sg13_lv_pmos w=4000u l=1.2u ng=400
 xinn XP INN TAIL TAIL sg13_lv_pmos w=4000u l=1.2u ng=400
 * wide for a low Vgs, which leaves room for the degeneration
 xloadp XP XG LP VSS sg13_lv_nmos w=384u l=2u ng=48
 xloadn XN XG LN VSS sg13_lv_nmos w=384u l=2u ng=48
-* 1.5 kohm, 0.13 V at 90 uA
-xloaddegp LP VSS VSS rppd w=1u l=5.8u b=0
-xloaddegn LN VSS VSS rppd w=1u l=5.8u b=0
+* 1.5 kohm, 0.13 V at 90 uA; 93 um2 each, because their mismatch sets the I/Q phase at 10 MHz
+xloaddegp LP VSS VSS rppd w=4u l=23.2u b=0
+xloaddegn LN VSS VSS rppd w=4u l=23.2u b=0
 
 * FIRST STAGE COMMON MODE
 * The load gates sense XP and XN through 200 kohm per side. This holds the
@@ -51,7 +56,8 @@ xsensen4 XN3 XG VSS rppd w=0.5u l=96u b=0
 * The drivers do not mirror the loads, because their gates sit a degeneration
 * drop above the load Vgs. They are sized for 42 uA at that level, which keeps
 * the cmfb amplifier balanced (a 64 uA output source). The current follows the
-* bias within 15 % over the corners.
+* bias within 15 % over the corners. Larger drivers would match the I and Q
+* second stages better, but their gate capacitance on XP costs TIA phase margin.
 xdrivep AOP XP VSS VSS sg13_lv_nmos w=17u l=2u ng=4
 xdriven AON XN VSS VSS sg13_lv_nmos w=17u l=2u ng=4
 * twelve units of the cmfb output diode, long for low 1/f
@@ -70,17 +76,29 @@ xmillern2 NULLN AON cap_cmim w=58u l=58u
 
 * FEEDBACK NETWORK
 * Current into INP lowers OUTP and raises OUTN.
-* Rf 10 kohm sets the gain with the 1.3 kohm series resistors
-xrfp OUTP INP VSS rppd w=1u l=38.7u b=0
-xrfn OUTN INN VSS rppd w=1u l=38.7u b=0
-* Cf 21 pF in four units, sized for the closed-loop corner
-xcfp1 OUTP INP cap_cmim w=59u l=59u
-xcfp2 OUTP INP cap_cmim w=59u l=59u
-xcfp3 OUTP INP cap_cmim w=59u l=59u
-xcfp4 OUTP INP cap_cmim w=59u l=59u
-xcfn1 OUTN INN cap_cmim w=59u l=59u
-xcfn2 OUTN INN cap_cmim w=59u l=59u
-xcfn3 OUTN INN cap_cmim w=59u l=59u
-xcfn4 OUTN INN cap_cmim w=59u l=59u
+* Rf 7.5 kohm sets the gain near 18.5 dB with the 655 ohm series resistors
+xrfp OUTP INP VSS rppd w=1u l=29u b=0
+xrfn OUTN INN VSS rppd w=1u l=29u b=0
+* Cf 28 pF in four units, sized for the closed-loop corner
+xcfp1 OUTP INP cap_cmim w=68.3u l=68.3u
+xcfp2 OUTP INP cap_cmim w=68.3u l=68.3u
+xcfp3 OUTP INP cap_cmim w=68.3u l=68.3u
+xcfp4 OUTP INP cap_cmim w=68.3u l=68.3u
+xcfn1 OUTN INN cap_cmim w=68.3u l=68.3u
+xcfn2 OUTN INN cap_cmim w=68.3u l=68.3u
+xcfn3 OUTN INN cap_cmim w=68.3u l=68.3u
+xcfn4 OUTN INN cap_cmim w=68.3u l=68.3u
+
+* INPUT DAMPING
+* 500 ohm and 15 pF across the inputs take the peak out of the input impedance
+* near 10 MHz, where the loop crosses over. This raises the 10 MHz current from
+* the mixer by about 1.8 dB at ss, 85 C. The capacitor keeps its noise out of the band.
+xdampp INP DP VSS rppd w=2u l=1.7u b=0
+xdampn INN DN VSS rppd w=2u l=1.7u b=0
+* 15 pF in four units, alternated to balance the bottom plate
+xcdamp1 DP DN cap_cmim w=50u l=50u
+xcdamp2 DN DP cap_cmim w=50u l=50u
+xcdamp3 DP DN cap_cmim w=50u l=50u
+xcdamp4 DN DP cap_cmim w=50u l=50u
 
 .ends tia
