@@ -5,17 +5,17 @@ CONFIGS := signoff/kinrx.toml signoff/core.toml
 LAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: demo check test signoff layout setup mim crossings mismatch clean
+.PHONY: demo check test signoff layout extract setup mim crossings mismatch clean
 
 demo: setup
 	$(SIGNOFF) sim $(CONFIG) conversion --corner typ --samples 0
 
-check: test layout signoff
+check: test layout extract signoff
 
 test: setup
 	$(PYTHON) -m pytest -q tests
 
-signoff: setup layout
+signoff: setup extract
 	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
 	@echo "Open items (signoff/pending):"
 	@grep -Ev '^\s*(#|$$)' signoff/pending
@@ -33,6 +33,11 @@ layout:
 	@test -s build/layout/kinrx_core.gds || { tail -20 build/layout/magic.log; echo "layout: no GDS written" >&2; exit 1; }
 	$(LAYOUT_PYTHON) layout/extblock.py build/layout/kinrx_core.gds
 	$(LAYOUT_PYTHON) layout/render.py build/layout/kinrx_core.gds doc/kinrx_core.png
+
+# Magic writes each finger as a device and many tiny wiring capacitors; reduced, the receiver runs ten times faster.
+extract: layout
+	$(SIGNOFF) extract signoff/core.toml kinrx_core
+	$(PYTHON) layout/reduce_extracted.py build/extracted/kinrx_core.spice build/extracted/kinrx_core_reduced.spice
 
 mim:
 	$(PYTHON) scripts/mim_total.py
