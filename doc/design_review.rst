@@ -7,8 +7,17 @@ budgets, and nothing was simulated for the review. DR-1 to DR-14 come from the
 first reading, DR-15 to DR-18 from a second reading of the fixes, and SR-1 to
 SR-5 from a second review of the revised plan.
 
-Benches are plain ngspice decks run by signoff at typ, slow_cold and fast_hot.
-The Python measurements in kinrx have their own unit tests under tests.
+R-1 and R-2 come from a review of the first cut, which ran the specification's
+crossings on the schematic and 200 mismatch samples of a short .ac bench. R-3
+to R-7 come from a reading of the plan's revision by hand. AR-1 to AR-5 come
+from a review of the change that closed R-1 and R-2 (series resistance, Rf,
+Cf, input damping and one tail reference for both TIAs), made before it was
+merged, with simulations of the schematic at the locked corners and at
+crossings.
+
+Benches are plain ngspice decks run by signoff at typ, slow_cold, slow_hot and
+fast_hot. The Python measurements in kinrx have their own unit tests under
+tests.
 
 .. list-table::
    :header-rows: 1
@@ -27,8 +36,8 @@ The Python measurements in kinrx have their own unit tests under tests.
      - A series rppd of about 1.3 kohm per leg sets the current, with Rf about
        7.5 kohm and Cf sized from the closed-loop .ac. The core's MIM budget is
        110,000 um2 in units of at most 5,625 um2.
-     - DRC and LVS of the drawn core in signoff/core.toml (pending). Until
-       then scripts/mim_total.py prints the MIM total from the netlist.
+     - DRC and LVS of the drawn core in signoff/core.toml, and
+       scripts/mim_total.py for the total from the netlist.
    * - DR-2
      - P1dB in the low range missed -10 dBm by 2 to 5 dB. The output clipped
        near 0.26 V differential against the 0.46 V a tanh needs.
@@ -175,9 +184,9 @@ The Python measurements in kinrx have their own unit tests under tests.
        under 0.1 dB.
      - minor
      - The share is printed with no limit.
-     - conversion bench (rf_cap_share_pct). It reads 11% at typ, because the
-       virtual ground with the switches off is higher at 10 MHz than the
-       review assumed.
+     - The conversion bench printed rf_cap_share_pct on the schematic (7.6% at
+       typ in the first cut). It read the capacitor's value from the device,
+       which the extracted core no longer names, so it is no longer printed.
    * - SR-1
      - With the outputs at VDD and EN high, Rf holds the inputs near VDD. The
        pair and the second stage are off and the 65 uA loads hold the outputs
@@ -224,14 +233,115 @@ The Python measurements in kinrx have their own unit tests under tests.
      - Both ranges' corners are printed under f3db_khz and each is judged.
      - baseband bench.
 
+   * - R-1
+     - The noise figure read 21.9 dB at ss, 1.08 V, 85 C with wcs passives,
+       20.5 dB at ff, 1.32 V, 85 C with wcs passives and 20.0 dB at ff,
+       1.08 V, 85 C. Heat adds 0.8 dB of circuit noise and the gain fell to
+       14.9 dB there.
+     - serious
+     - A fourth locked corner, slow_hot. The series resistors are halved to
+       655 ohm with Rf 7.5 kohm and Cf 28 pF, and a series RC across each
+       TIA's inputs damps the loop near 10 MHz (see AR-3). The measured cause
+       of the lost gain was the TIA input impedance at 10 MHz (about 1.2 dB of
+       1.48 dB), not the switch overdrive (0.16 dB), so VCMREF is unchanged.
+     - noise bench at four corners on the extracted core (CI), and the
+       crossings run in the design notes.
+   * - R-2
+     - The I and Q transimpedance at 10 MHz differed in phase with a sigma of
+       2.24 deg over 200 samples, because each TIA mirrored its tail from its
+       own reference.
+     - serious
+     - One reference for both tails (port IB_TIA), tail mirrors of 2/2 um
+       units, and load degeneration resistors of 16 times the area. Found by
+       switching mismatch on in one device group at a time.
+     - project row iq_phase_spread (100 samples at each locked corner,
+       statistic 3sigma, within +/-3 deg) and the longer mismatch run in the
+       design notes.
+   * - R-3
+     - Doubling Cf with the first cut's Miller, RF-removal and tank capacitors
+       came to 146,467 um2, above the 140,000 um2 first proposed.
+     - serious
+     - The core's budget is 150,000 um2. The change above needs 129,714 um2,
+       largest unit 4,665 um2.
+     - the core's DRC in signoff/core.toml, and scripts/mim_total.py.
+   * - R-4
+     - Halving the series resistance alone leaves slow_hot at 20.1 to 20.9 dB.
+     - serious
+     - Measured, not only estimated: without the damping network slow_hot read
+       20.33 dB. The damping recovers the 10 MHz current, which gives 18.8 dB
+       on the schematic.
+     - noise bench at slow_hot.
+   * - R-5
+     - A crossover well above 10 MHz would double the tail current or cost
+       phase margin, while the 10 MHz phase still follows a crossover error.
+     - serious
+     - The I/Q phase is mended at the mismatched devices (R-2). The tail
+       current stays at 180 uA.
+     - iq_phase_spread, pm_tia and supply_current.
+   * - R-6
+     - A faster loop would push the fast_hot channel corner past 900 kHz.
+     - serious
+     - The change slows the loop (crossover 3.5 to 7.8 MHz) and Cf is
+       re-aimed. The highest corner is 856 kHz, at ff, 1.32 V, -40 C with bcs
+       passives.
+     - filter_corner at four corners and the crossings run, which now holds
+       that corner.
+   * - R-7
+     - The other hot crossings sat at the limit (20.5 and 20.0 dB).
+     - minor
+     - Rerun after the change: 18.0 and 17.8 dB.
+     - crossings run (noise_figure row at each crossing).
+   * - AR-1
+     - After the layout of the first cut was merged, the core bench still fed
+       IB_I and IB_Q, which the change replaced by IB_TIA, and the drawn core
+       held the old sizes, so the core configuration could not run.
+     - serious
+     - The core was redrawn to the changed netlist with one IB_TIA spine from
+       the axis to both channels, and the core bench draws 20 uA from it.
+     - signoff/core.toml: DRC, LVS and filter_corner_core.
+   * - AR-2
+     - Second-stage drivers of 34/4 um cost 3 to 6 deg of TIA margin with the
+       LO stopped: 59.5 deg at fast_hot and 56.3 deg at ss, 1.08 V, 85 C with
+       bcs passives, where 12 mismatch samples reached 55.6 deg.
+     - serious
+     - The drivers are back at 17/2 um (59.0 deg at that crossing). The I/Q
+       phase spread stays inside its row, since the shared reference and the
+       load degeneration carry most of the gain.
+     - pm_tia at four corners, and the crossings run with a 12-sample row on
+       the TIA margin at that crossing.
+   * - AR-3
+     - The damping network raises the gain and lowers the noise figure only at
+       the 10 MHz test offset: at slow_hot 17.96 against 16.00 dB and 18.82
+       against 20.73 dB, while at a 1 MHz IF the gain is 19.32 against
+       19.43 dB. Without it the TIA margin with the LO stopped is 51.9 deg at
+       ss, 1.08 V, 85 C with bcs passives and 51.2 deg at fast_hot.
+     - minor
+     - Kept, because the loop needs it. The noise row is judged by the
+       specification's method at the 10 MHz offset; we record that in-band
+       signal to noise is 0.17 dB worse with the network.
+     - pm_tia with the LO stopped, noise bench.
+   * - AR-4
+     - The plan's table was measured before the matching steps and with the
+       estimated wire loads.
+     - minor
+     - Every figure is rerun on the tree that lands, with the extracted core.
+     - the CI run named in the README.
+   * - AR-5
+     - Records still gave the first cut's ports and series resistance, and
+       the highest channel corner is at ff, 1.32 V, -40 C with bcs passives,
+       not at fast_hot.
+     - minor
+     - The README, the pending list and the crossings configuration follow
+       the change.
+     - crossings run.
+
 Open covers
 -----------
 
 These covers are not built yet and stand in signoff/pending:
 
-- the drawn core with its DRC and LVS (DR-1)
 - the Verilog-A model and its fit, with p1db_low_dbm and the comparison with
   the transistors (DR-2, DR-17, SR-2, SR-4)
-- the planted faults
+- the planted faults of the model and of the logic
 
 CI has been timed on 8 cores only; a run on two cores is still to be made (DR-13).
