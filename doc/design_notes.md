@@ -58,16 +58,66 @@ schematic, in the runs named beside them.
 - **Vectors made with `let` belong to the plot of the last analysis**, so a value computed before
   an .ac was gone after it. Each derived value is printed before the next analysis.
 
+## Noise at the slow, hot corner
+
+- **The noise figure missed at slow_hot.** 21.9 dB at ss, 1.08 V, 85 C with wcs passives, with
+  43.5 uV at the output and a gain of 14.9 dB (`signoff sim signoff/kinrx.toml noise --corner
+  slow_hot --samples 0`, commit b17c812, schematic). The series resistors gave 41% of the output
+  noise, the TIA pair 25% and R_term 10%. Of the 1.48 dB of gain lost against typ, the switch
+  overdrive took 0.16 dB (LO raised to restore it in a scratch run), the tank tuning 0.30 dB, and
+  the TIA input impedance at 10 MHz about 1.2 dB: with the switches off it rose from 808 to
+  1,127 ohm, because the loop crosses over below the test offset there. VCMREF was therefore left
+  alone. The fix is the third noise attempt below.
+- **The damping network is needed by the loop as well.** Without the series RC across the inputs
+  the TIA margin with the LO stopped falls to 51.9 deg at ss, 1.08 V, 85 C with bcs passives and
+  51.2 deg at fast_hot. Its effect on gain and noise figure is at the 10 MHz test offset only; at
+  a 1 MHz IF the gain is 19.32 dB with it and 19.43 dB without (slow_hot, schematic, review run).
+
+## I/Q matching
+
+- **Each TIA had its own tail reference.** Mismatch switched on in one device group at a time
+  (100 samples at typ, first cut) gave a sigma of the I-minus-Q transimpedance phase at 10 MHz of
+  1.61 deg from the TIA bias diodes, 1.42 deg from the bias block's I and Q outputs, 0.67 deg from
+  the first-stage loads, 0.51 deg from the tails and 0.36 deg from the second-stage drivers,
+  2.01 deg in all. The phase follows the I-minus-Q tail current at about 1.2 deg per percent. Both
+  TIAs now hang from one IB_TIA node, so their two bias diodes form one reference, and the tails
+  are 72 units of 2/2 um.
+- **Then the load degeneration set it.** After the shared reference the spread at slow_cold was
+  0.79 deg from the 1/5.8 um load degeneration resistors, 0.58 deg from the drivers and 0.38 deg
+  from the tails. The resistors are now 4/23.2 um, the same value with 16 times the area.
+- **Larger drivers cost phase margin.** Drivers of 34/4 um took the spread at slow_cold to
+  0.53 deg, but their gate capacitance on the first-stage output cost 3 to 6 deg of TIA margin
+  (59.5 deg at fast_hot, 55.6 deg in 12 mismatch samples at ss, 1.08 V, 85 C with bcs passives).
+  They are back at 17/2 um.
+
+## Extracted core
+
+- **Magic writes every finger as a device.** The core's 178 devices became 2,374, with 1,403
+  wiring capacitors, and a 60 ns supply transient of the receiver took about 14 minutes at typ.
+  `layout/reduce_extracted.py` merges parallel fingers (summing width, finger count and junction
+  areas on their nodes) and drops wiring capacitors below 0.5 fF, which hold 97 of 13,159 fF. The
+  same transient then took 54 s with the same supply current, and sign-off simulates that netlist
+  (`extracted` in signoff/kinrx.toml), which it matches against the schematic first.
+- **Probes into the mixer did not reach the extracted nets.** A bench names a net of the
+  schematic as `xdut.xcore.xmix.legp`, but the flat extracted core calls it `xmix_legp`, and the
+  ngspice deck is not rewritten. The mixer legs are now ports of the mixer and nets of the core,
+  so one name serves both netlists.
+- **Device parameters are gone after extraction.** The benches read the series resistance as
+  `@n.xcore.xmix.xrsp.nr1[r_dc]`; the extracted netlist renumbers devices. The supply and noise
+  benches now measure both series resistors with a unit .ac current through the legs while every
+  switch is off, and the conversion bench no longer prints the RF-removal share, which needed the
+  capacitor's value.
+
 ## Margins to watch
 
 - The start-up gate accepts an output common mode up to VCMREF + 0.30 V. At fast_hot the designed
   lift is 0.29 V (VCMREF 0.40 V, output common mode 0.69 V), because the input sinks follow the
   constant-gm current up with temperature. A change that raises the lift further will trip the
   gate before anything else fails. With the second TIA the lift at fast_hot is 0.27 V.
-- The noise figure is met with only about 0.6 dB to spare at every corner.
-- The TIA loop margin with the inputs open is 63 to 66 degrees, with the loop crossing over at
-  9 to 12 MHz. The loop gain at 650 kHz is 5.7 to 7.9 in the TIA fixture, close to the plan's
-  minimum of 5, so a slower amplifier would pull the filter corner down.
+- The TIA margin with the LO stopped is the tightest loop figure, and the damping network holds
+  it. Its lowest value is at the hot end with fast or low-resistance passives.
+- The highest channel corner is at ff, 1.32 V, -40 C with bcs passives (856 kHz on the schematic
+  in the review run), not at a locked corner.
 
 ## Noise figure attempts
 
@@ -96,3 +146,18 @@ sink degeneration (no drain margin left at any corner). The pair's thermal noise
 floor, and the degenerated sinks come second, limited by the 0.23 V input level at slow_cold.
 PSP's 'igig' term at baseband is the part of the channel noise that is correlated with the
 induced gate noise; it is flat below 1 MHz and falls with the channel noise.
+
+3. 2026-12-22, after slow_hot was added to the locked corners (21.9 dB there, see above). Series
+   resistors 655 ohm, Rf 7.5 kohm, Cf 28 pF, and a 2 x 250 ohm plus 15 pF series RC across each
+   TIA's inputs. `signoff sim` of the noise bench on the schematic with estimated wire loads:
+   17.14 dB at typ, 16.61 dB at slow_cold, 18.60 dB at slow_hot, 17.42 dB at fast_hot, and
+   18.03, 17.79, 16.08 and 15.99 dB at the crossings ff, 1.32 V, 85 C (wcs), ff, 1.08 V, 85 C
+   (bcs), ss, 1.08 V, -40 C (bcs) and ff, 1.32 V, -40 C (wcs). With the matching change on top
+   the review read 18.82 dB at slow_hot.
+
+What did not help in the third attempt, all at slow_hot on the schematic: a Miller capacitor 15%
+smaller (gain 14.77 dB against 14.90, so a faster amplifier alone does not bring the gain back);
+655 ohm series resistors without the damping network (20.33 dB, gain 16.39 dB); 430 ohm with Rf
+6.5 kohm and Cf 32 pF (19.75 dB, and the low-range channel corner fell to 505 kHz at slow_cold).
+An ideal 1 kohm and 10 pF damping gave 19.13 dB and 500 ohm with 20 pF 18.40 dB; 500 ohm with 15 pF
+was kept for its MIM area.
