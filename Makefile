@@ -7,7 +7,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 .PHONY: demo check test signoff layout extract setup mim crossings mismatch clean
 
-demo: setup
+demo: setup extract
 	$(SIGNOFF) sim $(CONFIG) conversion --corner typ --samples 0
 
 check: test layout extract signoff
