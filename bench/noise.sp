@@ -31,8 +31,13 @@ print r_term_ohm
 alter rterm = $&r_term_ohm
 set r_term_value = $&r_term_ohm
 
-* Both series resistors of the receiver, all switches off at the LO's start: a unit current
-* through the legs and the secondary alone
+noise v(bbi_p,bbi_n) inoise dec 50 5k 1meg
+setplot noise1
+wrdata noise.txt onoise_spectrum
+
+* Both series resistors of the receiver, every switch off at the LO's start: a unit current
+* through the legs and the secondary alone. It runs after the .noise, because an earlier .ac
+* renames the noise spectrum's plot.
 alter iinjip acmag=0
 alter iinjin acmag=0
 alter iinjqp acmag=0
@@ -48,10 +53,6 @@ alter iinjip acmag=1
 alter iinjin acmag=1
 alter iinjqp acmag=1
 alter iinjqn acmag=1
-
-noise v(bbi_p,bbi_n) inoise dec 50 5k 1meg
-setplot noise1
-wrdata noise.txt onoise_spectrum
 
 ac dec 20 100k 10meg
 wrdata zt.txt v(obi_p,obi_n) v(obq_p,obq_n) v(xdut.xcore.ifi_p,xdut.xcore.ifi_n)
