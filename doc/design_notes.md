@@ -161,3 +161,41 @@ smaller (gain 14.77 dB against 14.90, so a faster amplifier alone does not bring
 6.5 kohm and Cf 32 pF (19.75 dB, and the low-range channel corner fell to 505 kHz at slow_cold).
 An ideal 1 kohm and 10 pF damping gave 19.13 dB and 500 ohm with 20 pF 18.40 dB; 500 ohm with 15 pF
 was kept for its MIM area.
+
+## Crossings run
+
+`make crossings` runs each block's bench at the crossings of the specification's ranges from
+`bench/crossings.toml`, on the schematic without wire loads. The run of commit 48741cf measured
+every row except ranges at three crossings, where ngspice passed the 30-minute limit while the
+machine ran two other sign-off runs, and the noise bench, which then had a fault of its own (its
+.ac probe renamed the noise plot; fixed in b626272). Those were rerun with `signoff sim
+bench/crossings.toml BENCH --corner C --samples 0` at commit b626272, with the same circuit.
+
+| Crossing | Gain (dB) | Step (dB) | Corner (kHz) | pm_tia (deg) | pm_cm (deg) | NF (dB) | Switch DC (uA) | iref (uA) |
+|---|---|---|---|---|---|---|---|---|
+| ff, 1.08 V, 85 C | 18.53 | 11.31 | 639 to 677 | 66.0 | 83.4 | 17.91 | 0.007 | 11.87 |
+| ss, 1.08 V, -40 C, bcs | 17.94 | 11.74 | 802 to 856 | 62.3 | 82.0 | 16.12 | 0.094 | 8.79 |
+| ss, 1.08 V, 85 C, bcs | 17.65 | 11.65 | 796 to 846 | 59.1 | 79.4 | 18.21 | 0.064 | 13.48 |
+| ff, 1.32 V, -40 C, bcs | 18.67 | 11.81 | 805 to 856 | 67.5 | 83.8 | 15.40 | 0.116 | 9.45 |
+| ff, 1.32 V, -40 C, wcs | 18.96 | 10.70 | 543 to 572 | 72.3 | 88.3 | 15.93 | 0.182 | 7.32 |
+| ff, 1.32 V, 85 C, wcs | 18.89 | 10.75 | 533 to 561 | 70.8 | 84.2 | 17.92 | 0.107 | 11.14 |
+
+Every row holds at every crossing. The TIA margin is lowest at ss, 1.08 V, 85 C with bcs passives,
+where 12 mismatch samples (row pm_tia_mismatch) gave 58.0 deg at worst. The channel corner is
+highest with bcs passives, at 856 kHz. These are schematic figures; the extracted core read 0.6 dB
+more noise and 0.1 deg less TIA margin than the schematic at slow_hot.
+
+## Mismatch run
+
+`make mismatch` (`bench/mismatch.toml`, schematic without wire loads, commit 48741cf, fixed seeds
+1 to N):
+
+- I/Q balance bench, 200 samples at each locked corner, mean +/- 3 sigma of the I-minus-Q
+  transimpedance phase at 10 MHz: -1.81 to 1.84 deg at typ, -2.23 to 2.27 deg at slow_cold,
+  -1.43 to 1.45 deg at slow_hot, -1.49 to 1.53 deg at fast_hot. The row holds (within +/-3 deg).
+- Conversion transient at typ, 30 samples asked: 28 measured, with the I/Q phase at mean
+  89.99 deg, sigma 0.53 deg, 88.81 to 90.78 deg, and the I/Q gain difference at most 0.051 dB.
+  Samples 11 and 16 passed ngspice's 30-minute limit while the machine ran two other sign-off
+  runs, so the rows iq_phase_mismatch and iq_gain_mismatch of that run read "not measured" and
+  the run ended in SIGNOFF FAIL. The 3 sigma of the conversion phase, 1.6 deg, is inside the
+  2 deg aim.
