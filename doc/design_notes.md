@@ -182,8 +182,8 @@ bench/crossings.toml BENCH --corner C --samples 0` at commit b626272, with the s
 
 Every row holds at every crossing. The TIA margin is lowest at ss, 1.08 V, 85 C with bcs passives,
 where 12 mismatch samples (row pm_tia_mismatch) gave 58.0 deg at worst. The channel corner is
-highest with bcs passives, at 856 kHz. These are schematic figures; the extracted core read 0.6 dB
-more noise and 0.1 deg less TIA margin than the schematic at slow_hot.
+highest with bcs passives, at 856 kHz. These are schematic figures, while the README's figures at
+the locked corners come from the extracted core.
 
 ## Mismatch run
 
