@@ -114,6 +114,7 @@ schematic, in the runs named beside them.
   lift is 0.29 V (VCMREF 0.40 V, output common mode 0.69 V), because the input sinks follow the
   constant-gm current up with temperature. A change that raises the lift further will trip the
   gate before anything else fails. With the second TIA the lift at fast_hot is 0.27 V.
+- The noise figure on the extracted core is 19.43 dB at slow_hot, 0.57 dB inside the row.
 - The TIA margin with the LO stopped is the tightest loop figure, and the damping network holds
   it. Its lowest value is at the hot end with fast or low-resistance passives.
 - The highest channel corner is at ff, 1.32 V, -40 C with bcs passives (856 kHz on the schematic
@@ -153,7 +154,9 @@ induced gate noise; it is flat below 1 MHz and falls with the channel noise.
    17.14 dB at typ, 16.61 dB at slow_cold, 18.60 dB at slow_hot, 17.42 dB at fast_hot, and
    18.03, 17.79, 16.08 and 15.99 dB at the crossings ff, 1.32 V, 85 C (wcs), ff, 1.08 V, 85 C
    (bcs), ss, 1.08 V, -40 C (bcs) and ff, 1.32 V, -40 C (wcs). With the matching change on top
-   the review read 18.82 dB at slow_hot.
+   the review read 18.82 dB at slow_hot. On the extracted core the CI run of commit b626272 gives
+   18.0, 17.5, 19.4 and 18.3 dB at typ, slow_cold, slow_hot and fast_hot, so the row is met with
+   0.57 dB to spare at slow_hot.
 
 What did not help in the third attempt, all at slow_hot on the schematic: a Miller capacitor 15%
 smaller (gain 14.77 dB against 14.90, so a faster amplifier alone does not bring the gain back);
