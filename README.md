@@ -63,7 +63,7 @@ alone in the table above is that configuration's row. Both planted faults were c
 | Wiring capacitance of the core | 13,159 fF (13,062 fF kept in the reduced netlist) | extraction |
 | Output common mode at typ | 0.46 V | supply bench, extracted core |
 | Conversion phase, 28 of 30 mismatch samples at typ | mean 89.99 deg, sigma 0.53 deg | `make mismatch`, schematic, see the design notes |
-| `.ci/run` time | 38.5 minutes on 8 cores (146 CPU-minutes), while the crossings and mismatch runs shared the machine | CI run of b626272 |
+| `.ci/run` time | 22.6 minutes on 8 cores (152 CPU-minutes) | CI run of 5ba700e, whose figures equal those of b626272 |
 
 The open items are listed in `signoff/pending`: the Verilog-A model, the control logic with its
 flow, the model's and the logic's planted faults, and the datasheet.
