@@ -5,7 +5,7 @@ CONFIGS := signoff/kinrx.toml signoff/core.toml
 LAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: demo check test signoff layout extract setup mim crossings mismatch clean
+.PHONY: demo check test signoff layout extract setup mim crossings mismatch compression clean
 
 demo: setup extract
 	$(SIGNOFF) sim $(CONFIG) conversion --corner typ --samples 0
@@ -26,6 +26,10 @@ crossings: setup
 mismatch: setup
 	$(SIGNOFF) run bench/mismatch.toml
 
+# The model bench at typ, then the transistors at -10 dBm and at the model's P1dB (about an hour)
+compression: setup extract
+	$(PYTHON) -m kinrx.compression
+
 # Magic writes the GDS, which then gets the EXTBlock that Magic leaves out, and the PNG in doc/.
 layout:
 	rm -rf build/layout && mkdir -p build/layout
@@ -43,7 +47,7 @@ mim:
 	$(PYTHON) scripts/mim_total.py
 
 setup:
-	@for tool in $(SIGNOFF) ngspice; do command -v $$tool >/dev/null || { echo "missing tool: $$tool" >&2; exit 1; }; done
+	@for tool in $(SIGNOFF) ngspice openvaf; do command -v $$tool >/dev/null || { echo "missing tool: $$tool" >&2; exit 1; }; done
 	@$(PYTHON) -c "import numpy, pytest" 2>/dev/null || $(PYTHON) -m pip install -q -r requirements.txt
 
 clean:

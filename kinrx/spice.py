@@ -1,0 +1,62 @@
+"""ngspice runs of a command bench: decks made from the project's files and run in a folder of their own."""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+from .wave import MeasurementError
+
+ROOT = Path(__file__).resolve().parents[1]
+FAILURE = re.compile(r"^\s*(error\b|.*\berror:|.*timestep too small|.*simulation\(s\) aborted|.*no such (vector|device))", re.I)
+
+
+def deck(source, header, netlist, folder, name="run.sp"):
+    """Write a runnable deck: the source's title, the corner header and cells, then its body.
+
+    Includes in the source are relative to its own folder and are made absolute, so the deck runs
+    in any folder.
+    """
+    source = Path(source)
+    lines = source.read_text().splitlines()
+    if not lines:
+        raise MeasurementError(f"{source} is empty")
+    body = []
+    for line in lines[1:]:
+        words = line.split()
+        if words and words[0].lower() == ".include" and len(words) == 2 and not os.path.isabs(words[1]):
+            target = (source.parent / words[1]).resolve()
+            if target.is_file():
+                line = f".include {target}"
+        body.append(line)
+    text = [lines[0]]
+    text += [f".include {Path(path).resolve()}" for path in (header, netlist) if path]
+    path = Path(folder) / name
+    path.write_text("\n".join(text + body) + "\n")
+    return path
+
+
+def run(path, outputs, minutes=30):
+    """Run ngspice on a deck in its folder; fail unless it ends cleanly and writes every output."""
+    path = Path(path)
+    folder = path.parent
+    for output in outputs:
+        (folder / output).unlink(missing_ok=True)
+    log = path.with_suffix(".log")
+    try:
+        with open(log, "w") as handle:
+            result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=handle, stderr=subprocess.STDOUT,
+                                    timeout=minutes * 60)
+    except subprocess.TimeoutExpired:
+        raise MeasurementError(f"{path.name} ran longer than {minutes} minutes") from None
+    except FileNotFoundError:
+        raise MeasurementError("ngspice is not installed") from None
+    if result.returncode:
+        raise MeasurementError(f"{path.name}: ngspice exited with {result.returncode}; see {log}")
+    bad = [line for line in log.read_text(errors="replace").splitlines() if FAILURE.match(line)]
+    if bad:
+        raise MeasurementError(f"{path.name}: {bad[0].strip()}; see {log}")
+    missing = [output for output in outputs if not (folder / output).is_file()]
+    if missing:
+        raise MeasurementError(f"{path.name} wrote no {', '.join(missing)}; see {log}")
+    return log

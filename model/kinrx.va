@@ -1,0 +1,59 @@
+// Behavioural model of the kinrx receive front end, with the ports of the transistor-level kinrx.
+
+`include "constants.vams"
+`include "disciplines.vams"
+
+module kinrx(ant_p, ant_n, lo_0, lo_90, lo_180, lo_270, range, en, bbi_p, bbi_n, bbq_p, bbq_n, vdd, vss);
+    inout ant_p, ant_n, lo_0, lo_90, lo_180, lo_270, range, en, bbi_p, bbi_n, bbq_p, bbq_n, vdd, vss;
+    electrical ant_p, ant_n, lo_0, lo_90, lo_180, lo_270, range, en, bbi_p, bbi_n, bbq_p, bbq_n, vdd, vss;
+    electrical yi, yq; // channel outputs before the swing limit, in volts on a unit conductance
+
+    // PARAMETERS
+    parameter real gain_high = 7.4 from (0:inf);        // port amplitude to differential output, high range
+    parameter real gain_low = 2.1 from (0:inf);         // the same, low range
+    parameter real pole_high = 668e3 from (0:inf);      // channel filter, high range, Hz
+    parameter real pole_low = 627e3 from (0:inf);       // the same, low range
+    parameter real swing = 0.5 from (0:inf);            // differential output limit of the tanh, V
+    parameter real vcm = 0.45 from [0:inf);             // output common mode, V
+    parameter real noise_white = 1e-17 from [0:inf);    // added noise referred to the port, V^2/Hz
+    parameter real noise_corner = 20e3 from [0:inf);    // its 1/f corner, Hz
+    parameter real rin = 100 from (0:inf);              // antenna port, differential
+    parameter real rout = 100 from (0:inf);             // each output
+    parameter real idd = 0.73e-3 from [0:inf);          // supply current with EN high
+    parameter real mixing = 0.4502 from (0:1];          // IF share of a 25% LO, sqrt(2)/pi
+
+    real supply, enabled, low, gain, pole, lo_i, lo_q, port, out_i, out_q;
+
+    analog begin
+        // CONTROLS
+        supply = max(V(vdd, vss), 0.1);
+        enabled = 0.5 * (1 + tanh((V(en, vss) - 0.5 * supply) / 0.02));
+        low = 0.5 * (1 - tanh((V(range, vss) - 0.5 * supply) / 0.02));
+        gain = enabled * (gain_high + low * (gain_low - gain_high));
+        pole = pole_high + low * (pole_low - pole_high);
+
+        // MIXER
+        // Each LO pair gives a three-level wave; divided by its IF share, a port tone converts at unit gain.
+        lo_i = (V(lo_0, vss) - V(lo_180, vss)) / supply;
+        lo_q = (V(lo_90, vss) - V(lo_270, vss)) / supply;
+        port = V(ant_p, ant_n);
+        I(ant_p, ant_n) <+ port / rin;
+
+        // CHANNEL FILTER AND ADDED NOISE
+        I(yi) <+ V(yi) - gain * port * lo_i / mixing + ddt(V(yi)) / (2 * `M_PI * pole);
+        I(yq) <+ V(yq) - gain * port * lo_q / mixing + ddt(V(yq)) / (2 * `M_PI * pole);
+        I(yi) <+ white_noise(gain * gain * noise_white, "white");
+        I(yi) <+ flicker_noise(gain * gain * noise_white * noise_corner, 1, "flicker");
+        I(yq) <+ white_noise(gain * gain * noise_white, "white");
+        I(yq) <+ flicker_noise(gain * gain * noise_white * noise_corner, 1, "flicker");
+
+        // OUTPUTS
+        out_i = swing * tanh(V(yi) / swing);
+        out_q = swing * tanh(V(yq) / swing);
+        I(bbi_p, vss) <+ (V(bbi_p, vss) - enabled * (vcm + out_i / 2)) / rout;
+        I(bbi_n, vss) <+ (V(bbi_n, vss) - enabled * (vcm - out_i / 2)) / rout;
+        I(bbq_p, vss) <+ (V(bbq_p, vss) - enabled * (vcm + out_q / 2)) / rout;
+        I(bbq_n, vss) <+ (V(bbq_n, vss) - enabled * (vcm - out_q / 2)) / rout;
+        I(vdd, vss) <+ enabled * idd;
+    end
+endmodule
