@@ -5,7 +5,7 @@ CONFIGS := signoff/kinrx.toml signoff/core.toml
 LAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: demo check test signoff layout extract setup mim crossings mismatch clean
+.PHONY: demo check test signoff layout extract setup mim crossings mismatch datasheet clean
 
 demo: setup extract
 	$(SIGNOFF) sim $(CONFIG) conversion --corner typ --samples 0
@@ -42,9 +42,15 @@ extract: layout
 mim:
 	$(PYTHON) scripts/mim_total.py
 
+# Plots from the last signoff run; PLOTS=baseband,noise picks some, RUN another run folder.
+PLOTS ?= baseband,noise,compression,layout
+RUN ?= build/signoff/kinrx
+datasheet: setup
+	$(PYTHON) scripts/datasheet_plots.py --root $(RUN) --plots $(PLOTS) --layout-python $(LAYOUT_PYTHON)
+
 setup:
 	@for tool in $(SIGNOFF) ngspice; do command -v $$tool >/dev/null || { echo "missing tool: $$tool" >&2; exit 1; }; done
-	@$(PYTHON) -c "import numpy, pytest" 2>/dev/null || $(PYTHON) -m pip install -q -r requirements.txt
+	@$(PYTHON) -c "import numpy, pytest, matplotlib, PIL" 2>/dev/null || $(PYTHON) -m pip install -q -r requirements.txt
 
 clean:
 	rm -rf build

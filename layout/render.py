@@ -1,4 +1,4 @@
-"""Renders the drawn core's GDS to the PNG in doc/ (make layout runs this)."""
+"""Renders the drawn core's GDS to the PNG in doc/ (make layout and scripts/datasheet_plots.py run this)."""
 
 import sys
 

@@ -1,0 +1,3 @@
+* The cells of bench baseband
+* kinrx_core, extracted by the project
+* kinrx_core
