@@ -1,4 +1,4 @@
-kinrx TIAs for the model: output common mode and DC transfer, every switch off
+kinrx TIAs for the model: output common mode, supply current and DC transfer, every switch off
 .include ../../circuit/xfmr.sp
 .include ../../circuit/kinrx.sp
 .include ../lib/stimulus.sp
@@ -18,7 +18,8 @@ iinj xdut.xcore.ifi_n xdut.xcore.ifi_p dc 0
 .control
 op
 let vcm_out = (v(bbi_p)+v(bbi_n))/2
-print vcm_out
+let idd_out = -i(vdd)
+print vcm_out idd_out
 dc iinj -100u 100u 2u
 wrdata dc.txt v(bbi_p,bbi_n)
 .endc

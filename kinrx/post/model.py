@@ -1,8 +1,8 @@
 """Model bench: fit the behavioural model from block benches, then compare it with the transistors.
 
 The fit takes each range's gain from the ranges bench, each range's pole from the baseband
-bench, the output common mode and swing limit from the TIA bench, and the noise from the noise
-fixture. The model and the transistors then
+bench, the output common mode, supply current and swing limit from the TIA bench, and the noise
+from the noise fixture. The model and the transistors then
 run in the conversion stimulus, and the model alone is swept in level in the low range.
 """
 
@@ -88,13 +88,14 @@ def parameters(runs):
     current, voltage = read(runs["tia"] / "dc.txt", ["v"])
     swing = fit.swing_limit(current, voltage["v"])
     vcm = logged(runs["tia"] / "run.log", "vcm_out")
+    idd = logged(runs["tia"] / "run.log", "idd_out")
     # The ranges bench refers its gain to 100 kHz; the model's gain is at DC, ahead of the pole.
     gain_high = np.mean([high[name] for name in ("i", "q")]) / droop(poles["high"])
     gain_low = np.mean([low[name] for name in ("i", "q")]) / droop(poles["low"])
     frequency, noise = read(runs["noise"] / "noise.txt", ["onoise"])
     white, flicker = fit.noise_densities(frequency, noise["onoise"], gain_high, poles["high"])
     return {"gain_high": gain_high, "gain_low": gain_low, "pole_high": poles["high"], "pole_low": poles["low"],
-            "swing": swing, "vcm": vcm, "noise_white": white, "noise_corner": flicker}
+            "swing": swing, "vcm": vcm, "noise_white": white, "noise_corner": flicker, "idd": idd}
 
 
 def droop(pole, reference=100e3):
