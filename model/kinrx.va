@@ -9,17 +9,18 @@ module kinrx(ant_p, ant_n, lo_0, lo_90, lo_180, lo_270, range, en, bbi_p, bbi_n,
     electrical yi, yq; // channel outputs before the swing limit, in volts on a unit conductance
 
     // PARAMETERS
-    parameter real gain_high = 7.4 from (0:inf);        // port amplitude to differential output, high range
-    parameter real gain_low = 2.1 from (0:inf);         // the same, low range
+    // Defaults are the model bench's fit at typ; the bench fits a card at every corner.
+    parameter real gain_high = 7.72 from (0:inf);       // port amplitude to differential output, high range
+    parameter real gain_low = 2.11 from (0:inf);        // the same, low range
     parameter real pole_high = 668e3 from (0:inf);      // channel filter, high range, Hz
     parameter real pole_low = 627e3 from (0:inf);       // the same, low range
-    parameter real swing = 0.5 from (0:inf);            // differential output limit of the tanh, V
-    parameter real vcm = 0.45 from [0:inf);             // output common mode, V
-    parameter real noise_white = 1e-17 from [0:inf);    // added noise referred to the port, V^2/Hz
-    parameter real noise_corner = 20e3 from [0:inf);    // its 1/f corner, Hz
+    parameter real swing = 1.18 from (0:inf);           // differential output limit of the tanh, V
+    parameter real vcm = 0.465 from [0:inf);            // output common mode, V
+    parameter real noise_white = 5.47e-17 from [0:inf); // added noise referred to the port, V^2/Hz
+    parameter real noise_corner = 5.4e3 from [0:inf);   // its 1/f corner, Hz
     parameter real rin = 100 from (0:inf);              // antenna port, differential
     parameter real rout = 100 from (0:inf);             // each output
-    parameter real idd = 0.73e-3 from [0:inf);          // supply current with EN high
+    parameter real idd = 0.729e-3 from [0:inf);         // supply current with EN high
     parameter real mixing = 0.4502 from (0:1];          // IF share of a 25% LO, sqrt(2)/pi
 
     real supply, enabled, low, gain, pole, lo_i, lo_q, port, out_i, out_q;
