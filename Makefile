@@ -5,7 +5,7 @@ CONFIGS := signoff/kinrx.toml signoff/core.toml
 LAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: demo check test signoff layout extract setup mim crossings mismatch clean
+.PHONY: demo check test signoff layout extract setup mim crossings mismatch logic flow ctrl clean
 
 demo: setup extract
 	$(SIGNOFF) sim $(CONFIG) conversion --corner typ --samples 0
@@ -41,6 +41,22 @@ extract: layout
 
 mim:
 	$(PYTHON) scripts/mim_total.py
+
+# The control decode's two benches, each in a fresh run folder as signoff gives them.
+logic: setup
+	rm -rf build/logic && mkdir -p build/logic
+	SIGNOFF_DIR=build/logic bash rtl/tb/run.sh
+
+flow: setup
+	rm -rf build/flow && mkdir -p build/flow
+	SIGNOFF_DIR=build/flow bash flow/run.sh
+
+# Rewrites circuit/ctrl.sp from the routed netlist after a change to the RTL or the flow.
+ctrl: setup
+	rm -rf build/ctrl && mkdir -p build/ctrl
+	$(MAKE) -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/flow/config.mk WORK_HOME=$(CURDIR)/build/ctrl >build/ctrl/flow.log 2>&1 \
+	  || { tail -30 build/ctrl/flow.log; exit 1; }
+	$(PYTHON) circuit/make_ctrl.py build/ctrl/results/ihp-sg13g2/kinrx_ctrl/base/6_final.v
 
 setup:
 	@for tool in $(SIGNOFF) ngspice; do command -v $$tool >/dev/null || { echo "missing tool: $$tool" >&2; exit 1; }; done

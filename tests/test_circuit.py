@@ -49,7 +49,7 @@ def test_mim_units_within_the_kit_rule():
 def test_configuration_keeps_four_corners_and_the_leaf_cells():
     limits = tomllib.loads((ROOT / "signoff/kinrx.limits.toml").read_text())
     config = tomllib.loads((ROOT / "signoff/kinrx.toml").read_text())
-    assert config["include"] == ["signoff/kinrx.limits.toml", "bench/receiver.toml", "bench/blocks.toml", "bench/match.toml"]
+    assert config["include"] == ["signoff/kinrx.limits.toml", "bench/receiver.toml", "bench/blocks.toml", "bench/match.toml", "bench/logic.toml"]
     assert {corner["name"] for corner in limits["corner"]} == {"typ", "slow_cold", "slow_hot", "fast_hot"}
     cells = {cell["name"]: cell for cell in config["cell"]}
     assert set(cells) == {"kinrx_core", "atten", "bias", "ctrl"}
