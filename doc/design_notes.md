@@ -202,3 +202,82 @@ the locked corners come from the extracted core.
   runs, so the rows iq_phase_mismatch and iq_gain_mismatch of that run read "not measured" and
   the run ended in SIGNOFF FAIL. The 3 sigma of the conversion phase, 1.6 deg, is inside the
   2 deg aim.
+
+## Behavioural model
+
+The model (`model/kinrx.va`) multiplies the port voltage by each LO pair's three-level wave, scales
+it by the range's gain over the IF share of a 25% LO (sqrt(2)/pi), filters it with the range's
+pole and limits the output with a tanh. The model bench fits it at every corner from the ranges
+bench (both gains), the baseband bench (both poles), a TIA bench with every switch off (output
+common mode, supply current and the DC transfer for the tanh) and the noise fixture (added noise,
+white and 1/f). It then runs the model and the transistors in the conversion stimulus, and sweeps
+the model alone in the low range with a tone 250 kHz above the LO.
+
+- **What gain_error_db shows.** The fitted gains come from the ranges bench, whose high-range
+  transient is the conversion bench's stimulus. The comparison therefore checks the model's mixer,
+  its filter, the reference of the gain to 100 kHz and the fit, not a gain predicted from smaller
+  blocks. At typ the model reads 17.62 dB against 17.66 dB (`signoff sim signoff/kinrx.toml model
+  --corner typ`), and the 0.04 dB is mostly the LO's 20 ps edges, which the ideal sqrt(2)/pi does
+  not count.
+- **Gain from static blocks was 3.7 dB high.** The first fit took the leg current at 2.45 GHz with
+  the I switches held on, times sqrt(2)/pi, times the transimpedance at DC. It predicted 21.4 dB
+  at typ against 17.66 dB. In the transient the leg nodes carry 0.38 V of RF per volt at the port
+  against 0.09 V with the switch held, and at the 10 MHz offset the TIA inputs present 628 ohm
+  differential (90 ohm at 100 kHz), so part of the IF current stays in the mixer. Those effects
+  need the switching transient, so the fit takes its gains from the ranges bench.
+- **The conversion figure is below the in-channel gain.** For the same reason the gain that the
+  specification's method reads at 10 MHz is lower than the gain for a tone inside the channel,
+  where the TIA's input impedance is low. The model carries the 10 MHz figure, so it compresses
+  later than the transistors. `make compression` measures the difference (next section).
+- **A tanh matched at the DC transfer's 1 dB point was too soft.** The TIA output clips near
+  0.61 V differential, harder than a tanh. A tanh with the same static 1 dB point had a 1.23 V
+  limit and compressed a sine 0.38 dB later than the measured transfer does. The limit now matches
+  the 1 dB point of a sine through the measured DC transfer (1.18 V at typ).
+- **The transimpedance probe's corner is not the channel's.** With every switch off the
+  transimpedance falls 3 dB at 813 kHz at typ; the baseband fixture, with the RF side on the
+  inputs, gives 683 kHz (high range) and 643 kHz (low range). The model takes each range's pole
+  from the baseband bench.
+- **The model's decks need the corner's header** for `vdd` and the temperature. The first model
+  run failed on an undefined `vdd`.
+
+## Control logic
+
+The decode is `rtl/kinrx_ctrl.sv`. The logic bench synthesises it with the OpenROAD flow's own
+synthesis step and runs one self-checking testbench on the RTL and on the gate netlist with the
+kit's cell models: a reset part, with EN low from power-up and RANGE unknown and then floating, and
+all four input states with all twelve transitions (86 checks a netlist). The flow bench runs the
+stock flow with the slow and fast libraries, times every output at both corners from the routed
+database, runs the flow's KLayout deck and the testbench on the routed netlist, and fails if
+`circuit/ctrl.sp` differs from that netlist.
+
+- **The stock power grid did not fit a small core.** On a 45 um core pdngen stopped with
+  PDN-0185, because the platform's TopMetal1 stripes need more width. The die is 100 um with a
+  65 um core.
+- **Density rules fail on a lone block.** The flow's KLayout deck gave 15 density markers on the
+  routed decode, and 13 with the flow's fill, which reached only the top metals. Density is judged
+  on the chip after its fill, so the flow bench runs the deck with `densityRules=false`.
+- **Without port buffers the flow joined EN to BIAS_EN.** With `DONT_BUFFER_PORTS = 1` placement
+  removed the synthesised buffer and left `assign BIAS_EN = EN`, which a SPICE subcircuit cannot
+  hold and which would let the SoC's line drive the bias block. Port buffering stays on.
+- **The hand-drawn decode overloaded its NOR.** The attenuator switch presents up to 524 fF (ff,
+  1.32 V), against the 0.3 pF limit of `sg13g2_nor2b_1`. With the blocks' loads in the SDC, the
+  flow drives ATT_ON from a `buf_2`, and `circuit/ctrl.sp` is generated from the routed netlist
+  (`make ctrl`). The start-up bench at typ gives the same 10.04 uA with the new cells.
+- **OpenSTA crashed counting fanout violations.** `sta::max_fanout_violation_count` segfaults
+  unless a fanout check has run first, so `flow/timing.tcl` calls `sta::max_fanout_check_slack`
+  before it.
+- **Icarus limits.** Array parameters are not supported, so the expected outputs are a function,
+  and the kit's cell models need `sg13g2_udp.v`.
+
+## Supply current with EN low
+
+- **The transient read the standby current 60% high.** Every LO edge pulls a spike of about
+  30 uA through VDD, and at reltol=1e-4 its charge error read as 0.13 uA of extra current at typ
+  (0.339 uA against 0.208 uA from the operating point with the LO stopped). The standby bench runs
+  at reltol=1e-5 and chgtol=1e-17 and averages whole LO periods (0.223 uA at typ).
+- **4.8 uA at fast_hot.** With EN low the gates of the TIA's PMOS mirrors (CMC and IB_TIA) are
+  held only by diodes that carry NMOS off leakage, and the 12:1 and 9:1 mirror ratios multiply it.
+  The second-stage sources take 69% of the current. PMOS pull-ups on those nets, driven by
+  BIAS_EN outside the drawn core, would remove most of it. That change has not been made or
+  reviewed. The project row `standby_current` holds the figure below 10 uA at every corner, which
+  catches a receiver that does not turn off.
