@@ -1,0 +1,84 @@
+kinrx behavioural model in static states, with the parameters fitted at typ
+.include ../../bench/lib/stimulus.sp
+.param vdd=1.2
+
+.model kinrx_typ kinrx gain_high=7.72466 gain_low=2.10919 pole_high=668212 pole_low=627586 swing=1.17796
++ vcm=0.464604 noise_white=5.47112e-17 noise_corner=5391.58 idd=0.000729571
+
+vdd vdd 0 {vdd}
+ven en 0 {vdd}
+
+* ENABLED, LO LOW, HIGH RANGE
+xlo_on on0 on90 on180 on270 lo_low
+von emf_on ant_on_n dc 0 ac 1
+ron emf_on ant_on 100
+ron_dc ant_on_n 0 1g
+vdd_on vdd_on 0 {vdd}
+non ant_on ant_on_n on0 on90 on180 on270 vdd en onbip onbin onbqp onbqn vdd_on 0 kinrx_typ
+xon_load onbip onbin onbqp onbqn bb_load
+ion_p 0 onbip dc 0 ac 1
+ion_n onbin 0 dc 0 ac 1
+
+* DISABLED
+xlo_off off0 off90 off180 off270 lo_low
+roff ant_off ant_off_n 100
+roff_dc ant_off_n 0 1g
+noff ant_off ant_off_n off0 off90 off180 off270 vdd 0 offbip offbin offbqp offbqn vdd 0 kinrx_typ
+xoff_load offbip offbin offbqp offbqn bb_load
+ioff_p 0 offbip dc 0 ac 1
+ioff_n offbin 0 dc 0 ac 1
+
+* LO_0 HELD HIGH, ANTENNA DRIVEN AT BASEBAND
+xlo_held held0 held90 held180 held270 lo_held
+vheld emf_held ant_held_n dc 0 ac 1
+rheld emf_held ant_held 100
+rheld_dc ant_held_n 0 1g
+nheld ant_held ant_held_n held0 held90 held180 held270 vdd en heldbip heldbin heldbqp heldbqn vdd 0 kinrx_typ
+xheld_load heldbip heldbin heldbqp heldbqn bb_load
+
+* LOW RANGE, FOR ITS NOISE
+xlo_low low0 low90 low180 low270 lo_low
+rlow ant_low ant_low_n 100
+rlow_dc ant_low_n 0 1g
+nlow ant_low ant_low_n low0 low90 low180 low270 0 en lowbip lowbin lowbqp lowbqn vdd 0 kinrx_typ
+xlow_load lowbip lowbin lowbqp lowbqn bb_load
+
+* NO SUPPLY, EN HIGH
+vdead dead 0 0
+xlo_dead dead0 dead90 dead180 dead270 lo_low
+rdead ant_dead ant_dead_n 100
+rdead_dc ant_dead_n 0 1g
+ndead ant_dead ant_dead_n dead0 dead90 dead180 dead270 vdd en deadbip deadbin deadbqp deadbqn dead 0 kinrx_typ
+xdead_load deadbip deadbin deadbqp deadbqn bb_load
+
+.control
+pre_osdi kinrx.osdi
+op
+let vcm_v = (v(onbip) + v(onbin)) / 2
+let idd_on_ua = -i(vdd_on) * 1e6
+let idd_dead_ua = -i(vdead) * 1e6
+print vcm_v idd_on_ua idd_dead_ua
+
+ac lin 1 2.44g 2.44g
+let z_on = 100 * v(ant_on, ant_on_n) / (1 - v(ant_on, ant_on_n))
+let zin_re_ohm = real(z_on)
+let zin_im_ohm = imag(z_on)
+print zin_re_ohm zin_im_ohm
+
+ac lin 1 100k 100k
+let path_held = mag(v(heldbip, heldbin))
+let zout_on_ohm = mag(v(onbip, onbin))
+print path_held zout_on_ohm
+
+ac lin 1 1k 1k
+let zout_off_ohm = mag(v(offbip, offbin)) / 2
+print zout_off_ohm
+
+noise v(onbip, onbin) von lin 1 100k 100k
+let noise_high_nv = onoise_spectrum * 1e9
+print noise_high_nv
+noise v(lowbip, lowbin) von lin 1 100k 100k
+let noise_low_nv = onoise_spectrum * 1e9
+print noise_low_nv
+.endc
+.end

@@ -1,0 +1,99 @@
+"""The behavioural model against the transistors in the states that the model bench does not visit."""
+
+import math
+import subprocess
+
+import pytest
+
+from kinrx.spice import ROOT, deck, run
+from kinrx.wave import MeasurementError, logged
+
+CASE = ROOT / "tests/cases/model_states.sp"
+FIGURES = ["vcm_v", "idd_on_ua", "idd_dead_ua", "zin_re_ohm", "zin_im_ohm", "path_held", "zout_on_ohm",
+           "zout_off_ohm", "noise_high_nv", "noise_low_nv"]
+
+# TRANSISTORS AT TYP
+# Extracted core, schematic atten, bias and ctrl, from short runs on the model bench's header and cells
+# (operating point and .ac with the LO stopped, .noise on the noise fixture, 120 ns transients with the LO running).
+TRANSISTOR_VCM_V = 0.4646
+TRANSISTOR_IDD_UA = 729.5
+TRANSISTOR_ZIN_OHM = complex(66.76, 20.01)  # high range, LO running, 2.44 GHz
+TRANSISTOR_PATH_HELD = 2.25e-4  # BBI over the source EMF at 100 kHz with LO_0 held high
+TRANSISTOR_ZOUT_ON_OHM = 620.6  # differential, LO_0 held high, 100 kHz
+TRANSISTOR_ZOUT_OFF_OHM = 59.8e3  # each output, EN low, 1 kHz
+TRANSISTOR_NOISE_HIGH_NV = 58.35  # noise fixture, 100 kHz
+TRANSISTOR_NOISE_LOW_NV = 70.09
+
+# The model still misses these states. Each case is an expected failure until the model is mended, and must then lose its mark.
+MISS = pytest.mark.xfail(strict=True, raises=AssertionError)
+
+
+def s11_db(impedance, reference=100.0):
+    return 20 * math.log10(max(abs((impedance - reference) / (impedance + reference)), 1e-15))
+
+
+def within(value, reference, factor):
+    return reference / factor <= value <= reference * factor
+
+
+@pytest.fixture(scope="module")
+def figures(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("model_states")
+    try:
+        result = subprocess.run(["openvaf", str(ROOT / "model/kinrx.va"), "-o", str(folder / "kinrx.osdi")],
+                                capture_output=True, text=True)
+    except FileNotFoundError:
+        raise MeasurementError("openvaf is not installed") from None
+    if result.returncode:
+        raise MeasurementError(f"openvaf failed: {result.stdout[-400:]}{result.stderr[-400:]}")
+    log = run(deck(CASE, None, None, folder), [])
+    return {name: logged(log, name) for name in FIGURES}
+
+
+def test_within_and_s11_reject_a_factor_of_two():
+    assert within(58.0, 58.35, 10 ** (1 / 20))
+    assert not within(2 * 58.35, 58.35, 10 ** (1 / 20))
+    assert not within(58.35 / 2, 58.35, 10 ** (1 / 20))
+    assert s11_db(complex(100, 0)) == pytest.approx(-300)
+    assert s11_db(complex(66.76, 20.01)) == pytest.approx(-12.73, abs=0.05)
+    assert s11_db(complex(20.01, 66.76)) > -3
+
+
+def test_enabled_levels_and_current(figures):
+    assert figures["vcm_v"] == pytest.approx(TRANSISTOR_VCM_V, rel=0.01)
+    assert figures["idd_on_ua"] == pytest.approx(TRANSISTOR_IDD_UA, rel=0.01)
+
+
+def test_high_range_noise(figures):
+    assert within(figures["noise_high_nv"], TRANSISTOR_NOISE_HIGH_NV, 10 ** (1 / 20))
+
+
+@MISS
+def test_low_range_noise(figures):
+    assert within(figures["noise_low_nv"], TRANSISTOR_NOISE_LOW_NV, 2)
+
+
+@MISS
+def test_antenna_match(figures):
+    model = s11_db(complex(figures["zin_re_ohm"], figures["zin_im_ohm"]))
+    assert abs(model - s11_db(TRANSISTOR_ZIN_OHM)) < 3
+
+
+@MISS
+def test_no_baseband_path_with_the_lo_held(figures):
+    assert within(figures["path_held"], TRANSISTOR_PATH_HELD, 2)
+
+
+@MISS
+def test_output_impedance_enabled(figures):
+    assert within(figures["zout_on_ohm"], TRANSISTOR_ZOUT_ON_OHM, 2)
+
+
+@MISS
+def test_outputs_float_when_disabled(figures):
+    assert within(figures["zout_off_ohm"], TRANSISTOR_ZOUT_OFF_OHM, 2)
+
+
+@MISS
+def test_no_current_without_supply(figures):
+    assert figures["idd_dead_ua"] < 1
