@@ -68,7 +68,6 @@ def test_high_range_noise(figures):
     assert within(figures["noise_high_nv"], TRANSISTOR_NOISE_HIGH_NV, 10 ** (1 / 20))
 
 
-@MISS
 def test_low_range_noise(figures):
     assert within(figures["noise_low_nv"], TRANSISTOR_NOISE_LOW_NV, 2)
 
@@ -84,16 +83,13 @@ def test_no_baseband_path_with_the_lo_held(figures):
     assert within(figures["path_held"], TRANSISTOR_PATH_HELD, 2)
 
 
-@MISS
 def test_output_impedance_enabled(figures):
     assert within(figures["zout_on_ohm"], TRANSISTOR_ZOUT_ON_OHM, 2)
 
 
-@MISS
 def test_outputs_float_when_disabled(figures):
     assert within(figures["zout_off_ohm"], TRANSISTOR_ZOUT_OFF_OHM, 2)
 
 
-@MISS
 def test_no_current_without_supply(figures):
     assert figures["idd_dead_ua"] < 1

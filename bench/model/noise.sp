@@ -1,4 +1,4 @@
-kinrx output noise for the model, on the fixture of the noise bench
+kinrx output noise for the model in both ranges, on the fixture of the noise bench
 .include ../../circuit/xfmr.sp
 .include ../lib/stimulus.sp
 .include ../lib/fixture.sp
@@ -15,5 +15,9 @@ alter rterm = $&r_term_ohm
 noise v(bbi_p,bbi_n) inoise dec 20 1k 1meg
 setplot noise1
 wrdata noise.txt onoise_spectrum
+alter vrange dc=0
+noise v(bbi_p,bbi_n) inoise dec 20 1k 1meg
+setplot noise3
+wrdata noise_low.txt onoise_spectrum
 .endc
 .end

@@ -64,7 +64,7 @@ def transistor_runs(folder, header, netlist):
         "transistors": (BENCH / "conversion.sp", ["tran.txt", "zt.txt"]),
         "baseband": (BENCH / "baseband.sp", ["high.txt", "low.txt"]),
         "tia": (BENCH / "model/tia.sp", ["dc.txt"]),
-        "noise": (BENCH / "model/noise.sp", ["noise.txt"]),
+        "noise": (BENCH / "model/noise.sp", ["noise.txt", "noise_low.txt"]),
     }
     paths = {}
     for name, (source, _) in jobs.items():
@@ -92,10 +92,13 @@ def parameters(runs):
     # The ranges bench refers its gain to 100 kHz; the model's gain is at DC, ahead of the pole.
     gain_high = np.mean([high[name] for name in ("i", "q")]) / droop(poles["high"])
     gain_low = np.mean([low[name] for name in ("i", "q")]) / droop(poles["low"])
-    frequency, noise = read(runs["noise"] / "noise.txt", ["onoise"])
-    white, flicker = fit.noise_densities(frequency, noise["onoise"], gain_high, poles["high"])
-    return {"gain_high": gain_high, "gain_low": gain_low, "pole_high": poles["high"], "pole_low": poles["low"],
-            "swing": swing, "vcm": vcm, "noise_white": white, "noise_corner": flicker, "idd": idd}
+    values = {"gain_high": gain_high, "gain_low": gain_low, "pole_high": poles["high"], "pole_low": poles["low"],
+              "swing": swing, "vcm": vcm, "idd": idd}
+    for suffix, name, gain in (("", "noise.txt", gain_high), ("_low", "noise_low.txt", gain_low)):
+        frequency, noise = read(runs["noise"] / name, ["onoise"])
+        pole = poles["low" if suffix else "high"]
+        values[f"noise_white{suffix}"], values[f"noise_corner{suffix}"] = fit.noise_densities(frequency, noise["onoise"], gain, pole)
+    return values
 
 
 def droop(pole, reference=100e3):

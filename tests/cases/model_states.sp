@@ -3,7 +3,8 @@ kinrx behavioural model in static states, with the parameters fitted at typ
 .param vdd=1.2
 
 .model kinrx_typ kinrx gain_high=7.72466 gain_low=2.10919 pole_high=668212 pole_low=627586 swing=1.17796
-+ vcm=0.464604 noise_white=5.47112e-17 noise_corner=5391.58 idd=0.000729571
++ vcm=0.464604 noise_white=5.47112e-17 noise_corner=5391.58 noise_white_low=1.06759e-15 noise_corner_low=6161.38
++ idd=0.000729571
 
 vdd vdd 0 {vdd}
 ven en 0 {vdd}

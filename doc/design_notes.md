@@ -240,6 +240,18 @@ the model alone in the low range with a tone 250 kHz above the LO.
 - **The model's decks need the corner's header** for `vdd` and the temperature. The first model
   run failed on an undefined `vdd`.
 
+- **The model missed the transistors outside the fitted state.** A check at typ of the model
+  against the transistors in static states found the outputs inverted against the transistors,
+  the low-range noise 13 dB low (it was the high range's scaled by the gain), the outputs driven
+  to 0 V through 100 ohm with EN low (the transistors float at 0.17 V through about 60 kohm),
+  1.42 kohm of differential output impedance at 10 MHz modelled as 200 ohm, and the full supply
+  current drawn at VDD = 0. The model now inverts, fits its low-range noise from the low-range
+  fixture, floats its outputs through 60 kohm with EN low, has 295 ohm an output, and draws
+  nothing below 0.7 V of supply. Two misses stand (pending item model_states): the antenna is
+  100 ohm in every state, and a static LO phase passes baseband signals from the antenna. For
+  .noise, hold every LO phase low and add the source's own 2 G^2 kT Rs by hand, because the
+  model's added noise leaves the source out.
+
 ## Control logic
 
 The decode is `rtl/kinrx_ctrl.sv`. The logic bench synthesises it with the OpenROAD flow's own
