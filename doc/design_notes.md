@@ -246,7 +246,7 @@ the model alone in the low range with a tone 250 kHz above the LO.
   to 0 V through 100 ohm with EN low (the transistors float at 0.17 V through about 60 kohm),
   1.42 kohm of differential output impedance at 10 MHz modelled as 200 ohm, and the full supply
   current drawn at VDD = 0. The model now inverts, fits its low-range noise from the low-range
-  fixture, floats its outputs through 60 kohm with EN low, has 295 ohm an output, and draws
+  fixture, floats its outputs through 60 kohm with EN low, has 295 ohm at each output, and draws
   nothing below 0.7 V of supply. Two misses stand (pending item model_states): the antenna is
   100 ohm in every state, and a static LO phase passes baseband signals from the antenna. For
   .noise, hold every LO phase low and add the source's own 2 G^2 kT Rs by hand, because the
@@ -285,8 +285,13 @@ database, runs the flow's KLayout deck and the testbench on the routed netlist, 
 
 - **The transient read the standby current 60% high.** Every LO edge pulls a spike of about
   30 uA through VDD, and at reltol=1e-4 its charge error read as 0.13 uA of extra current at typ
-  (0.339 uA against 0.208 uA from the operating point with the LO stopped). The standby bench runs
-  at reltol=1e-5 and chgtol=1e-17 and averages whole LO periods (0.223 uA at typ).
+  (0.339 uA against 0.208 uA from the operating point with the LO stopped). The spikes average to
+  zero, so the standby bench takes the operating point with the LO stopped.
+- **The operating point with EN low failed at slow_cold** once `circuit/ctrl.sp` held the flow's
+  cells: gmin and source stepping both ended in NaN, with any tolerance or nodeset tried, while the
+  hand-drawn decode converged. The bench now solves with EN high and sweeps EN down to 0 V, each
+  point starting from the last (`signoff sim signoff/kinrx.toml standby`: 0.209, 0.0015, 0.679 and
+  4.81 uA at typ, slow_cold, slow_hot and fast_hot, extracted core).
 - **4.8 uA at fast_hot.** With EN low the gates of the TIA's PMOS mirrors (CMC and IB_TIA) are
   held only by diodes that carry NMOS off leakage, and the 12:1 and 9:1 mirror ratios multiply it.
   The second-stage sources take 69% of the current. PMOS pull-ups on those nets, driven by
