@@ -252,6 +252,13 @@ the model alone in the low range with a tone 250 kHz above the LO.
   .noise, hold every LO phase low and add the source's own 2 G^2 kT Rs by hand, because the
   model's added noise leaves the source out.
 
+- **The first planted fault for the model was not caught.** It typed the attenuator switch's
+  source on its own drain, meant to open the shunt branch. With ATT_ON high the 320 um channel then
+  sits between attp and the gate driver, about 0.6 pF, and still shunts RF_P through 73 ohm, so the
+  low range lost 10 dB anyway and the model's P1dB moved only from -0.04 to -1.05 dBm (CI run of
+  commit 47db4fd). The planted fault now types the switch's gate on VSS, so the switch never
+  closes.
+
 ## Control logic
 
 The decode is `rtl/kinrx_ctrl.sv`. The logic bench synthesises it with the OpenROAD flow's own
