@@ -59,7 +59,7 @@ def test_router_report():
 
 
 def test_klayout_report():
-    text = (CASES / "flow_drc.lyrdb").read_text()
+    text = (CASES / "flow_drc.xml").read_text()
     assert drc_violations(text) == 3
     assert drc_violations(text.replace(text[text.index("<item>"):text.rindex("</items>")], "")) == 0
     for broken in ("", text[: len(text) // 2], text.replace("<items>", "").replace("</items>", "")):
@@ -71,7 +71,7 @@ def flow_folder(folder, final="logic_pass.log"):
     reports = folder / "orfs/reports/ihp-sg13g2/kinrx_ctrl/base"
     reports.mkdir(parents=True)
     (reports / "5_route_drc.rpt").write_text((CASES / "flow_route_drc.rpt").read_text())
-    (folder / "drc.lyrdb").write_text((CASES / "flow_drc.lyrdb").read_text())
+    (folder / "drc.lyrdb").write_text((CASES / "flow_drc.xml").read_text())
     (folder / "timing.log").write_text(TIMING)
     (folder / "final.log").write_text((CASES / final).read_text())
     return folder

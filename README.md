@@ -24,7 +24,8 @@ The core (mixer, both TIAs and both CMFBs) is drawn and extracted. Every receive
 comes from the extracted core (wiring capacitance, parasitics "c") with the bias generator,
 attenuator, control and the transformer model as schematics, because those blocks are not drawn.
 Sign-off labels such rows "met on the schematic" for that reason. All figures come from `bash
-.ci/run` in a fresh clone of commit b626272 with an empty HOME, unless another run is named.
+.ci/run` in a fresh clone of commit RUNCOMMIT with an empty HOME, unless another run is named. The
+datasheet, [doc/datasheet.md](doc/datasheet.md), gives them with their conditions.
 
 | Figure | Specification | typ | slow_cold | slow_hot | fast_hot | Status |
 |---|---|---|---|---|---|---|
@@ -46,15 +47,28 @@ Sign-off labels such rows "met on the schematic" for that reason. All figures co
 | Bias reference current after start-up (uA) | at least 2 | 10.04 | 6.83 | 10.28 | 14.64 | met |
 | Differential S11, 2.40 / 2.44 / 2.48 GHz (dB, stretch) | at most -10 | -11.3 / -12.7 / -13.8 | | | | met |
 | Channel-filter corner of the core alone, bias from the bench (kHz) | 480 to 900 | 684 | 587 | 560 | 827 | met (signoff/core.toml) |
-| Input P1dB, low range (dBm, model) | at least -10 | | | | | model not built |
-| Model against transistors, gain (dB) | at most 1.0 | | | | | model not built |
+| Input P1dB, low range, tone 250 kHz above the LO (dBm, model) | at least -10 at typ | P1DB | | | | met |
+| Model against transistors, conversion gain (dB) | at most 1.0 | MG_TYP | MG_SC | MG_SH | MG_FH | met |
+| Supply current with EN low (uA) | at most 10 (project row) | SB_TYP | SB_SC | SB_SH | SB_FH | met |
+| Control logic bench and reset test, failed checks / unknown outputs | 0 / 0 | 0 / 0 | | | | met |
+| Routed control logic, worst slack at the slow / fast corner (ns) | at least 0 | SLACK | | | | met |
+| Routed control logic, DRC and routing violations | 0 | 0 | | | | met |
 
 The noise figure is an estimate from .noise with the I switches held on, as the specification
 asks, referred through the gain measured at the 10 MHz offset. The supply current binds only at
 typ. The drawn core passes the kit's DRC with zero errors and matches its schematic in LVS
 (`signoff run signoff/core.toml`, SIGNOFF PASS in the same run), and the filter corner of the core
-alone in the table above is that configuration's row. Both planted faults were caught in the same CI run: a missing via on the mixer's legn line
-(LVS) and a start-up injector wired to the wrong node (bias_start at slow_cold).
+alone in the table above is that configuration's row. All four planted faults were caught in the
+same CI run: a missing via on the mixer's legn line (LVS), a start-up injector wired to the wrong
+node (bias_start at slow_cold), the attenuator switch's gate typed on VSS (the model's P1dB falls
+to FAULT_P1DB dBm) and the attenuator decoded in the wrong range (logic bench).
+
+The model's gain error is small by construction, because its gains come from the ranges bench,
+which runs the conversion stimulus. Its P1dB carries the gain that the specification's method
+reads at the 10 MHz offset, which is below the in-channel gain of the transistors; `make
+compression` measures the difference (COMPRESSION_SUMMARY). The model still presents 100 ohm at
+the antenna in every state and passes baseband signals from the antenna when an LO phase is held
+high; both stand as expected failures in `tests/test_model_states.py` and in `signoff/pending`.
 
 | Other figure | Value | Source |
 |---|---|---|
@@ -63,10 +77,10 @@ alone in the table above is that configuration's row. Both planted faults were c
 | Wiring capacitance of the core | 13,159 fF (13,062 fF kept in the reduced netlist) | extraction |
 | Output common mode at typ | 0.46 V | supply bench, extracted core |
 | Conversion phase, 28 of 30 mismatch samples at typ | mean 89.99 deg, sigma 0.53 deg | `make mismatch`, schematic, see the design notes |
-| `.ci/run` time | 22.6 minutes on 8 cores (152 CPU-minutes) | CI run of 5ba700e, whose figures equal those of b626272 |
+| `.ci/run` time | CI_TIME | CI run of RUNCOMMIT |
 
-The open items are listed in `signoff/pending`: the Verilog-A model, the control logic with its
-flow, the model's and the logic's planted faults, and the datasheet.
+The open items are listed in `signoff/pending`: the model's two missed static states and, until it
+is recorded, the low-range compression run.
 
 ## Use
 
@@ -86,23 +100,32 @@ Two commands do all the set-up on a fresh machine and need only the tools listed
 | `make crossings` | the blocks' benches at the specification's crossings (`bench/crossings.toml`), outside CI |
 | `make mismatch` | 30 conversion transients at typ and 200 samples of the I/Q balance bench at each locked corner (`bench/mismatch.toml`), outside CI |
 | `make mim` | the MIM area from the netlists |
+| `make compression` | the model bench at typ, then the transistors in the low range at -30 dBm, -10 dBm and the model's P1dB with a tone 250 kHz above the LO, against the model (about an hour and a half on 3 cores), outside CI |
+| `make datasheet` | draws `doc/baseband_response.png`, `doc/noise_density.png`, `doc/compression.png` and `doc/kinrx_core.png` from the last sign-off run and `make compression` (`RUN=` another run folder, `PLOTS=` some of them) |
+| `make logic` | the control decode's testbench on the RTL and the synthesised gates (Icarus) |
+| `make flow` | the OpenROAD flow of the decode with timing at both corners and DRC |
+| `make ctrl` | rewrites `circuit/ctrl.sp` from the routed netlist after a change to the RTL or the flow |
 
 The project needs `signoff`, the sign-off command installed on this machine (`signoff help`),
-ngspice 45, Magic and KLayout's Python module (`$PYTHON_EXE`) with the IHP SG13G2 0.3.0 kit under
-`$PDK_ROOT/ihp-sg13g2`, Python 3 with NumPy, and pytest. Only a run whose last line is
+ngspice 45, OpenVAF, Magic and KLayout's Python module (`$PYTHON_EXE`) with the IHP SG13G2 0.3.0
+kit under `$PDK_ROOT/ihp-sg13g2`, Icarus Verilog, Yosys and OpenROAD with the OpenROAD flow in
+`$FLOW_HOME` (ihp-sg13g2 platform), Python 3 with NumPy, matplotlib and Pillow, and pytest. Only a run whose last line is
 `SIGNOFF PASS` is signed off. While rows stand in `signoff/pending` the verdict is `SIGNOFF OPEN`.
 
 ## Layout of the repository
 
 | Path | Contents |
 |---|---|
-| `circuit/` | one block a file: `xfmr.sp`, `atten.sp`, `mixer.sp`, `tia.sp`, `cmfb.sp`, `bias.sp`, `ctrl.sp`, `core.sp` (kinrx_core), `kinrx.sp` |
+| `circuit/` | one block a file: `xfmr.sp`, `atten.sp`, `mixer.sp`, `tia.sp`, `cmfb.sp`, `bias.sp`, `ctrl.sp` (generated by `make_ctrl.py`), `core.sp` (kinrx_core), `kinrx.sp` |
+| `model/` | the Verilog-A model `kinrx.va` |
+| `rtl/`, `flow/` | the control decode in SystemVerilog with its testbench, and the OpenROAD flow script, settings and SDC |
 | `layout/` | the core's Magic Tcl script, the EXTBlock step, the PNG generator and the netlist reduction |
 | `bench/` | plain ngspice decks, one for each bench, shared stimulus and fixture, the bench lists and the crossings and mismatch configurations |
-| `kinrx/` | Python measurements run after the benches (tone fit, switch DC, Tian's loop gain, filter corner, R_term, noise figure, start-up gate) |
+| `kinrx/` | Python measurements run after the benches (tone fit, switch DC, Tian's loop gain, filter corner, R_term, noise figure, start-up gate), the model's fit and bench, the compression run, and the readers of the logic and flow reports |
+| `scripts/` | the MIM total and the datasheet's plot generator |
 | `tests/` | tests of those measurements and of the netlist reduction, inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `signoff/` | the two configurations, the locked limits and the pending list |
-| `doc/` | design review table, design notes and the layout picture |
+| `doc/` | datasheet, design review table, design notes, the datasheet's plots and the layout picture |
 
 ## Blocks
 
@@ -116,4 +139,25 @@ ngspice 45, Magic and KLayout's Python module (`$PYTHON_EXE`) with the IHP SG13G
 | tia | INP INN AOP AON OUTP OUTN CMC IBIAS VDD VSS | PMOS pair at 180 uA with degenerated NMOS loads, NMOS second stage, Miller compensation, Rf 7.5 kohm, Cf 28 pF, a 500 ohm and 15 pF damping RC across the inputs, degenerated 20 uA input sinks |
 | cmfb | OUTP OUTN VCMREF CMC IBIAS VDD VSS | resistive sense with a replica sink, so the outputs sit at VCMREF plus the input-sink lift |
 | bias | BIAS_EN BIAS_ENB IB_I IB_Q IB_CMI IB_CMQ VCMREF VDD VSS | constant-gm beta multiplier with start-up, four 10 uA outputs, VCMREF |
-| ctrl | EN RANGE BIAS_EN BIAS_ENB ATT_ON VDD VSS | kit standard cells: BIAS_EN = EN, BIAS_ENB = not EN, ATT_ON = EN and not RANGE |
+| ctrl | EN RANGE BIAS_EN BIAS_ENB ATT_ON VDD VSS | BIAS_EN = EN, BIAS_ENB = not EN, ATT_ON = EN and not RANGE, as seven kit cells from the routed netlist of `rtl/kinrx_ctrl.sv` (input and output buffers, inv_1, nor2b_2, and a buf_2 for the attenuator switch) |
+
+## Using the model
+
+`model/kinrx.va` has the ports of `kinrx` in the same order. Its defaults are the model bench's fit
+at typ; the bench writes a card for each corner (`kinrx_fit.mod` in its run folder, for example
+`build/signoff/kinrx/spec/model/slow_hot/`). Compile it with OpenVAF and load it before the circuit
+is parsed:
+
+```
+* openvaf model/kinrx.va -o kinrx.osdi
+.model rx kinrx
+.control
+pre_osdi kinrx.osdi
+.endc
+nrx ant_p ant_n lo_0 lo_90 lo_180 lo_270 range en bbi_p bbi_n bbq_p bbq_n vdd 0 rx
+```
+
+The LO inputs take four 25% rail-to-rail phases, as the transistors do. The gain is referred to
+half the source EMF of a 100 ohm differential antenna. For `.noise`, hold every LO phase low: the
+output noise is then the receiver's added noise, and the antenna's own 2 G^2 kT Rs must be added
+by hand. The model has no transformer, so it presents 100 ohm at the antenna in every state.
