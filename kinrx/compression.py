@@ -46,12 +46,12 @@ def transistors(level, header, netlist):
     return gain_db(folder / "out.txt", level)
 
 
-def model(levels, source):
+def model(levels, source, header):
     folder = OUT / "model"
     folder.mkdir(parents=True, exist_ok=True)
     for name in ("kinrx.osdi", "kinrx_fit.mod"):
         shutil.copy(source / name, folder / name)
-    path = deck(ROOT / "bench/model/compression.sp", None, None, folder)
+    path = deck(ROOT / "bench/model/compression.sp", header, None, folder)
     text = path.read_text().splitlines()
     loop = " ".join(f"{level:.4f}" for level in levels)
     path.write_text("\n".join(f"foreach level {loop}" if line.startswith("foreach level") else line for line in text) + "\n")
@@ -72,7 +72,7 @@ def main():
     header, netlist = source / "header.spice", source / "cells.spice"
     with ThreadPoolExecutor(max_workers=3) as pool:
         measured = list(pool.map(lambda level: transistors(level, header, netlist), levels))
-    modelled = model(levels, source)
+    modelled = model(levels, source, header)
 
     with open(OUT / "points.txt", "w") as handle:
         handle.write("# pin_dbm gain_db: transistors (extracted core), low range, typ, tone 250 kHz above the LO\n")
