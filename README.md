@@ -24,7 +24,7 @@ The core (mixer, both TIAs and both CMFBs) is drawn and extracted. Every receive
 comes from the extracted core (wiring capacitance, parasitics "c") with the bias generator,
 attenuator, control and the transformer model as schematics, because those blocks are not drawn.
 Sign-off labels such rows "met on the schematic" for that reason. All figures come from `bash
-.ci/run` in a fresh clone of commit RUNCOMMIT with an empty HOME, unless another run is named. The
+.ci/run` in a fresh clone of commit 8906e15 with an empty HOME, unless another run is named. The
 datasheet, [doc/datasheet.md](doc/datasheet.md), gives them with their conditions.
 
 | Figure | Specification | typ | slow_cold | slow_hot | fast_hot | Status |
@@ -32,12 +32,12 @@ datasheet, [doc/datasheet.md](doc/datasheet.md), gives them with their condition
 | Conversion gain, high range (dB) | 12 to 22 | 17.66 | 17.43 | 17.31 | 17.66 | met |
 | Range step, low below high (dB) | 9 to 15 | 11.29 | 10.45 | 10.36 | 11.88 | met |
 | I/Q phase, -50 dBm tone (deg) | 85 to 95 | 90.00 | 90.03 | 90.06 | 89.98 | met |
-| I/Q phase, 6 mismatch samples (deg) | 85 to 95 | 90.14 to 91.02 | | | | met |
+| I/Q phase, 6 mismatch samples (deg) | 85 to 95 | 88.97 to 91.62 | | | | met |
 | I/Q gain difference (dB) | at most 1.0 | 0.008 | 0.008 | 0.008 | 0.004 | met |
-| I/Q gain difference, 6 mismatch samples (dB) | at most 1.0 | at most 0.053 | | | | met |
-| I minus Q transimpedance phase at 10 MHz, 100 samples, mean +/- 3 sigma (deg) | within +/-3 (project row) | -1.84 to 1.82 | -2.19 to 2.22 | -1.44 to 1.42 | -1.58 to 1.54 | met |
+| I/Q gain difference, 6 mismatch samples (dB) | at most 1.0 | at most 0.044 | | | | met |
+| I minus Q transimpedance phase at 10 MHz, 100 samples, mean +/- 3 sigma (deg) | within +/-3 (project row) | -2.07 to 1.95 | -2.47 to 2.34 | -1.56 to 1.45 | -1.78 to 1.68 | met |
 | DC current in a mixer switch (uA) | at most 1.0 | 0.10 | 0.04 | 0.04 | 0.13 | met |
-| DC current in a mixer switch, 6 mismatch samples (uA) | at most 1.0 (project row) | at most 0.37 | | | | met |
+| DC current in a mixer switch, 6 mismatch samples (uA) | at most 1.0 (project row) | at most 0.28 | | | | met |
 | Channel-filter corner, both ranges (kHz) | 480 to 900 | 643 to 683 | 540 to 570 | 532 to 561 | 792 to 842 | met |
 | TIA loop phase margin, worst state (deg) | at least 55 | 64.5 | 65.7 | 62.5 | 62.7 | met |
 | Common-mode loop phase margin (deg) | at least 55 | 80.7 | 83.0 | 80.4 | 75.7 | met |
@@ -47,11 +47,11 @@ datasheet, [doc/datasheet.md](doc/datasheet.md), gives them with their condition
 | Bias reference current after start-up (uA) | at least 2 | 10.04 | 6.83 | 10.28 | 14.64 | met |
 | Differential S11, 2.40 / 2.44 / 2.48 GHz (dB, stretch) | at most -10 | -11.3 / -12.7 / -13.8 | | | | met |
 | Channel-filter corner of the core alone, bias from the bench (kHz) | 480 to 900 | 684 | 587 | 560 | 827 | met (signoff/core.toml) |
-| Input P1dB, low range, tone 250 kHz above the LO (dBm, model) | at least -10 at typ | P1DB | | | | met |
-| Model against transistors, conversion gain (dB) | at most 1.0 | MG_TYP | MG_SC | MG_SH | MG_FH | met |
-| Supply current with EN low (uA) | at most 10 (project row) | SB_TYP | SB_SC | SB_SH | SB_FH | met |
+| Input P1dB, low range, tone 250 kHz above the LO (dBm, model) | at least -10 at typ | -0.04 | | | | met (the model is optimistic, see below) |
+| Model against transistors, conversion gain (dB) | at most 1.0 | 0.045 | 0.044 | 0.045 | 0.042 | met |
+| Supply current with EN low (uA) | at most 10 (project row) | 0.209 | 0.0015 | 0.679 | 4.81 | met |
 | Control logic bench and reset test, failed checks / unknown outputs | 0 / 0 | 0 / 0 | | | | met |
-| Routed control logic, worst slack at the slow / fast corner (ns) | at least 0 | SLACK | | | | met |
+| Routed control logic, worst slack at the slow / fast corner (ns) | at least 0 | 0.57 / 0.38 | | | | met |
 | Routed control logic, DRC and routing violations | 0 | 0 | | | | met |
 
 The noise figure is an estimate from .noise with the I switches held on, as the specification
@@ -61,12 +61,12 @@ typ. The drawn core passes the kit's DRC with zero errors and matches its schema
 alone in the table above is that configuration's row. All four planted faults were caught in the
 same CI run: a missing via on the mixer's legn line (LVS), a start-up injector wired to the wrong
 node (bias_start at slow_cold), the attenuator switch's gate typed on VSS (the model's P1dB falls
-to FAULT_P1DB dBm) and the attenuator decoded in the wrong range (logic bench).
+to -11.5 dBm) and the attenuator decoded in the wrong range (logic bench).
 
 The model's gain error is small by construction, because its gains come from the ranges bench,
 which runs the conversion stimulus. Its P1dB carries the gain that the specification's method
 reads at the 10 MHz offset, which is below the in-channel gain of the transistors; `make
-compression` measures the difference (COMPRESSION_SUMMARY). The model still presents 100 ohm at
+compression` measures the difference (in the low range at typ, 250 kHz above the LO, the transistors read 9.36 dB against the model's 5.79 dB, compress by only 0.01 dB at -10 dBm and by 4.2 dB at the model's P1dB of -0.04 dBm; see the design notes). The model still presents 100 ohm at
 the antenna in every state and passes baseband signals from the antenna when an LO phase is held
 high; both stand as expected failures in `tests/test_model_states.py` and in `signoff/pending`.
 
@@ -77,10 +77,10 @@ high; both stand as expected failures in `tests/test_model_states.py` and in `si
 | Wiring capacitance of the core | 13,159 fF (13,062 fF kept in the reduced netlist) | extraction |
 | Output common mode at typ | 0.46 V | supply bench, extracted core |
 | Conversion phase, 28 of 30 mismatch samples at typ | mean 89.99 deg, sigma 0.53 deg | `make mismatch`, schematic, see the design notes |
-| `.ci/run` time | CI_TIME | CI run of RUNCOMMIT |
+| `.ci/run` time | 52 minutes on 8 cores (243 CPU-minutes) while two transistor runs of `make compression` shared the machine; not timed alone or on 2 cores | CI run of 8906e15 |
 
-The open items are listed in `signoff/pending`: the model's two missed static states and, until it
-is recorded, the low-range compression run.
+The open items are listed in `signoff/pending`: the model's in-channel gain, 3.6 dB below the
+transistors' in the low range, and its two missed static states.
 
 ## Use
 

@@ -305,3 +305,32 @@ database, runs the flow's KLayout deck and the testbench on the routed netlist, 
   BIAS_EN outside the drawn core, would remove most of it. That change has not been made or
   reviewed. The project row `standby_current` holds the figure below 10 uA at every corner, which
   catches a receiver that does not turn off.
+
+## Compression run
+
+`make compression` (`kinrx/compression.py`) runs the model bench at typ through signoff, then the
+receiver on transistors (extracted core) in the low range at typ with a tone 250 kHz above the LO,
+5 us long, at a small-signal level, at -10 dBm and at the model's P1dB, and the model at the same
+levels. The run below is of commit d393ce1, whose decode was still drawn by hand (it is static in
+this run). Its model step failed on a missing header and was rerun by hand with the same card;
+the fix is in kinrx/compression.py.
+
+| Input (dBm) | Transistors, gain (dB) | Model, gain (dB) | Transistors, compression (dB) | Model, compression (dB) |
+|---|---|---|---|---|
+| -30 | 9.36 | 5.79 | 0 | 0 |
+| -10 | 9.35 | 5.67 | -0.01 | -0.12 |
+| -0.04 (model's P1dB) | 5.17 | 4.79 | -4.20 | -1.00 |
+
+EXTRA_LEVELS
+
+- The transistors meet the specification's -10 dBm with 0.01 dB of compression there.
+- The model's in-channel gain is 3.57 dB below the transistors'. It carries the gain that the
+  specification's method reads at the 10 MHz offset, where the TIA inputs present several hundred
+  ohm and part of the IF current stays in the mixer (see the model notes above). For a tone inside
+  the channel the TIA inputs are a better virtual ground and the gain is higher.
+- The model's P1dB is therefore optimistic: at its -0.04 dBm the transistors are 4.2 dB into
+  compression. The output clips at about the same level in both, so the transistors' P1dB lies
+  about the gain difference below the model's.
+- The fix is an IF current division in the model, a gain for the channel and a loss towards
+  10 MHz, fitted from a bench that gives the in-channel gain within CI time. It is not built; the
+  pending item model_inchannel_gain holds it.
