@@ -321,8 +321,6 @@ the fix is in kinrx/compression.py.
 | -10 | 9.35 | 5.67 | -0.01 | -0.12 |
 | -0.04 (model's P1dB) | 5.17 | 4.79 | -4.20 | -1.00 |
 
-EXTRA_LEVELS
-
 - The transistors meet the specification's -10 dBm with 0.01 dB of compression there.
 - The model's in-channel gain is 3.57 dB below the transistors'. It carries the gain that the
   specification's method reads at the 10 MHz offset, where the TIA inputs present several hundred
