@@ -15,6 +15,11 @@ Cf, input damping and one tail reference for both TIAs), made before it was
 merged, with simulations of the schematic at the locked corners and at
 crossings.
 
+MC-1 to MC-10 come from a check of the behavioural model against the transistors
+at typ in the states that the model bench does not visit (operating points, .ac,
+.noise and transients of up to 300 ns on the extracted core), and MC-8 from
+`make compression`.
+
 Benches are plain ngspice decks run by signoff at typ, slow_cold, slow_hot and
 fast_hot. The Python measurements in kinrx have their own unit tests under
 tests.
@@ -334,14 +339,79 @@ tests.
      - The README, the pending list and the crossings configuration follow
        the change.
      - crossings run.
+   * - MC-1
+     - The model's outputs were not inverted, while the transistors'
+       transimpedance sits at 172 deg at 100 kHz.
+     - minor
+     - The model inverts.
+     - not covered by a test.
+   * - MC-2
+     - Low-range noise 19 nV/rtHz at 100 kHz on the model against 70 nV/rtHz on
+       the transistors' fixture, because the model scaled the high
+       range's noise by the gain.
+     - major
+     - The fit takes the low range's noise from the low-range fixture.
+     - tests/test_model_states.py.
+   * - MC-3
+     - With EN low the model drove its outputs to 0 V through 100 ohm; the
+       transistors float at 0.17 V through about 60 kohm.
+     - minor
+     - 60 kohm to VSS with EN low.
+     - tests/test_model_states.py.
+   * - MC-4
+     - Output impedance 200 ohm differential on the model against 620 ohm at
+       100 kHz and 1.42 kohm at 10 MHz on the transistors.
+     - minor
+     - 295 ohm at each output.
+     - tests/test_model_states.py.
+   * - MC-5
+     - The model drew 730 uA at VDD = 0 with EN high.
+     - minor
+     - No current below 0.7 V of supply.
+     - tests/test_model_states.py.
+   * - MC-6
+     - The antenna is 100 ohm in every state; the transistors give S11 of -12.7
+       dB in the high range and -2.8 dB in the low range.
+     - major
+     - None yet: needs the transformer and the range in the model.
+     - expected failure in tests/test_model_states.py; pending item
+       model_states.
+   * - MC-7
+     - With LO_0 held high the model passes a baseband tone from the antenna 92
+       dB stronger than the transistors at 100 kHz.
+     - minor
+     - None yet: the transformer blocks it on transistors.
+     - expected failure in tests/test_model_states.py; pending item
+       model_states.
+   * - MC-8
+     - In the low range at typ, 250 kHz above the LO, the transistors read 9.36
+       dB and the model 5.79 dB; at the model's P1dB (-0.04 dBm) the
+       transistors are 4.2 dB into compression.
+     - major
+     - None yet: the model needs an IF current division fitted from an
+       in-channel gain.
+     - make compression; pending item model_inchannel_gain.
+   * - MC-9
+     - A 1.0 V LO on a 1.2 V supply costs the model 1.58 dB of gain and the
+       transistors 0.28 dB, because the model scales its mixing by the
+       supply.
+     - minor
+     - None yet.
+     - pending item model_lo_and_timing.
+   * - MC-10
+     - The model has no group delay (about 26 ns missing beyond 1 MHz), no load
+       on the LO pins (78 to 121 fF on transistors) and no start-up
+       time.
+     - minor
+     - None yet.
+     - pending item model_lo_and_timing.
 
 Open covers
 -----------
 
-These covers are not built yet and stand in signoff/pending:
+These covers stand in signoff/pending: the model's antenna and held-LO path
+(MC-6, MC-7), its in-channel gain (MC-8) and its LO law, delay, LO load and
+start-up (MC-9, MC-10).
 
-- the Verilog-A model and its fit, with p1db_low_dbm and the comparison with
-  the transistors (DR-2, DR-17, SR-2, SR-4)
-- the planted faults of the model and of the logic
-
-CI has been timed on 8 cores only; a run on two cores is still to be made (DR-13).
+CI has been timed on 8 cores only, and with other runs on the machine; a run on
+two cores is still to be made (DR-13).

@@ -80,7 +80,8 @@ high; both stand as expected failures in `tests/test_model_states.py` and in `si
 | `.ci/run` time | 52 minutes on 8 cores (243 CPU-minutes) while two transistor runs of `make compression` shared the machine; not timed alone or on 2 cores | CI run of 8906e15 |
 
 The open items are listed in `signoff/pending`: the model's in-channel gain, 3.6 dB below the
-transistors' in the low range, and its two missed static states.
+transistors' in the low range, its two missed static states, and its LO law, group delay, LO load
+and start-up, which it does not model (design review MC-6 to MC-10).
 
 ## Use
 
