@@ -47,7 +47,7 @@ datasheet, [doc/datasheet.md](doc/datasheet.md), gives them with their condition
 | Bias reference current after start-up (uA) | at least 2 | 10.04 | 6.83 | 10.28 | 14.64 | met |
 | Differential S11, 2.40 / 2.44 / 2.48 GHz (dB, stretch) | at most -10 | -11.3 / -12.7 / -13.8 | | | | met |
 | Channel-filter corner of the core alone, bias from the bench (kHz) | 480 to 900 | 684 | 587 | 560 | 827 | met (signoff/core.toml) |
-| Input P1dB, low range, tone 250 kHz above the LO (dBm, model) | at least -10 at typ | -0.04 | | | | met (the model is optimistic, see below) |
+| Input P1dB, low range, tone 250 kHz above the LO (dBm, model) | at least -10 at typ | -0.04 | | | | met (the model is optimistic; transistors -4.6, see below) |
 | Model against transistors, conversion gain (dB) | at most 1.0 | 0.045 | 0.044 | 0.045 | 0.042 | met |
 | Supply current with EN low (uA) | at most 10 (project row) | 0.209 | 0.0015 | 0.679 | 4.81 | met |
 | Control logic bench and reset test, failed checks / unknown outputs | 0 / 0 | 0 / 0 | | | | met |
@@ -66,7 +66,9 @@ to -11.5 dBm) and the attenuator decoded in the wrong range (logic bench).
 The model's gain error is small by construction, because its gains come from the ranges bench,
 which runs the conversion stimulus. Its P1dB carries the gain that the specification's method
 reads at the 10 MHz offset, which is below the in-channel gain of the transistors; `make
-compression` measures the difference (in the low range at typ, 250 kHz above the LO, the transistors read 9.36 dB against the model's 5.79 dB, compress by only 0.01 dB at -10 dBm and by 4.2 dB at the model's P1dB of -0.04 dBm; see the design notes). The model still presents 100 ohm at
+compression` measures the difference (in the low range at typ, 250 kHz above the LO, the transistors read 9.36 dB against the model's
+5.79 dB, compress by 0.01 dB at -10 dBm and reach 1 dB at -4.6 dBm, 4.5 dB below the model's
+P1dB; see the design notes). The model still presents 100 ohm at
 the antenna in every state and passes baseband signals from the antenna when an LO phase is held
 high; both stand as expected failures in `tests/test_model_states.py` and in `signoff/pending`.
 
@@ -77,7 +79,7 @@ high; both stand as expected failures in `tests/test_model_states.py` and in `si
 | Wiring capacitance of the core | 13,159 fF (13,062 fF kept in the reduced netlist) | extraction |
 | Output common mode at typ | 0.46 V | supply bench, extracted core |
 | Conversion phase, 28 of 30 mismatch samples at typ | mean 89.99 deg, sigma 0.53 deg | `make mismatch`, schematic, see the design notes |
-| `.ci/run` time | 52 minutes on 8 cores (243 CPU-minutes) while two transistor runs of `make compression` shared the machine; not timed alone or on 2 cores | CI run of 8906e15 |
+| `.ci/run` time | 52 and 56 minutes on 8 cores (243 and 286 CPU-minutes) while two transistor runs of `make compression` shared the machine; not timed alone or on 2 cores | CI runs of 8906e15 and b30d23a, which gave the same figures |
 
 The open items are listed in `signoff/pending`: the model's in-channel gain, 3.6 dB below the
 transistors' in the low range, its two missed static states, and its LO law, group delay, LO load

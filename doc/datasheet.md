@@ -46,7 +46,8 @@ The figures below hold at four locked corners: typ (tt, 1.2 V, 27 C), slow_cold 
 TIAs and CMFBs are simulated from the extracted layout, and the bias generator, attenuator,
 control and transformer model as schematics; such figures are marked "extracted". Figures marked
 "model" come from the Verilog-A model, which the model bench fits at each corner. Every figure
-comes from `bash .ci/run` in a fresh clone of commit 8906e15, unless another run is named.
+comes from `bash .ci/run` in a fresh clone of commit 8906e15, unless another run is named; the run of
+commit b30d23a gave the same figures.
 
 ## Electrical characteristics
 
@@ -139,7 +140,7 @@ the fitted gains come from the ranges bench, which runs the same stimulus, this 
 mixer, filter and fit rather than a gain predicted from smaller blocks.
 The in-channel gain of the transistors is higher than the figure that the specification's method
 reads at 10 MHz, so the model's P1dB is optimistic by the difference that `make compression`
-measures (below). The model presents 100 ohm at the antenna in every state (the transistors give
+measures (4.5 dB, below). The model presents 100 ohm at the antenna in every state (the transistors give
 S11 of -12.7 dB in the high range and -2.8 dB in the low range at typ) and passes baseband signals
 from the antenna when an LO phase is held high.
 
@@ -154,11 +155,14 @@ static here).
 |---|---|---|---|---|
 | -30 | 9.36 | 5.79 | 0 | 0 |
 | -10 | 9.35 | 5.67 | -0.01 | -0.12 |
+| -6 | 9.10 | 5.51 | -0.26 | -0.28 |
+| -3 | 7.54 | 5.24 (interpolated) | -1.83 | -0.54 |
 | -0.04 | 5.17 | 4.79 | -4.20 | -1.00 |
 
-The transistors meet the specification's -10 dBm with 0.01 dB of compression. Their in-channel
-gain is 3.6 dB above the model's, so they clip at a lower input than the model predicts, and the
-model's P1dB of -0.04 dBm is optimistic by about that much.
+The transistors compress by 0.01 dB at the specification's -10 dBm, and their P1dB, interpolated
+between -6 and -3 dBm, is -4.6 dBm. Their in-channel gain is 3.6 dB above the model's, so they
+clip at a lower input than the model predicts, and the model's P1dB of -0.04 dBm is optimistic by
+4.5 dB. The rows at -6 and -3 dBm were run after the others on the same netlist.
 
 ![Compression](compression.png)
 
@@ -171,7 +175,7 @@ model's P1dB of -0.04 dBm is optimistic by about that much.
 ![Layout of kinrx_core](kinrx_core.png)
 
 The plots are drawn by `scripts/datasheet_plots.py` (`make datasheet`) from the run folders of the
-CI run named above and of `make compression`.
+CI run of commit b30d23a and of `make compression`.
 
 ## Not covered
 

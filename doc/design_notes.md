@@ -319,7 +319,13 @@ the fix is in kinrx/compression.py.
 |---|---|---|---|---|
 | -30 | 9.36 | 5.79 | 0 | 0 |
 | -10 | 9.35 | 5.67 | -0.01 | -0.12 |
+| -6 | 9.10 | 5.51 | -0.26 | -0.28 |
+| -3 | 7.54 | 5.24 (interpolated) | -1.83 | -0.54 |
 | -0.04 (model's P1dB) | 5.17 | 4.79 | -4.20 | -1.00 |
+
+The rows at -6 and -3 dBm were run afterwards on the same header and cells to bracket the
+transistors' P1dB; the model's gain at -3 dBm is interpolated from its sweep at typ in the CI run
+of b30d23a. Interpolated in dB between them, the transistors' P1dB is -4.6 dBm.
 
 - The transistors meet the specification's -10 dBm with 0.01 dB of compression there.
 - The model's in-channel gain is 3.57 dB below the transistors'. It carries the gain that the
@@ -327,8 +333,8 @@ the fix is in kinrx/compression.py.
   ohm and part of the IF current stays in the mixer (see the model notes above). For a tone inside
   the channel the TIA inputs are a better virtual ground and the gain is higher.
 - The model's P1dB is therefore optimistic: at its -0.04 dBm the transistors are 4.2 dB into
-  compression. The output clips at about the same level in both, so the transistors' P1dB lies
-  about the gain difference below the model's.
+  compression, and their own P1dB is -4.6 dBm, 4.5 dB below the model's. That still meets the
+  specification's -10 dBm with 5.4 dB to spare, on transistors.
 - The fix is an IF current division in the model, a gain for the channel and a loss towards
   10 MHz, fitted from a bench that gives the in-channel gain within CI time. It is not built; the
   pending item model_inchannel_gain holds it.
