@@ -79,7 +79,7 @@ high; both stand as expected failures in `tests/test_model_states.py` and in `si
 | Wiring capacitance of the core | 13,159 fF (13,062 fF kept in the reduced netlist) | extraction |
 | Output common mode at typ | 0.46 V | supply bench, extracted core |
 | Conversion phase, 28 of 30 mismatch samples at typ | mean 89.99 deg, sigma 0.53 deg | `make mismatch`, schematic, see the design notes |
-| `.ci/run` time | 52 and 56 minutes on 8 cores (243 and 286 CPU-minutes) while two transistor runs of `make compression` shared the machine; not timed alone or on 2 cores | CI runs of 8906e15 and b30d23a, which gave the same figures |
+| `.ci/run` time | 42 minutes on 8 cores with nothing else running (241 CPU-minutes), against an aim of 30; 52 and 56 minutes while `make compression` shared the machine; not timed on 2 cores | CI runs of 8e24a64, 8906e15 and b30d23a, which gave the same figures |
 
 The open items are listed in `signoff/pending`: the model's in-channel gain, 3.6 dB below the
 transistors' in the low range, its two missed static states, and its LO law, group delay, LO load
