@@ -1,10 +1,10 @@
-kinrx noise figure estimate: conversion transient for the gain, then .noise on the fixture
+kinrx output noise on the baseband fixture, high range, and the resistance each switch sees
 .include ../circuit/xfmr.sp
 .include ../circuit/kinrx.sp
 .include lib/stimulus.sp
 .include lib/fixture.sp
 
-.param flo=2.44e9 fif=10e6 emf=2.828e-3
+.param flo=2.44e9
 .option method=gear reltol=1e-4
 
 * FIXTURE
@@ -12,15 +12,13 @@ xcore rf_p rf_n lo_0 lo_90 lo_180 lo_270 bbi_p bbi_n bbq_p bbq_n bbi_p bbi_n bbq
 + cmi cmi cmq cmq ib_tia ib_cmi ib_cmq vcmref vdd 0 kinrx_core
 inoise 0 xcore.ifi_p dc 0 ac 0
 
-* RECEIVER FOR THE GAIN
+* RECEIVER FOR THE SWITCH RESISTANCE
+* Only .ac runs here; the gain comes from the conversion deck, run beside this one.
 xrlo rlo_0 rlo_90 rlo_180 rlo_270 lo_quad flo={flo}
-xrf ant_p ant_n emf_p emf_n rf_source frf={flo+fif} emf={emf}
+rantp ant_p 0 50
+rantn ant_n 0 50
 xdut ant_p ant_n rlo_0 rlo_90 rlo_180 rlo_270 range en obi_p obi_n obq_p obq_n vdd 0 kinrx
 xrload obi_p obi_n obq_p obq_n bb_load
-iinjip 0 xdut.xcore.ifi_p dc 0 ac 1
-iinjin xdut.xcore.ifi_n 0 dc 0 ac 1
-iinjqp 0 xdut.xcore.ifq_p dc 0 ac 1
-iinjqn xdut.xcore.ifq_n 0 dc 0 ac 1
 irsp 0 xdut.xcore.legp dc 0 ac 0
 irsn xdut.xcore.legn 0 dc 0 ac 0
 
@@ -38,27 +36,10 @@ wrdata noise.txt onoise_spectrum
 * Both series resistors of the receiver, every switch off at the LO's start: a unit current
 * through the legs and the secondary alone. It runs after the .noise, because an earlier .ac
 * renames the noise spectrum's plot.
-alter iinjip acmag=0
-alter iinjin acmag=0
-alter iinjqp acmag=0
-alter iinjqn acmag=0
 alter irsp acmag=1
 alter irsn acmag=1
 ac lin 1 100k 100k
 let r_switch_ohm = $r_term_value + real(v(xdut.xcore.legp,xdut.xcore.legn) - v(xdut.rf_p,xdut.rf_n))
 print r_switch_ohm
-alter irsp acmag=0
-alter irsn acmag=0
-alter iinjip acmag=1
-alter iinjin acmag=1
-alter iinjqp acmag=1
-alter iinjqn acmag=1
-
-ac dec 20 100k 10meg
-wrdata zt.txt v(obi_p,obi_n) v(obq_p,obq_n) v(xdut.xcore.ifi_p,xdut.xcore.ifi_n)
-save v(obi_p) v(obi_n) v(obq_p) v(obq_n) v(emf_p) v(emf_n)
-tran 10p 300n
-wrdata tran.txt v(obi_p,obi_n) v(obq_p,obq_n) v(emf_p,emf_n)
-
 .endc
 .end

@@ -3,6 +3,8 @@
 import os
 import re
 import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from .wave import MeasurementError
@@ -60,3 +62,27 @@ def run(path, outputs, minutes=30):
     if missing:
         raise MeasurementError(f"{path.name} wrote no {', '.join(missing)}; see {log}")
     return log
+
+
+def bench_files():
+    """The run folder, corner header and cells that signoff hands a command bench."""
+    header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
+    if not header or not netlist:
+        raise MeasurementError("SIGNOFF_HEADER and SIGNOFF_NETLIST must name the corner's header and cells")
+    return Path(os.environ.get("SIGNOFF_DIR", ".")), header, netlist
+
+
+def run_decks(jobs, workers=2):
+    """Run several (deck, outputs) pairs, a few at a time; the first failure is raised once all have ended."""
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        futures = [pool.submit(run, path, outputs) for path, outputs in jobs]
+        return [future.result() for future in futures]
+
+
+def command(name, main):
+    """Entry of a command bench: a measurement that cannot be made ends the run with exit 1."""
+    try:
+        main()
+    except MeasurementError as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        sys.exit(1)

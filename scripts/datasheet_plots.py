@@ -2,7 +2,6 @@
 """Draws the datasheet's plots in doc/ from the folders that signoff run and signoff sim leave."""
 
 import argparse
-import csv
 import io
 import os
 import subprocess
@@ -21,6 +20,7 @@ PROJECT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(PROJECT))
 
 from kinrx.filter import corner  # noqa: E402
+from kinrx.values import read_values  # noqa: E402
 from kinrx.wave import MeasurementError, read  # noqa: E402
 
 SCRIPT = "scripts/datasheet_plots.py"
@@ -41,27 +41,6 @@ OUTPUTS = {
 
 
 # READERS
-
-def values(root):
-    """The figures of spec/values.csv, keyed by row and corner."""
-    path = Path(root) / "spec" / "values.csv"
-    if not path.is_file():
-        raise MeasurementError(f"{path} is missing")
-    found = {}
-    with path.open(newline="") as handle:
-        table = csv.DictReader(handle)
-        if table.fieldnames is None or not {"row", "where", "value", "unit"} <= set(table.fieldnames):
-            raise MeasurementError(f"{path} has no row, where, value and unit columns")
-        for number, entry in enumerate(table, 2):
-            try:
-                value = float(entry["value"])
-            except (TypeError, ValueError):
-                raise MeasurementError(f"{path}:{number}: value {entry['value']!r} is not a number") from None
-            if not np.isfinite(value):
-                raise MeasurementError(f"{path}:{number}: value is not finite")
-            found.setdefault((entry["row"], entry["where"]), []).append(value)
-    return found
-
 
 def figure(table, row, where):
     found = table.get((row, where), [])
@@ -120,10 +99,11 @@ def noise_curves(root, corners):
     """Output noise density of each corner in nV/rtHz."""
     curves = {}
     for name, folder in run_folders(root, "noise", corners).items():
-        frequency, traces = read(folder / "noise.txt", ["onoise"])
+        path = folder / "fixture" / "noise.txt"
+        frequency, traces = read(path, ["onoise"])
         density = np.abs(traces["onoise"])
         if np.any(density <= 0):
-            raise MeasurementError(f"{folder / 'noise.txt'} holds a density that is not positive")
+            raise MeasurementError(f"{path} holds a density that is not positive")
         curves[name] = (frequency, density * 1e9)
     return curves
 
@@ -199,7 +179,7 @@ def plot_baseband(root, corners, out):
 
 def plot_noise(root, corners, out):
     curves = noise_curves(root, corners)
-    table = values(root)
+    table = read_values(root)
     figure_handle, axes = plt.subplots(figsize=FIGURE_SIZE)
     axes.axvspan(*NOISE_BAND, color="0.93", label="10 to 500 kHz")
     for name, (frequency, density) in curves.items():
@@ -245,7 +225,7 @@ def inputs(plots, root, corners, points, gds):
     if "noise" in plots:
         for name in corners:
             folder = Path(root) / "spec" / "noise" / name
-            needed += [folder / "noise.txt", folder / "cells.spice"]
+            needed += [folder / "fixture" / "noise.txt", folder / "cells.spice"]
         needed.append(Path(root) / "spec" / "values.csv")
     if "compression" in plots:
         needed += [Path(root) / "spec" / "model" / "typ" / "compression_model.txt", Path(points)]

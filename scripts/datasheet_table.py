@@ -2,13 +2,13 @@
 """Prints the datasheet's tables of electrical characteristics from the folder that signoff run leaves."""
 
 import argparse
-import csv
 import sys
 from pathlib import Path
 
 PROJECT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(PROJECT))
 
+from kinrx.values import by_corner, read_values  # noqa: E402
 from kinrx.wave import MeasurementError, logged  # noqa: E402
 
 CORNERS = ("typ", "slow_cold", "slow_hot", "fast_hot")
@@ -38,20 +38,6 @@ MODEL_ROWS = {"model_gain", "p1db_low"}
 FIGURES = ("gain_error_db", "p1db_low_dbm")  # printed by the model bench at every corner
 
 
-def values(root):
-    path = Path(root) / "spec" / "values.csv"
-    if not path.is_file():
-        raise MeasurementError(f"{path} is missing")
-    found = {}
-    with path.open(newline="") as handle:
-        for entry in csv.DictReader(handle):
-            corner = entry["where"].split()[0].rstrip(",")
-            if corner not in CORNERS:
-                raise MeasurementError(f"{path}: unknown corner in {entry['where']!r}")
-            found.setdefault(entry["row"], {}).setdefault(corner, []).append(float(entry["value"]))
-    return found
-
-
 def span(numbers, digits):
     low, high = min(numbers), max(numbers)
     text = f"{low:.{digits}f}"
@@ -64,7 +50,7 @@ def supply_at_corners(root):
 
 
 def table(root):
-    found = values(root)
+    found = by_corner(read_values(root), CORNERS)
     found["supply_current"] = supply_at_corners(root)
     lines = ["| Parameter | Conditions | " + " | ".join(CORNERS) + " | Unit | Specification | Source |",
              "|---|---|" + "---|" * len(CORNERS) + "---|---|---|"]

@@ -6,6 +6,7 @@ import numpy as np
 import pytest
 from PIL import Image
 
+from kinrx.values import read_values
 from kinrx.wave import MeasurementError
 
 PROJECT = Path(__file__).resolve().parents[1]
@@ -48,7 +49,7 @@ def test_noise_density_is_in_nanovolts():
 
 
 def test_values_give_one_figure_for_each_corner():
-    table = plots.values(CASES)
+    table = read_values(CASES)
     assert plots.figure(table, "noise_figure", "typ") == pytest.approx(18.0)
     assert plots.figure(table, "noise_figure", "fast_hot") == pytest.approx(18.3)
     with pytest.raises(MeasurementError):
@@ -90,10 +91,10 @@ def test_missing_or_garbled_run_files_fail(tmp_path):
         plots.baseband_curves(root, ["typ", "slow_hot"])
     (root / "spec" / "values.csv").write_text("row,where,value,unit,netlist\nnoise_figure,typ,n/a,dB,schematic\n")
     with pytest.raises(MeasurementError):
-        plots.values(root)
+        read_values(root)
     (root / "spec" / "values.csv").unlink()
     with pytest.raises(MeasurementError):
-        plots.values(root)
+        read_values(root)
     path = root / "spec" / "baseband" / "typ" / "low.txt"
     path.write_text(path.read_text().replace("e+04", "e+0x", 1))
     with pytest.raises(MeasurementError):
@@ -133,7 +134,7 @@ def test_chosen_plots_need_only_their_own_inputs(tmp_path):
 
 def test_garbled_input_exits_non_zero(tmp_path):
     root = copy_cases(tmp_path)
-    path = root / "spec" / "noise" / "typ" / "noise.txt"
+    path = root / "spec" / "noise" / "typ" / "fixture" / "noise.txt"
     path.write_text(path.read_text().replace("e-08", "e-0?", 3))
     with pytest.raises(SystemExit) as caught:
         plots.main(["--root", str(root), "--plots", "noise", "--corners", "typ", "--out", str(tmp_path / "doc")])
