@@ -4,7 +4,7 @@ kinrx differential S11 at the antenna, high range, -50 dBm tone at frf, LO 10 MH
 .include lib/stimulus.sp
 
 .param frf=2.44e9 fif=10e6 emf=2.828e-3
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-3
 
 vdd vdd 0 {vdd}
 ven en 0 {vdd}

@@ -2,17 +2,9 @@ kinrx range step, both ranges in one deck, -50 dBm tone 10 MHz above the LO
 .include ../circuit/xfmr.sp
 .include ../circuit/kinrx.sp
 .include lib/stimulus.sp
+.include lib/tone.sp
 
-.param flo=2.44e9 fif=10e6 emf=2.828e-3
-.option method=gear reltol=1e-4
-
-vdd vdd 0 {vdd}
-ven en 0 {vdd}
-vrange range 0 {vdd}
-xlo lo_0 lo_90 lo_180 lo_270 lo_quad flo={flo}
-xrf ant_p ant_n emf_p emf_n rf_source frf={flo+fif} emf={emf}
 xdut ant_p ant_n lo_0 lo_90 lo_180 lo_270 range en bbi_p bbi_n bbq_p bbq_n vdd 0 kinrx
-xload bbi_p bbi_n bbq_p bbq_n bb_load
 
 iinjip 0 xdut.xcore.ifi_p dc 0 ac 1
 iinjin xdut.xcore.ifi_n 0 dc 0 ac 1

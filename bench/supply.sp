@@ -4,7 +4,7 @@ kinrx supply current and switch DC current, LO running, no tone
 .include lib/stimulus.sp
 
 .param flo=2.44e9
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-3
 
 vdd vdd 0 {vdd}
 ven en 0 {vdd}

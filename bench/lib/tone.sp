@@ -2,7 +2,7 @@
 * The model bench drives the behavioural model with this same file.
 
 .param flo=2.44e9 fif=10e6 emf=2.828e-3
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-3
 
 vdd vdd 0 {vdd}
 ven en 0 {vdd}
