@@ -51,7 +51,7 @@ set track_pitch 0.9
 set power_width 2.0
 set x_start 0.0                   ;# left edge of the device rows
 set u_mixer 14.0                  ;# switch row, from the axis
-set axis_nets {VDD VSS VCMREF IB_TIA} ;# spines of both halves meet on the axis
+set axis_nets {VDD VSS VCMREF IB_TIA} ;# spines of both halves meet on the axis, where the pin is
 
 # DRAWING
 proc snap {v} { return [expr {round($v * 200.0) / 200.0}] }
@@ -464,14 +464,19 @@ proc axis {x_first_switch} {
     foreach xb $rf_n {
         if {$xb == [lindex $rf_n 1]} { stack $xb 7.0 2 6 } else { stack $xb 7.0 2 5 }
     }
-    set x_left [expr {min([lindex $rf_p 1], [lindex $rf_n 1]) - 2.0}]
     stack $xp $pad 2 4
     rect metal4 [expr {$xp - 0.2}] $pad [expr {$xp + 0.2}] 10.2
-    rect metal4 $x_left 9.8 [expr {$xp + 0.2}] 10.2
     rect metal2 [expr {$xn - 0.2}] $pad [expr {$xn + 0.2}] 7.2
-    rect metal2 $x_left 6.8 [expr {$xn + 0.2}] 7.2
-    label_port RF_P $x_left 9.8 [expr {$x_left + 0.4}] 10.2 metal4
-    label_port RF_N $x_left 6.8 [expr {$x_left + 0.4}] 7.2 metal2
+
+    # RF pins on the axis, left of the tank, between it and the supply spines
+    set x_rfp [expr {$x_tank + 1.0}]
+    set x_rfn [expr {$x_tank + 2.5}]
+    rect metal4 [expr {$x_rfp - 0.2}] 9.8 [expr {$xp + 0.2}] 10.2
+    rect metal4 [expr {$x_rfp - 0.2}] -0.5 [expr {$x_rfp + 0.2}] 10.2
+    rect metal2 [expr {$x_rfn - 0.2}] 6.8 [expr {$xn + 0.2}] 7.2
+    rect metal2 [expr {$x_rfn - 0.2}] -0.5 [expr {$x_rfn + 0.2}] 7.2
+    label_port RF_P [expr {$x_rfp - 0.2}] -0.5 [expr {$x_rfp + 0.2}] 0.5 metal4
+    label_port RF_N [expr {$x_rfn - 0.2}] -0.5 [expr {$x_rfn + 0.2}] 0.5 metal2
 
     # legs
     set ends {legp {} legn {}}
@@ -532,14 +537,15 @@ proc finish {} {
             set low [expr {$net in $::axis_nets ? 0 : [tcl::mathfunc::min {*}$ends]}]
             set high [tcl::mathfunc::max {*}$ends]
             rect metal4 [expr {$x - $width / 2.0}] [expr {$sign * $low}] [expr {$x + $width / 2.0}] [expr {$sign * ($high + 1.0)}]
-            if {$sign > 0 || $net ni $::axis_nets} {
-                # The shared tail reference is fed where its two spines meet, so both halves see the same wire.
-                set u [expr {$net eq "IB_TIA" ? -0.5 : $sign * $high}]
-                if {![string match *.* $net]} {
-                    label_port $net [expr {$x - $width / 2.0}] $u [expr {$x + $width / 2.0}] [expr {$u + 1.0}] metal4
-                }
-                lappend ::labelled $net
+            if {$net in $::axis_nets} {
+                # Shared nets are fed where the two spines meet, so each half's current runs along its
+                # own spine only. A mirrored pair at the outer ends would leave the join outside the core.
+                if {$sign > 0} { label_port $net [expr {$x - $width / 2.0}] -0.5 [expr {$x + $width / 2.0}] 0.5 metal4 }
+            } elseif {![string match *.* $net]} {
+                label_port $net [expr {$x - $width / 2.0}] [expr {$sign * $high}] [expr {$x + $width / 2.0}] \
+                    [expr {$sign * ($high + 1.0)}] metal4
             }
+            lappend ::labelled $net
         }
     }
 
