@@ -5,7 +5,7 @@ CONFIGS := signoff/kinrx.toml signoff/core.toml
 LAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: demo check test signoff layout extract setup mim crossings mismatch compression datasheet logic flow ctrl clean
+.PHONY: demo check test signoff layout gds extract setup mim crossings mismatch compression datasheet logic flow ctrl clean
 
 demo: setup extract
 	$(SIGNOFF) sim $(CONFIG) conversion --corner typ --samples 0
@@ -32,11 +32,17 @@ compression: setup extract
 
 # Magic writes the GDS, which then gets the EXTBlock that Magic leaves out, and the PNG in doc/.
 layout:
-	rm -rf build/layout && mkdir -p build/layout
-	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/kinrx_core.tcl </dev/null >magic.log 2>&1
-	@test -s build/layout/kinrx_core.gds || { tail -20 build/layout/magic.log; echo "layout: no GDS written" >&2; exit 1; }
-	$(LAYOUT_PYTHON) layout/extblock.py build/layout/kinrx_core.gds
+	rm -rf build/layout
+	$(MAKE) --no-print-directory gds LAYOUT_DIR=build/layout
 	$(LAYOUT_PYTHON) layout/render.py build/layout/kinrx_core.gds doc/kinrx_core.png
+
+# The GDS alone into LAYOUT_DIR; the pin test draws its own copy this way.
+LAYOUT_DIR ?= build/layout
+gds:
+	mkdir -p $(LAYOUT_DIR)
+	cd $(LAYOUT_DIR) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/kinrx_core.tcl </dev/null >magic.log 2>&1
+	@test -s $(LAYOUT_DIR)/kinrx_core.gds || { tail -20 $(LAYOUT_DIR)/magic.log; echo "layout: no GDS written" >&2; exit 1; }
+	$(LAYOUT_PYTHON) layout/extblock.py $(LAYOUT_DIR)/kinrx_core.gds
 
 # Magic writes each finger as a device and many tiny wiring capacitors; reduced, the receiver runs ten times faster.
 extract: layout
