@@ -108,6 +108,70 @@ schematic, in the runs named beside them.
   switch is off, and the conversion bench no longer prints the RF-removal share, which needed the
   capacitor's value.
 
+## Supply feed of the core
+
+VDD, VSS, VCMREF and IB_TIA each run on one Metal4 spine per half, left of the device rows, from
+the mixer axis out to the last track that uses them. Their pins sit on the axis, where the two
+spines meet, so each half draws its current along its own spine only and both halves see the same
+wire. RF_P and RF_N drop to the axis beside the tank. We chose the axis over a mirrored pair of
+pins at the outer ends because a pair would move the join into the wiring above the core, which
+would then have to be symmetric as well. Every per-channel pin (BBI/BBQ, AI/AQ, CMI/CMQ,
+IB_CMI/IB_CMQ, LO_0/LO_90, LO_180/LO_270) sits at the mirror image of its partner. The pin test
+of the drawn core checks both on a GDS that it draws itself.
+
+Extraction keeps capacitance only, so the spine resistance is worked by hand. Metal4 is 88 mohm/sq
+at typ and 103 mohm/sq at the high-resistance corner in the PDK's Magic extraction rules
+(`libs.tech/magic/ihp-sg13g2-extract.tech`), and 0.088 ohm/sq in its typical ITF stack
+(`libs.tech/parasitics/itf/sg13g2_typ.itf`). The lengths and widths come from the layout script.
+Before this change the pins sat at the outer end of the I spine (VDD at 183.8 um, VSS at 314.4 um,
+VCMREF at 211.9 um from the axis), so the Q half's current ran down the I spine and up its own.
+
+| Net | Spine width (um) | Tracks, distance from the axis (um) | Old feed, I half (ohm) | Old feed, Q half (ohm) | Axis feed, each half (ohm) |
+|---|---|---|---|---|---|
+| VDD | 4.0 | 183.3 | 0.01 | 8.08 | 4.03 |
+| VSS | 4.0 | 61.9, 90.6, 313.9 | 1.38 | 12.46 | 5.54 |
+| VCMREF | 0.4 | 211.4 | 0.11 | 93.1 | 46.5 |
+| IB_TIA (unchanged) | 0.4 | 186.0 | 40.9 | 40.9 | 40.9 |
+
+Each half draws 351 uA from VDD and returns 331 uA to VSS (operating point of the schematic at
+typ). The VSS figure is weighted by where that current enters, 239 uA at the resistor track
+(loads, sinks and references through their degeneration) and 92 uA at the driver track, which
+here also counts the few uA of the CMFB diodes on the innermost track. VCMREF drives gates only,
+so it carries no DC current and was left out of the runs below.
+
+The worked resistance was put into the schematic core (circuit/core.sp as bench/cells.toml gives
+it, at commit 850d47a, which this change leaves alone) as four resistors in a scratch copy, one in
+each half's VDD and VSS feed of its TIA and CMFB, and iq_match was run at typ without samples
+through a scratch configuration that includes bench/receiver.toml and bench/cells.toml (`signoff
+sim scratch.toml iq_match --corner typ --samples 0`, about 1 s a run). "0" below is 1 mohm.
+
+| Feed | VDD, I / Q (ohm) | VSS, I / Q (ohm) | I minus Q phase at 10 MHz (deg) | Gain difference (dB) |
+|---|---|---|---|---|
+| none | 0 / 0 | 0 / 0 | 7e-9 | 0.0000 |
+| old, resistance in the Q half only | 0 / 8.08 | 0 / 12.46 | 3.21 | 0.124 |
+| old, both halves as worked | 0.01 / 8.08 | 1.38 / 12.46 | 3.19 | 0.123 |
+| old, Q half VDD only | 0 / 8.08 | 0 / 0 | 3.09 | 0.117 |
+| old, Q half VSS only | 0 / 0 | 0 / 12.46 | 0.12 | 0.007 |
+| axis feed | 4.03 / 4.03 | 5.54 / 5.54 | 1.3e-8 | 0.0000 |
+
+Nearly all of the error comes from VDD. Both tails hang from one IB_TIA node, so the 2.8 mV that
+the Q half's current drops along 8.08 ohm comes straight off the Q tail's gate-source voltage.
+
+On the extracted core (bias, attenuator and control as schematics) the axis feed moved nothing that
+the runs print. iq_match at typ without samples reads 9.29e-5 deg and 6.7e-6 dB, and the baseband
+bench at typ reads 643.32 to 683.01 kHz and 14.36 kohm at 100 kHz, both before (commit 850d47a) and
+after (commit d9ce718), with `signoff sim signoff/kinrx.toml iq_match --corner typ --samples 0` and
+`signoff sim signoff/kinrx.toml baseband --corner typ` after `make layout extract`. The drops to
+the axis add 2 fF of wiring (13,161 fF, 13,064 fF kept), on RF_P and RF_N. `signoff run
+signoff/core.toml` at d9ce718 ends in SIGNOFF PASS (DRC, LVS, extraction, filter corner of the core
+alone 560 to 827 kHz), in 52 s.
+
+- **The supply reached the Q half only through the I half.** VDD, VSS and VCMREF were pinned at the
+  outer end of the I spine, so the Q half saw 8.08 ohm of VDD and 12.46 ohm of VSS against 0.01 and
+  1.38 ohm in the I half, and the schematic with those resistors reads 3.19 deg of I minus Q phase
+  at 10 MHz with no mismatch, against a +/-3 deg row. Extraction keeps capacitance only, so no row
+  saw it. The shared nets are now pinned on the axis, where the two spines meet.
+
 ## Margins to watch
 
 - The start-up gate accepts an output common mode up to VCMREF + 0.30 V. At fast_hot the designed
