@@ -1,7 +1,6 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/kinrx.toml
-CONFIGS := signoff/kinrx.toml signoff/core.toml
 LAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
@@ -15,8 +14,12 @@ check: test layout extract signoff
 test: setup
 	$(PYTHON) -m pytest -q tests
 
+# The core's DRC, LVS and extraction run on one core beside the receiver's benches; its log follows.
 signoff: setup extract
-	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
+	@mkdir -p build; status=0; \
+	$(SIGNOFF) run signoff/core.toml >build/core.signoff.log 2>&1 & core=$$!; \
+	$(SIGNOFF) run $(CONFIG) || status=1; \
+	wait $$core || status=1; cat build/core.signoff.log; exit $$status
 	@echo "Open items (signoff/pending):"
 	@grep -Ev '^\s*(#|$$)' signoff/pending
 

@@ -402,3 +402,43 @@ of b30d23a. Interpolated in dB between them, the transistors' P1dB is -4.6 dBm.
 - The fix is an IF current division in the model, a gain for the channel and a loss towards
   10 MHz, fitted from a bench that gives the in-channel gain within CI time. It is not built; the
   pending item model_inchannel_gain holds it.
+
+## CI time
+
+A clean `.ci/run` of 850d47a took 88 minutes on 8 cores (466 CPU-minutes), against an aim of 30.
+Most of it was transients that solved more than they measured:
+
+- The noise bench ran its 300 ns conversion transient on a deck that also held the fixture's
+  second core, which the transient solved at every step for nothing. The bench is now a command
+  bench with two decks run side by side: the fixture with its .noise and the .ac of the switch
+  resistance, and the conversion deck itself for the gain. At slow_hot it took 121 s on a loaded
+  machine, against 26 to 28 minutes a corner before.
+- The model bench ran the ranges bench's two transients and the conversion transient at every
+  corner. It now fits from block benches and runs one transistor transient of its own (see
+  "Behavioural model").
+- The receiver transients ran at reltol 1e-4. At 1e-3 the conversion transient at typ took 113 s
+  alone on the machine against 225 s, and the trap method 166 s. A tstep of 20 ps instead of
+  10 ps ran slower than either, so it was dropped.
+- The core's configuration (DRC, LVS and extraction on one thread) now runs beside the
+  receiver's configuration instead of after it.
+
+The tolerance is kept only where it moves every figure of a bench by less than a tenth of that
+figure's margin. Each pair below is the same bench at the same corner and netlist (extracted core
+of 850d47a) at reltol 1e-4 and 1e-3, by `signoff sim signoff/kinrx.toml BENCH --corner C`
+(conversion run by hand from the same deck). The benches that carry no transient of the receiver
+(loops, baseband, iq_match, standby) and the start-up bench, which took 72 s at slow_cold, keep
+1e-4.
+
+| Bench, corner | Figure | reltol 1e-4 | reltol 1e-3 | Change | Margin at the worst corner | Tenth |
+|---|---|---|---|---|---|---|
+| conversion, typ | gain_high_db, I / Q | 17.657 / 17.666 | 17.642 / 17.650 | -0.016 | 4.34 dB (slow_hot, to 12) | 0.43 |
+| conversion, typ | iq_phase_deg | 89.999 | 89.998 | -0.001 | 4.94 deg | 0.49 |
+| conversion, typ | iq_gain_db | 0.0082 | 0.0083 | +0.0000 | 0.96 dB (6 samples) | 0.096 |
+| ranges, typ | range_step_db | 11.286 to 11.289 | 11.275 to 11.277 | -0.011 | 1.36 dB (slow_hot, to 9) | 0.136 |
+| noise, slow_hot | nf_db | 19.432 | 19.446 | +0.014 | 0.55 dB (slow_hot, to 20) | 0.055 |
+| supply, typ | switch_dc_ua | 0.100 | 0.093 | -0.007 | 0.72 uA (6 samples) | 0.072 |
+| supply, typ | idd_ma | 0.7294 | 0.7296 | +0.0002 | 0.27 mA (typ) | 0.027 |
+| match, typ | s11_db at 2.40 / 2.44 / 2.48 GHz | -11.341 / -12.726 / -13.764 | -11.356 / -12.738 / -13.763 | -0.015 at most | 1.34 dB (2.40 GHz) | 0.134 |
+
+The other corners were not rerun at both tolerances. The largest change against its margin is
+the noise figure's, a quarter of the allowance.
