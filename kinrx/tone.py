@@ -17,9 +17,10 @@ class Tone:
     tau: float
 
 
-def _solve(t, y, omega, tau):
+def _solve(t, y, omegas, tau):
     start = t[0]
-    basis = [np.cos(omega * t), np.sin(omega * t), np.ones_like(t)]
+    basis = [wave for omega in omegas for wave in (np.cos(omega * t), np.sin(omega * t))]
+    basis.append(np.ones_like(t))
     if tau:
         basis.append(np.exp(-(t - start) / tau))
     matrix = np.column_stack(basis)
@@ -35,39 +36,58 @@ def fit(t, y, frequency, start, stop, step=None, decay=True):
     window should hold whole periods of the tone (two IF periods in the conversion bench). With
     decay False the fit is of cosine, sine and offset alone.
     """
+    return fit_tones(t, y, [frequency], start, stop, step, decay)[0]
+
+
+def fit_tones(t, y, frequencies, start, stop, step=None, decay=True):
+    """The fit of `fit` with a cosine and a sine for each of several tones, all solved at once.
+
+    The window should hold whole periods of the lowest tone. One Tone is returned for each
+    frequency, in the order given, and all share the offset and the decay.
+    """
+    frequencies = [float(frequency) for frequency in frequencies]
+    if not frequencies or min(frequencies) <= 0 or len(set(frequencies)) != len(frequencies):
+        raise MeasurementError(f"a tone fit needs distinct positive frequencies, not {frequencies}")
     t, y = np.asarray(t, float), np.asarray(y, float)
     if len(t) != len(y) or len(t) < 8:
         raise MeasurementError("too few samples for a tone fit")
     if not (t[0] <= start < stop <= t[-1] * (1 + 1e-9)):
         raise MeasurementError(f"the fit window {start:g} to {stop:g} s is not inside the trace ({t[0]:g} to {t[-1]:g} s)")
-    periods = (stop - start) * frequency
+    periods = (stop - start) * min(frequencies)
     if periods < 1:
         raise MeasurementError("the fit window holds less than one period")
-    step = step or 1 / (frequency * 200)
+    step = step or 1 / (max(frequencies) * 200)
     grid, values = uniform(t, y, step)
     inside = (grid >= start) & (grid <= stop)
     grid, values = grid[inside], values[inside]
-    omega = 2 * math.pi * frequency
+    if len(grid) < 2 * len(frequencies) + 3:
+        raise MeasurementError("too few samples in the fit window")
+    omegas = [2 * math.pi * frequency for frequency in frequencies]
+
+    def tones(solution, offset, tail, tau):
+        return [Tone(math.hypot(a, b), math.degrees(math.atan2(-b, a)), offset, tail, tau)
+                for a, b in zip(solution[0::2], solution[1::2])]
+
+    count = 2 * len(omegas)
     if not decay:
-        (a, b, offset), _ = _solve(grid, values, omega, None)
-        return Tone(math.hypot(a, b), math.degrees(math.atan2(-b, a)), offset, 0.0, math.inf)
+        solution, _ = _solve(grid, values, omegas, None)
+        return tones(solution[:count], solution[count], 0.0, math.inf)
 
     best = None
     for tau in np.geomspace(10e-9, 10e-6, 61):
-        solution, residual = _solve(grid, values, omega, tau)
+        solution, residual = _solve(grid, values, omegas, tau)
         if best is None or residual < best[1]:
             best = (solution, residual, tau)
     low, high = best[2] / 1.13, best[2] * 1.13
     for _ in range(40):
         middle_low, middle_high = low + (high - low) / 3, high - (high - low) / 3
-        if _solve(grid, values, omega, middle_low)[1] < _solve(grid, values, omega, middle_high)[1]:
+        if _solve(grid, values, omegas, middle_low)[1] < _solve(grid, values, omegas, middle_high)[1]:
             high = middle_high
         else:
             low = middle_low
     tau = (low + high) / 2
-    solution, _ = _solve(grid, values, omega, tau)
-    a, b, offset, tail = solution
-    return Tone(math.hypot(a, b), math.degrees(math.atan2(-b, a)), offset, tail, tau)
+    solution, _ = _solve(grid, values, omegas, tau)
+    return tones(solution[:count], solution[count], solution[count + 1], tau)
 
 
 def wrapped(degrees):

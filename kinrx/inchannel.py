@@ -1,0 +1,233 @@
+"""The running receiver in its channel: gain, channel corner and I/Q balance from two tones.
+
+Each range runs the channel stimulus for 4 us. Both tones, an offset and the settling of the
+baseband pole are fitted at once over the last period of the 300 kHz tone, on each output. The
+first-order corner and the passband gain follow from the two amplitudes.
+"""
+
+import csv
+import math
+import os
+import shutil
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+from .gain import db
+from .spice import ROOT, deck, run
+from .tone import fit_tones, quadrature
+from .wave import MeasurementError, read, report
+
+FLO = 2.44e9
+TONES = (300e3, 1e6)
+STOP = 4e-6
+START = STOP - 1 / TONES[0]
+RANGES = {"high": 1, "low": 0}
+CARDS = ROOT / "model/cards"
+MINUTES = 300
+
+
+# FIT
+
+def port_amplitudes(t, emf):
+    """Amplitude at the matched port of each tone, half its EMF, from the EMF on a uniform grid.
+
+    The grid is far coarser than the RF, so each tone is fitted at its alias, which the samples
+    hold exactly.
+    """
+    t, emf = np.asarray(t, float), np.asarray(emf, float)
+    if len(t) < 8:
+        raise MeasurementError("the EMF trace is too short")
+    steps = np.diff(t)
+    step = float(np.median(steps))
+    if step <= 0 or np.max(np.abs(steps - step)) > 1e-3 * step:
+        raise MeasurementError("the EMF is not on a uniform grid")
+    aliases = [alias(FLO + tone, step) for tone in TONES]
+    if min(aliases) <= 0 or abs(aliases[0] - aliases[1]) * (t[-1] - t[0]) < 1:
+        raise MeasurementError(f"the tones' aliases on a {step:g} s grid can't be told apart")
+    fitted = fit_tones(t, emf, aliases, t[0], t[-1], step=step, decay=False)
+    return [tone.amplitude / 2 for tone in fitted]
+
+
+def alias(frequency, step):
+    """Where a tone sampled every step appears, between zero and half the sampling rate."""
+    rate = 1 / step
+    folded = math.fmod(frequency, rate)
+    return min(folded, rate - folded)
+
+
+def first_order(frequencies, amplitudes):
+    """(passband gain, corner in Hz) of G / sqrt(1 + (f / fc)^2) through two points, in either order."""
+    (f_a, f_b), (a, b) = frequencies, amplitudes
+    if min(f_a, f_b, a, b) <= 0 or f_a == f_b:
+        raise MeasurementError("a first-order corner needs two distinct frequencies and two amplitudes")
+    ratio = (a / b) ** 2
+    square = (f_b ** 2 - ratio * f_a ** 2) / (ratio - 1) if ratio != 1 else -1
+    if square <= 0:
+        raise MeasurementError(f"amplitudes {a:g} at {f_a:g} Hz and {b:g} at {f_b:g} Hz are not a first-order low-pass")
+    corner = math.sqrt(square)
+    return a * math.sqrt(1 + (f_a / corner) ** 2), corner
+
+
+def channel(t, trace, ports):
+    """Both tones of one differential output, and each tone's gain over its port amplitude."""
+    tones = fit_tones(t, trace, TONES, START, STOP)
+    return tones, [tone.amplitude / port for tone, port in zip(tones, ports)]
+
+
+def measure(path):
+    """Figures of one range from the deck's out.txt."""
+    t, out = read(path, ["i", "q", "emf"])
+    ports = port_amplitudes(t, out["emf"])
+    figures = {"port_mv": [1e3 * port for port in ports]}
+    tones = {}
+    for name in ("i", "q"):
+        tones[name], gains = channel(t, out[name], ports)
+        passband, corner = first_order(TONES, gains)
+        figures[name] = {"gains_db": [db(gain) for gain in gains], "gain_db": db(passband), "corner_khz": corner / 1e3}
+    balance = [quadrature(i_tone, q_tone) for i_tone, q_tone in zip(tones["i"], tones["q"])]
+    figures["iq_phase_deg"] = [phase for phase, _ in balance]
+    figures["iq_gain_db"] = [gain for _, gain in balance]
+    return figures
+
+
+# BENCHES
+
+def ranges_asked():
+    """The ranges to run, from INCHANNEL_RANGES (default both), for a run of one range while working."""
+    names = os.environ.get("INCHANNEL_RANGES", " ".join(RANGES)).split()
+    if not names or any(name not in RANGES for name in names) or len(set(names)) != len(names):
+        raise MeasurementError(f"INCHANNEL_RANGES holds {names}; give high, low or both")
+    return names
+
+
+def simulate(source, folder, header, netlist, ranges, setup=None):
+    """One run of the deck for each range, in a folder of its own, all at once."""
+    paths = {}
+    for name in ranges:
+        place = folder / name
+        place.mkdir(parents=True, exist_ok=True)
+        (place / "range.sp").write_text(f".param range_high={RANGES[name]}\n")
+        if setup:
+            setup(place)
+        paths[name] = deck(source, header, netlist, place)
+    with ThreadPoolExecutor(max_workers=len(paths)) as pool:
+        futures = {name: pool.submit(run, path, ["out.txt"], MINUTES) for name, path in paths.items()}
+        for future in futures.values():
+            future.result()
+    return {name: measure(folder / name / "out.txt") for name in ranges}
+
+
+def card(corner, cards=CARDS):
+    """The committed card of the corner, which must define the model kinrx_fit on the module kinrx."""
+    path = Path(cards) / f"{corner}.mod"
+    if not path.is_file():
+        raise MeasurementError(f"the model has no card for {corner}: {path} is missing")
+    for line in path.read_text(errors="replace").splitlines():
+        words = line.lower().split()
+        if words[:3] == [".model", "kinrx_fit", "kinrx"]:
+            return path
+    raise MeasurementError(f"{path} defines no '.model kinrx_fit kinrx'")
+
+
+def model_setup(osdi, path):
+    def setup(place):
+        shutil.copy(osdi, place / "kinrx.osdi")
+        shutil.copy(path, place / "kinrx_fit.mod")
+    return setup
+
+
+def print_figures(results):
+    for name, figures in results.items():
+        print(f"* {name} range: port {figures['port_mv'][0]:.4f} and {figures['port_mv'][1]:.4f} mV")
+        for channel_name in ("i", "q"):
+            entry = figures[channel_name]
+            low_tone, high_tone = entry["gains_db"]
+            print(f"* {name} {channel_name.upper()}: {low_tone:.3f} dB at 300 kHz, {high_tone:.3f} dB at 1 MHz")
+            report(f"gain_{name}_db", entry["gain_db"])
+            report(f"gain_{name}_300k_db", low_tone)
+            report(f"gain_{name}_1m_db", high_tone)
+            report(f"corner_{name}_khz", entry["corner_khz"])
+        # Each range's tones go under one name, so a row judges every one.
+        for phase, gain in zip(figures["iq_phase_deg"], figures["iq_gain_db"]):
+            report("iq_phase_deg", phase)
+            report("iq_gain_db", gain)
+    if set(results) == set(RANGES):
+        for channel_name in ("i", "q"):
+            report("range_step_db", results["high"][channel_name]["gain_db"] - results["low"][channel_name]["gain_db"])
+
+
+def transistors():
+    folder, header, netlist = environment()
+    if not netlist:
+        raise MeasurementError("SIGNOFF_NETLIST must name the corner's cells")
+    print_figures(simulate(ROOT / "bench/channel.sp", folder, header, netlist, ranges_asked()))
+
+
+def model():
+    from .post.model import compile_model
+
+    folder, header, _ = environment()
+    corner = os.environ.get("SIGNOFF_CORNER")
+    if not corner:
+        raise MeasurementError("SIGNOFF_CORNER must name the corner, whose card the model takes")
+    path = card(corner)
+    osdi = compile_model(folder)
+    print(f"* card {path.relative_to(ROOT)}")
+    print_figures(simulate(ROOT / "bench/channel_model.sp", folder, header, None, ranges_asked(), model_setup(osdi, path)))
+
+
+def environment():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    header = os.environ.get("SIGNOFF_HEADER")
+    if not header:
+        raise MeasurementError("SIGNOFF_HEADER must name the corner's header")
+    return folder, header, os.environ.get("SIGNOFF_NETLIST")
+
+
+# TABLE
+
+SPECIFIED = {"gain_high": "inchannel_gain_high", "range_step": "inchannel_range_step", "filter_corner": "inchannel_corner"}
+
+
+def values(path):
+    """{row: {corner: [values]}} from a values.csv of signoff."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path} is missing")
+    found = {}
+    with path.open(newline="") as handle:
+        reader = csv.DictReader(handle)
+        if not reader.fieldnames or not {"row", "where", "value"} <= set(reader.fieldnames):
+            raise MeasurementError(f"{path} has no row, where and value columns")
+        for number, entry in enumerate(reader, 2):
+            try:
+                value = float(entry["value"])
+            except (TypeError, ValueError):
+                raise MeasurementError(f"{path}:{number}: {entry['value']!r} is not a number") from None
+            if not math.isfinite(value) or not entry["row"] or not entry["where"]:
+                raise MeasurementError(f"{path}:{number}: a row, corner or value is missing")
+            corner = entry["where"].split()[0].rstrip(",")
+            found.setdefault(entry["row"], {}).setdefault(corner, []).append(value)
+    return found
+
+
+def main(arguments):
+    modes = {"transistors": transistors, "model": model}
+    mode = arguments[0] if arguments else "transistors"
+    if mode == "table":
+        print(table(*arguments[1:]))
+        return
+    if mode not in modes or len(arguments) > 1:
+        raise MeasurementError("usage: python3 -m kinrx.inchannel [transistors | model | table RUN [SIGNOFF_RUN]]")
+    modes[mode]()
+
+
+if __name__ == "__main__":
+    try:
+        main(sys.argv[1:])
+    except MeasurementError as error:
+        print(f"inchannel: {error}", file=sys.stderr)
+        sys.exit(1)
