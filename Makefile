@@ -5,7 +5,7 @@ CONFIGS := signoff/kinrx.toml signoff/core.toml
 LAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: demo check test signoff layout extract setup mim crossings mismatch compression datasheet logic flow ctrl clean
+.PHONY: demo check test signoff layout extract setup mim crossings mismatch inchannel compression datasheet logic flow ctrl clean
 
 demo: setup extract
 	$(SIGNOFF) sim $(CONFIG) conversion --corner typ --samples 0
@@ -25,6 +25,11 @@ crossings: setup
 
 mismatch: setup
 	$(SIGNOFF) run bench/mismatch.toml
+
+# Four corners at once, each running both ranges, so eight 4 us transients of the receiver; the model beside them.
+inchannel: setup extract
+	@status=0; $(SIGNOFF) run bench/inchannel.toml -j 4 || status=1; \
+	$(PYTHON) -m kinrx.inchannel table build/signoff/inchannel $(wildcard build/signoff/kinrx) || status=1; exit $$status
 
 # The model bench at typ, then the transistors at -10 dBm and at the model's P1dB (about an hour)
 compression: setup extract

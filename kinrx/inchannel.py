@@ -189,11 +189,27 @@ def environment():
 
 # TABLE
 
-SPECIFIED = {"gain_high": "inchannel_gain_high", "range_step": "inchannel_range_step", "filter_corner": "inchannel_corner"}
+CORNERS = ("typ", "slow_cold", "slow_hot", "fast_hot")
+# run, row of its values.csv, heading, digits; "signoff" is a run of signoff/kinrx.toml
+COLUMNS = [
+    ("inchannel", "gain_high", "Gain, high range, in channel (dB)", 2),
+    ("inchannel", "model_gain_high", "Gain, high range, model in channel (dB)", 2),
+    ("signoff", "gain_high", "Gain, high range, 10 MHz offset method (dB)", 2),
+    ("inchannel", "range_step", "Range step, in channel (dB)", 2),
+    ("inchannel", "model_range_step", "Range step, model in channel (dB)", 2),
+    ("signoff", "range_step", "Range step, 10 MHz offset method (dB)", 2),
+    ("inchannel", "corner_high", "Corner, high range, in channel (kHz)", 0),
+    ("inchannel", "corner_low", "Corner, low range, in channel (kHz)", 0),
+    ("inchannel", "model_corner_high", "Corner, high range, model in channel (kHz)", 0),
+    ("inchannel", "model_corner_low", "Corner, low range, model in channel (kHz)", 0),
+    ("signoff", "filter_corner", "Corner, both ranges, fixture with the I switches on (kHz)", 0),
+    ("inchannel", "iq_phase", "I/Q phase, in channel (deg)", 2),
+    ("inchannel", "iq_gain", "I/Q gain difference, in channel (dB)", 3),
+]
 
 
 def values(path):
-    """{row: {corner: [values]}} from a values.csv of signoff."""
+    """{row: {corner: [values]}} from the values.csv of a signoff run."""
     path = Path(path)
     if not path.is_file():
         raise MeasurementError(f"{path} is missing")
@@ -207,17 +223,41 @@ def values(path):
                 value = float(entry["value"])
             except (TypeError, ValueError):
                 raise MeasurementError(f"{path}:{number}: {entry['value']!r} is not a number") from None
-            if not math.isfinite(value) or not entry["row"] or not entry["where"]:
+            corner = (entry["where"] or "").split(",")[0].split()
+            if not math.isfinite(value) or not entry["row"] or not corner:
                 raise MeasurementError(f"{path}:{number}: a row, corner or value is missing")
-            corner = entry["where"].split()[0].rstrip(",")
-            found.setdefault(entry["row"], {}).setdefault(corner, []).append(value)
+            found.setdefault(entry["row"], {}).setdefault(corner[0], []).append(value)
     return found
+
+
+def span(numbers, digits):
+    low, high = min(numbers), max(numbers)
+    text = f"{low:.{digits}f}"
+    return text if f"{high:.{digits}f}" == text else f"{text} to {high:.{digits}f}"
+
+
+def table(run, signoff_run=None):
+    """Markdown table of the in-channel figures at each corner, beside those of the specification's
+    methods from a run of signoff/kinrx.toml where one is given."""
+    runs = {"inchannel": values(Path(run) / "spec/values.csv")}
+    if signoff_run:
+        runs["signoff"] = values(Path(signoff_run) / "spec/values.csv")
+    columns = [(runs[source][row], heading, digits) for source, row, heading, digits in COLUMNS
+               if source in runs and row in runs[source]]
+    for source, folder in (("inchannel", run), ("signoff", signoff_run)):
+        if source in runs and not any(row in runs[source] for name, row, *_ in COLUMNS if name == source):
+            raise MeasurementError(f"{folder} holds none of the rows that the table shows")
+    lines = ["| Corner | " + " | ".join(heading for _, heading, _ in columns) + " |", "|---" * (len(columns) + 1) + "|"]
+    for corner in CORNERS:
+        cells = [span(found[corner], digits) if corner in found else "not run" for found, _, digits in columns]
+        lines.append(f"| {corner} | " + " | ".join(cells) + " |")
+    return "\n".join(lines)
 
 
 def main(arguments):
     modes = {"transistors": transistors, "model": model}
     mode = arguments[0] if arguments else "transistors"
-    if mode == "table":
+    if mode == "table" and 2 <= len(arguments) <= 3:
         print(table(*arguments[1:]))
         return
     if mode not in modes or len(arguments) > 1:
