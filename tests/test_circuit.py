@@ -49,9 +49,20 @@ def test_mim_units_within_the_kit_rule():
 def test_configuration_keeps_four_corners_and_the_leaf_cells():
     limits = tomllib.loads((ROOT / "signoff/kinrx.limits.toml").read_text())
     config = tomllib.loads((ROOT / "signoff/kinrx.toml").read_text())
-    assert config["include"] == ["signoff/kinrx.limits.toml", "bench/receiver.toml", "bench/blocks.toml", "bench/match.toml", "bench/model.toml", "bench/logic.toml"]
+    assert config["include"] == ["signoff/kinrx.limits.toml", "bench/cells_extracted.toml", "bench/receiver.toml", "bench/blocks.toml",
+                                 "bench/match.toml", "bench/model.toml", "bench/logic.toml"]
+    assert "cell" not in config
     assert {corner["name"] for corner in limits["corner"]} == {"typ", "slow_cold", "slow_hot", "fast_hot"}
-    cells = {cell["name"]: cell for cell in config["cell"]}
+    cells = {cell["name"]: cell for cell in tomllib.loads((ROOT / "bench/cells_extracted.toml").read_text())["cell"]}
     assert set(cells) == {"kinrx_core", "atten", "bias", "ctrl"}
+    assert cells["kinrx_core"]["parasitics"] == "c"
     for cell in cells.values():
         assert (ROOT / cell["schematic"]).is_file()
+
+
+def test_in_channel_run_takes_the_locked_corners_and_the_extracted_cells():
+    limits = tomllib.loads((ROOT / "signoff/kinrx.limits.toml").read_text())
+    config = tomllib.loads((ROOT / "bench/inchannel.toml").read_text())
+    assert config["include"] == ["bench/cells_extracted.toml"]
+    assert "cell" not in config
+    assert config["corner"] == limits["corner"]

@@ -102,6 +102,7 @@ Two commands do all the set-up on a fresh machine and need only the tools listed
 | `make extract` | extracts the core with `signoff extract` and reduces the netlist for the receiver benches (`layout/reduce_extracted.py`) |
 | `make crossings` | the blocks' benches at the specification's crossings (`bench/crossings.toml`), outside CI |
 | `make mismatch` | 30 conversion transients at typ and 200 samples of the I/Q balance bench at each locked corner (`bench/mismatch.toml`), outside CI |
+| `make inchannel` | the receiver (extracted core) with two -50 dBm tones 300 kHz and 1 MHz above the LO, 4 us in each range, at the four locked corners at once (eight transients), and the model with each corner's committed card, against the specification's ranges (`bench/inchannel.toml`); then a table beside the specification's methods from the last run of `signoff/kinrx.toml`, outside CI |
 | `make mim` | the MIM area from the netlists |
 | `make compression` | the model bench at typ, then the transistors in the low range at -30 dBm, -10 dBm and the model's P1dB with a tone 250 kHz above the LO, against the model (about an hour and a half on 3 cores), outside CI |
 | `make datasheet` | draws `doc/baseband_response.png`, `doc/noise_density.png`, `doc/compression.png` and `doc/kinrx_core.png` from the last sign-off run and `make compression` (`RUN=` another run folder, `PLOTS=` some of them) |
