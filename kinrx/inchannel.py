@@ -16,6 +16,7 @@ from pathlib import Path
 import numpy as np
 
 from .gain import db
+from .post.model import compile_model
 from .spice import ROOT, deck, run
 from .tone import fit_tones, quadrature
 from .wave import MeasurementError, read, report
@@ -145,7 +146,6 @@ def print_figures(results):
         for channel_name in ("i", "q"):
             entry = figures[channel_name]
             low_tone, high_tone = entry["gains_db"]
-            print(f"* {name} {channel_name.upper()}: {low_tone:.3f} dB at 300 kHz, {high_tone:.3f} dB at 1 MHz")
             report(f"gain_{name}_db", entry["gain_db"])
             report(f"gain_{name}_300k_db", low_tone)
             report(f"gain_{name}_1m_db", high_tone)
@@ -167,8 +167,6 @@ def transistors():
 
 
 def model():
-    from .post.model import compile_model
-
     folder, header, _ = environment()
     corner = os.environ.get("SIGNOFF_CORNER")
     if not corner:

@@ -338,3 +338,69 @@ of b30d23a. Interpolated in dB between them, the transistors' P1dB is -4.6 dBm.
 - The fix is an IF current division in the model, a gain for the channel and a loss towards
   10 MHz, fitted from a bench that gives the in-channel gain within CI time. It is not built; the
   pending item model_inchannel_gain holds it.
+
+## Receiver in its channel
+
+The specification reads the conversion gain at a 10 MHz offset and the channel corner in a fixture
+with the I switches held on. `make inchannel` measures the running receiver inside its channel,
+as a record beside those rows. It is outside CI.
+
+- **Bench.** `bench/channel.sp` runs the receiver (extracted core, through signoff, so the
+  corner's models and the extracted cells are used) on the stimulus `bench/lib/channel.sp`: the
+  LO, loads and supply of the conversion stimulus, and two tones 300 kHz and 1 MHz above the LO,
+  each -50 dBm available from the 100 ohm source. Each range is one 4 us run, and the two ranges
+  of a corner run at once (`python3 -m kinrx.inchannel`, bench `inchannel` of
+  `bench/inchannel.toml`). The configuration has the four locked corners and takes its cells from
+  `bench/cells_extracted.toml`, the same file that signoff/kinrx.toml includes.
+- **Model.** The bench `inchannel_model` runs `model/kinrx.va` in the same stimulus with the
+  committed card of the corner, `model/cards/CORNER.mod`, which must define `.model kinrx_fit
+  kinrx`. It fails while that card is missing. No fitted card was run here. A card written by
+  hand with the model's defaults gave back its poles, 668 and 627 kHz, within 0.1 kHz.
+- **Solver option.** The stimulus runs at `.option method=gear reltol=1e-3`. That option was
+  checked on the conversion stimulus, where it moved the gain by 0.016 dB and halved the run time.
+  It was not checked on this stimulus.
+- **Fit.** Both tones, an offset and a slow decay are fitted at once (`kinrx/tone.py`) to each
+  differential output over the last period of the 300 kHz tone, 0.67 to 4 us, which starts 2.7
+  time constants of the baseband pole into the run. The gain at each tone is the output amplitude
+  over the port amplitude, half the tone's EMF.
+- **EMF on a coarse grid.** The outputs and the EMF are written on the 5 ns grid of `option
+  interp`, where the two RF tones fall at their aliases, 40.3 and 41.0 MHz, and are fitted there.
+  ngspice interpolates linearly between time steps of up to 10 ps, so the EMF reads 0.15% low
+  (1.4121 against 1.4142 mV) and the gains read about 0.013 dB high.
+- **Corner.** The first-order response G / sqrt(1 + (f / fc)^2) through the two amplitudes gives
+  the corner fc and the passband gain G. The range step is G in the high range less G in the low
+  range, for each output.
+
+The project rows of `bench/inchannel.toml` hold these figures to the specification's ranges: the
+passband gain in the high range, the range step, the corner in each range, and the I/Q phase and
+gain difference at both tones in both ranges. The model's figures get the same rows.
+
+`python3 -m kinrx.inchannel table build/signoff/inchannel build/signoff/kinrx` prints the table of
+a run, beside the figures of the specification's methods from a run of signoff/kinrx.toml (rows
+gain_high, range_step and filter_corner).
+
+### High range at typ
+
+`INCHANNEL_RANGES=high signoff sim bench/inchannel.toml inchannel --corner typ` on commit 73a0877,
+extracted core, one run of 25.6 minutes wall time while other runs shared the machine:
+
+| Figure | I | Q |
+|---|---|---|
+| Gain at 300 kHz (dB) | 20.41 | 20.41 |
+| Gain at 1 MHz (dB) | 15.92 | 15.92 |
+| Passband gain, first order (dB) | 21.27 | 21.27 |
+| Corner, first order (kHz) | 642.5 | 642.7 |
+| I/Q phase at 300 kHz / 1 MHz (deg) | 90.01 / 90.00 | |
+| I/Q gain difference at 300 kHz / 1 MHz (dB) | 0.002 / 0.000 | |
+
+The gain at 300 kHz agrees with the 20.4 dB of the review run in the Design review of the kinrx
+plan (section "Review of the drawn core, the model and the logic", R-9 and R-10), and the passband
+gain with its 21.2 dB. The corner is 4 to 7 kHz
+below the review's 646 to 649 kHz. The phase between the two tones differs by 11.6 deg more than
+a single pole gives, so the response is not exactly first order and the corner depends a little
+on how it is read. The specification's method reads 17.66 dB at typ (CI run of 8906e15).
+
+### Four corners
+
+Not run yet. The record of the four locked corners in both ranges, with the model beside it, is
+made once on the finished layout by `make extract` and then `make inchannel`.
