@@ -37,3 +37,10 @@ def by_corner(found, corners):
             raise MeasurementError(f"values.csv: unknown corner in {where!r}")
         rows.setdefault(row, {}).setdefault(corner, []).extend(numbers)
     return rows
+
+
+def span(numbers, digits):
+    """The range of some figures as text, or one figure where they agree to the digits shown."""
+    low, high = min(numbers), max(numbers)
+    text = f"{low:.{digits}f}"
+    return text if f"{high:.{digits}f}" == text else f"{text} to {high:.{digits}f}"

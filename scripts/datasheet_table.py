@@ -8,7 +8,7 @@ from pathlib import Path
 PROJECT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(PROJECT))
 
-from kinrx.values import by_corner, read_values  # noqa: E402
+from kinrx.values import by_corner, read_values, span  # noqa: E402
 from kinrx.wave import MeasurementError, logged  # noqa: E402
 
 CORNERS = ("typ", "slow_cold", "slow_hot", "fast_hot")
@@ -36,12 +36,6 @@ ROWS = [
 ]
 MODEL_ROWS = {"model_gain", "p1db_low"}
 FIGURES = ("gain_error_db", "p1db_low_dbm")  # printed by the model bench at every corner
-
-
-def span(numbers, digits):
-    low, high = min(numbers), max(numbers)
-    text = f"{low:.{digits}f}"
-    return text if f"{high:.{digits}f}" == text else f"{text} to {high:.{digits}f}"
 
 
 def supply_at_corners(root):
