@@ -9,14 +9,13 @@ import math
 import os
 import shutil
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
 from .gain import db
 from .post.model import compile_model
-from .spice import ROOT, deck, run
+from .spice import ROOT, command, deck, run_decks
 from .tone import fit_tones, quadrature
 from .values import by_corner, read_values, span
 from .wave import MeasurementError, read, report
@@ -114,10 +113,7 @@ def simulate(source, folder, header, netlist, ranges, setup=None):
         if setup:
             setup(place)
         paths[name] = deck(source, header, netlist, place)
-    with ThreadPoolExecutor(max_workers=len(paths)) as pool:
-        futures = {name: pool.submit(run, path, ["out.txt"], MINUTES) for name, path in paths.items()}
-        for future in futures.values():
-            future.result()
+    run_decks([(path, ["out.txt"]) for path in paths.values()], workers=len(paths), minutes=MINUTES)
     return {name: measure(folder / name / "out.txt") for name in ranges}
 
 
@@ -236,8 +232,4 @@ def main(arguments):
 
 
 if __name__ == "__main__":
-    try:
-        main(sys.argv[1:])
-    except MeasurementError as error:
-        print(f"inchannel: {error}", file=sys.stderr)
-        sys.exit(1)
+    command("inchannel", lambda: main(sys.argv[1:]))

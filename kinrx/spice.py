@@ -72,10 +72,10 @@ def bench_files():
     return Path(os.environ.get("SIGNOFF_DIR", ".")), header, netlist
 
 
-def run_decks(jobs, workers=2):
+def run_decks(jobs, workers=2, minutes=30):
     """Run several (deck, outputs) pairs, a few at a time; the first failure is raised once all have ended."""
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        futures = [pool.submit(run, path, outputs) for path, outputs in jobs]
+        futures = [pool.submit(run, path, outputs, minutes) for path, outputs in jobs]
         return [future.result() for future in futures]
 
 
