@@ -40,3 +40,26 @@ def reference_current(starts):
         if not np.isfinite(start.iref) or not all(np.isfinite(value) for pair in start.outputs.values() for value in pair):
             raise MeasurementError(f"start {start.name} has a value that is not finite")
     return min(start.iref if good(start) else 0.0 for start in starts)
+
+
+def settling_time(t, traces, release, tolerance):
+    """Time after release until every trace stays within tolerance of its last value.
+
+    Each trace is (values, tolerance) or values with the common tolerance. A trace that is still
+    outside its band at the end of the run cannot be judged, so it fails.
+    """
+    t = np.asarray(t, float)
+    if len(t) < 3 or np.any(np.diff(t) <= 0) or not t[0] <= release < t[-1]:
+        raise MeasurementError("the start-up trace does not cover the release")
+    settled = release
+    for trace in traces:
+        values, band = trace if isinstance(trace, tuple) else (trace, tolerance)
+        values = np.asarray(values, float)
+        if values.shape != t.shape or not np.all(np.isfinite(values)):
+            raise MeasurementError("a start-up trace is garbled")
+        outside = np.nonzero((np.abs(values - values[-1]) > band) & (t >= release))[0]
+        if len(outside) and outside[-1] >= len(t) - 2:
+            raise MeasurementError("a start-up trace has not settled by the end of the run")
+        if len(outside):
+            settled = max(settled, t[outside[-1] + 1])
+    return settled - release

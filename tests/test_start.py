@@ -1,8 +1,9 @@
 import math
 
+import numpy as np
 import pytest
 
-from kinrx.start import Start, reference_current
+from kinrx.start import Start, reference_current, settling_time
 from kinrx.wave import MeasurementError
 
 
@@ -33,3 +34,26 @@ def test_no_start_or_nan_fails():
         reference_current([])
     with pytest.raises(MeasurementError):
         reference_current([start("a", math.nan)])
+
+
+def test_settling_time_of_a_known_exponential():
+    t = np.linspace(0, 10e-6, 10001)
+    rising = 1 - np.exp(-np.clip(t - 1e-6, 0, None) / 0.5e-6)
+    # within 1% of the end: ln(100) time constants after the release
+    assert settling_time(t, [rising], 1e-6, 0.01) == pytest.approx(0.5e-6 * math.log(100), rel=0.01)
+    slower = 1 - np.exp(-np.clip(t - 1e-6, 0, None) / 1e-6)
+    assert settling_time(t, [rising, slower], 1e-6, 0.01) == pytest.approx(1e-6 * math.log(100), rel=0.01)
+    assert settling_time(t, [slower, rising], 1e-6, 0.01) == pytest.approx(1e-6 * math.log(100), rel=0.01)
+    assert settling_time(t, [(rising, 0.01), (slower, 0.5)], 1e-6, 0.0) == pytest.approx(0.5e-6 * math.log(100), rel=0.01)
+
+
+def test_settling_that_never_ends_or_garbled_traces_fail():
+    t = np.linspace(0, 10e-6, 1001)
+    with pytest.raises(MeasurementError):
+        settling_time(t, [np.sin(2 * math.pi * t / 1e-6)], 1e-6, 0.01)
+    with pytest.raises(MeasurementError):
+        settling_time(t, [np.ones(5)], 1e-6, 0.01)
+    with pytest.raises(MeasurementError):
+        settling_time(t, [np.ones_like(t)], 20e-6, 0.01)
+    with pytest.raises(MeasurementError):
+        settling_time(t, [np.full_like(t, np.nan)], 1e-6, 0.01)
