@@ -506,5 +506,22 @@ on how it is read. The specification's method reads 17.66 dB at typ (CI run of 8
 
 ### Four corners
 
-Not run yet. The record of the four locked corners in both ranges, with the model beside it, is
-made once on the finished layout by `make extract` and then `make inchannel`.
+`make inchannel` ran once on the finished layout (axis pins), from commit 6ff2397 with the
+in-channel bench of 74551d3 merged, whose decks and measurement are those of main since 50cabb6.
+Eight 4 us runs at once took 37 minutes of wall time. Figures are from the extracted core, both
+outputs (I and Q), and the first-order passband gain and corner from the two tones. The
+specification's figures beside them come from the CI run named in the README.
+
+| Corner | Gain at 300 kHz, high (dB) | Passband gain, high (dB) | Passband gain, low (dB) | Range step (dB) | Corner, high (kHz) | Corner, low (kHz) | I/Q phase (deg) | I/Q gain (dB) |
+|---|---|---|---|---|---|---|---|---|
+| typ | 20.41 | 21.26 to 21.27 | 10.05 | 11.21 to 11.22 | 642 to 643 | 629 to 630 | 89.99 to 90.01 | at most 0.003 |
+| slow_cold | 19.94 to 19.95 | 21.22 to 21.23 | 10.75 | 10.47 to 10.49 | 512 to 514 | 507 | 89.99 to 90.11 | at most 0.008 |
+| slow_hot | 19.54 to 19.55 | 20.83 to 20.84 | 10.38 | 10.45 to 10.46 | 510 to 512 | 506 | 89.98 to 90.05 | at most 0.008 |
+| fast_hot | 20.41 | 20.94 | 9.24 | 11.70 | 826 | 806 to 807 | 89.99 to 90.00 | at most 0.003 |
+
+Every figure lies inside the specification's range for its row, so nothing is added to the
+pending list. The nearest are the slow corners' channel corner, 506 kHz in the low range at
+slow_hot, 5.4% above 480 kHz (the fixture reads 532 kHz there), and the passband gain at typ,
+0.73 dB under 22 dB. The in-channel gain is 3.5 to 3.6 dB above the 10 MHz figure of the
+specification's method at every corner, and the in-channel step agrees with the method's within
+0.1 dB. The I/Q phase stays within 0.11 deg of quadrature at both tones.
