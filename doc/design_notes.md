@@ -522,6 +522,6 @@ specification's figures beside them come from the CI run named in the README.
 Every figure lies inside the specification's range for its row, so nothing is added to the
 pending list. The nearest are the slow corners' channel corner, 506 kHz in the low range at
 slow_hot, 5.4% above 480 kHz (the fixture reads 532 kHz there), and the passband gain at typ,
-0.73 dB under 22 dB. The in-channel gain is 3.5 to 3.6 dB above the 10 MHz figure of the
-specification's method at every corner, and the in-channel step agrees with the method's within
-0.1 dB. The I/Q phase stays within 0.11 deg of quadrature at both tones.
+0.73 dB under 22 dB. The in-channel gain is 3.3 dB (fast_hot) to 3.8 dB (slow_cold) above the
+10 MHz figure of the specification's method, and the in-channel step agrees with the method's
+within 0.2 dB (0.18 dB at fast_hot). The I/Q phase stays within 0.11 deg of quadrature at both tones.
