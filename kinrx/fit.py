@@ -1,6 +1,7 @@
 """Parameters of the behavioural model from block benches, and the model's own figures."""
 
 import math
+from pathlib import Path
 
 import numpy as np
 
@@ -143,3 +144,208 @@ def gain_error_db(model_db, transistor_db):
     if set(model_db) != set(transistor_db) or not model_db:
         raise MeasurementError("model and transistors must give the same channels")
     return max(abs(model_db[name] - transistor_db[name]) for name in model_db)
+
+
+# TIA INPUT NETWORK
+# Differential: r3 + l3 across c1 and r1 + (l1 || r2). The model carries it and the mixer bench loads the mixer with it.
+
+NETWORK = ("zin_r1", "zin_l1", "zin_r2", "zin_c1", "zin_r3", "zin_l3")
+# The typical fit, from which every fit starts
+NETWORK_START = (530.0, 10e-6, 210.0, 15e-12, 72.0, 118e-6)
+OFFSET = 10e6
+
+
+def input_network(values, frequency):
+    """Differential impedance of the TIA input network."""
+    r1, l1, r2, c1, r3, l3 = (values[name] for name in NETWORK)
+    s = 2j * math.pi * np.asarray(frequency, float)
+    damped = r1 + s * l1 * r2 / (r2 + s * l1)
+    return 1 / (1 / damped + s * c1 + 1 / (r3 + s * l3))
+
+
+def levenberg_marquardt(residual, start, iterations=300):
+    """Least squares of residual(p) from start, with a numerical Jacobian; returns p and the sum of squares."""
+    p = np.asarray(start, float)
+    r = residual(p)
+    cost, damping = float(r @ r), 1e-3
+    for _ in range(iterations):
+        jacobian = np.empty((len(r), len(p)))
+        for k in range(len(p)):
+            step = np.zeros_like(p)
+            step[k] = 1e-6
+            jacobian[:, k] = (residual(p + step) - r) / 1e-6
+        normal, gradient = jacobian.T @ jacobian, jacobian.T @ r
+        while True:
+            trial = p - np.linalg.solve(normal + damping * np.diag(np.diag(normal) + 1e-12), gradient)
+            r_trial = residual(trial)
+            cost_trial = float(r_trial @ r_trial)
+            if np.isfinite(cost_trial) and cost_trial < cost:
+                converged = cost - cost_trial < 1e-12 * cost
+                p, r, cost, damping = trial, r_trial, cost_trial, max(damping / 3, 1e-12)
+                break
+            damping *= 4
+            if damping > 1e12:
+                return p, cost
+        if converged:
+            break
+    return p, cost
+
+
+def fit_input_network(frequency, impedance, low=20e3, high=13e6, starts=12, seed=1):
+    """The network that fits the measured differential input impedance from low to high.
+
+    The fit weighs the 10 MHz offset five times, because the specification's gain is read there.
+    It starts from the typical fit and from scattered copies of it (fixed seed) and keeps the best.
+    A fit off by more than 10% anywhere in the band, or 3% at the offset, fails.
+    """
+    frequency, impedance = np.asarray(frequency, float), np.asarray(impedance, complex)
+    pick = (frequency >= low) & (frequency <= high)
+    if pick.sum() < 10 or not low < OFFSET <= high or not np.all(np.isfinite(impedance[pick])):
+        raise MeasurementError(f"the input impedance needs a finite sweep from {low:g} to {high:g} Hz")
+    f, z = frequency[pick], impedance[pick]
+    weight = np.ones_like(f)
+    weight[np.argmin(abs(f - OFFSET))] = 5
+
+    def residual(logs):
+        error = input_network(dict(zip(NETWORK, np.exp(logs))), f) / z - 1
+        return np.concatenate([weight * error.real, weight * error.imag])
+
+    generator = np.random.default_rng(seed)
+    best = None
+    for k in range(starts):
+        start = np.log(NETWORK_START) + (generator.normal(0, 0.7, len(NETWORK)) if k else 0)
+        with np.errstate(all="ignore"):
+            logs, cost = levenberg_marquardt(residual, start)
+        if np.isfinite(cost) and (best is None or cost < best[1]):
+            best = (logs, cost)
+    values = dict(zip(NETWORK, (float(v) for v in np.exp(best[0]))))
+    error = np.abs(input_network(values, f) / z - 1)
+    at_offset = abs(input_network(values, OFFSET) / complex_at(frequency, impedance, OFFSET) - 1)
+    if error.max() > 0.10 or at_offset > 0.03:
+        raise MeasurementError(f"the input network misses the measured impedance by {100 * error.max():.1f}% "
+                               f"({100 * at_offset:.1f}% at the offset)")
+    return values
+
+
+def complex_at(frequency, trace, where):
+    """A complex trace at one frequency, interpolated on a log axis."""
+    frequency = np.asarray(frequency, float)
+    if not frequency[0] <= where <= frequency[-1]:
+        raise MeasurementError(f"{where:g} Hz lies outside the sweep")
+    trace = np.asarray(trace, complex)
+    x = np.log(frequency)
+    return complex(np.interp(np.log(where), x, trace.real), np.interp(np.log(where), x, trace.imag))
+
+
+def without(total, part):
+    """The impedance left when a parallel part is taken out of a measured total."""
+    total, part = np.asarray(total, complex), np.asarray(part, complex)
+    return 1 / (1 / total - 1 / part)
+
+
+# MIXER
+
+def norton(first, second):
+    """Source current and impedance from two runs, each a (current into the load, load impedance) pair at one frequency."""
+    (i1, z1), (i2, z2) = first, second
+    if abs(i1 - i2) < 0.01 * max(abs(i1), abs(i2)) or not abs(i1) or not abs(i2):
+        raise MeasurementError("the two loads draw the same current, so the mixer's output impedance is unknown")
+    source = (i2 * z2 - i1 * z1) / (i1 - i2)
+    return i1 * (source + z1) / source, source
+
+
+def mixer_output(impedance, frequency):
+    """The resistance and capacitance in parallel that make the mixer's output impedance at one frequency."""
+    admittance = 1 / complex(impedance)
+    capacitance = admittance.imag / (2 * math.pi * frequency)
+    if admittance.real <= 0 or capacitance < 0:
+        raise MeasurementError(f"the mixer's output admittance {admittance:.3g} S is not a conductance with a capacitor")
+    return 1 / admittance.real, capacitance
+
+
+def division(values, band, frequency):
+    """Share of the mixer's IF current that enters the TIA, in one range."""
+    s = 2j * math.pi * np.asarray(frequency, float)
+    mixer = 1 / (1 / values[f"r_mix_{band}"] + s * values[f"c_mix_{band}"])
+    return mixer / (mixer + input_network(values, frequency))
+
+
+def transimpedance(values, frequency):
+    return values["zt"] / (1 + 1j * np.asarray(frequency, float) / values["pole"])
+
+
+def inchannel_gain(values, band, frequency):
+    """The model's gain for a port tone this far from the LO, in one range: mixer, division and TIA."""
+    return np.abs(values[f"gm_{band}"] * division(values, band, frequency) * transimpedance(values, frequency))
+
+
+def dc_gain(values, band):
+    return float(inchannel_gain(values, band, 1.0))
+
+
+# OUTPUT STAGE
+
+def one_db_output(drive, output):
+    """Output amplitude at which a drive sweep's gain falls 1 dB below its gain at the lowest drive."""
+    drive, output = np.asarray(drive, float), np.asarray(output, float)
+    if len(drive) < 3 or len(drive) != len(output) or np.any(drive <= 0) or np.any(output <= 0):
+        raise MeasurementError("a compression sweep needs three or more positive drives and outputs")
+    levels = 20 * np.log10(drive)
+    gains = 20 * np.log10(output / drive)
+    knee = p1db(levels, gains)
+    return float(10 ** (knee / 20) * output[0] / drive[0] * ONE_DB)
+
+
+def load_tau(swing, tones):
+    """Time constant of the output stage's load, from the 1 dB output at each tone (Hz to V).
+
+    The model's output at 1 dB compression is the tanh's at DC over |1 + j w tau|; tau is the least
+    squares fit in dB over the tones, searched from zero to ten times the slowest tone's period.
+    """
+    if not tones or swing <= 0:
+        raise MeasurementError("a load time constant needs a swing and at least one tone")
+    frequency = np.array(sorted(tones), float)
+    measured = np.array([tones[f] for f in sorted(tones)], float)
+    if np.any(measured <= 0) or np.any(frequency <= 0):
+        raise MeasurementError("the tones' 1 dB outputs must be positive")
+    at_dc = swing * TANH_KNEE * ONE_DB
+
+    def cost(tau):
+        model = at_dc / np.abs(1 + 2j * math.pi * frequency * tau)
+        return float(np.sum(np.log(model / measured) ** 2))
+
+    grid = np.linspace(0, 10 / (2 * math.pi * frequency[0]), 2001)
+    costs = [cost(tau) for tau in grid]
+    k = int(np.argmin(costs))
+    low, high = grid[max(k - 1, 0)], grid[min(k + 1, len(grid) - 1)]
+    for _ in range(60):
+        a, b = low + (high - low) / 3, high - (high - low) / 3
+        if cost(a) < cost(b):
+            high = b
+        else:
+            low = a
+    return float((low + high) / 2)
+
+
+# CARDS
+
+def card_parameters(path):
+    """The model's parameters in a card written by the model bench: name to value."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path} is missing")
+    text = path.read_text().replace("\n+", " ")
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) >= 3 and words[0].lower() == ".model" and words[2].lower() == "kinrx":
+            values = {}
+            for word in words[3:]:
+                name, _, value = word.partition("=")
+                try:
+                    values[name] = float(value)
+                except ValueError:
+                    raise MeasurementError(f"{path}: {word!r} is not name=number") from None
+            if not values:
+                raise MeasurementError(f"{path}: the card sets no parameter")
+            return values
+    raise MeasurementError(f"{path} holds no .model of kinrx")

@@ -131,3 +131,161 @@ def test_model_noise_figure_of_a_noiseless_flat_receiver_is_zero():
 def test_model_noise_figure_doubles_with_added_noise_equal_to_the_source():
     source = 2 * BOLTZMANN * T0 * 100
     assert fit.model_noise_figure_db(source, 0.0, 1e12) == pytest.approx(10 * math.log10(2), abs=1e-3)
+
+
+# TIA INPUT NETWORK, MIXER AND OUTPUT STAGE
+
+NETWORK = {"zin_r1": 480.0, "zin_l1": 12e-6, "zin_r2": 260.0, "zin_c1": 12e-12, "zin_r3": 80.0, "zin_l3": 100e-6}
+SWEEP = np.geomspace(10e3, 100e6, 121)
+
+
+def test_input_network_at_dc_and_far_above():
+    assert abs(fit.input_network(NETWORK, 1.0)) == pytest.approx(480 * 80 / 560, rel=1e-4)
+    # The inductors are open there, so r1 + r2 stands across c1.
+    far = fit.input_network(NETWORK, 1e9)
+    assert far == pytest.approx(1 / (1 / 740 + 2j * math.pi * 1e9 * 12e-12), rel=1e-4)
+
+
+@pytest.mark.parametrize("scale", [1.0, 2.0])
+def test_network_fit_recovers_a_known_network(scale):
+    measured = scale * fit.input_network(NETWORK, SWEEP)
+    values = fit.fit_input_network(SWEEP, measured)
+    fitted = fit.input_network(values, SWEEP)
+    band = (SWEEP >= 20e3) & (SWEEP <= 13e6)
+    assert np.max(np.abs(fitted[band] / measured[band] - 1)) < 0.01
+    assert values["zin_r1"] * values["zin_r3"] / (values["zin_r1"] + values["zin_r3"]) == pytest.approx(scale * 480 * 80 / 560, rel=0.02)
+
+
+def test_network_fit_fails_on_a_negative_resistance():
+    with pytest.raises(MeasurementError, match="misses"):
+        fit.fit_input_network(SWEEP, -fit.input_network(NETWORK, SWEEP))
+
+
+@pytest.mark.parametrize("damage", ["nan", "short", "no offset"])
+def test_network_fit_fails_on_a_garbled_sweep(damage):
+    frequency, measured = SWEEP.copy(), fit.input_network(NETWORK, SWEEP)
+    if damage == "nan":
+        measured[40] = complex("nan")
+    elif damage == "short":
+        frequency, measured = frequency[:5], measured[:5]
+    else:
+        frequency, measured = frequency[frequency < 5e6], measured[frequency < 5e6]
+    with pytest.raises(MeasurementError):
+        fit.fit_input_network(frequency, measured)
+
+
+def test_without_takes_a_parallel_part_out():
+    part, rest = 1 / (2j * math.pi * 10e6 * 1.7e-12), complex(580, -280)
+    total = rest * part / (rest + part)
+    assert fit.without(total, part) == pytest.approx(rest)
+
+
+def norton_runs(source, impedance, loads):
+    return [(source * impedance / (impedance + load), load) for load in loads]
+
+
+def test_norton_from_two_loads_in_both_orders():
+    source, impedance = 0.76e-3 * np.exp(0.4j), complex(850, -690)
+    first, second = norton_runs(source, impedance, [complex(590, -284), complex(300, -60)])
+    for pair in ((first, second), (second, first)):
+        found, found_impedance = fit.norton(*pair)
+        assert found == pytest.approx(source)
+        assert found_impedance == pytest.approx(impedance)
+
+
+def test_norton_fails_when_the_loads_draw_the_same_current():
+    first, second = norton_runs(1e-3, complex(850, -690), [complex(590, -284), complex(590.5, -284)])
+    with pytest.raises(MeasurementError, match="same current"):
+        fit.norton(first, second)
+
+
+def test_mixer_output_resistance_and_capacitance():
+    resistance, capacitance = 1400.0, 9e-12
+    impedance = 1 / (1 / resistance + 2j * math.pi * 10e6 * capacitance)
+    assert fit.mixer_output(impedance, 10e6) == pytest.approx((resistance, capacitance))
+    assert fit.mixer_output(impedance, 5e6)[1] == pytest.approx(2 * capacitance)
+
+
+@pytest.mark.parametrize("impedance", [complex(-1400, -300), complex(1400, 300)])
+def test_mixer_output_fails_unless_a_conductance_with_a_capacitor(impedance):
+    with pytest.raises(MeasurementError):
+        fit.mixer_output(impedance, 10e6)
+
+
+def model_values(**changes):
+    values = dict(NETWORK, gm_high=0.76e-3, gm_low=0.21e-3, r_mix_high=1400.0, r_mix_low=1340.0,
+                  c_mix_high=9e-12, c_mix_low=8.5e-12, zt=15e3, pole=810e3)
+    values.update(changes)
+    return values
+
+
+def test_inchannel_gain_is_the_product_of_mixer_division_and_tia():
+    values = model_values()
+    share = 1400 / (1400 + 480 * 80 / 560)
+    assert fit.dc_gain(values, "high") == pytest.approx(0.76e-3 * share * 15e3, rel=1e-4)
+    at_pole = fit.inchannel_gain(values, "high", 810e3) / abs(fit.division(values, "high", 810e3))
+    assert at_pole == pytest.approx(0.76e-3 * 15e3 / math.sqrt(2), rel=1e-4)
+    doubled = fit.inchannel_gain(model_values(gm_low=0.42e-3), "low", 300e3)
+    assert 20 * math.log10(doubled / fit.inchannel_gain(values, "low", 300e3)) == pytest.approx(6.0206, abs=1e-3)
+
+
+def test_division_falls_towards_the_offset():
+    values = model_values()
+    assert abs(fit.division(values, "high", 10e6)) < abs(fit.division(values, "high", 300e3)) < abs(fit.division(values, "high", 1.0))
+
+
+def tanh_sweep(limit, drives, slope=15e3):
+    return [fit.fundamental(lambda x: limit * np.tanh(slope * x / limit), drive) for drive in drives]
+
+
+def test_one_db_output_of_a_tanh():
+    drives = np.geomspace(5e-6, 120e-6, 15)
+    known = TANH_ONE_DB * 0.6 * fit.ONE_DB
+    assert fit.one_db_output(drives, tanh_sweep(0.6, drives)) == pytest.approx(known, rel=0.01)
+    assert fit.one_db_output(drives, tanh_sweep(1.2, 2 * drives)) == pytest.approx(2 * known, rel=0.01)
+
+
+@pytest.mark.parametrize("drives, outputs", [
+    ([10e-6, 20e-6], [0.15, 0.3]),
+    ([10e-6, 20e-6, 0.0], [0.15, 0.3, 0.4]),
+    ([10e-6, 20e-6, 30e-6], [0.15, 0.3, 0.45]),
+])
+def test_one_db_output_fails_on_a_short_or_uncompressed_sweep(drives, outputs):
+    with pytest.raises(MeasurementError):
+        fit.one_db_output(drives, outputs)
+
+
+@pytest.mark.parametrize("tau", [0.0, 0.12e-6, 0.24e-6])
+def test_load_tau_recovers_a_known_time_constant(tau):
+    swing = 1.18
+    at_dc = swing * fit.TANH_KNEE * fit.ONE_DB
+    tones = {f: at_dc / abs(1 + 2j * math.pi * f * tau) for f in (1e6, 250e3)}
+    assert fit.load_tau(swing, tones) == pytest.approx(tau, abs=2e-10)
+    assert fit.load_tau(swing, dict(reversed(list(tones.items())))) == pytest.approx(tau, abs=2e-10)
+
+
+def test_load_tau_fails_without_tones():
+    with pytest.raises(MeasurementError):
+        fit.load_tau(1.18, {})
+    with pytest.raises(MeasurementError):
+        fit.load_tau(1.18, {1e6: -0.5})
+
+
+def test_card_parameters(tmp_path):
+    card = tmp_path / "card.mod"
+    card.write_text("* generated\n.model kinrx_fit kinrx zt=14973.1 gm_high=0.000764516\n+ swing=1.17796\n")
+    assert fit.card_parameters(card) == {"zt": 14973.1, "gm_high": 0.000764516, "swing": 1.17796}
+
+
+@pytest.mark.parametrize("text", ["* nothing\n", ".model kinrx_fit kinrx zt=fast\n", ".model kinrx_fit kinrx\n",
+                                  ".model other nmos vth0=0.4\n"])
+def test_card_parameters_fail_on_a_garbled_card(tmp_path, text):
+    card = tmp_path / "card.mod"
+    card.write_text(text)
+    with pytest.raises(MeasurementError):
+        fit.card_parameters(card)
+
+
+def test_card_parameters_fail_on_a_missing_card(tmp_path):
+    with pytest.raises(MeasurementError):
+        fit.card_parameters(tmp_path / "none.mod")

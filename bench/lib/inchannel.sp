@@ -1,10 +1,10 @@
-* In-channel stimulus of the compression runs: low range, a tone 250 kHz above the LO at the
-* available power {level} in dBm, which the deck defines.
+* In-channel stimulus of the compression runs: low range, a tone {fin} above the LO at the
+* available power {level} in dBm, both of which the deck defines.
 
-.param flo=2.44e9 fin=250e3
+.param flo=2.44e9
 * EMF = 2 sqrt(2 x 100 ohm x P)
 .param emf={2*sqrt(200*1e-3*pow(10,level/10))}
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-3
 
 vdd vdd 0 {vdd}
 ven en 0 {vdd}

@@ -1,6 +1,6 @@
-kinrx behavioural model, low range, a tone 250 kHz above the LO swept in level
+kinrx behavioural model, low range, tones 250 kHz and 1 MHz above the LO swept in level
 .include ../lib/stimulus.sp
-.param level=-30
+.param level=-30 fin=250e3
 .include ../lib/inchannel.sp
 .include kinrx_fit.mod
 
@@ -8,14 +8,17 @@ ndut ant_p ant_n lo_0 lo_90 lo_180 lo_270 range en bbi_p bbi_n bbq_p bbq_n vdd 0
 
 .control
 pre_osdi kinrx.osdi
-* Output on a 5 ns grid: the tone is 250 kHz
+* Output on a 5 ns grid
 option interp
 save v(bbi_p) v(bbi_n)
-foreach level -30 -20 -18 -16 -14 -12 -10 -8 -6 -4 -2 0 2 4
-  alterparam level=$level
-  reset
-  tran 5n 5u 0 10p
-  wrdata sweep_{$level}.txt v(bbi_p,bbi_n)
+foreach tone 250e3 1e6
+  alterparam fin=$tone
+  foreach level -30 -20 -16 -12 -8 -6 -4 -2 0 2 4
+    alterparam level=$level
+    reset
+    tran 5n 5u 0 10p
+    wrdata sweep_{$tone}_{$level}.txt v(bbi_p,bbi_n)
+  end
 end
 .endc
 .end

@@ -5,7 +5,8 @@ kinrx behavioural model in the conversion stimulus
 
 ndut ant_p ant_n lo_0 lo_90 lo_180 lo_270 range en bbi_p bbi_n bbq_p bbq_n vdd 0 kinrx_fit
 
-* A second copy with its I switches held, driven at its port, gives the model's own filter in .ac.
+* A second copy with its I switches held, driven at its port, gives the model's transimpedance in .ac:
+* its output over the current into its virtual grounds (internal node gi, in mA).
 xplo plo_0 plo_90 plo_180 plo_270 lo_held
 vpp pemf_p 0 dc 0 ac 0.5
 vpn pemf_n 0 dc 0 ac -0.5
@@ -17,7 +18,8 @@ xpload pbi_p pbi_n pbq_p pbq_n bb_load
 .control
 pre_osdi kinrx.osdi
 ac dec 20 100k 10meg
-wrdata zt.txt v(pbi_p,pbi_n) v(pbi_p,pbi_n) v(pbi_p,pbi_n)
+let zt = v(pbi_p,pbi_n) / v(nprobe#gi) * 1e3
+wrdata zt.txt zt zt zt
 save v(bbi_p) v(bbi_n) v(bbq_p) v(bbq_n) v(emf_p) v(emf_n)
 tran 10p 300n 0 10p
 wrdata tran.txt v(bbi_p,bbi_n) v(bbq_p,bbq_n) v(emf_p,emf_n)

@@ -1,7 +1,10 @@
-kinrx TIAs for the model: output common mode, supply current and DC transfer, every switch off
+kinrx TIAs for the model: levels, transimpedance, input impedance, DC transfer and compression, every switch off
 .include ../../circuit/xfmr.sp
 .include ../../circuit/kinrx.sp
 .include ../lib/stimulus.sp
+
+.param amplitude=10u tone=1e6
+.option method=gear reltol=1e-3
 
 vdd vdd 0 {vdd}
 ven en 0 {vdd}
@@ -13,14 +16,35 @@ xdut ant_p ant_n lo_0 lo_90 lo_180 lo_270 range en bbi_p bbi_n bbq_p bbq_n vdd 0
 xload bbi_p bbi_n bbq_p bbq_n bb_load
 
 * Differential current into the I virtual grounds: in at IFI_P, out at IFI_N
-iinj xdut.xcore.ifi_n xdut.xcore.ifi_p dc 0
+iinj xdut.xcore.ifi_n xdut.xcore.ifi_p dc 0 ac 1 sin(0 {amplitude} {tone})
 
 .control
 op
 let vcm_out = (v(bbi_p)+v(bbi_n))/2
 let idd_out = -i(vdd)
-print vcm_out idd_out
+let vground = (v(xdut.xcore.ifi_p)+v(xdut.xcore.ifi_n))/2
+print vcm_out idd_out vground
+ac dec 20 10k 100meg
+wrdata ac.txt v(bbi_p,bbi_n) v(xdut.xcore.ifi_p,xdut.xcore.ifi_n)
 dc iinj -100u 100u 2u
 wrdata dc.txt v(bbi_p,bbi_n)
+
+* COMPRESSION AT TWO TONES
+* The output stage also carries Cf's current, so it compresses at a lower swing at 1 MHz.
+save v(bbi_p) v(bbi_n)
+alterparam tone=1e6
+foreach level 10 30 40 50 60 70 80 90 100 120
+  alterparam amplitude={$level}u
+  reset
+  tran 5n 3u 0 5n
+  wrdata tone_1e6_{$level}.txt v(bbi_p,bbi_n)
+end
+alterparam tone=250e3
+foreach level 10 30 40 50 60 70 80 90 100 120
+  alterparam amplitude={$level}u
+  reset
+  tran 10n 10u 0 10n
+  wrdata tone_250e3_{$level}.txt v(bbi_p,bbi_n)
+end
 .endc
 .end

@@ -1,12 +1,15 @@
-"""Model bench: fit the behavioural model from block benches, then compare it with the transistors.
+"""Model bench: fit the behavioural model from block benches at the corner, then compare it with the transistors.
 
-The fit takes each range's gain from the ranges bench, each range's pole from the baseband
-bench, the output common mode, supply current and swing limit from the TIA bench, and the noise
-from the noise fixture. The model and the transistors then
-run in the conversion stimulus, and the model alone is swept in level in the low range.
+The TIA bench gives the transimpedance, the input impedance, the levels and the output stage's limit;
+the mixer bench gives each range's IF current and the mixer's output admittance; the noise fixture
+gives the added noise. The one transistor transient is the receiver in the conversion stimulus, for
+the comparison, and it runs beside the block benches.
 """
 
+import cmath
+import math
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -20,30 +23,44 @@ from ..filter import corner
 from ..gain import db
 from ..spice import ROOT, deck, run
 from ..tone import fit as tone_fit
-from ..wave import MeasurementError, logged, read, report
+from ..wave import MeasurementError, at, logged, read, report
 from .conversion import channels
 
 BENCH = ROOT / "bench"
-SWEEP_TONE = 250e3
+FLO, FIF = 2.44e9, 10e6
+RANGES = {"high": "{vdd}", "low": "0"}
+SHUNT = 600.0  # second load of the mixer bench, across the network, for the mixer's output admittance
+INCHANNEL = 300e3  # tone of the in-channel gain that the bench prints
+SWEEP_TONES = (250e3, 1e6)
 SWEEP_START, SWEEP_STOP = 1e-6, 5e-6
+TIA_TONES = {"1e6": (1e6, 1e-6, 3e-6), "250e3": (250e3, 2e-6, 10e-6)}  # the TIA bench's tones: name, Hz, fit window
+MIXER_NETS = {"rf_p", "rf_n", "legp", "legn", "ifi_p", "ifi_n", "ifq_p", "ifq_n",
+              "lo_0", "lo_90", "lo_180", "lo_270", "vss"}
+WORKERS = 2
+
+
+def foreach_values(path, name):
+    """The numbers of the deck's 'foreach NAME' loop, in order."""
+    for line in Path(path).read_text().splitlines():
+        words = line.split()
+        if words[:2] == ["foreach", name]:
+            try:
+                return [float(word) for word in words[2:]]
+            except ValueError:
+                raise MeasurementError(f"{path}: the {name} values are not numbers: {line.strip()}") from None
+    raise MeasurementError(f"{path} has no 'foreach {name}' loop")
 
 
 def sweep_levels(path=BENCH / "model/compression.sp"):
-    """The levels in dBm that the sweep deck's foreach loop runs, lowest first."""
-    for line in Path(path).read_text().splitlines():
-        words = line.split()
-        if words[:2] == ["foreach", "level"]:
-            try:
-                levels = [float(word) for word in words[2:]]
-            except ValueError:
-                raise MeasurementError(f"{path}: the sweep levels are not numbers: {line.strip()}") from None
-            if len(levels) < 3 or levels != sorted(levels):
-                raise MeasurementError(f"{path}: the sweep needs three or more rising levels")
-            return levels
-    raise MeasurementError(f"{path} has no 'foreach level' loop")
+    """The levels in dBm that the sweep deck runs, lowest first."""
+    levels = foreach_values(path, "level")
+    if len(levels) < 3 or levels != sorted(levels):
+        raise MeasurementError(f"{path}: the sweep needs three or more rising levels")
+    return levels
 
 
 LEVELS = sweep_levels()
+TIA_LEVELS = foreach_values(BENCH / "model/tia.sp", "level")
 
 
 def compile_model(folder):
@@ -57,80 +74,196 @@ def compile_model(folder):
     return target
 
 
-def transistor_runs(folder, header, netlist):
-    """The block benches and the transistors in the conversion stimulus, two at a time."""
-    jobs = {
-        "ranges": (BENCH / "ranges.sp", ["high.txt", "low.txt"]),
-        "transistors": (BENCH / "conversion.sp", ["tran.txt", "zt.txt"]),
-        "baseband": (BENCH / "baseband.sp", ["high.txt", "low.txt"]),
-        "tia": (BENCH / "model/tia.sp", ["dc.txt"]),
-        "noise": (BENCH / "model/noise.sp", ["noise.txt", "noise_low.txt"]),
+# BLOCK BENCHES
+
+def mixer_wiring(netlist):
+    """The extracted core's wiring capacitors between the mixer's own nets, as deck lines ('' for a schematic core)."""
+    text = Path(netlist).read_text().replace("\n+", " ")
+    inside, lines = False, []
+    for line in text.splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt":
+            inside = len(words) > 1 and words[1].lower() == "kinrx_core"
+        elif words[0].lower() == ".ends":
+            inside = False
+        elif inside and words[0][0].lower() == "c" and len(words) >= 4:
+            nets = [word.lower() for word in words[1:3]]
+            if all(net in MIXER_NETS for net in nets):
+                nets = ["0" if net == "vss" else net for net in nets]
+                lines.append(f"{words[0]} {nets[0]} {nets[1]} {words[3]}")
+    return "\n".join(lines) + "\n"
+
+
+def defines_mixer(netlist):
+    return re.search(r"^\s*\.subckt\s+mixer\s", Path(netlist).read_text(), re.I | re.M) is not None
+
+
+def fixture(folder, band, vground, network=None, shunt=None):
+    """The fixture file of one mixer run: range, level of the virtual grounds, network and shunt."""
+    values = dict(zip(fit.NETWORK, fit.NETWORK_START)) if network is None else network
+    lines = [f".param range={RANGES[band]} vground={vground:.6g} shunt={shunt or 1e12:.6g}"]
+    lines += [f".param {name}={values[name]:.6g}" for name in fit.NETWORK]
+    (folder / "fixture.sp").write_text("\n".join(lines) + "\n")
+
+
+def mixer_deck(source, folder, header, netlist, wiring):
+    """A mixer deck in its folder; the schematic mixer is included unless the netlist already holds it."""
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "wiring.sp").write_text(wiring)
+    path = deck(source, header, netlist, folder)
+    if defines_mixer(netlist):
+        path.write_text("\n".join(line for line in path.read_text().splitlines()
+                                  if not line.rstrip().endswith("circuit/mixer.sp")) + "\n")
+    return path
+
+
+class Bench:
+    """The bench's ngspice runs, at most WORKERS at a time, each in a folder of its own."""
+
+    def __init__(self, folder, header, netlist):
+        self.folder, self.header, self.netlist = folder, header, netlist
+        self.pool = ThreadPoolExecutor(max_workers=WORKERS)
+        self.wiring = mixer_wiring(netlist)
+
+    def submit(self, name, source, outputs, mixer=False, prepare=None):
+        place = self.folder / name
+        place.mkdir(parents=True, exist_ok=True)
+        if prepare:
+            prepare(place)
+        if mixer:
+            path = mixer_deck(source, place, self.header, self.netlist, self.wiring)
+        else:
+            path = deck(source, self.header, self.netlist, place)
+        return self.pool.submit(run, path, outputs), place
+
+
+def tia_figures(folder):
+    """Levels, transimpedance, input impedance, swing and the 1 dB output at each tone, from the TIA bench."""
+    frequency, ac = read(folder / "ac.txt", ["zt", "zin"])
+    current, dc = read(folder / "dc.txt", ["v"])
+    tones = {}
+    for name, (tone, start, stop) in TIA_TONES.items():
+        drives, outputs = [], []
+        for level in TIA_LEVELS:
+            t, out = read(folder / f"tone_{name}_{level:g}.txt", ["v"])
+            drives.append(level * 1e-6)
+            outputs.append(tone_fit(t, out["v"], tone, start, stop).amplitude)
+        tones[tone] = fit.one_db_output(drives, outputs)
+    return {
+        "frequency": frequency, "zt": ac["zt"], "zin": ac["zin"],
+        "swing": fit.swing_limit(current, dc["v"]), "tones": tones,
+        "vcm": logged(folder / "run.log", "vcm_out"), "idd": logged(folder / "run.log", "idd_out"),
+        "vground": logged(folder / "run.log", "vground"),
     }
-    paths = {}
-    for name, (source, _) in jobs.items():
-        (folder / name).mkdir(exist_ok=True)
-        paths[name] = deck(source, header, netlist, folder / name)
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        futures = [pool.submit(run, paths[name], outputs) for name, (_, outputs) in jobs.items()]
-        for future in futures:
-            future.result()
-    return {name: folder / name for name in jobs}
 
 
-def parameters(runs):
-    """The model's parameters from the block benches."""
-    _, high, _ = channels(runs["ranges"], "high.txt")
-    _, low, _ = channels(runs["ranges"], "low.txt")
-    poles = {}
-    for name in ("high", "low"):
-        frequency, response = read(runs["baseband"] / f"{name}.txt", ["z"])
-        poles[name] = fit.pole_from_corner(corner(frequency, response["z"]))
-    current, voltage = read(runs["tia"] / "dc.txt", ["v"])
-    swing = fit.swing_limit(current, voltage["v"])
-    vcm = logged(runs["tia"] / "run.log", "vcm_out")
-    idd = logged(runs["tia"] / "run.log", "idd_out")
-    # The ranges bench refers its gain to 100 kHz; the model's gain is at DC, ahead of the pole.
-    gain_high = np.mean([high[name] for name in ("i", "q")]) / droop(poles["high"])
-    gain_low = np.mean([low[name] for name in ("i", "q")]) / droop(poles["low"])
-    values = {"gain_high": gain_high, "gain_low": gain_low, "pole_high": poles["high"], "pole_low": poles["low"],
-              "swing": swing, "vcm": vcm, "idd": idd}
-    for suffix, name, gain in (("", "noise.txt", gain_high), ("_low", "noise_low.txt", gain_low)):
-        frequency, noise = read(runs["noise"] / name, ["onoise"])
-        pole = poles["low" if suffix else "high"]
-        values[f"noise_white{suffix}"], values[f"noise_corner{suffix}"] = fit.noise_densities(frequency, noise["onoise"], gain, pole)
+def if_phasor(folder):
+    """The I channel's IF voltage at the offset as a phasor, and the port amplitude (half the EMF)."""
+    t, out = read(folder / "tran.txt", ["i", "q", "emf"])
+    port = tone_fit(t, out["emf"], FLO + FIF, 100e-9, 300e-9, step=1 / ((FLO + FIF) * 20), decay=False).amplitude / 2
+    tone = tone_fit(t, out["i"], FIF, 100e-9, 300e-9)
+    return tone.amplitude * cmath.exp(1j * math.radians(tone.phase_deg)), port
+
+
+def mixer_figures(loaded, shunted, network):
+    """Each range's Norton current per port volt and the mixer's output resistance and capacitance at the offset."""
+    load = complex(fit.input_network(network, FIF))
+    both = load * SHUNT / (load + SHUNT)
+    voltage, port = if_phasor(loaded)
+    voltage_shunted, port_shunted = if_phasor(shunted)
+    first = (voltage / load / port, load)
+    source, impedance = fit.norton(first, (voltage_shunted / both / port_shunted, both))
+    r_mix, c_mix = fit.mixer_output(impedance, FIF)
+    return {"gm": abs(source), "r_mix": r_mix, "c_mix": c_mix, "offset_current": abs(first[0])}
+
+
+def model_values(tia, network, mixers, noise_folder):
+    """The card's parameters from the block benches."""
+    frequency, zt = tia["frequency"], tia["zt"]
+    pole = fit.pole_from_corner(corner(frequency, zt))
+    # The model's transimpedance meets the measured one at 100 kHz, where the specification reads it.
+    values = {"zt": abs(at(frequency, zt, 100e3)) * abs(1 + 1j * 100e3 / pole), "pole": pole}
+    values.update(network)
+    for band, mixer in mixers.items():
+        for name in ("gm", "r_mix", "c_mix"):
+            values[f"{name}_{band}"] = mixer[name]
+    values["swing"] = tia["swing"]
+    values["load_tau"] = fit.load_tau(tia["swing"], tia["tones"])
+    values["vcm"], values["idd"] = tia["vcm"], tia["idd"]
+    for suffix, name, band in (("", "noise.txt", "high"), ("_low", "noise_low.txt", "low")):
+        noise_frequency, noise = read(noise_folder / name, ["onoise"])
+        values[f"noise_white{suffix}"], values[f"noise_corner{suffix}"] = fit.noise_densities(
+            noise_frequency, noise["onoise"], fit.dc_gain(values, band), pole)
     return values
 
 
-def droop(pole, reference=100e3):
-    """The pole's response at the reference, to which the ranges bench refers its gain."""
-    return abs(1 / (1 + 1j * reference / pole))
+def fit_blocks(bench):
+    """Runs the block benches and the transistor transient, two at a time, and fits the model."""
+    conversion, transistors = bench.submit("transistors", BENCH / "conversion.sp", ["tran.txt", "zt.txt"])
+    tia_run, tia_folder = bench.submit("tia", BENCH / "model/tia.sp",
+                                       ["ac.txt", "dc.txt"] + [f"tone_{t}_{l:g}.txt" for t in TIA_TONES for l in TIA_LEVELS])
+    noise_run, noise_folder = bench.submit("noise", BENCH / "model/noise.sp", ["noise.txt", "noise_low.txt"])
+    tia_run.result()
+    tia = tia_figures(tia_folder)
+    off_run, off_folder = bench.submit("mixer_off", BENCH / "model/mixer_off.sp", ["ac.txt"], mixer=True,
+                                       prepare=lambda place: fixture(place, "high", tia["vground"]))
+    off_run.result()
+    off_frequency, off = read(off_folder / "ac.txt", ["z"])
+    if len(off_frequency) != len(tia["frequency"]) or np.any(abs(off_frequency / tia["frequency"] - 1) > 1e-6):
+        raise MeasurementError("the TIA and mixer benches sweep different frequencies")
+    network = fit.fit_input_network(tia["frequency"], fit.without(tia["zin"], off["z"]))
+
+    runs = {}
+    for band in RANGES:
+        for shunt in (None, SHUNT):
+            name = f"mixer_{band}" + ("_shunted" if shunt else "")
+            runs[band, bool(shunt)] = bench.submit(
+                name, BENCH / "model/mixer.sp", ["tran.txt"], mixer=True,
+                prepare=lambda place, band=band, shunt=shunt: fixture(place, band, tia["vground"], network, shunt))
+    for future, _ in runs.values():
+        future.result()
+    mixers = {band: mixer_figures(runs[band, False][1], runs[band, True][1], network) for band in RANGES}
+    noise_run.result()
+    values = model_values(tia, network, mixers, noise_folder)
+    return values, tia, mixers, (conversion, transistors)
 
 
-def model_card(values, path):
+# MODEL RUNS
+
+def model_card(values, path, title="* Fitted by kinrx.post.model"):
     words = " ".join(f"{name}={value:.6g}" for name, value in values.items())
-    path.write_text(f"* Fitted by kinrx.post.model\n.model kinrx_fit kinrx {words}\n")
+    path.write_text(f"{title}\n.model kinrx_fit kinrx {words}\n")
 
 
-def model_runs(folder, osdi, card, header):
-    """The model in the conversion stimulus, and its level sweep in the low range."""
-    for name in ("conversion", "sweep"):
-        place = folder / f"model_{name}"
+def model_runs(bench, osdi, card):
+    """The model in the conversion stimulus, and its level sweep in the low range at each tone."""
+    jobs = []
+    for name, source, outputs in [("model_conversion", BENCH / "model/conversion.sp", ["tran.txt", "zt.txt"])] + [
+            (f"model_sweep_{tone:g}", BENCH / "model/compression.sp", [f"sweep_{tone:g}_{level:g}.txt" for level in LEVELS])
+            for tone in SWEEP_TONES]:
+        place = bench.folder / name
         place.mkdir(exist_ok=True)
         shutil.copy(osdi, place / "kinrx.osdi")
         shutil.copy(card, place / "kinrx_fit.mod")
-    run(deck(BENCH / "model/conversion.sp", header, None, folder / "model_conversion"), ["tran.txt", "zt.txt"])
-    run(deck(BENCH / "model/compression.sp", header, None, folder / "model_sweep"),
-        [f"sweep_{level:g}.txt" for level in LEVELS])
-    return folder / "model_conversion", folder / "model_sweep"
+        path = deck(source, bench.header, None, place)
+        if name.startswith("model_sweep"):
+            tone = float(name.rsplit("_", 1)[1])
+            path.write_text(re.sub(r"^foreach tone .*$", f"foreach tone {tone:g}", path.read_text(), flags=re.M))
+        jobs.append((bench.pool.submit(run, path, outputs), place))
+    for future, _ in jobs:
+        future.result()
+    return [place for _, place in jobs]
 
 
-def sweep_gains(folder, levels=LEVELS):
+def sweep_gains(folder, tone, levels=LEVELS):
     """Low-range gain in dB at each level, from the tone at the output over the port amplitude."""
     gains = []
     for level in levels:
-        t, out = read(folder / f"sweep_{level:g}.txt", ["i"])
-        tone = tone_fit(t, out["i"], SWEEP_TONE, SWEEP_START, SWEEP_STOP)
-        gains.append(db(tone.amplitude / fit.port_amplitude(level)))
+        t, out = read(folder / f"sweep_{tone:g}_{level:g}.txt", ["i"])
+        amplitude = tone_fit(t, out["i"], tone, SWEEP_START, SWEEP_STOP).amplitude
+        gains.append(db(amplitude / fit.port_amplitude(level)))
     return gains
 
 
@@ -140,30 +273,43 @@ def main():
     if not header or not netlist:
         raise MeasurementError("SIGNOFF_HEADER and SIGNOFF_NETLIST must name the corner's header and cells")
     osdi = compile_model(folder)
-    runs = transistor_runs(folder, header, netlist)
-    values = parameters(runs)
-    card = folder / "kinrx_fit.mod"
-    model_card(values, card)
-    for name, value in values.items():
-        print(f"* {name} = {value:.6g}")
-    noise_figure = fit.model_noise_figure_db(values["noise_white"], values["noise_corner"], values["pole_high"])
-    print(f"* noise figure of the model, high range = {noise_figure:.2f} dB")
+    bench = Bench(folder, header, netlist)
+    try:
+        values, tia, mixers, (conversion, transistors) = fit_blocks(bench)
+        card = folder / "kinrx_fit.mod"
+        model_card(values, card, f"* Fitted by kinrx.post.model at {os.environ.get('SIGNOFF_CORNER', 'an unnamed corner')}")
+        for name, value in values.items():
+            print(f"* {name} = {value:.6g}")
+        for band, mixer in mixers.items():
+            print(f"* mixer bench, {band} range: {db(mixer['offset_current'] * abs(at(tia['frequency'], tia['zt'], 100e3))):.3f} dB "
+                  "at the offset by the specification's method")
+        for tone, output in tia["tones"].items():
+            print(f"* TIA bench: 1 dB output {output:.3f} V at {tone / 1e3:g} kHz")
+        converted, *swept = model_runs(bench, osdi, card)
+        conversion.result()
+    finally:
+        bench.pool.shutdown(cancel_futures=True)
 
-    converted, swept = model_runs(folder, osdi, card, header)
     _, model_gains, _ = channels(converted)
-    _, transistor_gains, _ = channels(runs["transistors"])
+    _, transistor_gains, _ = channels(transistors)
     model_db = {name: db(value) for name, value in model_gains.items()}
     transistor_db = {name: db(value) for name, value in transistor_gains.items()}
     for name in ("i", "q"):
         print(f"* {name}: model {model_db[name]:.3f} dB, transistors {transistor_db[name]:.3f} dB")
     report("gain_error_db", fit.gain_error_db(model_db, transistor_db))
+    for band in RANGES:
+        report(f"inchannel_{band}_db", db(float(fit.inchannel_gain(values, band, INCHANNEL))))
 
-    gains = sweep_gains(swept)
+    found = {}
     with open(folder / "compression_model.txt", "w") as handle:
-        handle.write("# pin_dbm gain_db: the model in the low range, tone 250 kHz above the LO\n")
-        for level, gain in zip(LEVELS, gains):
-            handle.write(f"{level:g} {gain:.4f}\n")
-    report("p1db_low_dbm", fit.p1db(LEVELS, gains))
+        handle.write("# tone_hz pin_dbm gain_db: the model in the low range\n")
+        for tone, place in zip(SWEEP_TONES, swept):
+            gains = sweep_gains(place, tone)
+            for level, gain in zip(LEVELS, gains):
+                handle.write(f"{tone:g} {level:g} {gain:.4f}\n")
+            found[tone] = fit.p1db(LEVELS, gains)
+            print(f"* model at {tone / 1e3:g} kHz: {gains[0]:.3f} dB at {LEVELS[0]:g} dBm, P1dB {found[tone]:.2f} dBm")
+    report("p1db_low_dbm", min(found.values()))
 
 
 if __name__ == "__main__":

@@ -1,0 +1,36 @@
+kinrx mixer for the model: antenna source, transformer, attenuator and mixer with the LO running, the TIA input network at the IF ports
+.include ../../circuit/xfmr.sp
+.include ../../circuit/mixer.sp
+.include ../lib/stimulus.sp
+.include ../lib/input_network.sp
+* fixture.sp sets the range, the network, its shunt and the virtual grounds' level; wiring.sp holds the
+* extracted core's wiring between the mixer's nets. The model bench writes both beside the deck.
+.include fixture.sp
+
+.param flo=2.44e9 fif=10e6 emf=2.828e-3
+.option method=gear reltol=1e-3
+
+vdd vdd 0 {vdd}
+ven en 0 {vdd}
+vrange range 0 {range}
+xlo lo_0 lo_90 lo_180 lo_270 lo_quad flo={flo}
+xrf ant_p ant_n emf_p emf_n rf_source frf={flo+fif} emf={emf}
+xxfmr ant_p ant_n rf_p rf_n xfmr
+xctrl en range bias_en bias_enb att_on vdd 0 ctrl
+xatt rf_p rf_n att_on 0 atten
+xmix rf_p rf_n lo_0 lo_90 lo_180 lo_270 ifi_p ifi_n ifq_p ifq_n legp legn 0 mixer
+.include wiring.sp
+
+* TIA INPUTS
+vground ground 0 {vground}
+xinputi ifi_p ifi_n ground tia_input r1={zin_r1} l1={zin_l1} r2={zin_r2} c1={zin_c1} r3={zin_r3} l3={zin_l3}
+xinputq ifq_p ifq_n ground tia_input r1={zin_r1} l1={zin_l1} r2={zin_r2} c1={zin_c1} r3={zin_r3} l3={zin_l3}
+rshunti ifi_p ifi_n {shunt}
+rshuntq ifq_p ifq_n {shunt}
+
+.control
+save v(ifi_p) v(ifi_n) v(ifq_p) v(ifq_n) v(emf_p) v(emf_n)
+tran 10p 300n 0 10p
+wrdata tran.txt v(ifi_p,ifi_n) v(ifq_p,ifq_n) v(emf_p,emf_n)
+.endc
+.end

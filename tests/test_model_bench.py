@@ -1,0 +1,84 @@
+"""The model bench's own steps: the mixer's wiring from the netlist and the mixer's Norton source from two runs."""
+
+import cmath
+import math
+
+import numpy as np
+import pytest
+
+from kinrx import fit
+from kinrx.post import model
+from kinrx.wave import MeasurementError
+
+CASES = model.ROOT / "tests/cases/model"
+
+
+def test_wiring_keeps_the_core_capacitors_between_mixer_nets():
+    lines = model.mixer_wiring(CASES / "cells_small.spice").split("\n")
+    assert [line for line in lines if line] == [
+        "Cw323 rf_n rf_p 2.65947e-15",
+        "Cw328 rf_p 0 6.94562e-15",
+        "Cw426 0 legp 9.17858e-15",
+        "Cw648 ifi_p legp 1.65974e-14",
+    ]
+
+
+def test_a_schematic_core_has_no_wiring_and_may_hold_the_mixer(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt mixer RF_P RF_N LO_0 LO_90 LO_180 LO_270 IFI_P IFI_N IFQ_P IFQ_N LEGP LEGN VSS\n.ends\n")
+    assert model.mixer_wiring(netlist).strip() == ""
+    assert model.defines_mixer(netlist)
+    assert not model.defines_mixer(CASES / "cells_small.spice")
+
+
+NETWORK = dict(zip(fit.NETWORK, fit.NETWORK_START))
+
+
+def write_run(folder, voltage, port, decay=0.0):
+    """A mixer run's tran.txt: the EMF at the RF tone and the I channel's IF phasor, Q in quadrature."""
+    folder.mkdir()
+    t = np.arange(0, 300e-9 + 1e-12, 2e-12)
+    rf = 2 * math.pi * (model.FLO + model.FIF) * t
+    emf = 2 * port * np.cos(rf)
+    i = abs(voltage) * np.cos(2 * math.pi * model.FIF * t + cmath.phase(voltage)) + decay * np.exp(-t / 40e-9)
+    q = abs(voltage) * np.sin(2 * math.pi * model.FIF * t + cmath.phase(voltage))
+    rows = np.column_stack([t, i, t, q, t, emf])
+    np.savetxt(folder / "tran.txt", rows)
+    return folder
+
+
+@pytest.mark.parametrize("gm, resistance, capacitance", [(0.76e-3, 1400.0, 9e-12), (0.21e-3, 2800.0, 4e-12)])
+def test_mixer_figures_recover_a_known_norton_source(tmp_path, gm, resistance, capacitance):
+    port = 1.4142e-3
+    source = gm * cmath.exp(0.7j)
+    impedance = 1 / (1 / resistance + 2j * math.pi * model.FIF * capacitance)
+    load = complex(fit.input_network(NETWORK, model.FIF))
+    both = load * model.SHUNT / (load + model.SHUNT)
+    voltages = [port * source * impedance * z / (impedance + z) for z in (load, both)]
+    loaded = write_run(tmp_path / "loaded", voltages[0], port, decay=1e-4)
+    shunted = write_run(tmp_path / "shunted", voltages[1], port)
+    found = model.mixer_figures(loaded, shunted, NETWORK)
+    assert found["gm"] == pytest.approx(gm, rel=2e-3)
+    assert found["r_mix"] == pytest.approx(resistance, rel=5e-3)
+    assert found["c_mix"] == pytest.approx(capacitance, rel=2e-2)
+    assert found["offset_current"] == pytest.approx(abs(voltages[0] / load) / port, rel=2e-3)
+
+
+def test_mixer_figures_fail_on_a_missing_run(tmp_path):
+    loaded = write_run(tmp_path / "loaded", 1e-4, 1.4e-3)
+    with pytest.raises(MeasurementError):
+        model.mixer_figures(loaded, tmp_path / "none", NETWORK)
+
+
+def test_sweep_levels_must_rise(tmp_path):
+    deck = tmp_path / "sweep.sp"
+    deck.write_text("title\n.control\nforeach level -30 -10 -20\n.endc\n")
+    with pytest.raises(MeasurementError):
+        model.sweep_levels(deck)
+    deck.write_text("title\n.control\nforeach level -30 low 0\n.endc\n")
+    with pytest.raises(MeasurementError):
+        model.sweep_levels(deck)
+    deck.write_text("title\n.end\n")
+    with pytest.raises(MeasurementError):
+        model.sweep_levels(deck)
+    assert model.LEVELS[0] == -30 and model.LEVELS == sorted(model.LEVELS)
