@@ -1,8 +1,8 @@
-kinrx low-range compression on transistors, a tone 250 kHz above the LO at one level
+kinrx low-range compression on transistors, an in-channel tone at one level
 .include ../circuit/xfmr.sp
 .include ../circuit/kinrx.sp
 .include lib/stimulus.sp
-* level.sp defines the level in dBm; `make compression` writes it beside the deck
+* level.sp defines the level in dBm and the tone's offset fin; `make compression` writes it beside the deck
 .include level.sp
 .include lib/inchannel.sp
 

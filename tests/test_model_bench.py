@@ -82,3 +82,29 @@ def test_sweep_levels_must_rise(tmp_path):
     with pytest.raises(MeasurementError):
         model.sweep_levels(deck)
     assert model.LEVELS[0] == -30 and model.LEVELS == sorted(model.LEVELS)
+
+
+def test_compression_points_from_the_environment():
+    from kinrx import compression
+
+    assert compression.points("250e3:-3.4, 1e6:-0.7") == [(250e3, -3.4), (1e6, -0.7)]
+    assert compression.points("") == []
+    for text in ("250e3", "300e3:-3", "250e3:loud"):
+        with pytest.raises(MeasurementError):
+            compression.points(text)
+
+
+def test_compression_reads_the_model_sweep_at_both_tones(tmp_path):
+    from kinrx import compression
+
+    (tmp_path / "compression_model.txt").write_text("# pin_dbm gain_db\n-30 8.84\n-4 7.97\n-2 7.52\n")
+    (tmp_path / "compression_model_1mhz.txt").write_text("# pin_dbm gain_db\n-30 3.94\n0 2.80\n2 2.24\n")
+    sweeps = compression.model_sweep(tmp_path)
+    assert sweeps[250e3] == ([-30, -4, -2], [8.84, 7.97, 7.52])
+    assert sweeps[1e6][1][0] == 3.94
+    (tmp_path / "compression_model_1mhz.txt").write_text("-30 3.94 extra\n")
+    with pytest.raises(MeasurementError):
+        compression.model_sweep(tmp_path)
+    (tmp_path / "compression_model_1mhz.txt").unlink()
+    with pytest.raises(MeasurementError):
+        compression.model_sweep(tmp_path)

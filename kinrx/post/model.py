@@ -32,7 +32,9 @@ RANGES = {"high": "{vdd}", "low": "0"}
 SHUNT = 600.0  # second load of the mixer bench, across the network, for the mixer's output admittance
 INCHANNEL = 300e3  # tone of the in-channel gain that the bench prints
 SWEEP_TONES = (250e3, 1e6)
-SWEEP_START, SWEEP_STOP = 1e-6, 5e-6
+SWEEP_FILES = {250e3: "compression_model.txt", 1e6: "compression_model_1mhz.txt"}  # pin_dbm gain_db, as the datasheet plots read them
+SWEEP_START = 1e-6
+SWEEP_STOPS = {250e3: 5e-6, 1e6: 3e-6}  # a period at 250 kHz, two at 1 MHz, after the filter settles
 TIA_TONES = {"1e6": (1e6, 1e-6, 3e-6), "250e3": (250e3, 2e-6, 10e-6)}  # the TIA bench's tones: name, Hz, fit window
 MIXER_NETS = {"rf_p", "rf_n", "legp", "legn", "ifi_p", "ifi_n", "ifq_p", "ifq_n",
               "lo_0", "lo_90", "lo_180", "lo_270", "vss"}
@@ -238,31 +240,44 @@ def model_card(values, path, title="* Fitted by kinrx.post.model"):
 
 
 def model_runs(bench, osdi, card):
-    """The model in the conversion stimulus, and its level sweep in the low range at each tone."""
-    jobs = []
-    for name, source, outputs in [("model_conversion", BENCH / "model/conversion.sp", ["tran.txt", "zt.txt"])] + [
-            (f"model_sweep_{tone:g}", BENCH / "model/compression.sp", [f"sweep_{tone:g}_{level:g}.txt" for level in LEVELS])
-            for tone in SWEEP_TONES]:
+    """The model in the conversion stimulus, and its level sweep in the low range at each tone.
+
+    Each tone's levels are split over two decks, so that the two workers share the sweep.
+    """
+    jobs = [("model_conversion", BENCH / "model/conversion.sp", None, None)]
+    for tone in SWEEP_TONES:
+        for half in (0, 1):
+            jobs.append((f"model_sweep_{tone:g}_{half}", BENCH / "model/compression.sp", tone, LEVELS[half::2]))
+    futures, sweeps = [], {tone: {} for tone in SWEEP_TONES}
+    for name, source, tone, levels in jobs:
         place = bench.folder / name
         place.mkdir(exist_ok=True)
         shutil.copy(osdi, place / "kinrx.osdi")
         shutil.copy(card, place / "kinrx_fit.mod")
         path = deck(source, bench.header, None, place)
-        if name.startswith("model_sweep"):
-            tone = float(name.rsplit("_", 1)[1])
-            path.write_text(re.sub(r"^foreach tone .*$", f"foreach tone {tone:g}", path.read_text(), flags=re.M))
-        jobs.append((bench.pool.submit(run, path, outputs), place))
-    for future, _ in jobs:
+        outputs = ["tran.txt", "zt.txt"]
+        if tone:
+            text = re.sub(r"^(\s*)foreach tone .*$", rf"\1foreach tone {tone:g}", path.read_text(), flags=re.M)
+            text = re.sub(r"^(\s*)foreach level .*$", r"\1foreach level " + " ".join(f"{level:g}" for level in levels), text, flags=re.M)
+            text = re.sub(r"^(\s*)tran 5n \S+ ", rf"\1tran 5n {SWEEP_STOPS[tone]:g} ", text, flags=re.M)
+            path.write_text(text)
+            outputs = [f"sweep_{tone:g}_{level:g}.txt" for level in levels]
+            sweeps[tone].update({level: place for level in levels})
+        futures.append(bench.pool.submit(run, path, outputs))
+    for future in futures:
         future.result()
-    return [place for _, place in jobs]
+    return bench.folder / "model_conversion", sweeps
 
 
-def sweep_gains(folder, tone, levels=LEVELS):
-    """Low-range gain in dB at each level, from the tone at the output over the port amplitude."""
+def sweep_gains(folders, tone, levels=LEVELS):
+    """Low-range gain in dB at each level, from the tone at the output over the port amplitude.
+
+    folders maps each level to the run folder that holds its trace.
+    """
     gains = []
     for level in levels:
-        t, out = read(folder / f"sweep_{tone:g}_{level:g}.txt", ["i"])
-        amplitude = tone_fit(t, out["i"], tone, SWEEP_START, SWEEP_STOP).amplitude
+        t, out = read(folders[level] / f"sweep_{tone:g}_{level:g}.txt", ["i"])
+        amplitude = tone_fit(t, out["i"], tone, SWEEP_START, SWEEP_STOPS[tone]).amplitude
         gains.append(db(amplitude / fit.port_amplitude(level)))
     return gains
 
@@ -285,7 +300,7 @@ def main():
                   "at the offset by the specification's method")
         for tone, output in tia["tones"].items():
             print(f"* TIA bench: 1 dB output {output:.3f} V at {tone / 1e3:g} kHz")
-        converted, *swept = model_runs(bench, osdi, card)
+        converted, swept = model_runs(bench, osdi, card)
         conversion.result()
     finally:
         bench.pool.shutdown(cancel_futures=True)
@@ -301,14 +316,14 @@ def main():
         report(f"inchannel_{band}_db", db(float(fit.inchannel_gain(values, band, INCHANNEL))))
 
     found = {}
-    with open(folder / "compression_model.txt", "w") as handle:
-        handle.write("# tone_hz pin_dbm gain_db: the model in the low range\n")
-        for tone, place in zip(SWEEP_TONES, swept):
-            gains = sweep_gains(place, tone)
+    for tone in SWEEP_TONES:
+        gains = sweep_gains(swept[tone], tone)
+        with open(folder / SWEEP_FILES[tone], "w") as handle:
+            handle.write(f"# pin_dbm gain_db: the model in the low range, tone {tone / 1e3:g} kHz above the LO\n")
             for level, gain in zip(LEVELS, gains):
-                handle.write(f"{tone:g} {level:g} {gain:.4f}\n")
-            found[tone] = fit.p1db(LEVELS, gains)
-            print(f"* model at {tone / 1e3:g} kHz: {gains[0]:.3f} dB at {LEVELS[0]:g} dBm, P1dB {found[tone]:.2f} dBm")
+                handle.write(f"{level:g} {gain:.4f}\n")
+        found[tone] = fit.p1db(LEVELS, gains)
+        print(f"* model at {tone / 1e3:g} kHz: {gains[0]:.3f} dB at {LEVELS[0]:g} dBm, P1dB {found[tone]:.2f} dBm")
     report("p1db_low_dbm", min(found.values()))
 
 
