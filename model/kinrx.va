@@ -20,35 +20,35 @@ module kinrx(ant_p, ant_n, lo_0, lo_90, lo_180, lo_270, range, en, bbi_p, bbi_n,
 
     // PARAMETERS
     // Defaults are the model bench's fit at typ (model/cards/typ.mod).
-    parameter real gm_high = 764.5e-6 from (0:inf);         // IF current per volt at the port, high range, A/V
-    parameter real gm_low = 210e-6 from (0:inf);            // the same, low range
-    parameter real r_mix_high = 1.409e3 from (0:inf);       // mixer output resistance at baseband, differential
+    parameter real gm_high = 764.5e-6 from (0:inf);     // IF current per volt at the port, high range, A/V
+    parameter real gm_low = 210e-6 from (0:inf);        // the same, low range
+    parameter real r_mix_high = 1.409e3 from (0:inf);   // mixer output resistance at baseband, differential
     parameter real r_mix_low = 1.337e3 from (0:inf);
-    parameter real c_mix_high = 9.125e-12 from [0:inf);     // mixer output capacitance at baseband, differential
+    parameter real c_mix_high = 9.125e-12 from [0:inf); // mixer output capacitance at baseband, differential
     parameter real c_mix_low = 8.509e-12 from [0:inf);
-    parameter real zin_r1 = 531.7 from (0:inf);             // TIA input, differential: r3 + l3 across c1 and r1 + (l1 || r2)
+    parameter real zin_r1 = 531.7 from (0:inf);         // TIA input, differential: r3 + l3 across c1 and r1 + (l1 || r2)
     parameter real zin_l1 = 10.35e-6 from (0:inf);
     parameter real zin_r2 = 209.4 from (0:inf);
     parameter real zin_c1 = 14.59e-12 from [0:inf);
     parameter real zin_r3 = 72.4 from (0:inf);
     parameter real zin_l3 = 117.8e-6 from (0:inf);
-    parameter real zt = 14.97e3 from (0:inf);               // TIA transimpedance at DC, differential
-    parameter real pole = 813.1e3 from (0:inf);             // its pole, Hz
-    parameter real swing = 1.178 from (0:inf);              // differential output limit at DC, V
-    parameter real load_tau = 119.9e-9 from [0:inf);        // output stage's load, current over DC current is |1 + j w tau|
+    parameter real zt = 14.97e3 from (0:inf);           // TIA transimpedance at DC, differential
+    parameter real pole = 813.1e3 from (0:inf);         // its pole, Hz
+    parameter real swing = 1.178 from (0:inf);          // differential output limit at DC, V
+    parameter real load_tau = 119.9e-9 from [0:inf);    // output stage's load, current over DC current is |1 + j w tau|
     // The slopes in the load current stop at 20 MHz, so the LO ripple that the ideal mixer leaves on y does not load the stage.
     parameter real f_slope = 20e6 from (0:inf);
-    parameter real vcm = 464.6e-3 from [0:inf);             // output common mode, V
-    parameter real noise_white = 25.99e-18 from [0:inf);    // added noise referred to the port, V^2/Hz
-    parameter real noise_corner = 6.002e3 from [0:inf);     // its 1/f corner, Hz
-    parameter real noise_white_low = 503.8e-18 from [0:inf);// the same, low range
+    parameter real vcm = 464.6e-3 from [0:inf);         // output common mode, V
+    parameter real noise_white = 25.99e-18 from [0:inf); // added noise referred to the port, V^2/Hz
+    parameter real noise_corner = 6.002e3 from [0:inf); // its 1/f corner, Hz
+    parameter real noise_white_low = 503.8e-18 from [0:inf); // the same, low range
     parameter real noise_corner_low = 6.966e3 from [0:inf);
     parameter real rin = 100 from (0:inf);              // antenna port at RF, differential
     parameter real r_primary = 3.2 from (0:inf);        // antenna port at DC, the transformer's primary
     parameter real rout = 295 from (0:inf);             // each output, enabled
     parameter real rout_off = 60e3 from (0:inf);        // each output, EN low
     parameter real vdd_on = 0.7 from [0:inf);           // supply below which the model draws nothing
-    parameter real idd = 729.6e-6 from [0:inf);             // supply current with EN high
+    parameter real idd = 729.6e-6 from [0:inf);         // supply current with EN high
     parameter real mixing = 0.4502 from (0:1];          // IF share of a 25% LO, sqrt(2)/pi
 
     // The port is the primary's resistance below 100 kHz and rin at the LO.

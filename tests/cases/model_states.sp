@@ -2,9 +2,7 @@ kinrx behavioural model in static states, with the parameters fitted at typ
 .include ../../bench/lib/stimulus.sp
 .param vdd=1.2
 
-.model kinrx_typ kinrx gain_high=7.72466 gain_low=2.10919 pole_high=668212 pole_low=627586 swing=1.17796
-+ vcm=0.464604 noise_white=5.47112e-17 noise_corner=5391.58 noise_white_low=1.06759e-15 noise_corner_low=6161.38
-+ idd=0.000729571
+.include ../../model/cards/typ.mod
 
 vdd vdd 0 {vdd}
 ven en 0 {vdd}
@@ -15,7 +13,7 @@ von emf_on ant_on_n dc 0 ac 1
 ron emf_on ant_on 100
 ron_dc ant_on_n 0 1g
 vdd_on vdd_on 0 {vdd}
-non ant_on ant_on_n on0 on90 on180 on270 vdd en onbip onbin onbqp onbqn vdd_on 0 kinrx_typ
+non ant_on ant_on_n on0 on90 on180 on270 vdd en onbip onbin onbqp onbqn vdd_on 0 kinrx_fit
 xon_load onbip onbin onbqp onbqn bb_load
 ion_p 0 onbip dc 0 ac 1
 ion_n onbin 0 dc 0 ac 1
@@ -24,7 +22,7 @@ ion_n onbin 0 dc 0 ac 1
 xlo_off off0 off90 off180 off270 lo_low
 roff ant_off ant_off_n 100
 roff_dc ant_off_n 0 1g
-noff ant_off ant_off_n off0 off90 off180 off270 vdd 0 offbip offbin offbqp offbqn vdd 0 kinrx_typ
+noff ant_off ant_off_n off0 off90 off180 off270 vdd 0 offbip offbin offbqp offbqn vdd 0 kinrx_fit
 xoff_load offbip offbin offbqp offbqn bb_load
 ioff_p 0 offbip dc 0 ac 1
 ioff_n offbin 0 dc 0 ac 1
@@ -34,14 +32,14 @@ xlo_held held0 held90 held180 held270 lo_held
 vheld emf_held ant_held_n dc 0 ac 1
 rheld emf_held ant_held 100
 rheld_dc ant_held_n 0 1g
-nheld ant_held ant_held_n held0 held90 held180 held270 vdd en heldbip heldbin heldbqp heldbqn vdd 0 kinrx_typ
+nheld ant_held ant_held_n held0 held90 held180 held270 vdd en heldbip heldbin heldbqp heldbqn vdd 0 kinrx_fit
 xheld_load heldbip heldbin heldbqp heldbqn bb_load
 
 * LOW RANGE, FOR ITS NOISE
 xlo_low low0 low90 low180 low270 lo_low
 rlow ant_low ant_low_n 100
 rlow_dc ant_low_n 0 1g
-nlow ant_low ant_low_n low0 low90 low180 low270 0 en lowbip lowbin lowbqp lowbqn vdd 0 kinrx_typ
+nlow ant_low ant_low_n low0 low90 low180 low270 0 en lowbip lowbin lowbqp lowbqn vdd 0 kinrx_fit
 xlow_load lowbip lowbin lowbqp lowbqn bb_load
 
 * NO SUPPLY, EN HIGH
@@ -49,7 +47,7 @@ vdead dead 0 0
 xlo_dead dead0 dead90 dead180 dead270 lo_low
 rdead ant_dead ant_dead_n 100
 rdead_dc ant_dead_n 0 1g
-ndead ant_dead ant_dead_n dead0 dead90 dead180 dead270 vdd en deadbip deadbin deadbqp deadbqn dead 0 kinrx_typ
+ndead ant_dead ant_dead_n dead0 dead90 dead180 dead270 vdd en deadbip deadbin deadbqp deadbqn dead 0 kinrx_fit
 xdead_load deadbip deadbin deadbqp deadbqn bb_load
 
 .control
