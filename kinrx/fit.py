@@ -147,20 +147,20 @@ def gain_error_db(model_db, transistor_db):
 
 
 # TIA INPUT NETWORK
-# Differential: r3 + l3 across c1 and r1 + (l1 || r2). The model carries it and the mixer bench loads the mixer with it.
+# Differential: r3 + l3 across r4 + c1 and r1 + (l1 || r2). The model carries it and the mixer bench loads the mixer with it.
 
-NETWORK = ("zin_r1", "zin_l1", "zin_r2", "zin_c1", "zin_r3", "zin_l3")
-# The typical fit, from which every fit starts
-NETWORK_START = (530.0, 10e-6, 210.0, 15e-12, 72.0, 118e-6)
+NETWORK = ("zin_r1", "zin_l1", "zin_r2", "zin_c1", "zin_r3", "zin_l3", "zin_r4")
+# Near the typical fit, from which every fit starts
+NETWORK_START = (547.0, 9.5e-6, 296.0, 16e-12, 72.0, 117e-6, 140.0)
 OFFSET = 10e6
 
 
 def input_network(values, frequency):
     """Differential impedance of the TIA input network."""
-    r1, l1, r2, c1, r3, l3 = (values[name] for name in NETWORK)
+    r1, l1, r2, c1, r3, l3, r4 = (values[name] for name in NETWORK)
     s = 2j * math.pi * np.asarray(frequency, float)
     damped = r1 + s * l1 * r2 / (r2 + s * l1)
-    return 1 / (1 / damped + s * c1 + 1 / (r3 + s * l3))
+    return 1 / (1 / damped + 1 / (r4 + 1 / (s * c1)) + 1 / (r3 + s * l3))
 
 
 def levenberg_marquardt(residual, start, iterations=300):

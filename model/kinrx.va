@@ -12,6 +12,7 @@ module kinrx(ant_p, ant_n, lo_0, lo_90, lo_180, lo_270, range, en, bbi_p, bbi_n,
     electrical primary, coupling;   // antenna port: primary current (mA), coupling capacitor voltage
     electrical mi, mq;              // IF nodes between mixer and TIA, differential volts
     electrical ai, aq;              // inner node of the damped input branch
+    electrical ci, cq;              // voltage on the input capacitance
     electrical l1i, l1q, l3i, l3q;  // inductor currents of the TIA input network (mA)
     electrical gi, gq;              // current into the virtual grounds (mA)
     electrical yi, yq;              // TIA outputs before the output stage
@@ -26,12 +27,13 @@ module kinrx(ant_p, ant_n, lo_0, lo_90, lo_180, lo_270, range, en, bbi_p, bbi_n,
     parameter real r_mix_low = 1.337e3 from (0:inf);
     parameter real c_mix_high = 9.125e-12 from [0:inf); // mixer output capacitance at baseband, differential
     parameter real c_mix_low = 8.509e-12 from [0:inf);
-    parameter real zin_r1 = 531.7 from (0:inf);         // TIA input, differential: r3 + l3 across c1 and r1 + (l1 || r2)
+    parameter real zin_r1 = 531.7 from (0:inf);         // TIA input, differential: r3 + l3 across r4 + c1 and r1 + (l1 || r2)
     parameter real zin_l1 = 10.35e-6 from (0:inf);
     parameter real zin_r2 = 209.4 from (0:inf);
     parameter real zin_c1 = 14.59e-12 from [0:inf);
     parameter real zin_r3 = 72.4 from (0:inf);
     parameter real zin_l3 = 117.8e-6 from (0:inf);
+    parameter real zin_r4 = 140 from (0:inf);
     parameter real zt = 14.97e3 from (0:inf);           // TIA transimpedance at DC, differential
     parameter real pole = 813.1e3 from (0:inf);         // its pole, Hz
     parameter real swing = 1.178 from (0:inf);          // differential output limit at DC, V
@@ -90,10 +92,12 @@ module kinrx(ant_p, ant_n, lo_0, lo_90, lo_180, lo_270, range, en, bbi_p, bbi_n,
 
         // TIA INPUT NETWORK
         // It takes less of the mixer's current as its impedance rises towards the 10 MHz offset.
-        in_i = zin_c1 * ddt(V(mi)) + V(l3i) / `MA + V(mi, ai) / zin_r1;
-        in_q = zin_c1 * ddt(V(mq)) + V(l3q) / `MA + V(mq, aq) / zin_r1;
+        in_i = V(mi, ci) / zin_r4 + V(l3i) / `MA + V(mi, ai) / zin_r1;
+        in_q = V(mq, cq) / zin_r4 + V(l3q) / `MA + V(mq, aq) / zin_r1;
         I(mi) <+ in_i;
         I(mq) <+ in_q;
+        I(ci) <+ zin_c1 * ddt(V(ci)) - V(mi, ci) / zin_r4;
+        I(cq) <+ zin_c1 * ddt(V(cq)) - V(mq, cq) / zin_r4;
         I(ai) <+ V(ai) / zin_r2 + V(l1i) / `MA - V(mi, ai) / zin_r1;
         I(aq) <+ V(aq) / zin_r2 + V(l1q) / `MA - V(mq, aq) / zin_r1;
         I(l1i) <+ zin_l1 * ddt(V(l1i)) / `MA - V(ai);

@@ -135,15 +135,16 @@ def test_model_noise_figure_doubles_with_added_noise_equal_to_the_source():
 
 # TIA INPUT NETWORK, MIXER AND OUTPUT STAGE
 
-NETWORK = {"zin_r1": 480.0, "zin_l1": 12e-6, "zin_r2": 260.0, "zin_c1": 12e-12, "zin_r3": 80.0, "zin_l3": 100e-6}
+NETWORK = {"zin_r1": 480.0, "zin_l1": 12e-6, "zin_r2": 260.0, "zin_c1": 12e-12, "zin_r3": 80.0, "zin_l3": 100e-6,
+           "zin_r4": 160.0}
 SWEEP = np.geomspace(10e3, 100e6, 121)
 
 
 def test_input_network_at_dc_and_far_above():
     assert abs(fit.input_network(NETWORK, 1.0)) == pytest.approx(480 * 80 / 560, rel=1e-4)
-    # The inductors are open there, so r1 + r2 stands across c1.
-    far = fit.input_network(NETWORK, 1e9)
-    assert far == pytest.approx(1 / (1 / 740 + 2j * math.pi * 1e9 * 12e-12), rel=1e-4)
+    # The inductors are open there, so r1 + r2 stands across r4 + c1.
+    far = fit.input_network(NETWORK, 10e9)
+    assert far == pytest.approx(1 / (1 / 740 + 1 / (160 + 1 / (2j * math.pi * 10e9 * 12e-12))), rel=1e-3)
 
 
 @pytest.mark.parametrize("scale", [1.0, 2.0])

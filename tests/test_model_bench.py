@@ -108,3 +108,42 @@ def test_compression_reads_the_model_sweep_at_both_tones(tmp_path):
     (tmp_path / "compression_model_1mhz.txt").unlink()
     with pytest.raises(MeasurementError):
         compression.model_sweep(tmp_path)
+
+
+def write_tia_run(folder, limit=1.18, zt=15e3, missing=None):
+    """A TIA bench folder: .ac of a one-pole TIA, a tanh DC transfer and tanh-limited tones at both frequencies."""
+    folder.mkdir()
+    frequency = np.geomspace(10e3, 100e6, 121)
+    response = -zt / (1 + 1j * frequency / 800e3)
+    impedance = fit.input_network(NETWORK, frequency)
+    np.savetxt(folder / "ac.txt", np.column_stack([frequency, response.real, response.imag,
+                                                    frequency, impedance.real, impedance.imag]))
+    current = np.arange(-100e-6, 100.1e-6, 2e-6)
+    np.savetxt(folder / "dc.txt", np.column_stack([current, -limit * np.tanh(zt * current / limit)]))
+    for name, (tone, _, stop) in model.TIA_TONES.items():
+        t = np.arange(0, stop + 1e-9, 5e-9)
+        for level in model.TIA_LEVELS:
+            drive = zt * level * 1e-6 * np.sin(2 * math.pi * tone * t)
+            np.savetxt(folder / f"tone_{name}_{level:g}.txt", np.column_stack([t, limit * np.tanh(drive / limit)]))
+    (folder / "run.log").write_text("vcm_out = 4.646e-01\nidd_out = 7.296e-04\nvground = 3.142e-01\n")
+    if missing:
+        (folder / missing).unlink()
+    return folder
+
+
+def test_tia_figures_read_a_known_tia(tmp_path):
+    # A 1.18 V limit on 15 kohm compresses by 1 dB near 56 uA, inside the bench's finer levels.
+    figures = model.tia_figures(write_tia_run(tmp_path / "tia"))
+    assert figures["swing"] == pytest.approx(1.18, rel=0.01)
+    for output in figures["tones"].values():
+        assert output == pytest.approx(1.18 * fit.TANH_KNEE * fit.ONE_DB, rel=0.02)
+    assert figures["vground"] == pytest.approx(0.3142)
+    halved = model.tia_figures(write_tia_run(tmp_path / "halved", limit=0.59, zt=7.5e3))
+    assert halved["swing"] == pytest.approx(figures["swing"] / 2, rel=0.01)
+    assert halved["tones"][1e6] == pytest.approx(figures["tones"][1e6] / 2, rel=0.02)
+
+
+@pytest.mark.parametrize("missing", ["dc.txt", "tone_1e6_60.txt", "run.log"])
+def test_tia_figures_fail_on_a_missing_file(tmp_path, missing):
+    with pytest.raises(MeasurementError):
+        model.tia_figures(write_tia_run(tmp_path / "tia", missing=missing))

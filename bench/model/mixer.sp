@@ -23,8 +23,8 @@ xmix rf_p rf_n lo_0 lo_90 lo_180 lo_270 ifi_p ifi_n ifq_p ifq_n legp legn 0 mixe
 
 * TIA INPUTS
 vground ground 0 {vground}
-xinputi ifi_p ifi_n ground tia_input r1={zin_r1} l1={zin_l1} r2={zin_r2} c1={zin_c1} r3={zin_r3} l3={zin_l3}
-xinputq ifq_p ifq_n ground tia_input r1={zin_r1} l1={zin_l1} r2={zin_r2} c1={zin_c1} r3={zin_r3} l3={zin_l3}
+xinputi ifi_p ifi_n ground tia_input r1={zin_r1} l1={zin_l1} r2={zin_r2} c1={zin_c1} r3={zin_r3} l3={zin_l3} r4={zin_r4}
+xinputq ifq_p ifq_n ground tia_input r1={zin_r1} l1={zin_l1} r2={zin_r2} c1={zin_c1} r3={zin_r3} l3={zin_l3} r4={zin_r4}
 rshunti ifi_p ifi_n {shunt}
 rshuntq ifq_p ifq_n {shunt}
 
