@@ -2,9 +2,12 @@
 
 signoff writes a run's deck (run.sp, or command.log.cmd for a command bench) when the run starts
 and its log when it ends. Every ngspice run is one thread, so a deck's CPU time is taken as its
-own span, and a command bench's as the sum of the spans of the decks it ran in its folder.
+own span, and a command bench's as the sum of the spans of the decks it ran in its folder. A
+command bench may write its decks long before a worker runs them, so each of those spans starts
+when ngspice's log was created, where the file system keeps that time.
 """
 
+import subprocess
 import sys
 from pathlib import Path
 
@@ -21,6 +24,27 @@ def span(start, end):
     return seconds
 
 
+def created(path):
+    """When a file was created, or None where the file system does not say."""
+    try:
+        result = subprocess.run(["stat", "-c", "%W", str(path)], capture_output=True, text=True, check=True)
+        seconds = int(result.stdout.strip())
+    except (subprocess.CalledProcessError, ValueError, FileNotFoundError):
+        return None
+    return seconds or None
+
+
+def deck_span(deck, log):
+    """Seconds that ngspice ran a deck of a command bench."""
+    born = created(log)
+    if born is None:
+        return span(deck, log)
+    seconds = log.stat().st_mtime - born
+    if seconds < 0:
+        raise MeasurementError(f"{log} was last written before it was created")
+    return seconds
+
+
 def run_time(folder):
     """(wall, cpu) seconds of one run folder."""
     folder = Path(folder)
@@ -32,7 +56,7 @@ def run_time(folder):
     if start.name == "run.sp":
         return wall, span(start, folder / "run.log") if (folder / "run.log").is_file() else wall
     decks = [deck for deck in folder.rglob("*.sp") if deck.parent != folder and deck.with_suffix(".log").is_file()]
-    return wall, sum(span(deck, deck.with_suffix(".log")) for deck in decks) if decks else wall
+    return wall, sum(deck_span(deck, deck.with_suffix(".log")) for deck in decks) if decks else wall
 
 
 def bench_times(root):

@@ -2,8 +2,15 @@ import os
 
 import pytest
 
+from kinrx import timing
 from kinrx.timing import bench_times, run_time, table
 from kinrx.wave import MeasurementError
+
+@pytest.fixture(autouse=True)
+def no_creation_times(monkeypatch):
+    # Files made here are created now, so their stamped spans come from the decks' own times.
+    monkeypatch.setattr(timing, "created", lambda path: None)
+
 
 def stamp(path, seconds):
     path.parent.mkdir(parents=True, exist_ok=True)
@@ -60,3 +67,22 @@ def test_unfinished_missing_or_reversed_runs_fail(tmp_path):
     stamp(folder / "run.log", 50)
     with pytest.raises(MeasurementError):
         bench_times(tmp_path)
+
+
+def test_queued_decks_count_from_their_log(tmp_path, monkeypatch):
+    folder = command_run(tmp_path, "model", "typ", 0, 300, {"first": (0, 100), "queued": (0, 300)})
+    births = {folder / "first" / "run.log": 0, folder / "queued" / "run.log": 200}
+    monkeypatch.setattr(timing, "created", lambda path: births.get(path))
+    assert run_time(folder) == (300, 200)
+    births[folder / "queued" / "run.log"] = 400
+    with pytest.raises(MeasurementError):
+        run_time(folder)
+
+
+def test_creation_time_of_a_file_or_none(tmp_path, monkeypatch):
+    monkeypatch.undo()
+    path = tmp_path / "run.log"
+    path.write_text("x\n")
+    born = timing.created(path)
+    assert born is None or abs(born - path.stat().st_mtime) < 5
+    assert timing.created(tmp_path / "none.log") is None
