@@ -21,19 +21,19 @@ module kinrx(ant_p, ant_n, lo_0, lo_90, lo_180, lo_270, range, en, bbi_p, bbi_n,
 
     // PARAMETERS
     // Defaults are the model bench's fit at typ (model/cards/typ.mod).
-    parameter real gm_high = 764.5e-6 from (0:inf);     // IF current per volt at the port, high range, A/V
-    parameter real gm_low = 210e-6 from (0:inf);        // the same, low range
+    parameter real gm_high = 750.5e-6 from (0:inf);     // IF current per volt at the port, high range, A/V
+    parameter real gm_low = 201.1e-6 from (0:inf);      // the same, low range
     parameter real r_mix_high = 1.409e3 from (0:inf);   // mixer output resistance at baseband, differential
-    parameter real r_mix_low = 1.337e3 from (0:inf);
-    parameter real c_mix_high = 9.125e-12 from [0:inf); // mixer output capacitance at baseband, differential
-    parameter real c_mix_low = 8.509e-12 from [0:inf);
-    parameter real zin_r1 = 531.7 from (0:inf);         // TIA input, differential: r3 + l3 across r4 + c1 and r1 + (l1 || r2)
-    parameter real zin_l1 = 10.35e-6 from (0:inf);
-    parameter real zin_r2 = 209.4 from (0:inf);
-    parameter real zin_c1 = 14.59e-12 from [0:inf);
+    parameter real r_mix_low = 1.373e3 from (0:inf);
+    parameter real c_mix_high = 8.787e-12 from [0:inf); // mixer output capacitance at baseband, differential
+    parameter real c_mix_low = 7.645e-12 from [0:inf);
+    parameter real zin_r1 = 547.1 from (0:inf);         // TIA input, differential: r3 + l3 across r4 + c1 and r1 + (l1 || r2)
+    parameter real zin_l1 = 9.539e-6 from (0:inf);
+    parameter real zin_r2 = 295.6 from (0:inf);
+    parameter real zin_c1 = 16.13e-12 from [0:inf);
     parameter real zin_r3 = 72.4 from (0:inf);
-    parameter real zin_l3 = 117.8e-6 from (0:inf);
-    parameter real zin_r4 = 140 from (0:inf);
+    parameter real zin_l3 = 117e-6 from (0:inf);
+    parameter real zin_r4 = 139.7 from (0:inf);
     parameter real zt = 14.97e3 from (0:inf);           // TIA transimpedance at DC, differential
     parameter real pole = 813.1e3 from (0:inf);         // its pole, Hz
     parameter real swing = 1.178 from (0:inf);          // differential output limit at DC, V
@@ -41,10 +41,10 @@ module kinrx(ant_p, ant_n, lo_0, lo_90, lo_180, lo_270, range, en, bbi_p, bbi_n,
     // The slopes in the load current stop at 20 MHz, so the LO ripple that the ideal mixer leaves on y does not load the stage.
     parameter real f_slope = 20e6 from (0:inf);
     parameter real vcm = 464.6e-3 from [0:inf);         // output common mode, V
-    parameter real noise_white = 25.99e-18 from [0:inf); // added noise referred to the port, V^2/Hz
-    parameter real noise_corner = 6.002e3 from [0:inf); // its 1/f corner, Hz
-    parameter real noise_white_low = 503.8e-18 from [0:inf); // the same, low range
-    parameter real noise_corner_low = 6.966e3 from [0:inf);
+    parameter real noise_white = 27.01e-18 from [0:inf); // added noise referred to the port, V^2/Hz
+    parameter real noise_corner = 5.995e3 from [0:inf); // its 1/f corner, Hz
+    parameter real noise_white_low = 548.2e-18 from [0:inf); // the same, low range
+    parameter real noise_corner_low = 6.965e3 from [0:inf);
     parameter real rin = 100 from (0:inf);              // antenna port at RF, differential
     parameter real r_primary = 3.2 from (0:inf);        // antenna port at DC, the transformer's primary
     parameter real rout = 295 from (0:inf);             // each output, enabled

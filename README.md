@@ -159,7 +159,7 @@ above the LO.
 Compile the model with OpenVAF and load it before the circuit is parsed. This deck, run from the
 project's root after `openvaf model/kinrx.va -o kinrx.osdi`, drives the typ card with a -40 dBm
 tone 300 kHz above the LO through a floating 100 ohm antenna and prints the high range's gain
-(19.9 dB); `tests/test_model_card.py` runs it.
+(19.7 dB); `tests/test_model_card.py` runs it.
 
 ```
 * kinrx model: a -40 dBm tone 300 kHz above the LO in the high range
@@ -193,7 +193,7 @@ print gain_db
 |---|---|---|
 | Antenna port | 3.2 ohm below 100 kHz (the transformer's primary), 100 ohm at the LO, 1 Gohm from each pin to VSS | `r_primary`, `rin`, `r_float` |
 | Mixer | IF current per volt at the port, with the mixer's output resistance and capacitance at baseband, in each range | `gm_*`, `r_mix_*`, `c_mix_*` |
-| TIA input | r3 + l3 across c1 and r1 + (l1 \|\| r2), fitted to the TIA's input impedance | `zin_*` |
+| TIA input | r3 + l3 across r4 + c1 and r1 + (l1 \|\| r2), fitted to the TIA's input impedance | `zin_*` |
 | TIA | transimpedance at DC and one pole, inverting | `zt`, `pole` |
 | Output stage | tanh limit on the current into its load, y + tau dy/dt | `swing`, `load_tau` |
 | Noise | white and 1/f, referred to the port, in each range | `noise_*` |
