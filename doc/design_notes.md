@@ -236,7 +236,8 @@ range with tones 250 kHz and 1 MHz above the LO, and reports the lower P1dB.
 
 The cards in `model/cards/` come from `make cards` at commit c5f7e3c, one model bench after
 another (`signoff sim signoff/kinrx.toml model --corner C --out build/cards/C`), on 8 shared cores
-with other runs beside them. The gains are by the specification's method, worst of I and Q; the
+with other runs beside them. The transistors are the extracted core with the bias, attenuator and
+control as schematics. The gains are by the specification's method, worst of I and Q; the
 in-channel gains and the P1dB are the model's, in the low range for the P1dB.
 
 | Corner | Transistors (dB) | Mixer bench (dB) | Model (dB) | gain_error_db | In-channel at 300 kHz, high / low (dB) | P1dB at 250 kHz / 1 MHz (dBm) | Wall time (s) |
