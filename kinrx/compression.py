@@ -10,13 +10,12 @@ import os
 import re
 import shutil
 import subprocess
-import sys
 from concurrent.futures import ThreadPoolExecutor
 
 from . import fit
 from .gain import db
 from .post.model import SWEEP_FILES, SWEEP_START, SWEEP_STOPS, SWEEP_TONES
-from .spice import ROOT, deck, run
+from .spice import ROOT, command, deck, run
 from .tone import fit as tone_fit
 from .wave import MeasurementError, read
 
@@ -121,8 +120,4 @@ def main():
         print(f"model at {tone / 1e3:g} kHz: small-signal gain {sweeps[tone][1][0]:.3f} dB, P1dB {found[tone]:.2f} dBm")
 
 if __name__ == "__main__":
-    try:
-        main()
-    except MeasurementError as error:
-        print(f"compression: {error}", file=sys.stderr)
-        sys.exit(1)
+    command("compression", main)

@@ -12,7 +12,6 @@ import os
 import re
 import shutil
 import subprocess
-import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -21,7 +20,7 @@ import numpy as np
 from .. import fit
 from ..filter import corner
 from ..gain import db
-from ..spice import ROOT, deck, run
+from ..spice import ROOT, bench_files, command, deck, run
 from ..tone import fit as tone_fit
 from ..wave import MeasurementError, at, logged, read, report
 from .conversion import channels
@@ -283,10 +282,7 @@ def sweep_gains(folders, tone, levels=LEVELS):
 
 
 def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
-    if not header or not netlist:
-        raise MeasurementError("SIGNOFF_HEADER and SIGNOFF_NETLIST must name the corner's header and cells")
+    folder, header, netlist = bench_files()
     osdi = compile_model(folder)
     bench = Bench(folder, header, netlist)
     try:
@@ -328,8 +324,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except MeasurementError as error:
-        print(f"model bench: {error}", file=sys.stderr)
-        sys.exit(1)
+    command("model bench", main)
