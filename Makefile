@@ -35,7 +35,7 @@ inchannel: setup extract
 	$(PYTHON) -m kinrx.inchannel table build/signoff/inchannel $(wildcard build/signoff/kinrx) || status=1; exit $$status
 
 # The model bench at typ, then the transistors at -30 dBm, -10 dBm and the model's P1dB at each tone
-# (about two hours on two cores); POINTS=250e3:-3.4 runs only the points named.
+# (about two hours on two cores); POINTS=250e3:-3.4 runs only the points named, WORKERS=4 four at once.
 compression: setup extract
 	$(PYTHON) -m kinrx.compression
 

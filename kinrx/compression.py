@@ -23,7 +23,7 @@ MODEL_RUN = ROOT / "build/signoff/kinrx.sim.model"
 OUT = ROOT / "build/compression"
 REFERENCE, SPECIFIED = -30.0, -10.0
 POINT_FILES = {250e3: "points.txt", 1e6: "points_1mhz.txt"}  # pin_dbm gain_db of the transistors, as the datasheet plots read them
-WORKERS = 2
+WORKERS = int(os.environ.get("WORKERS", 2))  # transistor points at once
 
 
 def model_sweep(folder):
