@@ -31,21 +31,23 @@ ROWS = [
     ("supply_current", "Supply current, EN high", "LO running", "mA", "at most 1.0 at typ", 3),
     ("standby_current", "Supply current, EN low", "LO stopped", "uA", "at most 10 (project row)", 4),
     ("bias_start", "Bias reference current after start-up", "VDD ramps of 10 ns and 10 us", "uA", "at least 2", 2),
+    ("start_time", "Start-up time, EN high until the reference is within 5% and every output within 10 mV", "outputs held at VDD until EN", "us", "none (datasheet figure)", 2),
     ("model_gain", "Model against transistors, conversion gain", "", "dB", "at most 1", 3),
-    ("p1db_low", "Input P1dB, low range", "tone 250 kHz above the LO, typ", "dBm", "at least -10", 2),
+    ("p1db_low", "Input P1dB, low range", "lower of tones 250 kHz and 1 MHz above the LO, typ", "dBm", "at least -10", 2),
 ]
 MODEL_ROWS = {"model_gain", "p1db_low"}
 FIGURES = ("gain_error_db", "p1db_low_dbm")  # printed by the model bench at every corner
 
 
-def supply_at_corners(root):
-    """The supply bench prints idd_ma at every corner though its row binds only at typ."""
-    return {corner: [logged(Path(root) / "spec" / "supply" / corner / "run.log", "idd_ma")] for corner in CORNERS}
+def printed_at_corners(root, bench, log, name):
+    """A figure that a bench prints at every corner, where no row or only typ's judges it."""
+    return {corner: [logged(Path(root) / "spec" / bench / corner / log, name)] for corner in CORNERS}
 
 
 def table(root):
     found = by_corner(read_values(root), CORNERS)
-    found["supply_current"] = supply_at_corners(root)
+    found["supply_current"] = printed_at_corners(root, "supply", "run.log", "idd_ma")
+    found["start_time"] = printed_at_corners(root, "startup", "post.log", "start_time_us")
     lines = ["| Parameter | Conditions | " + " | ".join(CORNERS) + " | Unit | Specification | Source |",
              "|---|---|" + "---|" * len(CORNERS) + "---|---|---|"]
     for row, name, conditions, unit, limit, digits in ROWS:

@@ -16,14 +16,17 @@ def write_run(root, rows, log="* gain_high = 7.7\n* swing = 1.2\ngain_error_db =
     lines = ["row,where,value,unit,netlist"] + [f"{row},{where},{value},dB,schematic" for row, where, value in rows]
     (root / "spec" / "values.csv").write_text("\n".join(lines) + "\n")
     for corner in datasheet_table.CORNERS:
-        for bench, text in (("model", log), ("supply", f"idd_ma = {0.7 if corner == 'typ' else 1.1}\n")):
+        printed = {"model": ("command.log", log), "supply": ("run.log", f"idd_ma = {0.7 if corner == 'typ' else 1.1}\n"),
+                   "startup": ("post.log", f"start_time_us = {1.8 if corner == 'typ' else 2.4}\n")}
+        for bench, (name, text) in printed.items():
             folder = root / "spec" / bench / corner
             folder.mkdir(parents=True)
-            (folder / ("command.log" if bench == "model" else "run.log")).write_text(text)
+            (folder / name).write_text(text)
 
 
 def every_row(value):
-    return [(row[0], corner, value) for row in datasheet_table.ROWS for corner in datasheet_table.CORNERS]
+    printed = {"supply_current", "start_time"}  # read from the benches' logs, not values.csv
+    return [(row[0], corner, value) for row in datasheet_table.ROWS if row[0] not in printed for corner in datasheet_table.CORNERS]
 
 
 def test_a_row_spans_its_values_in_both_orders(tmp_path):
@@ -50,3 +53,13 @@ def test_an_empty_model_log_fails(tmp_path):
     write_run(tmp_path, every_row(1.0), log="garbled\n")
     with pytest.raises(MeasurementError):
         datasheet_table.model_cards(tmp_path)
+
+
+def test_figures_printed_at_every_corner_come_from_the_logs(tmp_path):
+    write_run(tmp_path, every_row(1.0))
+    lines = datasheet_table.table(tmp_path).splitlines()
+    assert "| 1.80 | 2.40 | 2.40 | 2.40 | us |" in next(line for line in lines if line.startswith("| Start-up time"))
+    assert "| 0.700 | 1.100 | 1.100 | 1.100 | mA |" in next(line for line in lines if line.startswith("| Supply current, EN high"))
+    (tmp_path / "spec" / "startup" / "typ" / "post.log").write_text("start_time_us = n/a\n")
+    with pytest.raises(MeasurementError):
+        datasheet_table.table(tmp_path)
