@@ -20,6 +20,11 @@ at typ in the states that the model bench does not visit (operating points, .ac,
 .noise and transients of up to 300 ns on the extracted core), and MC-8 from
 `make compression`.
 
+R-8 to R-15 come from a review of the landed design (every part of the
+specification built) in a fresh clone: netlists, layout script, benches and
+waveforms were read, and review runs that CI does not make were simulated on the
+schematic and the extracted core.
+
 Benches are plain ngspice decks run by signoff at typ, slow_cold, slow_hot and
 fast_hot. The Python measurements in kinrx have their own unit tests under
 tests.
@@ -405,6 +410,94 @@ tests.
      - minor
      - None yet.
      - pending item model_lo_and_timing.
+   * - R-8
+     - VDD, VSS and VCMREF were pinned at the outer end of the I spine only,
+       so the Q half's current ran along both 4 um Metal4 spines (8.1 ohm in
+       VDD and 12.5 ohm in VSS by hand). On the schematic with that
+       resistance the I minus Q transimpedance phase at 10 MHz read 3.21 deg
+       with no mismatch, against the project row's +/-3 deg.
+     - serious
+     - Every shared pin of the core (VDD, VSS, VCMREF, IB_TIA, RF_P, RF_N)
+       sits on the mixer axis, where the two halves' spines meet, and every
+       I/Q pin pair is an exact mirror image. With the worked 4.0 ohm (VDD)
+       and 5.5 ohm (VSS) in each half the same run reads 1.3e-8 deg.
+     - tests/test_layout_pins.py on the drawn GDS, and the iq_match runs
+       on the schematic in the design notes (Supply feed of the core).
+   * - R-9
+     - The channel corner was read only in the fixture, which holds the I
+       switches on. The running receiver's corner is up to 7% lower at
+       slow_hot.
+     - minor
+     - The in-channel record of the running receiver is kept beside the
+       fixture's row. On the finished layout it reads 506 to 826 kHz over
+       both ranges and the four corners, inside 480 to 900 kHz.
+     - make inchannel, table in the design notes (Receiver in its channel)
+       and the datasheet.
+   * - R-10
+     - The specification's method reads the gain 3.3 to 3.8 dB below the
+       receiver's in-channel passband gain (21.27 dB at typ, 0.73 dB under
+       the 22 dB ceiling), and the noise figure and the model followed the
+       lower figure.
+     - serious
+     - The specification's method stays as the specification writes it. The
+       in-channel gain, step and corner are recorded at the four corners and
+       given in the datasheet beside the method's figures, each labelled
+       with its method, and the datasheet says how far the in-channel gain
+       would move the noise figure. The model now carries both gains (R-11).
+       Lowering the TIA input impedance at the offset is a change of the
+       TIA and was not made.
+     - make inchannel, the conversion and noise rows, and the model bench's
+       in-channel figures.
+   * - R-11
+     - The model's gains came from the ranges bench, which runs the
+       conversion stimulus that the model is then compared with, so
+       model_gain could not fail.
+     - serious
+     - The model bench fits every parameter from block benches (TIA .ac and
+       DC transfer, the mixer with the transformer, attenuator and a network
+       fitted to the TIA's input impedance, the noise fixture) and runs one
+       transistor transient of its own to compare. The model carries an
+       in-channel gain and an IF current division towards the offset.
+     - model_gain at four corners (a prediction, 0.57 to 0.84 dB in CI), and make
+       compression at two tones.
+   * - R-12
+     - The model could not be used as documented: a floating 100 ohm source
+       gave a singular matrix, the corner cards lived under build/, and the
+       datasheet lacked the in-channel gain, LO pin load, output impedance
+       and start-up time.
+     - serious
+     - The antenna has the primary's 3.2 ohm between ANT_P and ANT_N, the
+       fitted cards are committed in model/cards/ with `make cards`, and the
+       datasheet gives those figures with their sources.
+     - tests/test_model_card.py, which runs the README's example deck against
+       the typ card.
+   * - R-13
+     - The core-alone filter bench takes typical bias at every corner.
+     - minor
+     - None needed, because the receiver's filter_corner row runs the bias
+       block at each corner. The datasheet says so.
+     - filter_corner at four corners.
+   * - R-14
+     - A clean .ci/run took 88 minutes on 8 cores against an aim of 30: the
+       noise bench solved a second core in its transient, the model bench
+       repeated the ranges and conversion transients, and its fault reran
+       all of it.
+     - serious
+     - The noise bench runs its fixture and the conversion deck side by side,
+       the model fits from block benches, receiver transients run at
+       reltol 1e-3 where every figure moves by less than a tenth of its
+       margin, and the core's configuration runs beside the receiver's.
+       Nothing was cut.
+     - the CI run and per-bench table in the README.
+   * - R-15
+     - Low-range compression depends on the tone (P1dB about -2.5 dBm at
+       1 MHz against -4.6 dBm at 250 kHz on transistors), which a static
+       tanh at the output cannot follow.
+     - minor
+     - The model's output stage limits the current it drives into its
+       load, with a time constant fitted from the TIA bench at both tones,
+       and p1db_low is the lower of the two tones' figures.
+     - make compression at 250 kHz and 1 MHz.
 
 Open covers
 -----------

@@ -593,6 +593,20 @@ specification's figures beside them come from the CI run named in the README.
 | slow_hot | 19.54 to 19.55 | 20.83 to 20.84 | 10.38 | 10.45 to 10.46 | 510 to 512 | 506 | 89.98 to 90.05 | at most 0.008 |
 | fast_hot | 20.41 | 20.94 | 9.24 | 11.70 | 826 | 806 to 807 | 89.99 to 90.00 | at most 0.003 |
 
+The model, run in the same stimulus with each corner's committed card (`signoff sim
+bench/inchannel.toml inchannel_model --corner C` at commit 245eb18, about 20 s a corner), reads:
+
+| Corner | Passband gain, high (dB) | Passband gain, low (dB) | Range step (dB) | Corner, high (kHz) | Corner, low (kHz) | Passband gain, high, model less transistors (dB) |
+|---|---|---|---|---|---|---|
+| typ | 20.60 | 9.15 | 11.45 | 627 | 622 | -0.67 |
+| slow_cold | 20.39 | 9.78 | 10.62 | 507 | 505 | -0.84 |
+| slow_hot | 20.00 | 9.44 | 10.56 | 499 | 496 | -0.84 |
+| fast_hot | 20.44 | 8.48 | 11.96 | 796 | 788 | -0.50 |
+
+The model's in-channel gain sits 0.5 to 1.0 dB below the transistors' in both ranges, about as
+far as its 10 MHz figure sits below theirs (model_gain), because both come from the mixer bench,
+which reads low. Its corner is 2 to 4% low.
+
 Every figure lies inside the specification's range for its row, so nothing is added to the
 pending list. The nearest are the slow corners' channel corner, 506 kHz in the low range at
 slow_hot, 5.4% above 480 kHz (the fixture reads 532 kHz there), and the passband gain at typ,
