@@ -24,31 +24,31 @@ The core (mixer, both TIAs and both CMFBs) is drawn and extracted. Every receive
 comes from the extracted core (wiring capacitance, parasitics "c") with the bias generator,
 attenuator, control and the transformer model as schematics, because those blocks are not drawn.
 Sign-off labels such rows "met on the schematic" for that reason. All figures come from `bash
-.ci/run` in a fresh clone of commit 8906e15 with an empty HOME, unless another run is named. The
+.ci/run` in a fresh clone of commit CIRUN with an empty HOME, unless another run is named. The
 datasheet, [doc/datasheet.md](doc/datasheet.md), gives them with their conditions.
 
 | Figure | Specification | typ | slow_cold | slow_hot | fast_hot | Status |
 |---|---|---|---|---|---|---|
-| Conversion gain, high range (dB) | 12 to 22 | 17.66 | 17.43 | 17.31 | 17.66 | met |
-| Range step, low below high (dB) | 9 to 15 | 11.29 | 10.45 | 10.36 | 11.88 | met |
-| I/Q phase, -50 dBm tone (deg) | 85 to 95 | 90.00 | 90.03 | 90.06 | 89.98 | met |
-| I/Q phase, 6 mismatch samples (deg) | 85 to 95 | 88.97 to 91.62 | | | | met |
-| I/Q gain difference (dB) | at most 1.0 | 0.008 | 0.008 | 0.008 | 0.004 | met |
-| I/Q gain difference, 6 mismatch samples (dB) | at most 1.0 | at most 0.044 | | | | met |
+| Conversion gain, high range, 10 MHz offset method (dB) | 12 to 22 | 17.64 | 17.40 | 17.27 | 17.65 | met |
+| Range step, low below high (dB) | 9 to 15 | 11.27 | 10.43 | 10.33 | 11.87 | met |
+| I/Q phase, -50 dBm tone (deg) | 85 to 95 | 90.00 | 90.03 | 90.03 | 89.98 | met |
+| I/Q phase, 6 mismatch samples (deg) | 85 to 95 | 88.96 to 91.61 | | | | met |
+| I/Q gain difference (dB) | at most 1.0 | 0.008 | 0.008 | 0.018 | 0.004 | met |
+| I/Q gain difference, 6 mismatch samples (dB) | at most 1.0 | at most 0.045 | | | | met |
 | I minus Q transimpedance phase at 10 MHz, 100 samples, mean +/- 3 sigma (deg) | within +/-3 (project row) | -2.07 to 1.95 | -2.47 to 2.34 | -1.56 to 1.45 | -1.78 to 1.68 | met |
-| DC current in a mixer switch (uA) | at most 1.0 | 0.10 | 0.04 | 0.04 | 0.13 | met |
-| DC current in a mixer switch, 6 mismatch samples (uA) | at most 1.0 (project row) | at most 0.28 | | | | met |
-| Channel-filter corner, both ranges (kHz) | 480 to 900 | 643 to 683 | 540 to 570 | 532 to 561 | 792 to 842 | met |
+| DC current in a mixer switch (uA) | at most 1.0 | 0.09 | 0.07 | 0.04 | 0.12 | met |
+| DC current in a mixer switch, 6 mismatch samples (uA) | at most 1.0 (project row) | at most 0.27 | | | | met |
+| Channel-filter corner, both ranges, fixture (kHz) | 480 to 900 | 643 to 683 | 540 to 570 | 532 to 561 | 792 to 842 | met |
 | TIA loop phase margin, worst state (deg) | at least 55 | 64.5 | 65.7 | 62.5 | 62.7 | met |
 | Common-mode loop phase margin (deg) | at least 55 | 80.7 | 83.0 | 80.4 | 75.7 | met |
-| Noise figure 10 to 500 kHz, estimate (dB) | at most 20 | 18.0 | 17.5 | 19.4 | 18.3 | met |
-| Noise figure, stretch (dB) | at most 16 | 18.0 | 17.5 | 19.4 | 18.3 | missed (stretch) |
-| Supply current of the receiver (mA) | at most 1.0 at typ | 0.729 | 0.481 | 0.727 | 1.089 | met at typ |
+| Noise figure 10 to 500 kHz, estimate (dB) | at most 20 | 18.06 | 17.48 | 19.45 | 18.35 | met |
+| Noise figure, stretch (dB) | at most 16 | 18.06 | 17.48 | 19.45 | 18.35 | missed (stretch) |
+| Supply current of the receiver (mA) | at most 1.0 at typ | 0.730 | 0.481 | 0.728 | 1.089 | met at typ |
 | Bias reference current after start-up (uA) | at least 2 | 10.04 | 6.83 | 10.28 | 14.64 | met |
-| Differential S11, 2.40 / 2.44 / 2.48 GHz (dB, stretch) | at most -10 | -11.3 / -12.7 / -13.8 | | | | met |
+| Differential S11, 2.40 / 2.44 / 2.48 GHz (dB, stretch) | at most -10 | -11.4 / -12.7 / -13.8 | | | | met |
 | Channel-filter corner of the core alone, bias from the bench (kHz) | 480 to 900 | 684 | 587 | 560 | 827 | met (signoff/core.toml) |
-| Input P1dB, low range, tone 250 kHz above the LO (dBm, model) | at least -10 at typ | -0.04 | | | | met (the model is optimistic; transistors -4.6, see below) |
-| Model against transistors, conversion gain (dB) | at most 1.0 | 0.045 | 0.044 | 0.045 | 0.042 | met |
+| Input P1dB, low range, lower of tones 250 kHz and 1 MHz above the LO (dBm, model) | at least -10 at typ | -3.08 | | | | met |
+| Model against transistors, conversion gain, predicted from block benches (dB) | at most 1.0 | 0.68 | 0.73 | 0.84 | 0.57 | met |
 | Supply current with EN low (uA) | at most 10 (project row) | 0.209 | 0.0015 | 0.679 | 4.81 | met |
 | Control logic bench and reset test, failed checks / unknown outputs | 0 / 0 | 0 / 0 | | | | met |
 | Routed control logic, worst slack at the slow / fast corner (ns) | at least 0 | 0.57 / 0.38 | | | | met |
@@ -61,29 +61,48 @@ typ. The drawn core passes the kit's DRC with zero errors and matches its schema
 alone in the table above is that configuration's row. All four planted faults were caught in the
 same CI run: a missing via on the mixer's legn line (LVS), a start-up injector wired to the wrong
 node (bias_start at slow_cold), the attenuator switch's gate typed on VSS (the model's P1dB falls
-to -11.5 dBm) and the attenuator decoded in the wrong range (logic bench).
+below -10 dBm) and the attenuator decoded in the wrong range (logic bench).
 
-The model's gain error is small by construction, because its gains come from the ranges bench,
-which runs the conversion stimulus. Its P1dB carries the gain that the specification's method
-reads at the 10 MHz offset, which is below the in-channel gain of the transistors; `make
-compression` measures the difference (in the low range at typ, 250 kHz above the LO, the transistors read 9.36 dB against the model's
-5.79 dB, compress by 0.01 dB at -10 dBm and reach 1 dB at -4.6 dBm, 4.5 dB below the model's
-P1dB; see the design notes). The model still presents 100 ohm at
-the antenna in every state and passes baseband signals from the antenna when an LO phase is held
-high; both stand as expected failures in `tests/test_model_states.py` and in `signoff/pending`.
+### In the channel
+
+The specification reads gain at a 10 MHz offset, where the TIA inputs present several hundred ohm.
+`make inchannel` runs the receiver with two -50 dBm tones 300 kHz and 1 MHz above the LO and fits
+a first-order response through them. It ran once on the finished layout, outside CI (design
+notes, "Receiver in its channel").
+
+| Figure, in the channel (extracted core) | Specification's range | typ | slow_cold | slow_hot | fast_hot |
+|---|---|---|---|---|---|
+| Passband gain, high range (dB) | 12 to 22 | 21.27 | 21.23 | 20.84 | 20.94 |
+| Range step (dB) | 9 to 15 | 11.22 | 10.48 | 10.46 | 11.70 |
+| Channel corner, high / low range (kHz) | 480 to 900 | 643 / 630 | 513 / 507 | 511 / 506 | 826 / 807 |
+| Model, passband gain, high range (dB) | | 20.60 | 20.39 | 20.00 | 20.44 |
+
+Every in-channel figure lies inside the specification's range. The in-channel gain is 3.3 to
+3.8 dB above the offset method's, and the in-channel corner at slow_hot, 506 kHz, is the closest
+figure to a limit.
+
+### The model
+
+The model's parameters come from block benches at each corner (the TIAs' transimpedance, input
+impedance, DC transfer and compression, and the mixer with the transformer, attenuator and a
+network fitted to the TIA input), so its gain row is a prediction. It carries an in-channel gain
+for each range and the IF current division towards the 10 MHz offset, reads 0.57 to 0.84 dB below
+the transistors by the specification's method and 0.5 to 0.8 dB below them in the channel.
+COMPRESSION_SUMMARY
 
 | Other figure | Value | Source |
 |---|---|---|
 | MIM area of the core | 129,714 um2, largest unit 4,665 um2 | `make mim`, netlists |
-| Area of the drawn core | 434,668 um2 | LVS of signoff/core.toml |
-| Wiring capacitance of the core | 13,159 fF (13,062 fF kept in the reduced netlist) | extraction |
+| Area of the drawn core | 434,670 um2 (4.3467e5 as printed) | LVS of signoff/core.toml |
+| Wiring capacitance of the core | 13,161 fF (13,064 fF kept in the reduced netlist) | extraction |
 | Output common mode at typ | 0.46 V | supply bench, extracted core |
 | Conversion phase, 28 of 30 mismatch samples at typ | mean 89.99 deg, sigma 0.53 deg | `make mismatch`, schematic, see the design notes |
-| `.ci/run` time | 42 minutes on 8 cores with nothing else running (241 CPU-minutes), against an aim of 30; 52 and 56 minutes while `make compression` shared the machine; not timed on 2 cores | CI runs of 8e24a64, 8906e15 and b30d23a, which gave the same figures |
 
-The open items are listed in `signoff/pending`: the model's in-channel gain, 3.6 dB below the
-transistors' in the low range, its two missed static states, and its LO law, group delay, LO load
-and start-up, which it does not model (design review MC-6 to MC-10).
+CI_TIME
+
+The open items are listed in `signoff/pending`: the model's compression against the
+transistors, its two missed static states, and its LO law, group delay, LO load and start-up,
+which it does not model (design review MC-6, MC-7, MC-9, MC-10 and R-15).
 
 ## Use
 
