@@ -194,18 +194,25 @@ def plot_noise(root, corners, out):
     save(figure_handle, out, Path(root) / "spec" / "noise")
 
 
-def plot_compression(model, points, out):
-    model_power, model_gain = compression_curve(model)
-    point_power, point_gain = compression_curve(points)
+# model sweep in the model bench's folder, transistor points from make compression, colour
+TONES = {"250 kHz": ("compression_model.txt", "points.txt", "tab:red"),
+         "1 MHz": ("compression_model_1mhz.txt", "points_1mhz.txt", "tab:blue")}
+
+
+def plot_compression(model_folder, points_folder, out):
     figure_handle, axes = plt.subplots(figsize=FIGURE_SIZE)
-    axes.plot(model_power, model_gain, color="black", label="model")
-    axes.plot(point_power, point_gain, "o", color="tab:red", label="transistors")
-    axes.axhline(model_gain[0] - 1, linestyle=":", color="0.5", label="1 dB below the model at the lowest power")
+    for tone, (model_name, points_name, colour) in TONES.items():
+        model_power, model_gain = compression_curve(Path(model_folder) / model_name)
+        point_power, point_gain = compression_curve(Path(points_folder) / points_name)
+        axes.plot(model_power, model_gain, color=colour, label=f"model, {tone}")
+        axes.plot(point_power, point_gain, "o", color=colour, label=f"transistors, {tone}")
+        axes.plot(model_power, model_gain[0] - 1 + 0 * model_power, ":", color=colour, linewidth=0.8)
     axes.set_xlabel("Input power (dBm)")
     axes.set_ylabel("Conversion gain (dB)")
-    axes.set_title("Compression at typ (Verilog-A model, transistor points)", fontsize=10)
+    axes.set_title("Low-range compression at typ, tone above the LO (Verilog-A model, transistor points)\n"
+                   "dotted: 1 dB below the model at the lowest power", fontsize=9)
     axes.legend(fontsize=8)
-    save(figure_handle, out, Path(model).parent)
+    save(figure_handle, out, Path(model_folder))
 
 
 def plot_layout(gds, out, layout_python):
@@ -228,7 +235,8 @@ def inputs(plots, root, corners, points, gds):
             needed += [folder / "fixture" / "noise.txt", folder / "cells.spice"]
         needed.append(Path(root) / "spec" / "values.csv")
     if "compression" in plots:
-        needed += [Path(root) / "spec" / "model" / "typ" / "compression_model.txt", Path(points)]
+        for model_name, points_name, _ in TONES.values():
+            needed += [Path(root) / "spec" / "model" / "typ" / model_name, Path(points) / points_name]
     if "layout" in plots:
         needed.append(Path(gds))
     return needed
@@ -249,8 +257,8 @@ def main(argv=None):
                         help="folder of a signoff run or sim (default build/signoff/kinrx)")
     parser.add_argument("--plots", default=",".join(PLOTS), help=f"some of {', '.join(PLOTS)}")
     parser.add_argument("--corners", default=",".join(CORNERS), help="corners of the baseband and noise plots")
-    parser.add_argument("--points", default="build/compression/points.txt",
-                        help="transistor points from make compression")
+    parser.add_argument("--points", default="build/compression",
+                        help="folder of the transistor points from make compression")
     parser.add_argument("--gds", default="build/layout/kinrx_core.gds")
     parser.add_argument("--out", default="doc")
     parser.add_argument("--layout-python", default=os.environ.get("PYTHON_EXE") or sys.executable)
@@ -277,9 +285,10 @@ def main(argv=None):
                 plot_noise(root, corners, target)
                 origin = f"{shown(root / 'spec' / 'noise')} at {', '.join(corners)}"
             elif plot == "compression":
-                model = root / "spec" / "model" / "typ" / "compression_model.txt"
+                model = root / "spec" / "model" / "typ"
                 plot_compression(model, options.points, target)
-                origin = f"{shown(model)} and {shown(options.points)}"
+                origin = ", ".join(f"{shown(model / model_name)} and {shown(Path(options.points) / points_name)}"
+                                   for model_name, points_name, _ in TONES.values())
             else:
                 plot_layout(options.gds, target, options.layout_python)
                 origin = shown(options.gds)

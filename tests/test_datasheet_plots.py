@@ -105,7 +105,7 @@ def test_missing_or_garbled_run_files_fail(tmp_path):
 
 def test_draws_the_plots_and_names_the_runs(tmp_path, capsys):
     out = tmp_path / "doc"
-    plots.main(["--root", str(CASES), "--points", str(POINTS), "--plots", "baseband,noise,compression",
+    plots.main(["--root", str(CASES), "--points", str(POINTS.parent), "--plots", "baseband,noise,compression",
                 "--corners", "typ,fast_hot", "--out", str(out)])
     printed = capsys.readouterr().out
     for name in ("baseband_response.png", "noise_density.png", "compression.png"):
