@@ -393,9 +393,11 @@ tests.
        dB and the model 5.79 dB; at the model's P1dB (-0.04 dBm) the
        transistors are 4.2 dB into compression.
      - major
-     - None yet: the model needs an IF current division fitted from an
-       in-channel gain.
-     - make compression; pending item model_inchannel_gain.
+     - The model carries an IF current division fitted from the mixer and
+       TIA benches (R-11). At -30 dBm it now reads 0.9 dB below the
+       transistors at 250 kHz, and its P1dB (-3.08 dBm) is 1.2 dB above
+       theirs (-4.31 dBm).
+     - make compression at 245eb18; pending item model_compression.
    * - MC-9
      - A 1.0 V LO on a 1.2 V supply costs the model 1.58 dB of gain and the
        transistors 0.28 dB, because the model scales its mixing by the
@@ -497,14 +499,17 @@ tests.
      - The model's output stage limits the current it drives into its
        load, with a time constant fitted from the TIA bench at both tones,
        and p1db_low is the lower of the two tones' figures.
-     - make compression at 250 kHz and 1 MHz.
+     - make compression at 250 kHz and 1 MHz (245eb18): the model's gain is
+       within 0.8 dB of the transistors' at their P1dB at both tones, but
+       its P1dB is optimistic (pending item model_compression).
 
 Open covers
 -----------
 
 These covers stand in signoff/pending: the model's antenna and held-LO path
-(MC-6, MC-7), its in-channel gain (MC-8) and its LO law, delay, LO load and
-start-up (MC-9, MC-10).
+(MC-6, MC-7), its compression against the transistors (MC-8, R-15: P1dB 1.2 dB
+optimistic at 250 kHz and 2.1 dB at 1 MHz) and its LO law, LO load and start-up
+(MC-9, MC-10).
 
-CI has been timed on 8 cores only, and with other runs on the machine; a run on
-two cores is still to be made (DR-13).
+CI has been timed on 8 cores only; a run on two cores is still to be made
+(DR-13).

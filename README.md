@@ -88,7 +88,12 @@ impedance, DC transfer and compression, and the mixer with the transformer, atte
 network fitted to the TIA input), so its gain row is a prediction. It carries an in-channel gain
 for each range and the IF current division towards the 10 MHz offset, reads 0.57 to 0.84 dB below
 the transistors by the specification's method and 0.5 to 0.8 dB below them in the channel.
-COMPRESSION_SUMMARY
+In the low range at typ (`make compression`, both tones, commit 245eb18) the transistors compress
+by 0.01 dB at -10 dBm and reach 1 dB at -4.3 dBm (250 kHz above the LO) and -2.4 dBm (1 MHz). The
+model's P1dB, -3.08 and -0.35 dBm, is optimistic by 1.2 and 2.1 dB, which stays open in
+`signoff/pending`. The model still presents 100 ohm at the antenna at the LO in every state and
+passes baseband signals from the antenna when an LO phase is held high; both stand as expected
+failures in `tests/test_model_states.py`.
 
 | Other figure | Value | Source |
 |---|---|---|

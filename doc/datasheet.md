@@ -208,23 +208,26 @@ from the antenna when an LO phase is held high.
 
 ## Compression, low range, typ
 
-`make compression` drives the receiver on transistors (extracted core) in the low range at typ with
-a tone 250 kHz above the LO, 5 us long, and the model at the same levels (run of commit d393ce1,
-whose circuit equals that of the CI run in every block this run uses, except the decode, which is
-static here).
+`make compression` drives the receiver on transistors (extracted core) in the low range at typ
+with a tone 250 kHz or 1 MHz above the LO, 5 us long, and the model at the same levels (run of
+commit 245eb18, `POINTS=... WORKERS=8 make compression`, eight points at once in 46 minutes).
 
-| Input (dBm) | Transistors, gain (dB) | Model, gain (dB) | Transistors, compression (dB) | Model, compression (dB) |
-|---|---|---|---|---|
-| -30 | 9.36 | 5.79 | 0 | 0 |
-| -10 | 9.35 | 5.67 | -0.01 | -0.12 |
-| -6 | 9.10 | 5.51 | -0.26 | -0.28 |
-| -3 | 7.54 | 5.24 (interpolated) | -1.83 | -0.54 |
-| -0.04 | 5.17 | 4.79 | -4.20 | -1.00 |
+| Tone | Input (dBm) | Transistors, gain (dB) | Model, gain (dB) | Transistors, compression (dB) | Model, compression (dB) |
+|---|---|---|---|---|---|
+| 250 kHz | -30 | 9.36 | 8.48 | 0 | 0 |
+| 250 kHz | -10 | 9.35 | 8.26 | -0.01 | -0.22 |
+| 250 kHz | -4.60 | 8.55 | 7.77 | -0.82 | -0.71 |
+| 250 kHz | -3.08 | 7.59 | 7.50 | -1.77 | -0.98 |
+| 1 MHz | -30 | 4.57 | 3.60 | 0 | 0 |
+| 1 MHz | -10 | 4.56 | 3.49 | -0.01 | -0.12 |
+| 1 MHz | -2.50 | 3.63 | 2.98 | -0.94 | -0.62 |
+| 1 MHz | -0.34 | 2.28 | 2.61 | -2.29 | -0.99 |
 
-The transistors compress by 0.01 dB at the specification's -10 dBm, and their P1dB, interpolated
-between -6 and -3 dBm, is -4.6 dBm. Their in-channel gain is 3.6 dB above the model's, so they
-clip at a lower input than the model predicts, and the model's P1dB of -0.04 dBm is optimistic by
-4.5 dB. The rows at -6 and -3 dBm were run after the others on the same netlist.
+The transistors compress by 0.01 dB at the specification's -10 dBm at both tones. Their P1dB,
+interpolated, is -4.3 dBm at 250 kHz and -2.4 dBm at 1 MHz, 5.7 dB and more inside the
+specification. The model reads 0.9 to 1.0 dB below the transistors at small signal and within
+0.8 dB of them at the transistors' P1dB, but it compresses later: its P1dB, -3.08 and -0.34 dBm,
+is optimistic by 1.2 dB at 250 kHz and 2.1 dB at 1 MHz.
 
 ![Compression](compression.png)
 
@@ -237,7 +240,7 @@ clip at a lower input than the model predicts, and the model's P1dB of -0.04 dBm
 ![Layout of kinrx_core](kinrx_core.png)
 
 The plots are drawn by `scripts/datasheet_plots.py` (`make datasheet`) from the run folders of the
-CI run of commit b30d23a and of `make compression`.
+CI run of commit CIRUN and of `make compression` at 245eb18.
 
 ## Not covered
 

@@ -472,11 +472,32 @@ of b30d23a. Interpolated in dB between them, the transistors' P1dB is -4.6 dBm.
   transistors (design review, 2.5 us run), and the model bench reports the lower of its two,
   -3.08 dBm (typ card, `make cards` at commit c5f7e3c).
 
-`make compression` now runs both tones, with the transistors at -30 dBm, -10 dBm and the model's
-P1dB at each, and writes `points.txt` (250 kHz) and `points_1mhz.txt` beside the model's two
-sweeps. The run with both tones has not been made yet, in full or for a single transistor point,
-so the transistor figures at 1 MHz above come from the design review's run.
+`make compression` now runs both tones and writes `points.txt` (250 kHz) and `points_1mhz.txt`
+beside the model's two sweeps. It ran at commit 245eb18 with eight transistor points at once
+(`POINTS=250e3:-30,250e3:-10,250e3:-4.6,250e3:-3.08,1e6:-30,1e6:-10,1e6:-2.5,1e6:-0.34
+WORKERS=8 make compression`, 46 minutes), the levels chosen to bracket both P1dBs:
 
+| Tone | Input (dBm) | Transistors (dB) | Model (dB) | Transistors, compression (dB) | Model, compression (dB) |
+|---|---|---|---|---|---|
+| 250 kHz | -30 | 9.362 | 8.477 | 0 | 0 |
+| 250 kHz | -10 | 9.351 | 8.255 | -0.011 | -0.222 |
+| 250 kHz | -4.60 | 8.545 | 7.771 | -0.817 | -0.706 |
+| 250 kHz | -3.08 | 7.593 | 7.496 | -1.769 | -0.981 |
+| 1 MHz | -30 | 4.568 | 3.603 | 0 | 0 |
+| 1 MHz | -10 | 4.563 | 3.488 | -0.005 | -0.115 |
+| 1 MHz | -2.50 | 3.630 | 2.979 | -0.938 | -0.624 |
+| 1 MHz | -0.34 | 2.275 | 2.612 | -2.293 | -0.991 |
+
+- Interpolated in dB, the transistors' P1dB is -4.31 dBm at 250 kHz and -2.40 dBm at 1 MHz,
+  against the model's -3.08 and -0.35 dBm. The model's P1dB is optimistic by 1.2 and 2.1 dB. At
+  the transistors' P1dB the model's gain is within 0.8 dB of theirs at both tones, because it
+  starts 0.9 to 1.0 dB lower.
+- The TIA bench drives the virtual grounds with a clean sine current, and the mixer bench is flat
+  within 0.02 dB up to -4 dBm, so the earlier compression lies in the TIA as the running mixer
+  drives it. Its cause has not been isolated, and no block bench of the model carries it. It
+  stays in the pending list as model_compression.
+- Both tones meet the specification's -10 dBm on transistors with 0.01 dB of compression, and
+  with 5.7 dB of margin on P1dB at 250 kHz.
 ## CI time
 
 A clean `.ci/run` of 850d47a took 88 minutes on 8 cores (466 CPU-minutes), against an aim of 30.
