@@ -24,7 +24,7 @@ The core (mixer, both TIAs and both CMFBs) is drawn and extracted. Every receive
 comes from the extracted core (wiring capacitance, parasitics "c") with the bias generator,
 attenuator, control and the transformer model as schematics, because those blocks are not drawn.
 Sign-off labels such rows "met on the schematic" for that reason. All figures come from `bash
-.ci/run` in a fresh clone of commit CIRUN with an empty HOME, unless another run is named. The
+.ci/run` in a fresh clone of commit 3d382f4 with an empty HOME, unless another run is named. The
 datasheet, [doc/datasheet.md](doc/datasheet.md), gives them with their conditions.
 
 | Figure | Specification | typ | slow_cold | slow_hot | fast_hot | Status |
@@ -103,7 +103,33 @@ failures in `tests/test_model_states.py`.
 | Output common mode at typ | 0.46 V | supply bench, extracted core |
 | Conversion phase, 28 of 30 mismatch samples at typ | mean 89.99 deg, sigma 0.53 deg | `make mismatch`, schematic, see the design notes |
 
-CI_TIME
+### CI time
+
+`bash .ci/run` of commit 3d382f4 in a fresh clone, alone on 8 cores with an empty HOME, took 18.9
+minutes (1,131 s): the Python tests 40 s, layout and extraction under a minute, the spec group of
+signoff/kinrx.toml 807 s and its faults 258 s, with signoff/core.toml (DRC, LVS, extraction and
+its row) beside them. A clean run of 850d47a took 88 minutes on the same 8 cores. It has not been
+timed on 2 cores, where the 135 CPU-minutes of benches alone would take over an hour. The table
+is printed by `python3 -m kinrx.timing build/signoff/kinrx` from that run's folder (each run's
+span from its deck to its log; a command bench's CPU time is the sum of the ngspice runs it made).
+
+| Bench | Runs | Longest run (min) | Wall, summed (min) | CPU (min) |
+|---|---|---|---|---|
+| model | 4 | 5.9 | 23.3 | 44.8 |
+| conversion | 10 | 2.4 | 21.2 | 21.1 |
+| ranges | 4 | 4.2 | 16.4 | 16.3 |
+| noise | 4 | 2.6 | 10.0 | 10.2 |
+| startup | 4 | 2.8 | 10.1 | 10.1 |
+| supply | 10 | 1.0 | 7.5 | 7.4 |
+| iq_match | 400 | 0.0 | 5.5 | 5.5 |
+| match | 3 | 1.7 | 4.2 | 4.2 |
+| flow | 1 | 1.2 | 1.2 | 1.2 |
+| loop_tia, loop_cm, logic, standby, baseband | 17 | 0.1 | 0.6 | 0.5 |
+| fault: attenuator gate on VSS (model at typ) | 1 | 4.1 | 4.1 | 8.1 |
+| fault: start-up kick drain (startup) | 4 | 1.5 | 5.7 | 5.6 |
+| fault: attenuator decoded in the wrong range (logic) | 1 | 0.1 | 0.1 | 0.1 |
+| all of signoff/kinrx.toml | 463 | | | 135 |
+| baseband of signoff/core.toml | 4 | 0.3 | 1.0 | 1.0 |
 
 The open items are listed in `signoff/pending`: the model's compression against the
 transistors, its two missed static states, and its LO law, group delay, LO load and start-up,

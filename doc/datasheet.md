@@ -46,7 +46,7 @@ The figures below hold at four locked corners: typ (tt, 1.2 V, 27 C), slow_cold 
 TIAs and CMFBs are simulated from the extracted layout, and the bias generator, attenuator,
 control and transformer model as schematics; such figures are marked "extracted". Figures marked
 "model" come from the Verilog-A model, which the model bench fits at each corner. Every figure
-comes from `bash .ci/run` in a fresh clone of commit CIRUN, unless another run is named.
+comes from `bash .ci/run` in a fresh clone of commit 3d382f4, unless another run is named.
 
 ## Electrical characteristics
 
@@ -240,7 +240,7 @@ is optimistic by 1.2 dB at 250 kHz and 2.1 dB at 1 MHz.
 ![Layout of kinrx_core](kinrx_core.png)
 
 The plots are drawn by `scripts/datasheet_plots.py` (`make datasheet`) from the run folders of the
-CI run of commit CIRUN and of `make compression` at 245eb18.
+CI run of commit 3d382f4 and of `make compression` at 245eb18.
 
 ## Not covered
 

@@ -536,7 +536,13 @@ of 850d47a) at reltol 1e-4 and 1e-3, by `signoff sim signoff/kinrx.toml BENCH --
 | match, typ | s11_db at 2.40 / 2.44 / 2.48 GHz | -11.341 / -12.726 / -13.764 | -11.356 / -12.738 / -13.763 | -0.015 at most | 1.34 dB (2.40 GHz) | 0.134 |
 
 The other corners were not rerun at both tolerances. The largest change against its margin is
-the noise figure's, a quarter of the allowance.
+the noise figure's, a quarter of the allowance. Against the last CI run at 1e-4 (8906e15, before
+the axis pins), the CI run of 3d382f4 moved the switch DC current at slow_cold from 0.039 to
+0.069 uA and the I/Q gain difference at slow_hot from 0.008 to 0.018 dB, both inside a tenth of
+their margins; the other figures moved by less.
+
+The clean `.ci/run` of 3d382f4 took 18.9 minutes alone on 8 cores (135 CPU-minutes of benches);
+the README has the per-bench table.
 
 ## Receiver in its channel
 
