@@ -108,7 +108,7 @@ failures in `tests/test_model_states.py`.
 `bash .ci/run` of commit 3d382f4 in a fresh clone, alone on 8 cores with an empty HOME, took 18.9
 minutes (1,131 s): the Python tests 40 s, layout and extraction under a minute, the spec group of
 signoff/kinrx.toml 807 s and its faults 258 s, with signoff/core.toml (DRC, LVS, extraction and
-its row) beside them. A clean run of 850d47a took 88 minutes on the same 8 cores. It has not been
+its row) beside them. A second clean run, of 69962df (README and doc/ changed since), gave the same figures in 22.6 minutes (spec group 976 s, faults 299 s), so runs differ by a few minutes on one machine. A clean run of 850d47a took 88 minutes on the same 8 cores. It has not been
 timed on 2 cores, where the 135 CPU-minutes of benches alone would take over an hour. The table
 is printed by `python3 -m kinrx.timing build/signoff/kinrx` from that run's folder (each run's
 span from its deck to its log; a command bench's CPU time is the sum of the ngspice runs it made).
@@ -175,8 +175,8 @@ kit under `$PDK_ROOT/ihp-sg13g2`, Icarus Verilog, Yosys and OpenROAD with the Op
 | `model/` | the Verilog-A model `kinrx.va` and its fitted cards of the locked corners in `cards/` |
 | `rtl/`, `flow/` | the control decode in SystemVerilog with its testbench, and the OpenROAD flow script, settings and SDC |
 | `layout/` | the core's Magic Tcl script, the EXTBlock step, the PNG generator and the netlist reduction |
-| `bench/` | plain ngspice decks, one for each bench, shared stimulus and fixture, the bench lists and the crossings and mismatch configurations |
-| `kinrx/` | Python measurements run after the benches (tone fit, switch DC, Tian's loop gain, filter corner, R_term, noise figure, start-up gate), the model's fit and bench, the compression run, and the readers of the logic and flow reports |
+| `bench/` | plain ngspice decks, one for each bench, shared stimulus and fixture, the bench lists, the cell lists, and the crossings, mismatch and in-channel configurations |
+| `kinrx/` | Python measurements run after the benches (tone fit, switch DC, Tian's loop gain, filter corner, R_term, noise figure, start-up gate and time), the command benches (noise, model), the model's fit, the compression and in-channel runs, the readers of the logic and flow reports and of a run's values.csv, and the per-bench timing of a run |
 | `scripts/` | the MIM total and the datasheet's plot generator |
 | `tests/` | tests of those measurements and of the netlist reduction, inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `signoff/` | the two configurations, the locked limits and the pending list |
