@@ -329,8 +329,11 @@ def load_tau(swing, tones):
 
 # CARDS
 
-def card_parameters(path):
-    """The model's parameters in a card written by the model bench: name to value."""
+def card_parameters(path, name=None):
+    """The model's parameters in a card written by the model bench: name to value.
+
+    With a model name given, a card that defines no model of that name gives None.
+    """
     path = Path(path)
     if not path.is_file():
         raise MeasurementError(f"{path} is missing")
@@ -338,6 +341,8 @@ def card_parameters(path):
     for line in text.splitlines():
         words = line.split()
         if len(words) >= 3 and words[0].lower() == ".model" and words[2].lower() == "kinrx":
+            if name and words[1].lower() != name.lower():
+                continue
             values = {}
             for word in words[3:]:
                 name, _, value = word.partition("=")
@@ -348,4 +353,6 @@ def card_parameters(path):
             if not values:
                 raise MeasurementError(f"{path}: the card sets no parameter")
             return values
+    if name:
+        return None
     raise MeasurementError(f"{path} holds no .model of kinrx")

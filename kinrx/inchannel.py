@@ -13,6 +13,7 @@ from pathlib import Path
 
 import numpy as np
 
+from .fit import card_parameters
 from .gain import db
 from .post.model import compile_model
 from .spice import ROOT, command, deck, run_decks
@@ -122,11 +123,9 @@ def card(corner, cards=CARDS):
     path = Path(cards) / f"{corner}.mod"
     if not path.is_file():
         raise MeasurementError(f"the model has no card for {corner}: {path} is missing")
-    for line in path.read_text(errors="replace").splitlines():
-        words = line.lower().split()
-        if words[:3] == [".model", "kinrx_fit", "kinrx"]:
-            return path
-    raise MeasurementError(f"{path} defines no '.model kinrx_fit kinrx'")
+    if card_parameters(path, "kinrx_fit") is None:
+        raise MeasurementError(f"{path} defines no '.model kinrx_fit kinrx'")
+    return path
 
 
 def model_setup(osdi, path):

@@ -177,6 +177,9 @@ def test_the_card_of_the_corner(tmp_path):
     (tmp_path / "fast_hot.mod").write_text(".model other kinrx gain_high=7.7\n")
     with pytest.raises(MeasurementError, match="kinrx_fit"):
         card("fast_hot", tmp_path)
+    (tmp_path / "slow_cold.mod").write_text(".model kinrx_fit kinrx gain_high=seven\n")
+    with pytest.raises(MeasurementError, match="name=number"):
+        card("slow_cold", tmp_path)
 
 
 # TABLE
