@@ -67,8 +67,9 @@ below -10 dBm) and the attenuator decoded in the wrong range (logic bench).
 
 The specification reads gain at a 10 MHz offset, where the TIA inputs present several hundred ohm.
 `make inchannel` runs the receiver with two -50 dBm tones 300 kHz and 1 MHz above the LO and fits
-a first-order response through them. It ran once on the finished layout, outside CI (design
-notes, "Receiver in its channel").
+a first-order response through them. It ran once on the finished layout, outside CI, from commit
+6ff2397 with the in-channel bench of 74551d3 (extracted core); the model row is the model with
+the committed cards at 245eb18 (design notes, "Receiver in its channel").
 
 | Figure, in the channel (extracted core) | Specification's range | typ | slow_cold | slow_hot | fast_hot |
 |---|---|---|---|---|---|

@@ -121,10 +121,10 @@ corner depends a little on the tones chosen.
 
 | Parameter | Conditions | Value | Source |
 |---|---|---|---|
-| Load on each LO pin | typ | 78 to 121 fF | extracted core, check of the model against the transistors (design review MC-10), before the axis pins |
-| Baseband output impedance, differential | typ, EN high | 620 ohm at 100 kHz, 1.42 kohm at 10 MHz | extracted core, same check (design review MC-4) |
-| Baseband outputs with EN low | typ | float at about 0.17 V through about 60 kohm | extracted core, same check (design review MC-3) |
-| Start-up time | EN high until the reference is within 5% and every output within 10 mV, outputs held at VDD until EN | 1.52 to 2.24 us over the corners (table above) | extracted core, start-up bench |
+| Load on each LO pin | typ | 78 to 121 fF | extracted core, review run at typ for design review MC-10, before the axis pins; its commit is not recorded |
+| Baseband output impedance, differential | typ, EN high | 620 ohm at 100 kHz, 1.42 kohm at 10 MHz | extracted core, same review run (design review MC-4) |
+| Baseband outputs with EN low | typ | float at about 0.17 V through about 60 kohm | extracted core, same review run (design review MC-3) |
+| Start-up time | EN high until the reference is within 5% and every output within 10 mV, outputs held at VDD until EN | 1.52 to 2.24 us over the corners (table above) | extracted core, start-up bench, CI run of 3d382f4 |
 | Antenna DC path | | 3.2 ohm between ANT_P and ANT_N (the primary), none to ground | transformer model |
 
 ## Control logic
