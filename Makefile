@@ -49,24 +49,31 @@ cards: setup extract
 	    tail -n +2 build/cards/$$corner/spec/model/$$corner/kinrx_fit.mod; } > model/cards/$$corner.mod; \
 	done
 
-# Magic writes the GDS, which then gets the EXTBlock that Magic leaves out, and the PNG in doc/.
+# Magic writes each block's GDS, which then gets the EXTBlock that Magic leaves out, and its PNG in doc/.
+DRAWN := kinrx_core bias
 layout:
 	rm -rf build/layout
 	$(MAKE) --no-print-directory gds LAYOUT_DIR=build/layout
-	$(LAYOUT_PYTHON) layout/render.py build/layout/kinrx_core.gds doc/kinrx_core.png
+	@for cell in $(DRAWN); do \
+	  echo "render $$cell"; $(LAYOUT_PYTHON) layout/render.py build/layout/$$cell.gds doc/$$cell.png || exit 1; \
+	done
 
 # The GDS alone into LAYOUT_DIR; the pin test draws its own copy this way.
 LAYOUT_DIR ?= build/layout
 gds:
 	mkdir -p $(LAYOUT_DIR)
-	cd $(LAYOUT_DIR) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/kinrx_core.tcl </dev/null >magic.log 2>&1
-	@test -s $(LAYOUT_DIR)/kinrx_core.gds || { tail -20 $(LAYOUT_DIR)/magic.log; echo "layout: no GDS written" >&2; exit 1; }
-	$(LAYOUT_PYTHON) layout/extblock.py $(LAYOUT_DIR)/kinrx_core.gds
+	@for cell in $(DRAWN); do \
+	  echo "magic layout/$$cell.tcl"; \
+	  (cd $(LAYOUT_DIR) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/$$cell.tcl </dev/null >$$cell.magic.log 2>&1); \
+	  test -s $(LAYOUT_DIR)/$$cell.gds || { tail -20 $(LAYOUT_DIR)/$$cell.magic.log; echo "layout: no GDS written for $$cell" >&2; exit 1; }; \
+	  $(LAYOUT_PYTHON) layout/extblock.py $(LAYOUT_DIR)/$$cell.gds || exit 1; \
+	done
 
 # Magic writes each finger as a device and many tiny wiring capacitors; reduced, the receiver runs ten times faster.
 extract: layout
 	$(SIGNOFF) extract signoff/core.toml kinrx_core
 	$(PYTHON) layout/reduce_extracted.py build/extracted/kinrx_core.spice build/extracted/kinrx_core_reduced.spice
+	$(SIGNOFF) extract signoff/bias.toml bias
 
 mim:
 	$(PYTHON) scripts/mim_total.py
