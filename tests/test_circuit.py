@@ -58,6 +58,17 @@ def test_configuration_keeps_four_corners_and_the_leaf_cells():
     assert cells["kinrx_core"]["parasitics"] == "c"
     for cell in cells.values():
         assert (ROOT / cell["schematic"]).is_file()
+    assert cells["bias"]["layout"] == "build/layout/bias.gds" and cells["bias"]["parasitics"] == "c"
+
+
+def test_bias_configuration_takes_its_lock_and_the_drawn_block():
+    limits = tomllib.loads((ROOT / "signoff/bias.limits.toml").read_text())
+    config = tomllib.loads((ROOT / "signoff/bias.toml").read_text())
+    assert config["include"] == "signoff/bias.limits.toml"
+    assert {corner["name"] for corner in limits["corner"]} == {"typ", "slow_cold", "slow_hot", "fast_hot"}
+    assert [cell["name"] for cell in config["cell"]] == ["bias"]
+    cell = config["cell"][0]
+    assert (cell["layout"], cell["schematic"], cell["parasitics"]) == ("build/layout/bias.gds", "circuit/bias.sp", "c")
 
 
 def test_in_channel_run_takes_the_locked_corners_and_the_extracted_cells():
