@@ -14,12 +14,15 @@ check: test layout extract signoff
 test: setup
 	$(PYTHON) -m pytest -q tests
 
-# The core's DRC, LVS and extraction run on one core beside the receiver's benches; its log follows.
+# The drawn blocks' DRC, LVS, extraction and own rows run one after the other on one core beside
+# the receiver's benches; their logs follow.
 signoff: setup extract
 	@mkdir -p build; status=0; \
-	$(SIGNOFF) run signoff/core.toml >build/core.signoff.log 2>&1 & core=$$!; \
+	{ $(SIGNOFF) run signoff/core.toml >build/core.signoff.log 2>&1; core=$$?; \
+	  $(SIGNOFF) run signoff/bias.toml -j 1 >build/bias.signoff.log 2>&1; bias=$$?; \
+	  exit $$((core || bias)); } & drawn=$$!; \
 	$(SIGNOFF) run $(CONFIG) || status=1; \
-	wait $$core || status=1; cat build/core.signoff.log; exit $$status
+	wait $$drawn || status=1; cat build/core.signoff.log build/bias.signoff.log; exit $$status
 	@echo "Open items (signoff/pending):"
 	@grep -Ev '^\s*(#|$$)' signoff/pending
 
