@@ -640,3 +640,85 @@ slow_hot, 5.4% above 480 kHz (the fixture reads 532 kHz there), and the passband
 0.73 dB under 22 dB. The in-channel gain is 3.3 dB (fast_hot) to 3.8 dB (slow_cold) above the
 10 MHz figure of the specification's method, and the in-channel step agrees with the method's
 within 0.2 dB (0.18 dB at fast_hot). The I/Q phase stays within 0.11 deg of quadrature at both tones.
+
+## Bias generator layout
+
+The bias generator is drawn by `layout/bias.tcl` in the manner of the core: the kit's Magic
+generators place every device, and the script adds the wiring. It is 173.5 by 116.4 um
+(20,192 um2). Four rows are stacked from the bottom, each with an M3 channel above it. Every
+terminal comes up to its net's track on an M4 stub, and a net used in two channels gets an M4
+spine left of the rows. The circuit is unchanged, so LVS compares the layout with
+`circuit/bias.sp` as it stands.
+
+| Row, from the bottom | Units, left to right |
+|---|---|
+| NMOS mirror (8/4 units) | dummy, xm2, xmout_cmi, xm2, xmout_i, xm1, xmout_q, xm2, xmout_cmq, xm2, dummy |
+| Cascodes (4/1 units), then start-up and switches | dummy, xmcas_cmi, xmcas_i, xm1c, xmcas_q, xmcas_cmq, dummy, then xmcn, xmkick_sense, xmkick, xmoff_n, xmoff_cas, xmoff_kick |
+| PMOS mirror (8/4 units, xmcp 4/4), in one well | dummy, xm3, xm4, xmcp, xmcm, xm4, xm3, dummy, then xmkick_load, xmoff_p |
+| Resistors (rppd 1/39.5 units) | dummy, xrcm1, xrcm2, xrcm3, xrcore, xrcm4, xrcm5, xrcm6, dummy |
+
+- xm1 sits in the centre of the NMOS line and xm2's four fingers sit in pairs about it, so the
+  ratio K = 4 is common-centroid. The I and Q outputs sit either side of xm1, and the CMFB
+  outputs between xm2's fingers. The cascodes follow the same order above them.
+- xm3 and xm4 are ABBA about xmcp and xmcm. The core resistor is the centre unit of the resistor
+  line, with the six VCMREF units about it, so VCMREF = 3 x V(rsense) is set by one array.
+- MOS dummies are two fingers of the unit with every terminal on the rail, and resistor dummies
+  have both ends on VSS. LVS drops shorted dummies, so none is in the schematic.
+- VSS, VCMREF and BIAS_ENB are labelled at the top of their spines. IB_I, IB_Q, IB_CMI, IB_CMQ,
+  VDD and BIAS_EN are labelled at the left end of their tracks.
+
+Extraction keeps capacitance only, so the wiring resistance is worked by hand. The rsense lead
+from xrcore to the fingers of xm2 is about 390 squares of Metal3 and Metal4 at 0.088 ohm/sq,
+which puts about 35 ohm in series with the 10.3 kohm core resistor. Since the current goes as
+1/R^2, that lowers it by about 0.7%. The other nets carry at most 40 uA or feed cascodes and
+gates.
+
+What failed on the way:
+
+- **The first drawing had 16 DRC errors, all in the smallest devices.** The 0.13 um switches'
+  bottom gate contacts carry 0.08 um2 of Metal1 and the 0.3 um pull-up's contacts 0.063 um2,
+  under the 0.09 um2 of M1.d. The gate strap, drawn 0.21 um tall about the contact as for the
+  core's wider devices, came within 0.16 um of the pull-up's contacts (M1.b, 0.18 um). The M3
+  step that takes a switch's source clear of its drain joined two 0.4 um via pads with a 0.3 um
+  line 0.6 um long and left 0.05 um notches (M3.b). The switches now have no bottom gate contact,
+  the pull-up gets Metal1 along its contacts, the strap is raised by 0.025 um, and the step is
+  drawn as wide as the pads. The next drawing was clean, and LVS matched from the first.
+
+Runs and figures:
+
+- `signoff run signoff/bias.toml -j 1` at a547f18 ends in SIGNOFF PASS in 3 min 22 s on a shared
+  machine (2 min 10 s with `-j 2` on the same files). DRC is clean, LVS matches 30 devices and 9
+  ports, and the extraction holds 445.3 fF of wiring.
+- The row bias_start_block on the extracted layout, from `bench/bias_alone.sp`: four starts
+  (10 ns and 10 us VDD ramps, each with the enable rising with VDD and late), loaded by the core's
+  mirror inputs, with the smallest of the four output currents in the last microsecond of each
+  start as the figure. A start whose outputs still move counts as zero. Each corner took 15 to
+  27 s in the `-j 2` run.
+
+| Corner | bias_start_block (uA), extracted layout | VCMREF (V) |
+|---|---|---|
+| typ | 10.04 | 0.306 |
+| slow_cold | 6.82 | 0.227 |
+| slow_hot | 10.28 | 0.349 |
+| fast_hot | 14.64 | 0.403 |
+
+- On the schematic the same bench reads 6.8235 uA at slow_cold, as the layout does
+  (`signoff sim signoff/bias.toml bias_alone --corner slow_cold --schematic` at 0cdf05d).
+- The receiver now simulates the drawn bias as Magic extracts it, 49 devices with the dummies and
+  161 wiring capacitors, with no reduction. Before (7e4b0ee, schematic bias) and after (7054082),
+  `signoff sim signoff/kinrx.toml startup --corner slow_cold` read an iref_ua of 6.8264 both times
+  and a start time of 2.243 and 2.505 us, in 2 min 25 s and 2 min 34 s. `signoff sim
+  signoff/kinrx.toml supply --corner typ` read 0.72961 mA both times, in 68 and 73 s. The start
+  is 0.26 us slower with the wiring and the dummies' junctions. No row is on the start time.
+- The planted layout fault `bias_mirror_unit_missing` leaves one of xm2's fingers out of the NMOS
+  line. LVS catches it in the run above (xm2 is W=32 L=4 in the schematic and W=24 L=4 in the
+  layout).
+- The start-up fault `startup_kick_drain` now patches the schematic and the layout together,
+  and its build redraws the bias block. In the run above it takes bias_start_block to 0 uA at
+  slow_cold and slow_hot (the late enable after the slow ramp had not settled by the end) and to
+  0.001 uA at typ (the same start). fast_hot still starts at 14.64 uA. In a scratch copy of
+  a547f18 with the patch applied and `make gds DRAWN=bias`, `signoff sim signoff/kinrx.toml
+  startup --corner slow_cold` reads 0 uA for bias_start, with 0.0002 uA or less in every start
+  and the outputs left at 0.12 V or near VDD, in 2 min 32 s. The receiver's other rows were not
+  run under the fault, and `signoff run signoff/kinrx.toml --only faults` was not run because it
+  reruns all three of the receiver's faults.
