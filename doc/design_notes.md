@@ -670,8 +670,8 @@ spine left of the rows. The circuit is unchanged, so LVS compares the layout wit
 Extraction keeps capacitance only, so the wiring resistance is worked by hand. The rsense lead
 from xrcore to the fingers of xm2 is about 390 squares of Metal3 and Metal4 at 0.088 ohm/sq,
 which puts about 35 ohm in series with the 10.3 kohm core resistor. Since the current goes as
-1/R^2, that lowers it by about 0.7%. The other nets carry at most 40 uA or feed cascodes and
-gates.
+1/R^2, that lowers it by about 0.7%. The rails carry under 0.1 mA on 2 um tracks, and the
+other nets carry 10 uA or less into cascode sources or feed gates only.
 
 What failed on the way:
 
@@ -686,7 +686,7 @@ What failed on the way:
 
 Runs and figures:
 
-- `signoff run signoff/bias.toml -j 1` at a547f18 ends in SIGNOFF PASS in 3 min 22 s on a shared
+- `signoff run signoff/bias.toml -j 1` at a547f18 ends in SIGNOFF PASS in 3 min 21 s on a shared
   machine (2 min 10 s with `-j 2` on the same files). DRC is clean, LVS matches 30 devices and 9
   ports, and the extraction holds 445.3 fF of wiring.
 - The row bias_start_block on the extracted layout, from `bench/bias_alone.sp`: four starts
@@ -715,10 +715,12 @@ Runs and figures:
   layout).
 - The start-up fault `startup_kick_drain` now patches the schematic and the layout together,
   and its build redraws the bias block. In the run above it takes bias_start_block to 0 uA at
-  slow_cold and slow_hot (the late enable after the slow ramp had not settled by the end) and to
-  0.001 uA at typ (the same start). fast_hot still starts at 14.64 uA. In a scratch copy of
+  slow_cold, where no start gets going, and at slow_hot, where the late enable after the slow
+  ramp has not settled by the end of the run, and to 0.001 uA at typ in that same start.
+  fast_hot still starts at 14.64 uA. In a scratch copy of
   a547f18 with the patch applied and `make gds DRAWN=bias`, `signoff sim signoff/kinrx.toml
   startup --corner slow_cold` reads 0 uA for bias_start, with 0.0002 uA or less in every start
-  and the outputs left at 0.12 V or near VDD, in 2 min 32 s. The receiver's other rows were not
+  and the outputs left at 0.12 V (fast ramp, EN with VDD) or 0.97 to 1.01 V (the others), in
+  2 min 32 s. The receiver's other rows were not
   run under the fault, and `signoff run signoff/kinrx.toml --only faults` was not run because it
   reruns all three of the receiver's faults.
