@@ -9,8 +9,8 @@ xcmi CMI CMI VDD VDD sg13_lv_pmos w=4u l=1u ng=2
 xcmq CMQ CMQ VDD VDD sg13_lv_pmos w=4u l=1u ng=2
 .ends core_inputs
 
-* One start: the block, its load and a meter in each output. The enables come through 2 kohm,
-* about the output resistance of the decode's buffers.
+* One start: the block and its load. The enables come through 2 kohm, so the block's gates see
+* a finite edge as they would from the decode.
 .subckt start VDD EN ENB VCMREF TIA CMI CMQ IB_I IB_Q IB_CMI IB_CMQ
 ren EN bias_en 2k
 renb ENB bias_enb 2k
