@@ -27,8 +27,21 @@ def test_a_schematic_core_has_no_wiring_and_may_hold_the_mixer(tmp_path):
     netlist = tmp_path / "cells.spice"
     netlist.write_text(".subckt mixer RF_P RF_N LO_0 LO_90 LO_180 LO_270 IFI_P IFI_N IFQ_P IFQ_N LEGP LEGN VSS\n.ends\n")
     assert model.mixer_wiring(netlist).strip() == ""
-    assert model.defines_mixer(netlist)
-    assert not model.defines_mixer(CASES / "cells_small.spice")
+    assert model.defines(netlist, "mixer")
+    assert not model.defines(CASES / "cells_small.spice", "mixer")
+
+
+@pytest.mark.parametrize("cells, kept", [
+    ("", ["atten.sp", "mixer.sp"]),
+    (".subckt atten RF_P RF_N ATT_ON VSS\n.ends\n", ["mixer.sp"]),
+    (".subckt mixer A B\n.ends\n.subckt atten RF_P RF_N ATT_ON VSS\n.ends\n", []),
+])
+def test_mixer_deck_includes_the_schematic_blocks_that_the_netlist_lacks(tmp_path, cells, kept):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(cells)
+    path = model.mixer_deck(model.BENCH / "model/mixer.sp", tmp_path / "run", None, netlist, "")
+    included = [line.split("/")[-1] for line in path.read_text().splitlines() if line.startswith(".include") and "/circuit/" in line]
+    assert sorted(included) == sorted(["xfmr.sp"] + kept)
 
 
 NETWORK = dict(zip(fit.NETWORK, fit.NETWORK_START))

@@ -97,8 +97,8 @@ def mixer_wiring(netlist):
     return "\n".join(lines) + "\n"
 
 
-def defines_mixer(netlist):
-    return re.search(r"^\s*\.subckt\s+mixer\s", Path(netlist).read_text(), re.I | re.M) is not None
+def defines(netlist, cell):
+    return re.search(rf"^\s*\.subckt\s+{cell}\s", Path(netlist).read_text(), re.I | re.M) is not None
 
 
 def fixture(folder, band, vground, network=None, shunt=None):
@@ -110,13 +110,14 @@ def fixture(folder, band, vground, network=None, shunt=None):
 
 
 def mixer_deck(source, folder, header, netlist, wiring):
-    """A mixer deck in its folder; the schematic mixer is included unless the netlist already holds it."""
+    """A mixer deck in its folder; the schematic mixer and attenuator are included unless the netlist already holds them."""
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "wiring.sp").write_text(wiring)
     path = deck(source, header, netlist, folder)
-    if defines_mixer(netlist):
+    held = tuple(f"circuit/{cell}.sp" for cell in ("mixer", "atten") if defines(netlist, cell))
+    if held:
         path.write_text("\n".join(line for line in path.read_text().splitlines()
-                                  if not line.rstrip().endswith("circuit/mixer.sp")) + "\n")
+                                  if not line.rstrip().endswith(held)) + "\n")
     return path
 
 
