@@ -9,7 +9,7 @@ kinrx output noise on the baseband fixture, high range, and the resistance each 
 
 * FIXTURE
 xcore rf_p rf_n lo_0 lo_90 lo_180 lo_270 bbi_p bbi_n bbq_p bbq_n bbi_p bbi_n bbq_p bbq_n
-+ cmi cmi cmq cmq ib_tia ib_cmi ib_cmq vcmref vdd 0 kinrx_core
++ cmi cmi cmq cmq ib_tia ib_cmi ib_cmq vcmref att_on vdd 0 kinrx_core
 inoise 0 xcore.ifi_p dc 0 ac 0
 
 * RECEIVER FOR THE SWITCH RESISTANCE

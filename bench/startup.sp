@@ -9,8 +9,7 @@ kinrx bias start-up with the outputs forced to VDD until enable, both VDD ramps,
 xctrl EN VDD bias_en bias_enb att_on VDD 0 ctrl
 xbias bias_en bias_enb IB_BIAS IB_CORE ib_cmi ib_cmq VCMREF VDD 0 bias
 xcore rf_p rf_n 0 0 0 0 BBI_P BBI_N BBQ_P BBQ_N BBI_P BBI_N BBQ_P BBQ_N
-+ cmi cmi cmq cmq IB_CORE ib_cmi ib_cmq VCMREF VDD 0 kinrx_core
-xatt rf_p rf_n att_on 0 atten
++ cmi cmi cmq cmq IB_CORE ib_cmi ib_cmq VCMREF att_on VDD 0 kinrx_core
 xload BBI_P BBI_N BBQ_P BBQ_N bb_load
 * Outputs held at VDD until release
 s1 VDD BBI_P HOLD 0 force

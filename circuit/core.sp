@@ -1,10 +1,13 @@
-* kinrx drawn core: mixer, two TIAs, two CMFB amplifiers
+* kinrx drawn core: attenuator, mixer, two TIAs, two CMFB amplifiers
+.include atten.sp
 .include mixer.sp
 .include tia.sp
 .include cmfb.sp
 
 .subckt kinrx_core RF_P RF_N LO_0 LO_90 LO_180 LO_270 BBI_P BBI_N BBQ_P BBQ_N AI_P AI_N AQ_P AQ_N
-+ CMI_O CMI_I CMQ_O CMQ_I IB_TIA IB_CMI IB_CMQ VCMREF VDD VSS
++ CMI_O CMI_I CMQ_O CMQ_I IB_TIA IB_CMI IB_CMQ VCMREF ATT_ON VDD VSS
+
+xatt RF_P RF_N ATT_ON VSS atten
 
 * The legs are core nets, so benches reach them by one name on the schematic and the extracted core.
 xmix RF_P RF_N LO_0 LO_90 LO_180 LO_270 ifi_p ifi_n ifq_p ifq_n legp legn VSS mixer

@@ -3,6 +3,7 @@
 # series. MIM: width, length, units in parallel.
 array set mos {
     sw          {48 0.13 12}
+    atten.sw    {320 0.13 64}
     tia.bias    {8 2 4}
     tia.feed    {4 2 2}
     tia.tail    {144 2 72}
@@ -24,6 +25,7 @@ array set mos {
 }
 array set res {
     rs          {2 4.8 1}
+    atten.half  {6 1.41 1}
     tia.refdeg  {1 28 4}
     tia.sinkdeg {1 28 1}
     tia.loaddeg {4 23.2 1}
@@ -280,7 +282,7 @@ proc channel {name sign ports} {
     # MIXER SWITCHES
     row $name.c1
     for {set k 0} {$k < [lindex $::mim(rfremoval) 2]} {incr k} { cap rfremovalp$k rfremoval INP VSS 1 8 }
-    set ::first_switch $::cursor
+    set ::cursor [expr {max($::cursor, $::switch_start)}]
     mos sw_ap nmos {*}$::mos(sw) legp LO_A INP inward
     mos sw_bn nmos {*}$::mos(sw) legn LO_B INP inward
     mos sw_bp nmos {*}$::mos(sw) legp LO_B INN inward
@@ -418,67 +420,140 @@ proc channel {name sign ports} {
 }
 
 # MIXER AXIS
-# The legs cross the axis as straight M4 lines from the I switches to the Q switches, and
-# are joined on the axis itself (legp on M3, legn on M5), so both channels see the same legs.
-proc axis {x_first_switch} {
+# Tank, attenuator and series resistors sit on the axis from the RF pins rightwards, and the
+# switches of both channels start where they end.
+proc axis {} {
     set ::s 1
     set ::half axis
     lassign $::res(rs) w l
     lassign $::mim(tank) cw cl
     set pad [expr {$l / 2.0 + 0.28}]
-    set x [expr {$x_first_switch - 8.0}]
-
-    # series resistors, RF_P end and RF_N end up
-    set ::cursor [expr {$x - $w}]
-    lassign [place rsp rppd $::cursor [expr {-($l + 0.86) / 2.0}] [list w $w l $l bar 0 guard 0]] width
-    set xp [expr {$::cursor + $width / 2.0}]
-    set ::cursor [expr {$xp - 6.0 - $width / 2.0}]
-    place rsn rppd $::cursor [expr {-($l + 0.86) / 2.0}] [list w $w l $l bar 0 guard 0]
-    set xn [expr {$::cursor + $width / 2.0}]
-
-    stack $xp [expr {-$pad}] 2 3
-    rect metal3 [expr {$xp - 0.15}] [expr {-$pad}] [expr {$xp + 0.15}] 0
-    stack $xn [expr {-$pad}] 2 5
-    rect metal5 [expr {$xn - 0.2}] [expr {-$pad}] [expr {$xn + 0.2}] 0
+    set x_rfp [expr {$::x_start - 2.5}]
+    set x_rfn [expr {$::x_start - 1.0}]
 
     # tank pair, mirrored plates
-    set x_tank [expr {$xn - 8.0}]
-    foreach name {ctankp ctankn} top {RF_P RF_N} {
-        set ::cursor [expr {$x_tank - $cw - 1.2}]
+    set ::cursor [expr {$::x_start + 0.5}]
+    set leads {}
+    foreach name {ctankn ctankp} top {RF_N RF_P} bottom {RF_P RF_N} {
         lassign [place $name cap_cmim $::cursor [expr {-($cl + 1.2) / 2.0}] [list w $cw l $cl wmax 80 lmax 80]] width height
         set xc [expr {$::cursor + $width / 2.0}]
-        set edge [expr {$height / 2.0}]
-        set xt [expr {$top eq "RF_P" ? $xc + 2.5 : $xc - 2.5}]
-        set xb [expr {$top eq "RF_P" ? $xc - 2.5 : $xc + 2.5}]
-        rect metal6 [expr {$xt - 1.0}] 0 [expr {$xt + 1.0}] [expr {$top eq "RF_P" ? 11.0 : 8.0}]
-        rect metal5 [expr {$xb - 1.0}] [expr {$edge - 0.5}] [expr {$xb + 1.0}] [expr {$top eq "RF_P" ? 8.0 : 11.0}]
-        lappend rf_p [expr {$top eq "RF_P" ? $xt : $xb}]
-        lappend rf_n [expr {$top eq "RF_P" ? $xb : $xt}]
-        set x_tank [expr {$::cursor - 4.0}]
+        set offset [expr {$top eq "RF_P" ? 2.5 : -2.5}]
+        lappend leads [list $top metal6 [expr {$xc + $offset}] 0] [list $bottom metal5 [expr {$xc - $offset}] [expr {$height / 2.0 - 0.5}]]
+        set ::cursor [expr {$::cursor + $width + 4.0}]
     }
 
-    # RF_P on M4 at 10 um, RF_N on M2 at 7 um
-    foreach xt $rf_p {
-        if {$xt == [lindex $rf_p 0]} { stack $xt 10.0 4 6 } else { stack $xt 10.0 4 5 }
+    # attenuator
+    lassign [attenuator $::cursor] x_att right outer
+    set u_rfn [expr {max(7.0, $outer + 0.8)}]
+    set u_rfp [expr {$u_rfn + 3.0}]
+    if {$u_rfp + 1.0 > $::u_mixer - 1.0} { error "the attenuator leaves no room for the RF lines on the axis" }
+    set ::cursor [expr {$right + 3.0}]
+
+    # series resistors, RF_P end and RF_N end up
+    lassign [place rsn rppd $::cursor [expr {-($l + 0.86) / 2.0}] [list w $w l $l bar 0 guard 0]] width
+    set ::xn [expr {$::cursor + $width / 2.0}]
+    set ::cursor [expr {$::xn + 6.0 - $width / 2.0}]
+    place rsp rppd $::cursor [expr {-($l + 0.86) / 2.0}] [list w $w l $l bar 0 guard 0]
+    set ::xp [expr {$::cursor + $width / 2.0}]
+    set ::switch_start [expr {$::cursor + $w + 8.0}]
+
+    stack $::xp [expr {-$pad}] 2 3
+    rect metal3 [expr {$::xp - 0.15}] [expr {-$pad}] [expr {$::xp + 0.15}] 0
+    stack $::xn [expr {-$pad}] 2 5
+    rect metal5 [expr {$::xn - 0.2}] [expr {-$pad}] [expr {$::xn + 0.2}] 0
+
+    # RF_P on M4, RF_N on M2, both above the tank
+    foreach lead $leads {
+        lassign $lead net layer x from
+        set u [expr {$net eq "RF_P" ? $u_rfp : $u_rfn}]
+        set plate [expr {$layer eq "metal6" ? 6 : 5}]
+        rect $layer [expr {$x - 1.0}] $from [expr {$x + 1.0}] [expr {$u + 1.0}]
+        if {$net eq "RF_P"} { stack $x $u 4 $plate } else { stack $x $u 2 $plate }
     }
-    foreach xb $rf_n {
-        if {$xb == [lindex $rf_n 1]} { stack $xb 7.0 2 6 } else { stack $xb 7.0 2 5 }
-    }
-    stack $xp $pad 2 4
-    rect metal4 [expr {$xp - 0.2}] $pad [expr {$xp + 0.2}] 10.2
-    rect metal2 [expr {$xn - 0.2}] $pad [expr {$xn + 0.2}] 7.2
+    stack $::xp $pad 2 4
+    rect metal4 [expr {$::xp - 0.2}] $pad [expr {$::xp + 0.2}] [expr {$u_rfp + 0.2}]
+    rect metal2 [expr {$::xn - 0.2}] $pad [expr {$::xn + 0.2}] [expr {$u_rfn + 0.2}]
 
     # RF pins on the axis, left of the tank, between it and the supply spines
-    set x_rfp [expr {$x_tank + 1.0}]
-    set x_rfn [expr {$x_tank + 2.5}]
-    rect metal4 [expr {$x_rfp - 0.2}] 9.8 [expr {$xp + 0.2}] 10.2
-    rect metal4 [expr {$x_rfp - 0.2}] -0.5 [expr {$x_rfp + 0.2}] 10.2
-    rect metal2 [expr {$x_rfn - 0.2}] 6.8 [expr {$xn + 0.2}] 7.2
-    rect metal2 [expr {$x_rfn - 0.2}] -0.5 [expr {$x_rfn + 0.2}] 7.2
+    rect metal4 [expr {$x_rfp - 0.2}] [expr {$u_rfp - 0.2}] [expr {$::xp + 0.2}] [expr {$u_rfp + 0.2}]
+    rect metal4 [expr {$x_rfp - 0.2}] -0.5 [expr {$x_rfp + 0.2}] [expr {$u_rfp + 0.2}]
+    rect metal2 [expr {$x_rfn - 0.2}] [expr {$u_rfn - 0.2}] [expr {$::xn + 0.2}] [expr {$u_rfn + 0.2}]
+    rect metal2 [expr {$x_rfn - 0.2}] [expr {-$u_rfp - 0.2}] [expr {$x_rfn + 0.2}] [expr {$u_rfn + 0.2}]
     label_port RF_P [expr {$x_rfp - 0.2}] -0.5 [expr {$x_rfp + 0.2}] 0.5 metal4
     label_port RF_N [expr {$x_rfn - 0.2}] -0.5 [expr {$x_rfn + 0.2}] 0.5 metal2
 
-    # legs
+    # RF_N's mirror of the RF_P line, for the lower half of the attenuator only
+    stack $x_rfn [expr {-$u_rfp}] 2 4
+    rect metal4 [expr {$x_rfn - 0.2}] [expr {-$u_rfp - 0.2}] [expr {$x_att + 1.0}] [expr {-$u_rfp + 0.2}]
+    foreach sign {1 -1} {
+        set ::s $sign
+        urect metal3 [expr {$x_att - 1.0}] $outer [expr {$x_att + 1.0}] [expr {$u_rfp + 0.2}]
+        urect via3 [expr {$x_att - 1.0}] [expr {$u_rfp - 0.2}] [expr {$x_att + 1.0}] [expr {$u_rfp + 0.2}]
+    }
+    set ::s 1
+}
+
+# The switch is centred on the axis with attp above and attn below, and each rppd half is the
+# other's mirror image. Returns the switch's centre, its right edge and the outer resistor ends.
+proc attenuator {x} {
+    lassign $::mos(atten.sw) total l nf
+    lassign $::res(atten.half) rw rl units
+    if {$units != 1} { error "atten.half: each half is drawn as one rppd" }
+    set w [expr {double($total) / $nf}]
+
+    # switch
+    # Drain vias sit on the upper part of each strip, source vias on the lower and contacts on the
+    # middle fifth, so that neighbouring strips barely face each other. The open switch loads the
+    # tank, and the kit's full strips put 109 fF between attp and attn in Magic's extraction.
+    set params [list w $w l $l nf $nf conn_gates 1 viagate 0 guard 0 diffcov 20 viadrn -40 viasrc +40]
+    lassign [place atten.switch sg13_lv_nmos $x 0 $params] width height
+    select cell atten.switch
+    move to $x [expr {-$height / 2.0}]
+    select clear
+    set xc [expr {$x + $width / 2.0}]
+    set pitch [expr {$l + 0.38}]
+    set first [expr {$xc - $nf * $pitch / 2.0}]
+    set last [expr {$xc + $nf * $pitch / 2.0}]
+    foreach u [list [expr {$w / 4.0}] [expr {-$w / 4.0}]] {
+        rect metal3 [expr {$first - 0.15}] [expr {$u - 0.3}] [expr {$last + 0.15}] [expr {$u + 0.3}]
+    }
+    for {set i 0} {$i <= $nf} {incr i} {
+        set u [expr {$i % 2 == 0 ? $w / 4.0 : -$w / 4.0}]
+        square via2 [expr {$first + $i * $pitch}] $u 0.3
+    }
+
+    # gate strap, led to the ATT_ON pin on the axis
+    set ug [expr {$w / 2.0 + 0.22}]
+    set xg [expr {$last + 0.7}]
+    rect metal1 $first [expr {$ug - 0.105}] [expr {$xg + 0.2}] [expr {$ug + 0.105}]
+    stack $xg $ug 1 3
+    rect metal3 [expr {$xg - 0.2}] -0.5 [expr {$xg + 0.2}] $ug
+    label_port ATT_ON [expr {$xg - 0.2}] -0.5 [expr {$xg + 0.2}] 0.5 metal3
+
+    # halves, inner end to the switch, outer end to RF_P above and RF_N below
+    set base [expr {$height / 2.0 + 1.0}]
+    set pad [expr {$rl / 2.0 + 0.28}]
+    set half [expr {min(1.0, $rw / 2.0 - 0.3)}]
+    foreach name {atten.rattp atten.rattn} sign {1 -1} {
+        set ::s $sign
+        lassign [place $name rppd 0 0 [list w $rw l $rl bar 0 guard 0]] rwidth rheight
+        select cell $name
+        if {$sign > 0} { move to [expr {$xc - $rwidth / 2.0}] $base } else { move to [expr {$xc - $rwidth / 2.0}] [expr {-$base - $rheight}] }
+        select clear
+        set inner [expr {$base + $rheight / 2.0 - $pad}]
+        set outer [expr {$base + $rheight / 2.0 + $pad}]
+        urect via2 [expr {$xc - $half}] [expr {$inner - 0.2}] [expr {$xc + $half}] [expr {$inner + 0.2}]
+        urect metal3 [expr {$xc - $half}] [expr {$w / 4.0}] [expr {$xc + $half}] [expr {$inner + 0.2}]
+        urect via2 [expr {$xc - $half}] [expr {$outer - 0.2}] [expr {$xc + $half}] [expr {$outer + 0.2}]
+    }
+    set ::s 1
+    return [list $xc [expr {$xg + 0.2}] $outer]
+}
+
+# LEGS
+# The legs cross the axis as straight M4 lines from the I switches to the Q switches, and
+# are joined on the axis itself (legp on M3, legn on M5), so both channels see the same legs.
+proc legs {} {
     set ends {legp {} legn {}}
     foreach entry $::inward {
         lassign $entry net x u sign
@@ -489,8 +564,8 @@ proc axis {x_first_switch} {
     }
     set right_p [tcl::mathfunc::max {*}[dict get $ends legp]]
     set right_n [tcl::mathfunc::max {*}[dict get $ends legn]]
-    rect metal3 [expr {$xp - 0.15}] -0.15 [expr {$right_p + 0.2}] 0.15
-    rect metal5 [expr {$xn - 0.2}] -0.2 [expr {$right_n + 0.2}] 0.2
+    rect metal3 [expr {$::xp - 0.15}] -0.15 [expr {$right_p + 0.2}] 0.15
+    rect metal5 [expr {$::xn - 0.2}] -0.2 [expr {$right_n + 0.2}] 0.2
 }
 
 proc label_port {name x1 y1 x2 y2 layer} {
@@ -573,11 +648,12 @@ set labelled {}
 set widest 0
 cellname rename (UNNAMED) kinrx_core
 load kinrx_core
+axis
 channel i 1 {OUTP BBI_P OUTN BBI_N AOP AI_P AON AI_N CMC CMI_I CMO CMI_O IBIAS IB_TIA IBCM IB_CMI \
     LO_A LO_0 LO_B LO_180 legp legp legn legn}
 channel q -1 {OUTP BBQ_P OUTN BBQ_N AOP AQ_P AON AQ_N CMC CMQ_I CMO CMQ_O IBIAS IB_TIA IBCM IB_CMQ \
     LO_A LO_90 LO_B LO_270 legp legp legn legn}
-axis $first_switch
+legs
 finish
 select top cell
 gds write kinrx_core

@@ -54,7 +54,7 @@ def test_configuration_keeps_four_corners_and_the_leaf_cells():
     assert "cell" not in config
     assert {corner["name"] for corner in limits["corner"]} == {"typ", "slow_cold", "slow_hot", "fast_hot"}
     cells = {cell["name"]: cell for cell in tomllib.loads((ROOT / "bench/cells_extracted.toml").read_text())["cell"]}
-    assert set(cells) == {"kinrx_core", "atten", "bias", "ctrl"}
+    assert set(cells) == {"kinrx_core", "bias", "ctrl"}
     assert cells["kinrx_core"]["parasitics"] == "c"
     for cell in cells.values():
         assert (ROOT / cell["schematic"]).is_file()

@@ -84,7 +84,7 @@ def test_drawn_core_is_fed_symmetrically(core):
 
 def test_symmetric_case_passes(tmp_path):
     case = drawn(tmp_path, SYMMETRIC)
-    assert len(case) == 25
+    assert len(case) == 26
     assert pins.faults(case) == []
 
 
@@ -92,6 +92,12 @@ def test_shared_pin_off_the_axis_fails(tmp_path):
     # the former feed, at the outer end of the I spine only
     case = drawn(tmp_path, edited({"VDD": [[50, -43.4, 183.34, -39.4, 184.34]]}))
     assert nets(pins.faults(case)) == ["VDD"]
+
+
+def test_attenuator_gate_off_the_axis_fails(tmp_path):
+    # the gate pin at the top of the switch, where its strap is
+    case = drawn(tmp_path, edited({"ATT_ON": [[30, 62.69, 2.52, 63.09, 3.52]]}))
+    assert nets(pins.faults(case)) == ["ATT_ON"]
 
 
 def test_pairs_shifted_along_x_fail(tmp_path):

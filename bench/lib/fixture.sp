@@ -1,4 +1,4 @@
-* Baseband fixture: the core with bias, attenuator and control, the I switches held on, and R_term
+* Baseband fixture: the core with bias and control, the I switches held on, and R_term
 * across RF_P and RF_N in place of the transformer. R_term is set from the .ac of the transformer
 * sub-bench (nodes tp, tn) before the fixture is simulated.
 
@@ -8,7 +8,6 @@ vrange range 0 {vdd}
 xlo lo_0 lo_90 lo_180 lo_270 lo_held
 xctrl en range bias_en bias_enb att_on vdd 0 ctrl
 xbias bias_en bias_enb ib_tia ib_tia ib_cmi ib_cmq vcmref vdd 0 bias
-xatt rf_p rf_n att_on 0 atten
 rterm rf_p rf_n 680
 xload bbi_p bbi_n bbq_p bbq_n bb_load
 
