@@ -640,3 +640,114 @@ slow_hot, 5.4% above 480 kHz (the fixture reads 532 kHz there), and the passband
 0.73 dB under 22 dB. The in-channel gain is 3.3 dB (fast_hot) to 3.8 dB (slow_cold) above the
 10 MHz figure of the specification's method, and the in-channel step agrees with the method's
 within 0.2 dB (0.18 dB at fast_hot). The I/Q phase stays within 0.11 deg of quadrature at both tones.
+
+## Attenuator in the core
+
+The range attenuator is now part of the drawn core: circuit/core.sp instantiates atten, ATT_ON is
+a port of kinrx_core (after VCMREF), and every receiver bench simulates the attenuator from the
+extracted layout. We placed it on the mixer axis, between the tank and the series resistors.
+
+- From the RF pins rightwards the axis holds the tank pair, the attenuator, rsn and rsp. The mixer
+  switches of both channels start 8 um after rsp, which moves them 32.5 um to the right, into the
+  free part of their row beside the RF-removal capacitor. The outline of the core is unchanged
+  (434,668 um2).
+- The 320 um switch (64 fingers of 5 um) is centred on the axis, with its attp bar on Metal3 above
+  the axis and its attn bar below. rattp sits above the switch and rattn below it, each the
+  mirror image of the other. RF_P comes down to rattp from its Metal4 line 10 um above the axis,
+  and RF_N comes up to rattn from a Metal4 line 10 um below, which mirrors the RF_P line and
+  serves the attenuator only.
+- ATT_ON is a Metal3 pin on the axis at the right end of the switch, where the gate strap comes
+  down. The layout gives no reason to move it in the port list, so it follows VCMREF. The pin
+  test checks it like the other shared pins.
+- The sizes are `mos(atten.sw)` and `res(atten.half)` in the layout script. The switch sets the
+  length of the axis, so a wider one moves the mixer switches further right. A taller attenuator
+  moves the RF lines outward, and the script stops with an error once they would reach the mixer
+  rows.
+
+The model bench's mixer decks still carry the attenuator across the tank as the schematic
+(circuit/atten.sp), because the flat extracted core cannot be cut at the mixer. Their wiring file
+brings the drawn attenuator's wiring on RF_P and RF_N, but not on its own nodes.
+
+Extracted wiring (Magic's netlist before reduction, `make layout extract`):
+
+| Net | 7e4b0ee, attenuator as schematic (fF) | 1ba742c, attenuator drawn (fF) |
+|---|---|---|
+| attp to attn | none | 14.6 |
+| attp, all | none | 22.0 |
+| attn, all | none | 21.7 |
+| ATT_ON | none | 20.4 |
+| RF_P | 10.9 | 15.6 |
+| RF_N | 10.2 | 19.5 |
+| whole core | 13,161 | 13,280 |
+
+RF_N carries 3.9 fF more than RF_P, because the line below the axis is added to its line above.
+Most of the remaining growth is about 5 fF on each bias track of the switch row and 3.3 fF on each
+IF node, from the row's 32.5 um shift.
+
+- **The switch's own strips loaded the tank.** The kit's generator draws Metal1 and Metal2 over
+  the full 5 um of each of the 65 source and drain strips, and Magic extracts 109 fF between attp
+  and attn from their sidewalls. In the high range that capacitance sits across the tank behind
+  the two 73 ohm halves. With the drain vias on the upper 40% of each strip and the source vias on
+  the lower (`viadrn -40 viasrc +40`) it fell to 55 fF, which still cost 1.25 dB of high-range
+  gain at typ and 1.5 dB at slow_hot and took the range step at slow_hot to 8.80 dB, under its
+  9 dB floor (table below). The contacts now also cover only the middle fifth of each strip
+  (`diffcov 20`), which leaves 14.6 fF. Three contacts a strip at 17 ohm each (the PDK's Magic
+  extraction rules) put about 0.35 ohm in series with the switch's 20 ohm, with 33 drain and 32
+  source strips in parallel. The spreading resistance of the silicided diffusion between the
+  contacts and the channel was not worked out. Extraction keeps capacitance only, so no run sees
+  either.
+
+Gain and range step from the ranges bench, I and Q, extracted core with bias and control as
+schematics (`signoff sim signoff/kinrx.toml ranges --corner typ,slow_hot -j 2` after `make layout
+extract`). The run with the vias split alone was made on a tree that was not committed.
+
+| Core | Corner | Gain, high range (dB) | Gain, low range (dB) | Range step (dB) |
+|---|---|---|---|---|
+| 7e4b0ee, attenuator as schematic | typ | 17.639 to 17.648 | 6.368 to 6.374 | 11.271 to 11.274 |
+| 7e4b0ee, attenuator as schematic | slow_hot | 17.268 to 17.286 | 6.926 to 6.941 | 10.327 to 10.360 |
+| drawn, vias split alone | typ | 16.394 to 16.402 | 6.377 to 6.383 | 10.018 to 10.019 |
+| drawn, vias split alone | slow_hot | 15.753 to 15.780 | 6.933 to 6.949 | 8.804 to 8.846 |
+| 1ba742c, drawn | typ | 17.650 to 17.658 | 6.377 to 6.383 | 11.273 to 11.275 |
+| 1ba742c, drawn | slow_hot | 17.227 to 17.245 | 6.933 to 6.949 | 10.278 to 10.312 |
+
+The drawn attenuator moves the step by less than 0.01 dB at typ and by -0.05 dB at slow_hot, and
+the high-range gain by +0.01 and -0.04 dB. The conversion bench at typ (`signoff sim
+signoff/kinrx.toml conversion --corner typ`) agrees:
+
+| Core | Gain, high range (dB) | I/Q phase (deg) | I/Q gain (dB) | Transimpedance at 100 kHz (kohm) |
+|---|---|---|---|---|
+| 7e4b0ee, attenuator as schematic, no samples | 17.639 to 17.648 | 89.998 | 0.0083 | 14.861 |
+| 1ba742c, drawn | 17.650 to 17.658 | 89.999 | 0.0083 | 14.861 |
+| 1ba742c, drawn, six mismatch samples | 17.526 to 17.666 | 89.549 to 90.383 | at most 0.044 | 14.817 to 14.965 |
+
+The model bench (`signoff sim signoff/kinrx.toml model --corner C`) fits from the mixer decks with
+the schematic attenuator and compares with the transistors on the extracted core:
+
+| Core | Corner | Model gain error (dB) | P1dB, low range (dBm) | In-channel gain of the model, high / low (dB) |
+|---|---|---|---|---|
+| 7e4b0ee, attenuator as schematic | typ | 0.684 | -3.09 | 19.74 / 8.28 |
+| 7e4b0ee, attenuator as schematic | slow_hot | 0.837 | -2.91 | 18.69 / 8.13 |
+| cb2b693, drawn | typ | 0.709 | -3.10 | 19.73 / 8.30 |
+| cb2b693, drawn | slow_hot | 0.843 | -2.92 | 18.65 / 8.13 |
+
+The gain error grows by 0.03 dB at typ and 0.01 dB at slow_hot, against the 1 dB that its row
+allows. The cause was not traced.
+
+`signoff run signoff/core.toml` at cb2b693 ends in SIGNOFF PASS: zero DRC errors, an LVS match,
+the filter corner of the core alone 559.8 to 827.4 kHz (ATT_ON held low by a bench source), and
+the layout fault caught by LVS. `make mim` still gives 129,714 um2.
+
+The attenuator's circuit fault (the switch's gate on VSS) now patches circuit/atten.sp and the
+layout script together, and the fault rebuilds the core with `make layout extract`, so the
+extracted core still matches the patched schematic. The model takes each range's IF current from
+the mixer decks, which include the patched circuit/atten.sp, so the fault reaches the fit there.
+In a patched copy of cb2b693, after `make layout extract`, the extracted switch had its gate on
+VSS, the low range's mixer deck included the patched file, and `signoff sim signoff/kinrx.toml
+model --corner typ` gave a P1dB of -14.65 dBm in the low range and 19.73 dB of in-channel gain in
+both ranges, against -3.10 dBm, 19.73 dB and 8.30 dB on the clean tree.
+
+Wall times on this machine, shared with other work: `make layout extract` 26 s, the core's
+configuration 1.4 minutes, ranges at two corners side by side 5.4 minutes, conversion at typ with
+its six samples 10.4 minutes, the model bench at one corner 5.1 to 5.8 minutes. Not run: ranges,
+conversion and the model at slow_cold and fast_hot, the noise, supply, match and in-channel
+records, and the receiver's configuration as a whole.
