@@ -79,26 +79,27 @@ xmillern2 NULLN AON cap_cmim w=58u l=58u
 * Rf 7.5 kohm sets the gain near 18.5 dB with the 655 ohm series resistors
 xrfp OUTP INP VSS rppd w=1u l=29u b=0
 xrfn OUTN INN VSS rppd w=1u l=29u b=0
-* Cf 28 pF in four units, sized for the closed-loop corner
-xcfp1 OUTP INP cap_cmim w=68.3u l=68.3u
-xcfp2 OUTP INP cap_cmim w=68.3u l=68.3u
-xcfp3 OUTP INP cap_cmim w=68.3u l=68.3u
-xcfp4 OUTP INP cap_cmim w=68.3u l=68.3u
-xcfn1 OUTN INN cap_cmim w=68.3u l=68.3u
-xcfn2 OUTN INN cap_cmim w=68.3u l=68.3u
-xcfn3 OUTN INN cap_cmim w=68.3u l=68.3u
-xcfn4 OUTN INN cap_cmim w=68.3u l=68.3u
+* Cf 31 pF in four units; the input shunt below lifts the closed-loop corner by 7 to 10 %
+xcfp1 OUTP INP cap_cmim w=71.9u l=71.9u
+xcfp2 OUTP INP cap_cmim w=71.9u l=71.9u
+xcfp3 OUTP INP cap_cmim w=71.9u l=71.9u
+xcfp4 OUTP INP cap_cmim w=71.9u l=71.9u
+xcfn1 OUTN INN cap_cmim w=71.9u l=71.9u
+xcfn2 OUTN INN cap_cmim w=71.9u l=71.9u
+xcfn3 OUTN INN cap_cmim w=71.9u l=71.9u
+xcfn4 OUTN INN cap_cmim w=71.9u l=71.9u
 
-* INPUT DAMPING
-* 500 ohm and 15 pF across the inputs take the peak out of the input impedance
-* near 10 MHz, where the loop crosses over. This raises the 10 MHz current from
-* the mixer by about 1.8 dB at ss, 85 C. The capacitor keeps its noise out of the band.
-xdampp INP DP VSS rppd w=2u l=1.7u b=0
-xdampn INN DN VSS rppd w=2u l=1.7u b=0
-* 15 pF in four units, alternated to balance the bottom plate
-xcdamp1 DP DN cap_cmim w=50u l=50u
-xcdamp2 DN DP cap_cmim w=50u l=50u
-xcdamp3 DP DN cap_cmim w=50u l=50u
-xcdamp4 DN DP cap_cmim w=50u l=50u
+* INPUT SHUNT
+* 90 ohm into 150 pF per side holds the inputs near 100 ohm at the 10 MHz offset, where
+* the loop has run out of gain, and is about 3 kohm differential at the channel corner.
+* It takes the mixer current that the amplifier can no longer sink there, which also
+* damps the input impedance peak that sets the margin with the LO stopped.
+xdampp INP DP VSS rppd w=5.6u l=1.7u b=0
+xdampn INN DN VSS rppd w=5.6u l=1.7u b=0
+* NMOS capacitors with the gate on VDD, so the channel is inverted at every corner (0.4 to
+* 0.9 V across). They carry no signal swing and are eight times as dense as MIM. The fingers are 10 um
+* long, so the channel adds about 5 ohm by hand, which the quasi-static model does not show.
+xcdampp DP VDD DP VSS sg13_lv_nmos w=1240u l=10u ng=62
+xcdampn DN VDD DN VSS sg13_lv_nmos w=1240u l=10u ng=62
 
 .ends tia

@@ -11,6 +11,7 @@ array set mos {
     tia.in      {4000 1.2 400}
     tia.load    {384 2 48}
     tia.drive   {17 2 4}
+    tia.shunt   {1240 10 62}
     tia.source  {96 2 12}
     cm.bias     {4 1 2}
     cm.tail     {4 1 2}
@@ -30,7 +31,7 @@ array set res {
     tia.sense   {0.5 96 4}
     tia.null    {1 21 1}
     tia.rf      {1 29 1}
-    tia.damp    {2 1.7 1}
+    tia.damp    {5.6 1.7 1}
     cm.refdeg   {1 28 4}
     cm.sense    {1 29 8}
     cm.sinkdeg  {1 28 4}
@@ -39,8 +40,7 @@ array set mim {
     tank        {9.25 9.25 1}
     rfremoval   {44.7 44.7 1}
     tia.miller  {58 58 2}
-    tia.cf      {68.3 68.3 4}
-    tia.damp    {50 50 4}
+    tia.cf      {71.9 71.9 4}
 }
 set cap_columns 5                 ;# MIM units in a line of the capacitor field
 set field_gap 9.0                 ;# between lines, room for the leads
@@ -358,6 +358,17 @@ proc channel {name sign ports} {
     dummy cmpdr pmos cm.pair CTAIL
     end_row p CTAIL
 
+    # INPUT SHUNT
+    # Rows alternate between the two sides, each row one piece of a capacitor.
+    foreach k {0 1} {
+        foreach side {p n} {
+            set node [expr {$side eq "p" ? "DP" : "DN"}]
+            row $name.s$k$side
+            mos shunt$side$k nmos {*}[piece tia.shunt 2] $node VDD $node
+            end_row n
+        }
+    }
+
     # CAPACITOR UNITS
     # Units of a kind alternate between the two sides. Pairs go beside the resistors while the
     # row stays within the widest row, and the rest fill a field beyond, centred on one pitch
@@ -368,9 +379,6 @@ proc channel {name sign ports} {
     }
     for {set k 0} {$k < [lindex $::mim(tia.miller) 2]} {incr k} {
         lappend units [list millerp$k tia.miller NULLP AOP] [list millern$k tia.miller NULLN AON]
-    }
-    for {set k 0} {$k < [lindex $::mim(tia.damp) 2]} {incr k} {
-        if {$k % 2} { lappend units [list cdamp$k tia.damp DN DP] } else { lappend units [list cdamp$k tia.damp DP DN] }
     }
     set size [tcl::mathfunc::max {*}[lmap key [array names ::mim tia.*] {lindex $::mim($key) 0}]]
 
