@@ -229,6 +229,86 @@ smaller (gain 14.77 dB against 14.90, so a faster amplifier alone does not bring
 An ideal 1 kohm and 10 pF damping gave 19.13 dB and 500 ohm with 20 pF 18.40 dB; 500 ohm with 15 pF
 was kept for its MIM area.
 
+## Noise margin
+
+The noise figure held its 20 dB row by 0.55 dB at slow_hot (19.45 dB on the extracted core, CI
+run of 23ac98b), and we wanted it at 18.0 dB or less at every locked corner. The fixture's output
+noise barely depends on the circuit at the 10 MHz offset, but the gain that the estimate is
+referred through does: the TIA inputs present several hundred ohm there, because the loop has run
+out of gain, and that is in series with the series resistors. A shunt across the inputs that is
+low at 10 MHz and high inside the channel therefore lowers the estimate without changing the
+channel gain. The damping network already was such a shunt, so we grew it.
+
+We sized it with the noise bench at slow_hot, on the schematic (`build/sizing.toml`, a scratch
+configuration with the schematic cells of bench/cells.toml) and on the extracted core with the
+candidate edited into a scratch copy of the reduced netlist. The extracted core reads about
+1 dB worse than the schematic today, because its conversion gain is 1 dB lower (18.28 against
+17.27 dB at slow_hot), while the fixture's output noise is the same to four digits.
+
+| Damping per side | NF, schematic (dB) | NF, extracted (dB) | Output noise (uV) | TIA margin, LO stopped, slow_hot / ss_bcs_hot, schematic (deg) |
+|---|---|---|---|---|
+| 250 ohm, 15 pF floating MIM (before) | 18.46 | 19.45 | 43.0 | 64.8 / 59.1 |
+| 250 ohm, 30 pF floating MIM | 17.98 | | 43.4 | |
+| 125 ohm, 30 pF floating MIM | 17.67 | | 43.4 | |
+| 62 ohm, 60 pF floating MIM | 17.05 | | 44.2 | 61.2 / 56.7 |
+| 125 ohm, 120 pF NMOS to VDD | 17.37 | 17.94 | 44.2 | 66.4 / 62.7 |
+| 250 ohm, 120 pF NMOS | 17.89 | | 44.3 | 76.4 / 72.9 |
+| 125 ohm, 240 pF NMOS | 17.59 | | 46.5 | 70.8 / 68.0 |
+| 62 ohm, 120 pF NMOS | | 17.58 | 44.1 | 59.5 (extracted, slow_hot) |
+| 62 ohm, 180 pF NMOS | | 17.46 | 45.1 | 60.7 (extracted, slow_hot) |
+| 90 ohm, 150 pF NMOS, Cf 30 pF (kept, Cf later 31 pF) | | 17.58 | 44.1 | 62.3 (extracted, slow_hot) / 60.2 |
+
+- **The capacitance is the lever, and MIM cannot pay for it.** Doubling the floating capacitor
+  took 0.5 dB off, but 60 pF across each TIA would need 80,000 um2 of MIM against the 20,000 um2
+  left in the core's budget. The capacitor is now one NMOS device per side to VDD, with the gate
+  on VDD and the channel on the damping node. The node sits at the input level, so the device is
+  inverted with 0.4 to 0.9 V across it, at 12.1 fF/um2 (ss, 1.08 V, 85 C). Two devices to a rail
+  need four times the capacitance of one floating capacitor, so the MOS device is only about
+  twice as dense as MIM in this use, but it uses none of the MIM budget.
+- **Too much capacitance raises the noise inside the band.** At 240 pF per side the shunt is
+  about 1.3 kohm differential at 500 kHz, which raises the amplifier's noise gain, and the output
+  noise grew by 8%. The noise figure was then worse than at 120 pF.
+- **A lower damping resistor costs TIA margin.** 62 ohm took the margin with the LO stopped
+  to 59.5 deg at slow_hot on the extracted core, which leaves too little at the ss, 1.08 V, 85 C
+  crossing with bcs passives. We kept 90 ohm.
+- **The shunt lifts the channel corner.** With Cf at 28 pF the fixture's corner rose by 5 to 8%,
+  and with Cf at 30 pF the core-alone row still read 905 kHz at fast_hot (`signoff run
+  signoff/core.toml`, drawn core), where that bench's typical bias gives the amplifier less loop
+  gain than the receiver's. Cf is now 31 pF, four units of 71.9 um, and that row reads 555 to
+  875 kHz.
+- **The quasi-static model shows no channel resistance.** The capacitor fingers are 10 um long
+  and 20 um wide, so the distributed channel adds about 5 ohm by hand in series with 90 ohm.
+
+The change was drawn (four rows of NMOS capacitors a half, alternating between the two sides)
+and run on the extracted core at commit 4d30512 with `signoff sim signoff/kinrx.toml noise
+loop_tia loop_cm baseband --corner typ,slow_cold,slow_hot,fast_hot`, the attenuator and bias as
+schematics.
+
+| Corner | NF (dB) | TIA margin (deg) | CM margin (deg) | Fixture corner (kHz) |
+|---|---|---|---|---|
+| typ | 16.10 | 66.8 | 78.1 | 636 to 678 |
+| slow_cold | 15.55 | 66.1 | 79.0 | 530 to 562 |
+| slow_hot | 17.54 | 61.9 | 80.6 | 523 to 554 |
+| fast_hot | 16.67 | 67.7 | 76.9 | 783 to 837 |
+
+- **The 10 MHz tone has not settled in 300 ns.** Each input node now holds 150 pF behind
+  90 ohm, and it is charged from the series branch only during its own quarter of the LO period,
+  so the 10 MHz response settles over a few hundred nanoseconds. The conversion bench's fit over
+  the last two IF periods of its 300 ns run reads the I/Q phase at 90.81 deg and the I/Q gain
+  difference at 0.124 dB at typ, against 90.00 deg and 0.008 dB before. The same deck run to
+  900 ns in a scratch copy (extracted core of 4d30512, typ) gives:
+
+  | Fit window (ns) | Gain I / Q (dB) | I/Q phase (deg) | I/Q gain difference (dB) |
+  |---|---|---|---|
+  | 100 to 300 | 19.810 / 19.686 | 90.81 | 0.124 |
+  | 300 to 500 | 19.733 / 19.740 | 89.99 | 0.008 |
+  | 500 to 700 | 19.734 / 19.740 | 90.00 | 0.006 |
+  | 700 to 900 | 19.734 / 19.740 | 90.00 | 0.006 |
+
+  The two channels are symmetric once settled, and the mean of the two 300 ns gains is within
+  0.01 dB of the settled gain. The specification's 300 ns transient stays the method, so the
+  rows read the unsettled figures, which sit well inside their limits.
+
 ## Crossings run
 
 `make crossings` runs each block's bench at the crossings of the specification's ranges from
