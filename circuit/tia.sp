@@ -79,27 +79,35 @@ xmillern2 NULLN AON cap_cmim w=58u l=58u
 * Rf 7.5 kohm sets the gain near 18.5 dB with the 655 ohm series resistors
 xrfp OUTP INP VSS rppd w=1u l=29u b=0
 xrfn OUTN INN VSS rppd w=1u l=29u b=0
-* Cf 31 pF in four units; the input shunt below lifts the closed-loop corner by 7 to 10 %
-xcfp1 OUTP INP cap_cmim w=71.9u l=71.9u
-xcfp2 OUTP INP cap_cmim w=71.9u l=71.9u
-xcfp3 OUTP INP cap_cmim w=71.9u l=71.9u
-xcfp4 OUTP INP cap_cmim w=71.9u l=71.9u
-xcfn1 OUTN INN cap_cmim w=71.9u l=71.9u
-xcfn2 OUTN INN cap_cmim w=71.9u l=71.9u
-xcfn3 OUTN INN cap_cmim w=71.9u l=71.9u
-xcfn4 OUTN INN cap_cmim w=71.9u l=71.9u
+* Cf 30 pF in four units; the input shunt below lifts the closed-loop corner by 4 to 13 %
+xcfp1 OUTP INP cap_cmim w=70.7u l=70.7u
+xcfp2 OUTP INP cap_cmim w=70.7u l=70.7u
+xcfp3 OUTP INP cap_cmim w=70.7u l=70.7u
+xcfp4 OUTP INP cap_cmim w=70.7u l=70.7u
+xcfn1 OUTN INN cap_cmim w=70.7u l=70.7u
+xcfn2 OUTN INN cap_cmim w=70.7u l=70.7u
+xcfn3 OUTN INN cap_cmim w=70.7u l=70.7u
+xcfn4 OUTN INN cap_cmim w=70.7u l=70.7u
 
 * INPUT SHUNT
-* 90 ohm into 150 pF per side holds the inputs near 100 ohm at the 10 MHz offset, where
-* the loop has run out of gain, and is about 3 kohm differential at the channel corner.
-* It takes the mixer current that the amplifier can no longer sink there, which also
-* damps the input impedance peak that sets the margin with the LO stopped.
+* 90 ohm into 15 pF across the inputs and 60 to 120 pF from each side to VSS holds the
+* inputs low at the 10 MHz offset, where the loop has run out of gain, and is 3 kohm or more
+* differential at the channel corner. It takes the mixer current that the amplifier
+* can no longer sink there, and damps the input impedance peak that sets the margin with the LO
+* stopped.
 xdampp INP DP VSS rppd w=5.6u l=1.7u b=0
 xdampn INN DN VSS rppd w=5.6u l=1.7u b=0
-* NMOS capacitors with the gate on VDD, so the channel is inverted at every corner (0.4 to
-* 0.9 V across). They carry no signal swing and are eight times as dense as MIM. The fingers are 10 um
-* long, so the channel adds about 5 ohm by hand, which the quasi-static model does not show.
-xcdampp DP VDD DP VSS sg13_lv_nmos w=1240u l=10u ng=62
-xcdampn DN VDD DN VSS sg13_lv_nmos w=1240u l=10u ng=62
+* 15 pF in four units, alternated to balance the bottom plate. The floating part holds the
+* margin at the cold corners, where the MOS part below is weakest.
+xcdamp1 DP DN cap_cmim w=50u l=50u
+xcdamp2 DN DP cap_cmim w=50u l=50u
+xcdamp3 DP DN cap_cmim w=50u l=50u
+xcdamp4 DN DP cap_cmim w=50u l=50u
+* NMOS capacitors with the gate on the node and the channel on VSS, so no supply ripple reaches
+* the inputs and the gate leaks nothing. With the inputs at 0.24 to 0.45 V they are only
+* moderately inverted, 0.55 to 1.16 fF/um2 from slow_cold to fast_hot, and 2 um long so the
+* channel still follows at 10 MHz there. A gate on VDD leaked 19 uA at fast_hot.
+xcdampp VSS DP VSS VSS sg13_lv_nmos w=5000u l=2u ng=250
+xcdampn VSS DN VSS VSS sg13_lv_nmos w=5000u l=2u ng=250
 
 .ends tia

@@ -11,7 +11,7 @@ array set mos {
     tia.in      {4000 1.2 400}
     tia.load    {384 2 48}
     tia.drive   {17 2 4}
-    tia.shunt   {1240 10 62}
+    tia.shunt   {5000 2 250}
     tia.source  {96 2 12}
     cm.bias     {4 1 2}
     cm.tail     {4 1 2}
@@ -40,7 +40,8 @@ array set mim {
     tank        {9.25 9.25 1}
     rfremoval   {44.7 44.7 1}
     tia.miller  {58 58 2}
-    tia.cf      {71.9 71.9 4}
+    tia.cf      {70.7 70.7 4}
+    tia.damp    {50 50 4}
 }
 set cap_columns 5                 ;# MIM units in a line of the capacitor field
 set field_gap 9.0                 ;# between lines, room for the leads
@@ -359,14 +360,12 @@ proc channel {name sign ports} {
     end_row p CTAIL
 
     # INPUT SHUNT
-    # Rows alternate between the two sides, each row one piece of a capacitor.
-    foreach k {0 1} {
-        foreach side {p n} {
-            set node [expr {$side eq "p" ? "DP" : "DN"}]
-            row $name.s$k$side
-            mos shunt$side$k nmos {*}[piece tia.shunt 2] $node VDD $node
-            end_row n
-        }
+    # One piece a row, ABBA between the two sides.
+    foreach k {0 1 2 3} side {p n n p} {
+        set node [expr {$side eq "p" ? "DP" : "DN"}]
+        row $name.s$k
+        mos shunt$k nmos {*}[piece tia.shunt 2] VSS $node VSS
+        end_row n
     }
 
     # CAPACITOR UNITS
@@ -379,6 +378,9 @@ proc channel {name sign ports} {
     }
     for {set k 0} {$k < [lindex $::mim(tia.miller) 2]} {incr k} {
         lappend units [list millerp$k tia.miller NULLP AOP] [list millern$k tia.miller NULLN AON]
+    }
+    for {set k 0} {$k < [lindex $::mim(tia.damp) 2]} {incr k} {
+        if {$k % 2} { lappend units [list cdamp$k tia.damp DN DP] } else { lappend units [list cdamp$k tia.damp DP DN] }
     }
     set size [tcl::mathfunc::max {*}[lmap key [array names ::mim tia.*] {lindex $::mim($key) 0}]]
 
