@@ -12,6 +12,7 @@ array set mos {
     tia.in      {4000 1.2 400}
     tia.load    {384 2 48}
     tia.drive   {17 2 4}
+    tia.shunt   {5000 2 250}
     tia.source  {96 2 12}
     cm.bias     {4 1 2}
     cm.tail     {4 1 2}
@@ -32,7 +33,7 @@ array set res {
     tia.sense   {0.5 96 4}
     tia.null    {1 21 1}
     tia.rf      {1 29 1}
-    tia.damp    {2 1.7 1}
+    tia.damp    {5.6 1.7 1}
     cm.refdeg   {1 28 4}
     cm.sense    {1 29 8}
     cm.sinkdeg  {1 28 4}
@@ -41,7 +42,7 @@ array set mim {
     tank        {9.25 9.25 1}
     rfremoval   {44.7 44.7 1}
     tia.miller  {58 58 2}
-    tia.cf      {68.3 68.3 4}
+    tia.cf      {70.7 70.7 4}
     tia.damp    {50 50 4}
 }
 set cap_columns 5                 ;# MIM units in a line of the capacitor field
@@ -359,6 +360,15 @@ proc channel {name sign ports} {
     }
     dummy cmpdr pmos cm.pair CTAIL
     end_row p CTAIL
+
+    # INPUT SHUNT
+    # One piece a row, ABBA between the two sides.
+    foreach k {0 1 2 3} side {p n n p} {
+        set node [expr {$side eq "p" ? "DP" : "DN"}]
+        row $name.s$k
+        mos shunt$k nmos {*}[piece tia.shunt 2] VSS $node VSS
+        end_row n
+    }
 
     # CAPACITOR UNITS
     # Units of a kind alternate between the two sides. Pairs go beside the resistors while the
