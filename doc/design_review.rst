@@ -25,6 +25,14 @@ specification built) in a fresh clone: netlists, layout script, benches and
 waveforms were read, and review runs that CI does not make were simulated on the
 schematic and the extracted core.
 
+R-16 to R-21 come from a review of the landed design at 23ac98b in a fresh
+clone, and R-22 to R-29 from a reading by hand of the plan that followed it
+(noise margin, the attenuator and bias drawn). AR-6 to AR-13 come from a review
+of the input shunt, made before it was built, with simulations of a candidate
+(NMOS capacitors with the gate on VDD) on the schematic and on an extracted core
+edited by hand, at the locked corners and at crossings. The shunt was changed
+after that review, and the covers name the runs of the design as built.
+
 Benches are plain ngspice decks run by signoff at typ, slow_cold, slow_hot and
 fast_hot. The Python measurements in kinrx have their own unit tests under
 tests.
@@ -502,6 +510,150 @@ tests.
      - make compression at 250 kHz and 1 MHz (245eb18): the model's gain is
        within 0.8 dB of the transistors' at their P1dB at both tones, but
        its P1dB is optimistic (pending item model_compression).
+
+   * - R-16
+     - The noise figure held its row by 0.55 dB at slow_hot (19.45 dB), and a
+       third of the noise was the matching resistance.
+     - serious
+     - A shunt across each TIA's inputs that is low at the 10 MHz offset and
+       high in the channel: 90 ohm into the floating 15 pF and an NMOS
+       capacitor from each side to VSS. The series resistance is unchanged.
+     - Project row noise_figure_margin (at most 18.0 dB at every locked
+       corner) and the crossings run.
+   * - R-17
+     - The gain in the channel sat 0.73 dB under the 22 dB ceiling, and no CI
+       row sees the channel.
+     - serious
+     - The change leaves Rf and the series resistance alone, so the channel
+       gain does not rise.
+     - make inchannel on the finished circuit, table in the design notes.
+   * - R-18
+     - model_gain used 0.84 dB of its 1 dB row at slow_hot, from the mixer
+       bench's schematic switches and its stand-in for the TIA above 20 MHz.
+     - serious
+     - Not done: the mixer bench still uses the schematic switches. The model
+       refits its input network from the TIA bench, which sees the shunt.
+     - model_gain at four corners; pending item model_gain_aim.
+   * - R-19
+     - CI sat at its 30-minute aim on the reviewer's machine, 182 CPU-minutes.
+     - minor
+     - The bias configuration uses one short bench; the new faults rebuild
+       only the block they patch.
+     - The per-bench timing table in the README.
+   * - R-20
+     - Standby current was 4.81 uA at fast_hot.
+     - minor
+     - Left for the standby work. The input shunt was moved off VDD so that
+       it adds no gate leakage (AR-9).
+     - standby_current row.
+   * - R-21
+     - The README compared wall times of two machines.
+     - minor
+     - Each timed run names its machine and its CPU-minutes.
+     - The README's timing table.
+   * - R-22
+     - Halving the series resistance would take the range step to about 9 dB
+       at the slow corners.
+     - serious
+     - The series resistance was not changed, so the step stays where it was.
+     - range_step at four corners and make inchannel.
+   * - R-23
+     - The Miller and damping capacitors cannot be MOS devices in inversion.
+     - serious
+     - The Miller capacitors and the floating 15 pF stay MIM. The MOS part is
+       two capacitors to VSS with the gate on the node, weakest at the cold
+       corners, where the floating part holds the margin.
+     - pm_tia and pm_cm at four corners and at the crossings, startup.
+   * - R-24
+     - Both circuit faults patched blocks that became drawn, so a
+       schematic-only patch would stop at the match.
+     - serious
+     - Each fault patches the schematic and the layout script together and
+       rebuilds the block (the start-up kick in the bias block, the
+       attenuator's gate in the core).
+     - The fault group of signoff/kinrx.toml.
+   * - R-25
+     - The bias configuration, the re-planted faults and the drawn blocks put
+       CI at 33 to 36 minutes by hand.
+     - serious
+     - The bias bench runs in seconds a corner beside the receiver's
+       configuration, and the 2 Mbps rows are not built.
+     - The README's timing table of the final clean run.
+   * - R-26
+     - A 1.5 times larger Cf would take the TIA margin towards 49 to 53 deg at
+       slow_hot.
+     - serious
+     - Cf grew only from 28 to 30 pF, and the shunt raised the margin.
+     - pm_tia at four corners and at the crossings, pm_tia_mismatch.
+   * - R-27
+     - The in-channel aim of 21 dB was already missed.
+     - minor
+     - 22 dB is the limit in the channel and 21 dB the aim.
+     - make inchannel.
+   * - R-28
+     - Loop gain at the offset costs more than it gives.
+     - minor
+     - The shunt route was taken; the amplifier is unchanged.
+     - noise and supply rows.
+   * - R-29
+     - The pair's current has little room under 0.80 mA.
+     - minor
+     - The pair is unchanged.
+     - supply_current.
+   * - AR-6
+     - With the gates on VDD the candidate's switch DC current read 0.28 to
+       1.30 uA over 6 samples at fast_hot, against 0.19 to 0.34 uA before.
+       The four gates leaked 18.9 uA at fast_hot and lifted the input common
+       mode.
+     - serious
+     - The gates sit on the damping nodes and the channels on VSS, with
+       0.24 to 0.45 V across, so the gates leak nothing measurable.
+     - supply at fast_hot with 6 samples on the built design (design notes,
+       "Noise margin").
+   * - AR-7
+     - The candidate's channel corner reached 894 kHz at ss, 1.08 V, -40 C
+       with bcs passives (extracted), against 900.
+     - serious
+     - The MOS part is smallest at the cold corners, and Cf is 30 pF.
+     - The crossings run and filter_corner_core.
+   * - AR-8
+     - The 300 ns conversion run has not settled, so the I/Q phase reads
+       88.7 deg at slow_hot in the bench's window and 90.0 deg later.
+     - minor
+     - None. The specification fixes the 300 ns run; the settled figures are
+       recorded beside it.
+     - A 900 ns scratch run in the design notes.
+   * - AR-9
+     - Gate leakage with the gates on VDD set a standby floor of 1.66 uA.
+     - serious
+     - As AR-6.
+     - standby at four corners.
+   * - AR-10
+     - The start-up time doubled with the gates on VDD (4.82 us at slow_cold).
+     - minor
+     - None beyond AR-6; the figure goes into the datasheet.
+     - startup start_time_us.
+   * - AR-11
+     - Supply ripple reached the I output at -46.9 dB differential at 100 kHz
+       (worst of 12 samples), against -64.8 dB before, through the gates on
+       VDD.
+     - minor
+     - As AR-6: the capacitors are referred to VSS.
+     - A scratch ripple run in the design notes.
+   * - AR-12
+     - The noise figure falls because the method's gain at 10 MHz rises; the
+       fixture's output noise rises slightly, so a figure referred through
+       the channel gain gets slightly worse.
+     - minor
+     - The datasheet says so.
+     - make inchannel.
+   * - AR-13
+     - The plan's input level (0.35 to 0.7 V) was wrong (0.24 to 0.45 V),
+       its extracted netlist had no wiring for the new devices, and the gate
+       area rose from 25,614 to 75,214 um2.
+     - minor
+     - The shunt was drawn and extracted. The core grew to 582,640 um2.
+     - signoff/core.toml.
 
 Open covers
 -----------

@@ -239,11 +239,12 @@ out of gain, and that is in series with the series resistors. A shunt across the
 low at 10 MHz and high inside the channel therefore lowers the estimate without changing the
 channel gain. The damping network already was such a shunt, so we grew it.
 
-We sized it with the noise bench at slow_hot, on the schematic (`build/sizing.toml`, a scratch
-configuration with the schematic cells of bench/cells.toml) and on the extracted core with the
-candidate edited into a scratch copy of the reduced netlist. The extracted core reads about
-1 dB worse than the schematic today, because its conversion gain is 1 dB lower (18.28 against
-17.27 dB at slow_hot), while the fixture's output noise is the same to four digits.
+We sized it with the noise bench at slow_hot, on the schematic (a scratch configuration
+with the schematic cells of bench/cells.toml) and on the extracted core with the
+candidate edited into a scratch copy of the reduced netlist. The extracted core read about
+1 dB worse than the schematic before the change, because its conversion gain is 1 dB lower (18.28 against
+17.27 dB at slow_hot), while the fixture's output noise is the same to four digits. Every NMOS candidate in this
+table has its gate on VDD.
 
 | Damping per side | NF, schematic (dB) | NF, extracted (dB) | Output noise (uV) | TIA margin, LO stopped, slow_hot / ss_bcs_hot, schematic (deg) |
 |---|---|---|---|---|
@@ -256,47 +257,78 @@ candidate edited into a scratch copy of the reduced netlist. The extracted core 
 | 125 ohm, 240 pF NMOS | 17.59 | | 46.5 | 70.8 / 68.0 |
 | 62 ohm, 120 pF NMOS | | 17.58 | 44.1 | 59.5 (extracted, slow_hot) |
 | 62 ohm, 180 pF NMOS | | 17.46 | 45.1 | 60.7 (extracted, slow_hot) |
-| 90 ohm, 150 pF NMOS, Cf 30 pF (kept, Cf later 31 pF) | | 17.58 | 44.1 | 62.3 (extracted, slow_hot) / 60.2 |
+| 90 ohm, 150 pF NMOS to VDD, Cf 30 pF (attempt 1, Cf later 31 pF) | | 17.58 | 44.1 | 62.3 (extracted, slow_hot) / 60.2 |
+
+Attempt 1 of the noise margin, 2026-12-23: the floating capacitor was replaced by one NMOS
+device per side with the gate on VDD and the channel on the damping node, 150 pF per side
+(w=1240u l=10u), 90 ohm, Cf 31 pF, drawn at commit 4d30512.
 
 - **The capacitance is the lever, and MIM cannot pay for it.** Doubling the floating capacitor
   took 0.5 dB off, but 60 pF across each TIA would need 80,000 um2 of MIM against the 20,000 um2
-  left in the core's budget. The capacitor is now one NMOS device per side to VDD, with the gate
-  on VDD and the channel on the damping node. The node sits at the input level, so the device is
-  inverted with 0.4 to 0.9 V across it, at 12.1 fF/um2 (ss, 1.08 V, 85 C). Two devices to a rail
-  need four times the capacitance of one floating capacitor, so the MOS device is only about
-  twice as dense as MIM in this use, but it uses none of the MIM budget.
+  left in the core's budget. A thin-oxide NMOS device gives 12.1 fF/um2 in inversion (ss,
+  1.08 V, 85 C), eight times MIM, and uses none of the MIM budget.
 - **Too much capacitance raises the noise inside the band.** At 240 pF per side the shunt is
   about 1.3 kohm differential at 500 kHz, which raises the amplifier's noise gain, and the output
   noise grew by 8%. The noise figure was then worse than at 120 pF.
 - **A lower damping resistor costs TIA margin.** 62 ohm took the margin with the LO stopped
   to 59.5 deg at slow_hot on the extracted core, which leaves too little at the ss, 1.08 V, 85 C
   crossing with bcs passives. We kept 90 ohm.
-- **The shunt lifts the channel corner.** With Cf at 28 pF the fixture's corner rose by 5 to 8%,
-  and with Cf at 30 pF the core-alone row still read 905 kHz at fast_hot (`signoff run
-  signoff/core.toml`, drawn core), where that bench's typical bias gives the amplifier less loop
-  gain than the receiver's. Cf is now 31 pF, four units of 71.9 um, and that row reads 555 to
-  875 kHz.
-- **The quasi-static model shows no channel resistance.** The capacitor fingers are 10 um long
-  and 20 um wide, so the distributed channel adds about 5 ohm by hand in series with 90 ohm.
+- **The shunt lifts the channel corner, most at the fast corners.** With Cf at 30 pF the
+  core-alone row read 905 kHz at fast_hot (`signoff run signoff/core.toml`, drawn core), where
+  that bench's typical bias gives the amplifier less loop gain than the receiver's. Against the
+  old network scaled to the same Cf the shunt lifts the corner by about 17% at fast_hot and 5%
+  at slow_cold.
+- **The gates on VDD leaked.** The drawn attempt met the noise target (16.10, 15.55, 17.54 and
+  16.67 dB at typ, slow_cold, slow_hot and fast_hot, `signoff sim signoff/kinrx.toml noise
+  --corner ...` at 4d30512), but the review before merging (design review AR-6 to AR-13) found
+  18.9 uA of gate current at fast_hot, a switch DC current of up to 1.30 uA over 6 samples at
+  fast_hot against the 1.0 uA row, standby at 6.36 uA against 4.81 uA, and supply ripple at the
+  output 18 dB higher. Measured on a 10 x 10 um device at ff, 85 C with 0.87 V across, the NMOS
+  gate passes 37 nA per 100 um2 and a PMOS gate 7.9 nA.
 
-The change was drawn (four rows of NMOS capacitors a half, alternating between the two sides)
-and run on the extracted core at commit 4d30512 with `signoff sim signoff/kinrx.toml noise
-loop_tia loop_cm baseband --corner typ,slow_cold,slow_hot,fast_hot`, the attenuator and bias as
-schematics.
+Attempt 2, 2026-12-23 (the design as built): the NMOS capacitors have the gate on the damping
+node and the channel, source, drain and bulk on VSS, and the floating 15 pF MIM stays. With
+0.24 to 0.45 V on the gate the device is only moderately inverted: 0.29 to 1.15 pF per 100 um2
+from 0.2 to 0.6 V at ss, -40 C, and 0.89 to 1.21 pF at ff, 85 C (a scratch .ac of a 10 x 10 um
+device). The fingers are 2 um long so that the weakly inverted channel still follows at 10 MHz,
+which a quasi-static model would not show. The capacitance is therefore largest at the fast,
+hot corners and smallest at the cold ones, which spreads the channel corner further, and the
+floating 15 pF holds the TIA margin at the cold corners. Candidates were run on the extracted
+core with the devices edited into a scratch copy of the reduced netlist (Cf 31 pF unless named):
 
-| Corner | NF (dB) | TIA margin (deg) | CM margin (deg) | Fixture corner (kHz) |
+| MOS per side (gate area) | NF slow_hot (dB) | Fixture corner slow_cold (kHz) | Core-alone corner fast_hot (kHz) | TIA margin, worst locked / ss_bcs_cold crossing over 12 samples (deg) |
 |---|---|---|---|---|
-| typ | 16.10 | 66.8 | 78.1 | 636 to 678 |
-| slow_cold | 15.55 | 66.1 | 79.0 | 530 to 562 |
-| slow_hot | 17.54 | 61.9 | 80.6 | 523 to 554 |
-| fast_hot | 16.67 | 67.7 | 76.9 | 783 to 837 |
+| 15,000 um2, no floating MIM | 17.55 | 504 to 531 | | 60.6 / 54.9 |
+| 15,000 um2 and the floating 15 pF | 17.52 | 512 to 540 | 888 | 62.7 / 56.6 |
+| 12,480 um2 and 15 pF | 17.54 | 510 to 538 | 871 | |
+| 10,000 um2 and 15 pF (kept, Cf then 30 pF) | 17.59 | 508 to 535 | 850 | |
 
-- **The 10 MHz tone has not settled in 300 ns.** Each input node now holds 150 pF behind
-  90 ohm, and it is charged from the series branch only during its own quarter of the LO period,
+Without the floating capacitor the margin at the cold crossing fell below 55 deg in the mismatch
+samples, and the larger MOS devices took the core-alone corner at fast_hot close to 900 kHz. We
+kept 10,000 um2 per side (w=5000u l=2u, two pieces of 125 fingers), the floating 15 pF and
+90 ohm, with Cf back at 30 pF (four units of 70.7 um). The standby current with this shunt is
+the same as before the change (4.818 uA at fast_hot against 4.81 uA, scratch run of the
+15,000 um2 candidate), because the gates see only the input level.
+
+The drawn design, run on the extracted core at commit 1daa7b2 with `signoff sim
+signoff/kinrx.toml noise loop_tia loop_cm baseband --corner typ,slow_cold,slow_hot,fast_hot`,
+the attenuator and bias as schematics (core-alone corner from `signoff run signoff/core.toml`):
+
+| Corner | NF (dB) | TIA margin (deg) | CM margin (deg) | Fixture corner (kHz) | Core-alone corner (kHz) |
+|---|---|---|---|---|---|
+| typ | 16.21 | 65.5 | 77.3 | 642 to 685 | 688 |
+| slow_cold | 16.26 | 62.2 | 77.0 | 522 to 551 | 567 |
+| slow_hot | 17.63 | 61.3 | 79.5 | 531 to 563 | 562 |
+| fast_hot | 16.56 | 66.4 | 76.9 | 799 to 854 | 886 |
+
+The core-alone corner at fast_hot, 886 kHz, is now the figure nearest a limit of the filter rows.
+
+- **The 10 MHz tone has not settled in 300 ns.** Each input node holds a large capacitance
+  behind 90 ohm, and it is charged from the series branch only during its own quarter of the LO period,
   so the 10 MHz response settles over a few hundred nanoseconds. The conversion bench's fit over
   the last two IF periods of its 300 ns run reads the I/Q phase at 90.81 deg and the I/Q gain
   difference at 0.124 dB at typ, against 90.00 deg and 0.008 dB before. The same deck run to
-  900 ns in a scratch copy (extracted core of 4d30512, typ) gives:
+  900 ns in a scratch copy (extracted core of attempt 1, 4d30512, typ) gives:
 
   | Fit window (ns) | Gain I / Q (dB) | I/Q phase (deg) | I/Q gain difference (dB) |
   |---|---|---|---|
