@@ -744,7 +744,10 @@ the mixer decks, which include the patched circuit/atten.sp, so the fault reache
 In a patched copy of cb2b693, after `make layout extract`, the extracted switch had its gate on
 VSS, the low range's mixer deck included the patched file, and `signoff sim signoff/kinrx.toml
 model --corner typ` gave a P1dB of -14.65 dBm in the low range and 19.73 dB of in-channel gain in
-both ranges, against -3.10 dBm, 19.73 dB and 8.30 dB on the clean tree.
+both ranges, against -3.10 dBm, 19.73 dB and 8.30 dB on the clean tree. Sign-off's own fault run
+at b6f45cf (`signoff run signoff/kinrx.toml --only faults -j 1`) planted it the same way and read
+the same -14.65 dBm in 288 s. That run was stopped during its clean pass of the rows, which is
+therefore not reported.
 
 Wall times on this machine, shared with other work: `make layout extract` 26 s, the core's
 configuration 1.4 minutes, ranges at two corners side by side 5.4 minutes, conversion at typ with
