@@ -733,6 +733,11 @@ the schematic attenuator and compares with the transistors on the extracted core
 The gain error grows by 0.03 dB at typ and 0.01 dB at slow_hot, against the 1 dB that its row
 allows. The cause was not traced.
 
+The fixture's benches at typ on 74587c4 (`signoff sim signoff/kinrx.toml baseband loop_tia loop_cm
+startup standby --corner typ`, 1.9 minutes) read a channel corner of 643.3 to 683.0 kHz and
+14.36 kohm at 100 kHz, as before the attenuator moved, TIA margin 64.5 deg, CM margin 80.5 deg,
+10.04 uA of bias after start and 0.21 uA with EN low.
+
 `signoff run signoff/core.toml` at cb2b693 ends in SIGNOFF PASS: zero DRC errors, an LVS match,
 the filter corner of the core alone 559.8 to 827.4 kHz (ATT_ON held low by a bench source), and
 the layout fault caught by LVS. `make mim` still gives 129,714 um2.
@@ -752,5 +757,5 @@ therefore not reported.
 Wall times on this machine, shared with other work: `make layout extract` 26 s, the core's
 configuration 1.4 minutes, ranges at two corners side by side 5.4 minutes, conversion at typ with
 its six samples 10.4 minutes, the model bench at one corner 5.1 to 5.8 minutes. Not run: ranges,
-conversion and the model at slow_cold and fast_hot, the noise, supply, match and in-channel
-records, and the receiver's configuration as a whole.
+conversion, the model and the short benches at slow_cold and fast_hot, the noise, supply, match
+and in-channel records, and the receiver's configuration as a whole.
