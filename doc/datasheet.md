@@ -4,7 +4,10 @@ kinrx is the receive front end of a 2.4 GHz Bluetooth Low Energy transceiver on 
 step-up transformer, resonated at 2.44 GHz by a small MIM tank, drives two rppd series resistors,
 whose current a zero-bias NMOS quadrature switch quad commutates into the virtual grounds of two
 low-impedance baseband TIAs. The gain is set by the ratio of the TIA feedback resistor to the
-series resistors. A low range shunts the tank with a switched rppd and leaves the TIAs untouched.
+series resistors. A shunt across each TIA's inputs (an rppd into a floating MIM and NMOS
+capacitors to VSS) is low at blocker offsets and high inside the channel, so it takes the mixer
+current where the amplifier's loop has run out of gain. A low range shunts the tank with a
+switched rppd and leaves the TIAs untouched.
 The receiver draws 0.73 mA from 1.2 V at the typical corner.
 
 ```
@@ -13,7 +16,7 @@ The receiver draws 0.73 mA from 1.2 V at the typical corner.
  ANT_N ──┘      k = 0.85       └── RF_N ─┤  tank MIM         ├─ switches ──┤        CMFB I ┘
                                           ├──[Rs 655]── legn ─┘  LO_0..270  └─ IFQ ─ TIA Q ─┬─ BBQ_P/N
                                           └── atten (rppd + NMOS, on in the low range)  CMFB Q ┘
-   EN, RANGE ── ctrl (kit cells) ── bias (constant-gm, start-up, VCMREF) ── IB_TIA (both tails), CMFB currents
+   EN, RANGE ── ctrl (kit cells) ── bias (drawn: constant-gm, start-up, VCMREF) ── IB_TIA (both tails), CMFB currents
 ```
 
 ## Pins
@@ -42,9 +45,9 @@ EN and RANGE come from SoC control registers, and EN must reset low.
 
 The figures below hold at four locked corners: typ (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V,
 -40 C, worst-case passives), slow_hot (ss, 1.08 V, 85 C, worst-case passives) and fast_hot (ff,
-1.32 V, 85 C, best-case passives), and the tables give each corner in a column. The mixer,
-TIAs and CMFBs are simulated from the extracted layout, and the bias generator, attenuator,
-control and transformer model as schematics; such figures are marked "extracted". Figures marked
+1.32 V, 85 C, best-case passives), and the tables give each corner in a column. The core (mixer,
+attenuator, TIAs and CMFBs) and the bias generator are simulated from their extracted layouts,
+and the control and the transformer model as schematics; such figures are marked "extracted". Figures marked
 "model" come from the Verilog-A model, which the model bench fits at each corner. Every figure
 comes from `bash .ci/run` in a fresh clone of commit 3d382f4, unless another run is named.
 
@@ -80,15 +83,17 @@ The table is printed by `scripts/datasheet_table.py` from that run's folder. Eac
 one value, or the spread of several (both channels, both ranges, every loop state, mismatch
 samples or sweep points). "Extracted core" means the extracted kinrx_core with the other blocks as
 schematics. The supply current with EN high binds only at typ. The TIA margin's lowest state is
-the LO stopped, where only the damping network holds it. The core-alone filter bench of
+the LO stopped, where only the input shunt holds it. The core-alone filter bench of
 signoff/core.toml takes typical bias at every corner; the receiver's filter row above runs the
 bias block at each corner.
 
 The noise figure is an estimate from .noise with the I switches held on, referred to the antenna
 through the conversion gain that the specification's method reads at the 10 MHz offset (the
 conversion deck, run beside the fixture). Referred through the in-channel passband gain below,
-which is 3.3 to 3.8 dB higher, it would read lower by about as much (near 15.7 dB at slow_hot).
-That figure is the ratio of the two gains applied by hand, not a run.
+it would read lower by the difference of the two gains. The input shunt lowers the estimate
+because it raises the current that the method reads at 10 MHz; inside the channel it changes
+the gain little and raises the fixture's output noise by about 1 to 3%, so a figure referred
+through the in-channel gain gains nothing from it (design review AR-12).
 
 ## Gain in the channel
 
@@ -239,6 +244,8 @@ is optimistic by 1.2 dB at 250 kHz and 2.1 dB at 1 MHz.
 
 ![Layout of kinrx_core](kinrx_core.png)
 
+![Layout of the bias generator](bias.png)
+
 The plots are drawn by `scripts/datasheet_plots.py` (`make datasheet`) from the run folders of the
 CI run of commit 3d382f4 and of `make compression` at 245eb18.
 
@@ -246,7 +253,8 @@ CI run of commit 3d382f4 and of `make compression` at 245eb18.
 
 - The noise figure is an estimate from .noise with the I switches held on, because ngspice has no
   periodic noise analysis.
-- Only the core is drawn. The bias generator, attenuator, control and transformer are schematics.
+- The core (with the attenuator) and the bias generator are drawn. The control decode is the
+  flow's routed netlist repeated as kit cells, and the transformer is a lumped model.
 - Antenna and density rules of the core are not run by sign-off.
 - The supply current with EN low reaches 4.8 uA at fast_hot, from leakage multiplied by the TIA
   mirrors (see the design notes).
