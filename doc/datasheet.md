@@ -92,7 +92,7 @@ through the conversion gain that the specification's method reads at the 10 MHz 
 conversion deck, run beside the fixture). Referred through the in-channel passband gain below,
 it would read lower by the difference of the two gains. The input shunt lowers the estimate
 because it raises the current that the method reads at 10 MHz; inside the channel it changes
-the gain little and raises the fixture's output noise by about 1 to 3%, so a figure referred
+the gain little and raises the fixture's output noise at slow_hot by 1.6%, so a figure referred
 through the in-channel gain gains nothing from it (design review AR-12).
 
 ## Gain in the channel
