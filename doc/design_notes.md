@@ -323,6 +323,20 @@ the attenuator and bias as schematics (core-alone corner from `signoff run signo
 
 The core-alone corner at fast_hot, 886 kHz, is now the figure nearest a limit of the filter rows.
 
+Two review findings were rerun on the built design (extracted core and bias of commit 5992217),
+outside CI:
+
+- **Switch DC current under mismatch at fast_hot.** `signoff sim signoff/kinrx.toml supply
+  --corner fast_hot --samples 6` reads 0.12 to 0.90 uA, against 0.19 to 0.34 uA before the
+  change and 0.28 to 1.30 uA with the gates on VDD (seeds 1 to 6 in every run). The row
+  switch_dc_mismatch runs at typ in CI. The gates no longer leak, so the rest is either a DC path
+  that we have not found or the common mode at the inputs, which now carries about 100 pF a side,
+  still settling in the bench's window. A longer transient of the worst sample was not run.
+  It is the mismatch figure nearest its limit at the fast corner.
+- **Supply ripple.** The review's scratch fixture (1 V of AC on VDD, typ, 12 mismatch samples)
+  reads -60.7 dB at worst at the I output at 100 kHz, differential, and -18.6 dB of common mode
+  at 1 MHz, against -64.8 dB and -19.1 dB before the change and -46.9 dB with the gates on VDD.
+
 - **The 10 MHz tone has not settled in 300 ns.** Each input node holds a large capacitance
   behind 90 ohm, and it is charged from the series branch only during its own quarter of the LO period,
   so the 10 MHz response settles over a few hundred nanoseconds. The conversion bench's fit over
