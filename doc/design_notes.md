@@ -323,7 +323,7 @@ the attenuator and bias as schematics (core-alone corner from `signoff run signo
 
 The core-alone corner at fast_hot, 886 kHz, is now the figure nearest a limit of the filter rows.
 
-Two review findings were rerun on the built design (extracted core and bias of commit 5992217),
+Two review findings were rerun on the built design (extracted core and bias of commit c9aeb1e),
 outside CI:
 
 - **Switch DC current under mismatch at fast_hot.** `signoff sim signoff/kinrx.toml supply
