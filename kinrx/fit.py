@@ -151,7 +151,7 @@ def gain_error_db(model_db, transistor_db):
 
 NETWORK = ("zin_r1", "zin_l1", "zin_r2", "zin_c1", "zin_r3", "zin_l3", "zin_r4")
 # Near the typical fit, from which every fit starts
-NETWORK_START = (547.0, 9.5e-6, 296.0, 16e-12, 72.0, 117e-6, 140.0)
+NETWORK_START = (515.0, 9.7e-6, 185.0, 55e-12, 73.0, 119e-6, 149.0)
 OFFSET = 10e6
 
 
