@@ -323,6 +323,15 @@ the attenuator and bias as schematics (core-alone corner from `signoff run signo
 
 The core-alone corner at fast_hot, 886 kHz, is now the figure nearest a limit of the filter rows.
 
+- **The model's input-network fit missed at slow_hot after the change.** The model bench fits a
+  seven-element network to the TIA's input impedance from 20 kHz to 13 MHz, starting from the
+  typical fit and eleven scattered copies of it, and fails when the network misses by more than
+  10%. With the shunt the impedance has a different shape, and the fit from the old start ended
+  at 10.3% at slow_hot (`signoff sim signoff/kinrx.toml model --corner slow_hot` at 6f23f06),
+  while 40 starts found 2.7%. The start is now the typical fit of the new circuit, and the fit
+  then lands at 2.1, 0.8, 2.7 and 2.0% at typ, slow_cold, slow_hot and fast_hot from the same
+  block benches.
+
 Two review findings were rerun on the built design (extracted core and bias of commit c9aeb1e),
 outside CI:
 
