@@ -367,25 +367,24 @@ outside CI:
 ## Crossings run
 
 `make crossings` runs each block's bench at the crossings of the specification's ranges from
-`bench/crossings.toml`, on the schematic without wire loads. The run of commit 48741cf measured
-every row except ranges at three crossings, where ngspice passed the 30-minute limit while the
-machine ran two other sign-off runs, and the noise bench, which then had a fault of its own (its
-.ac probe renamed the noise plot; fixed in b626272). Those were rerun with `signoff sim
-bench/crossings.toml BENCH --corner C --samples 0` at commit b626272, with the same circuit.
+`bench/crossings.toml`, on the schematic without wire loads (attenuator in the core, input shunt
+of attempt 2 of the noise margin). The run of commit 5992217 ended in SIGNOFF PASS, with every
+row met at every crossing.
 
 | Crossing | Gain (dB) | Step (dB) | Corner (kHz) | pm_tia (deg) | pm_cm (deg) | NF (dB) | Switch DC (uA) | iref (uA) |
 |---|---|---|---|---|---|---|---|---|
-| ff, 1.08 V, 85 C | 18.53 | 11.31 | 639 to 677 | 66.0 | 83.4 | 17.91 | 0.007 | 11.87 |
-| ss, 1.08 V, -40 C, bcs | 17.94 | 11.74 | 802 to 856 | 62.3 | 82.0 | 16.12 | 0.094 | 8.79 |
-| ss, 1.08 V, 85 C, bcs | 17.65 | 11.65 | 796 to 846 | 59.1 | 79.4 | 18.21 | 0.064 | 13.48 |
-| ff, 1.32 V, -40 C, bcs | 18.67 | 11.81 | 805 to 856 | 67.5 | 83.8 | 15.40 | 0.116 | 9.45 |
-| ff, 1.32 V, -40 C, wcs | 18.96 | 10.70 | 543 to 572 | 72.3 | 88.3 | 15.93 | 0.182 | 7.32 |
-| ff, 1.32 V, 85 C, wcs | 18.89 | 10.75 | 533 to 561 | 70.8 | 84.2 | 17.92 | 0.107 | 11.14 |
+| ff, 1.08 V, 85 C | 19.92 to 20.03 | 11.19 to 11.24 | 642 to 684 | 66.1 | 81.5 | 16.56 | 0.018 | 11.87 |
+| ss, 1.08 V, -40 C, bcs | 18.94 | 11.68 | 781 to 835 | 59.6 | 74.6 | 15.12 | 0.023 | 8.79 |
+| ss, 1.08 V, 85 C, bcs | 19.16 to 19.24 | 11.54 to 11.55 | 806 to 864 | 59.1 | 77.8 | 16.74 | 0.055 | 13.48 |
+| ff, 1.32 V, -40 C, wcs | 20.01 | 10.61 to 10.63 | 534 to 563 | 75.3 | 82.6 | 14.95 | 0.082 | 7.32 |
+| ff, 1.32 V, -40 C, bcs | 19.71 to 19.72 | 11.70 | 800 to 854 | 71.0 | 77.8 | 14.44 | 0.096 | 9.45 |
+| ff, 1.32 V, 85 C, wcs | 20.17 to 20.27 | 10.64 to 10.70 | 530 to 560 | 72.1 | 84.5 | 16.69 | 0.089 | 11.14 |
 
-Every row holds at every crossing. The TIA margin is lowest at ss, 1.08 V, 85 C with bcs passives,
-where 12 mismatch samples (row pm_tia_mismatch) gave 58.0 deg at worst. The channel corner is
-highest with bcs passives, at 856 kHz. These are schematic figures, while the README's figures at
-the locked corners come from the extracted core.
+The gain is the ranges bench's, by the specification's method, and pm_tia is the worst loop
+state (the LO stopped). The TIA margin is lowest at ss, 1.08 V, 85 C with bcs passives, where
+12 mismatch samples (row pm_tia_mismatch) gave 58.2 deg at worst, against 58.0 deg before the
+shunt. The channel corner is highest there too, at 864 kHz. These are schematic figures, while
+the README's figures at the locked corners come from the extracted core.
 
 ## Mismatch run
 
