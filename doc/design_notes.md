@@ -368,7 +368,7 @@ outside CI:
 
 `make crossings` runs each block's bench at the crossings of the specification's ranges from
 `bench/crossings.toml`, on the schematic without wire loads (attenuator in the core, input shunt
-of attempt 2 of the noise margin). The run of commit 5992217 ended in SIGNOFF PASS, with every
+of attempt 2 of the noise margin). The run of commit c9aeb1e ended in SIGNOFF PASS, with every
 row met at every crossing.
 
 | Crossing | Gain (dB) | Step (dB) | Corner (kHz) | pm_tia (deg) | pm_cm (deg) | NF (dB) | Switch DC (uA) | iref (uA) |
