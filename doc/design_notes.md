@@ -178,11 +178,14 @@ alone 560 to 827 kHz), in 52 s.
   lift is 0.29 V (VCMREF 0.40 V, output common mode 0.69 V), because the input sinks follow the
   constant-gm current up with temperature. A change that raises the lift further will trip the
   gate before anything else fails. With the second TIA the lift at fast_hot is 0.27 V.
-- The noise figure on the extracted core is 19.43 dB at slow_hot, 0.57 dB inside the row.
-- The TIA margin with the LO stopped is the tightest loop figure, and the damping network holds
-  it. Its lowest value is at the hot end with fast or low-resistance passives.
-- The highest channel corner is at ff, 1.32 V, -40 C with bcs passives (856 kHz on the schematic
-  in the review run), not at a locked corner.
+- The noise figure on the extracted core is 17.63 dB at slow_hot, 0.37 dB inside the project's
+  18 dB row (see "Noise margin").
+- The TIA margin with the LO stopped is the tightest loop figure, and the input shunt holds
+  it. Its lowest value is at ss, 1.08 V, 85 C with bcs passives (58.2 deg over 12 samples).
+- The core-alone filter corner reads 886 kHz at fast_hot, 14 kHz under its limit, and the
+  highest corner of the receiver's fixture is at ss, 1.08 V, 85 C with bcs passives (864 kHz on
+  the schematic).
+- The switch DC current under mismatch reaches 0.90 uA at fast_hot (6 samples, outside CI).
 
 ## Noise figure attempts
 
