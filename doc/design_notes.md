@@ -363,8 +363,19 @@ outside CI:
   | 500 to 700 | 19.734 / 19.740 | 90.00 | 0.006 |
   | 700 to 900 | 19.734 / 19.740 | 90.00 | 0.006 |
 
+  The built design (attempt 2, extracted core of c9aeb1e, the same scratch deck) gives:
+
+  | Corner | Fit window (ns) | Gain I / Q (dB) | I/Q phase (deg) | I/Q gain difference (dB) |
+  |---|---|---|---|---|
+  | typ | 100 to 300 | 19.606 / 19.529 | 90.37 | 0.076 |
+  | typ | 300 to 500 | 19.555 / 19.562 | 90.00 | 0.007 |
+  | typ | 700 to 900 | 19.557 / 19.562 | 90.00 | 0.005 |
+  | slow_hot | 100 to 300 | 19.206 / 19.051 | 88.90 | 0.155 |
+  | slow_hot | 300 to 500 | 19.083 / 19.083 | 90.02 | 0.000 |
+  | slow_hot | 700 to 900 | 19.086 / 19.083 | 90.01 | 0.003 |
+
   The two channels are symmetric once settled, and the mean of the two 300 ns gains is within
-  0.01 dB of the settled gain. The specification's 300 ns transient stays the method, so the
+  0.05 dB of the settled gain. The specification's 300 ns transient stays the method, so the
   rows read the unsettled figures, which sit well inside their limits.
 
 ## Crossings run
