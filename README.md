@@ -160,7 +160,7 @@ Two commands do all the set-up on a fresh machine and need only the tools listed
 | `make inchannel` | the receiver (extracted core) with two -50 dBm tones 300 kHz and 1 MHz above the LO, 4 us in each range, at the four locked corners at once (eight transients), and the model with each corner's committed card, against the specification's ranges (`bench/inchannel.toml`); then a table beside the specification's methods from the last run of `signoff/kinrx.toml`, outside CI |
 | `make mim` | the MIM area from the netlists |
 | `make compression` | the model bench at typ, then the transistors in the low range at -30 dBm, -10 dBm and the model's P1dB with tones 250 kHz and 1 MHz above the LO, against the model (about 20 CPU-minutes a point, two at a time; `POINTS=250e3:-3.4` runs only the points named), outside CI |
-| `make cards` | the model bench at each locked corner, one after another, and its fitted card in `model/cards/` (about six minutes a corner) |
+| `make cards` | the model bench at the four locked corners at once, and each fitted card in `model/cards/` (about six minutes alone on the machine) |
 | `make datasheet` | draws `doc/baseband_response.png`, `doc/noise_density.png`, `doc/compression.png` and `doc/kinrx_core.png` from the last sign-off run and `make compression` (`RUN=` another run folder, `PLOTS=` some of them) |
 | `make logic` | the control decode's testbench on the RTL and the synthesised gates (Icarus) |
 | `make flow` | the OpenROAD flow of the decode with timing at both corners and DRC |
@@ -206,8 +206,8 @@ kit under `$PDK_ROOT/ihp-sg13g2`, Icarus Verilog, Yosys and OpenROAD with the Op
 `model/kinrx.va` has the ports of `kinrx` in the same order. The model bench fits its parameters at
 each corner from block benches (see the design notes), and the fitted cards of the four locked
 corners are kept in `model/cards/` (`typ.mod`, `slow_cold.mod`, `slow_hot.mod`, `fast_hot.mod`).
-`make cards` regenerates them, one model bench after another, and writes the command and commit
-into each card's first line. The model's defaults are the typ card. From Python,
+`make cards` regenerates them, the four model benches at once, and writes the command and commit
+into each card's first line. The model's defaults are the typ card of commit c5f7e3c, fitted before the input shunt, so a deck should load a card. From Python,
 `kinrx.fit.card_parameters(path)` reads a card into a dictionary of parameters, and
 `kinrx.fit.inchannel_gain(values, "high", frequency)` gives the model's gain for a tone that far
 above the LO.
