@@ -789,6 +789,37 @@ slow_hot, 5.4% above 480 kHz (the fixture reads 532 kHz there), and the passband
 10 MHz figure of the specification's method, and the in-channel step agrees with the method's
 within 0.2 dB (0.18 dB at fast_hot). The I/Q phase stays within 0.11 deg of quadrature at both tones.
 
+### Four corners with the input shunt
+
+`make inchannel` ran once on the finished circuit (commit c9aeb1e: the input shunt, the
+attenuator drawn in the core and the bias drawn, all extracted), eight 4 us runs at once, while
+the crossings run, the model cards and a CI run shared the machine (66 minutes of wall time).
+The model rows come from `signoff sim bench/inchannel.toml inchannel_model --corner
+typ,slow_cold,slow_hot,fast_hot` with the committed cards of acc5861.
+
+| Corner | Passband gain, high (dB) | Range step (dB) | Corner, high (kHz) | Corner, low (kHz) | I/Q phase (deg) | I/Q gain (dB) |
+|---|---|---|---|---|---|---|
+| typ | 21.32 | 11.23 | 623 | 611 to 612 | 89.99 to 90.02 | at most 0.004 |
+| slow_cold | 21.19 to 21.22 | 10.44 to 10.47 | 492 to 494 | 487 | 89.99 to 90.10 | at most 0.02 |
+| slow_hot | 20.88 to 20.89 | 10.41 to 10.43 | 488 to 489 | 486 | 89.91 to 90.09 | at most 0.01 |
+| fast_hot | 21.01 | 11.73 | 815 | 794 to 795 | 89.99 to 90.00 | at most 0.004 |
+
+| Corner | Model, passband gain, high (dB) | Model, range step (dB) | Model, corner high / low (kHz) |
+|---|---|---|---|
+| typ | 20.62 | 11.55 | 608 / 607 |
+| slow_cold | 20.39 | 10.52 | 480 / 477 |
+| slow_hot | 20.00 | 10.61 to 10.62 | 485 / 481 |
+| fast_hot | 20.45 | 12.21 | 781 / 787 |
+
+Every transistor figure lies inside the specification's range. The passband gain moved by less
+than 0.1 dB against the run before the shunt, as the shunt is high inside the channel, and stays
+0.68 dB or more under 22 dB (the 21 dB aim is still missed at typ, slow_cold and fast_hot). The
+channel corner fell by 3 to 5%, because Cf rose by 7% while the shunt lifts the corner of the
+running receiver less than the fixture's: the low range at slow_hot, 486 kHz, is now 1.2% above
+480 kHz and the nearest figure to a limit. The model's corner reads 1 to 2% below the
+transistors', so its low range at slow_cold, 477 kHz, misses the project row model_corner_low of
+bench/inchannel.toml; it stays in the pending list.
+
 ## Bias generator layout
 
 The bias generator is drawn by `layout/bias.tcl` in the manner of the core: the kit's Magic
