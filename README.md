@@ -71,20 +71,22 @@ below -10 dBm) and the attenuator decoded in the wrong range (logic bench).
 
 The specification reads gain at a 10 MHz offset, where the TIA inputs present several hundred ohm.
 `make inchannel` runs the receiver with two -50 dBm tones 300 kHz and 1 MHz above the LO and fits
-a first-order response through them. It ran once on the finished layout, outside CI, from commit
-6ff2397 with the in-channel bench of 74551d3 (extracted core); the model row is the model with
-the committed cards at 245eb18 (design notes, "Receiver in its channel").
+a first-order response through them. It ran once on the finished circuit (commit c9aeb1e, core
+and bias extracted); the model row is the model with the committed cards of acc5861 (design
+notes, "Receiver in its channel").
 
-| Figure, in the channel (extracted core) | Specification's range | typ | slow_cold | slow_hot | fast_hot |
+| Figure, in the channel (extracted core and bias) | Specification's range | typ | slow_cold | slow_hot | fast_hot |
 |---|---|---|---|---|---|
-| Passband gain, high range (dB) | 12 to 22 | 21.27 | 21.23 | 20.84 | 20.94 |
-| Range step (dB) | 9 to 15 | 11.22 | 10.48 | 10.46 | 11.70 |
-| Channel corner, high / low range (kHz) | 480 to 900 | 643 / 630 | 513 / 507 | 511 / 506 | 826 / 807 |
-| Model, passband gain, high range (dB) | | 20.60 | 20.39 | 20.00 | 20.44 |
+| Passband gain, high range (dB) | 12 to 22 | 21.32 | 21.19 to 21.22 | 20.88 to 20.89 | 21.01 |
+| Range step (dB) | 9 to 15 | 11.23 | 10.44 to 10.47 | 10.41 to 10.43 | 11.73 |
+| Channel corner, high / low range (kHz) | 480 to 900 | 623 / 611 | 492 / 487 | 488 / 486 | 815 / 794 |
+| Model, passband gain, high range (dB) | | 20.62 | 20.39 | 20.00 | 20.45 |
 
-Every in-channel figure lies inside the specification's range. The in-channel gain is 3.3 to
-3.8 dB above the offset method's, and the in-channel corner at slow_hot, 506 kHz, is the closest
-figure to a limit.
+Every in-channel figure of the transistors lies inside the specification's range. The input
+shunt raises the gain that the 10 MHz method reads, not the gain in the channel, which moved by
+less than 0.1 dB. The nearest figure to a limit is the low range's corner at slow_hot, 486 kHz.
+The model's corner reads 1 to 2% low, and its 477 kHz in the low range at slow_cold stands in
+`signoff/pending`.
 
 ### The model
 
