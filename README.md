@@ -24,48 +24,57 @@ shunts the tank with a switched rppd and leaves the TIAs untouched.
 
 ## Results
 
-The core (mixer, both TIAs and both CMFBs) is drawn and extracted. Every receiver figure below
-comes from the extracted core (wiring capacitance, parasitics "c") with the bias generator,
-attenuator, control and the transformer model as schematics, because those blocks are not drawn.
-Sign-off labels such rows "met on the schematic" for that reason. All figures come from `bash
-.ci/run` in a fresh clone of commit 3d382f4 with an empty HOME, unless another run is named. The
-datasheet, [doc/datasheet.md](doc/datasheet.md), gives them with their conditions.
+The core (mixer, attenuator, both TIAs and both CMFBs) and the bias generator are drawn and
+extracted. Every receiver figure below comes from those extracted layouts (wiring capacitance,
+parasitics "c") with the control decode (the flow's cells) and the transformer model as
+schematics, which is why sign-off labels the rows "met on the schematic". All figures come from
+`bash .ci/run` in a fresh clone of commit acc5861 with an empty HOME on this project's 8-core
+machine, unless another run is named. The datasheet, [doc/datasheet.md](doc/datasheet.md), gives
+them with their conditions.
 
 | Figure | Specification | typ | slow_cold | slow_hot | fast_hot | Status |
 |---|---|---|---|---|---|---|
-| Conversion gain, high range, 10 MHz offset method (dB) | 12 to 22 | 17.64 | 17.40 | 17.27 | 17.65 | met |
-| Range step, low below high (dB) | 9 to 15 | 11.27 | 10.43 | 10.33 | 11.87 | met |
-| I/Q phase, -50 dBm tone (deg) | 85 to 95 | 90.00 | 90.03 | 90.03 | 89.98 | met |
-| I/Q phase, 6 mismatch samples (deg) | 85 to 95 | 88.96 to 91.61 | | | | met |
-| I/Q gain difference (dB) | at most 1.0 | 0.008 | 0.008 | 0.018 | 0.004 | met |
-| I/Q gain difference, 6 mismatch samples (dB) | at most 1.0 | at most 0.045 | | | | met |
-| I minus Q transimpedance phase at 10 MHz, 100 samples, mean +/- 3 sigma (deg) | within +/-3 (project row) | -2.07 to 1.95 | -2.47 to 2.34 | -1.56 to 1.45 | -1.78 to 1.68 | met |
-| DC current in a mixer switch (uA) | at most 1.0 | 0.09 | 0.07 | 0.04 | 0.12 | met |
-| DC current in a mixer switch, 6 mismatch samples (uA) | at most 1.0 (project row) | at most 0.27 | | | | met |
-| Channel-filter corner, both ranges, fixture (kHz) | 480 to 900 | 643 to 683 | 540 to 570 | 532 to 561 | 792 to 842 | met |
-| TIA loop phase margin, worst state (deg) | at least 55 | 64.5 | 65.7 | 62.5 | 62.7 | met |
-| Common-mode loop phase margin (deg) | at least 55 | 80.7 | 83.0 | 80.4 | 75.7 | met |
-| Noise figure 10 to 500 kHz, estimate (dB) | at most 20 | 18.06 | 17.48 | 19.45 | 18.35 | met |
-| Noise figure, stretch (dB) | at most 16 | 18.06 | 17.48 | 19.45 | 18.35 | missed (stretch) |
-| Supply current of the receiver (mA) | at most 1.0 at typ | 0.730 | 0.481 | 0.728 | 1.089 | met at typ |
-| Bias reference current after start-up (uA) | at least 2 | 10.04 | 6.83 | 10.28 | 14.64 | met |
-| Differential S11, 2.40 / 2.44 / 2.48 GHz (dB, stretch) | at most -10 | -11.4 / -12.7 / -13.8 | | | | met |
-| Channel-filter corner of the core alone, bias from the bench (kHz) | 480 to 900 | 684 | 587 | 560 | 827 | met (signoff/core.toml) |
+| Conversion gain, high range, 10 MHz offset method (dB) | 12 to 22 | 19.53 to 19.61 | 18.57 to 18.58 | 19.05 to 19.21 | 19.58 to 19.60 | met |
+| Range step, low below high (dB) | 9 to 15 | 11.18 to 11.22 | 10.38 to 10.41 | 10.32 to 10.38 | 11.76 to 11.79 | met |
+| I/Q phase, -50 dBm tone (deg) | 85 to 95 | 90.37 | 89.99 | 88.90 | 90.35 | met |
+| I/Q phase, 6 mismatch samples (deg) | 85 to 95 | 89.59 to 90.82 | | | | met |
+| I/Q gain difference (dB) | at most 1.0 | 0.076 | 0.018 | 0.155 | 0.026 | met |
+| I/Q gain difference, 6 mismatch samples (dB) | at most 1.0 | at most 0.097 | | | | met |
+| I minus Q transimpedance phase at 10 MHz, 100 samples, mean +/- 3 sigma (deg) | within +/-3 (project row) | -1.27 to 1.17 | -1.85 to 1.73 | -0.95 to 0.86 | -1.08 to 0.99 | met |
+| DC current in a mixer switch (uA) | at most 1.0 | 0.095 | 0.073 | 0.044 | 0.126 | met |
+| DC current in a mixer switch, 6 mismatch samples (uA) | at most 1.0 (project row) | at most 0.757 | | | | met |
+| Channel-filter corner, both ranges, fixture (kHz) | 480 to 900 | 642 to 685 | 522 to 551 | 531 to 563 | 799 to 854 | met |
+| TIA loop phase margin, worst state (deg) | at least 55 | 65.5 | 62.2 | 61.3 | 66.4 | met |
+| Common-mode loop phase margin (deg) | at least 55 | 77.1 | 76.8 | 79.4 | 76.7 | met |
+| Noise figure 10 to 500 kHz, estimate (dB) | at most 20 | 16.20 | 16.28 | 17.67 | 16.53 | met |
+| Noise figure, held 2 dB inside the row (dB) | at most 18.0 (project row) | 16.20 | 16.28 | 17.67 | 16.53 | met |
+| Noise figure, stretch (dB) | at most 16 | 16.20 | 16.28 | 17.67 | 16.53 | missed (stretch) |
+| Supply current of the receiver (mA) | at most 1.0 at typ | 0.730 | | | | met |
+| Bias reference current after start-up, receiver (uA) | at least 2 | 10.04 | 6.83 | 10.28 | 14.64 | met |
+| Bias reference current after start-up, bias block alone (uA) | at least 2 | 10.04 | 6.82 | 10.28 | 14.64 | met (signoff/bias.toml) |
+| Differential S11, 2.40 to 2.48 GHz (dB, stretch) | at most -10 | -13.5 to -11.4 | | | | met |
+| Channel-filter corner of the core alone, bias from the bench (kHz) | 480 to 900 | 688 | 567 | 562 | 886 | met (signoff/core.toml) |
 | Input P1dB, low range, lower of tones 250 kHz and 1 MHz above the LO (dBm, model) | at least -10 at typ | -3.08 | | | | met |
-| Model against transistors, conversion gain, predicted from block benches (dB) | at most 1.0 | 0.68 | 0.73 | 0.84 | 0.57 | met |
-| Supply current with EN low (uA) | at most 10 (project row) | 0.209 | 0.0015 | 0.679 | 4.81 | met |
+| Model against transistors, conversion gain, predicted from block benches (dB) | at most 1.0 | 0.60 | 0.69 | 0.67 | 0.54 | met |
+| Supply current with EN low (uA) | at most 10 (project row) | 0.209 | 0.0016 | 0.679 | 4.81 | met |
 | Control logic bench and reset test, failed checks / unknown outputs | 0 / 0 | 0 / 0 | | | | met |
 | Routed control logic, worst slack at the slow / fast corner (ns) | at least 0 | 0.57 / 0.38 | | | | met |
 | Routed control logic, DRC and routing violations | 0 | 0 | | | | met |
 
 The noise figure is an estimate from .noise with the I switches held on, as the specification
-asks, referred through the gain measured at the 10 MHz offset. The supply current binds only at
-typ. The drawn core passes the kit's DRC with zero errors and matches its schematic in LVS
-(`signoff run signoff/core.toml`, SIGNOFF PASS in the same run), and the filter corner of the core
-alone in the table above is that configuration's row. All four planted faults were caught in the
-same CI run: a missing via on the mixer's legn line (LVS), a start-up injector wired to the wrong
-node (bias_start at slow_cold), the attenuator switch's gate typed on VSS (the model's P1dB falls
-below -10 dBm) and the attenuator decoded in the wrong range (logic bench).
+asks, referred through the gain measured at the 10 MHz offset. The input shunt lowers it by
+raising that gain, while the gain inside the channel stays where it was (see below). The supply
+current binds only at typ. The I/Q phase and gain difference read in the specification's 300 ns
+run include the settling of the shunt's capacitance; run to 900 ns the two channels agree within
+0.02 deg and 0.01 dB (design notes, "Noise margin"). The drawn core and the drawn bias generator
+pass the kit's DRC with zero errors and match their schematics in LVS (`signoff run
+signoff/core.toml` and `signoff run signoff/bias.toml`, SIGNOFF PASS in the same run). All six
+planted faults were caught in the same CI run: a missing via on the mixer's legn line (LVS of the
+core), a finger of the bias generator's core mirror left out (LVS of the bias block), a start-up
+injector wired to the wrong node in the bias schematic and layout together (the receiver's
+bias_start and the bias block's own row), the attenuator switch's gate on VSS in the core's
+schematic and layout together (the model's P1dB falls below -10 dBm) and the attenuator decoded
+in the wrong range (logic bench).
 
 ### In the channel
 
@@ -93,54 +102,63 @@ The model's corner reads 1 to 2% low, and its 477 kHz in the low range at slow_c
 The model's parameters come from block benches at each corner (the TIAs' transimpedance, input
 impedance, DC transfer and compression, and the mixer with the transformer, attenuator and a
 network fitted to the TIA input), so its gain row is a prediction. It carries an in-channel gain
-for each range and the IF current division towards the 10 MHz offset, reads 0.57 to 0.84 dB below
-the transistors by the specification's method and 0.5 to 0.8 dB below them in the channel.
-In the low range at typ (`make compression`, both tones, commit 245eb18) the transistors compress
-by 0.01 dB at -10 dBm and reach 1 dB at -4.3 dBm (250 kHz above the LO) and -2.4 dBm (1 MHz). The
-model's P1dB, -3.08 and -0.35 dBm, is optimistic by 1.2 and 2.1 dB, which stays open in
-`signoff/pending`. The model still presents 100 ohm at the antenna at the LO in every state and
-passes baseband signals from the antenna when an LO phase is held high; both stand as expected
-failures in `tests/test_model_states.py`.
+for each range and the IF current division towards the 10 MHz offset, and reads 0.54 to 0.69 dB
+below the transistors by the specification's method, inside the 1 dB row but not yet at the
+0.5 dB we aim for (its mixer bench still runs the schematic switches; pending item
+model_gain_aim). In the low range at typ (`make compression`, both tones, commit 245eb18, before
+the input shunt) the transistors compressed by 0.01 dB at -10 dBm and reached 1 dB at -4.3 dBm
+(250 kHz above the LO) and -2.4 dBm (1 MHz). The model's P1dB, -3.08 and -0.35 dBm, was optimistic
+by 1.2 and 2.1 dB, which stays open in `signoff/pending`; compression has not been rerun on the
+circuit with the shunt. The model still presents 100 ohm at the antenna at the LO in every state
+and passes baseband signals from the antenna when an LO phase is held high; both stand as
+expected failures in `tests/test_model_states.py`.
 
 | Other figure | Value | Source |
 |---|---|---|
-| MIM area of the core | 129,714 um2, largest unit 4,665 um2 | `make mim`, netlists |
-| Area of the drawn core | 434,670 um2 (4.3467e5 as printed) | LVS of signoff/core.toml |
-| Wiring capacitance of the core | 13,161 fF (13,064 fF kept in the reduced netlist) | extraction |
+| MIM area of the core | 135,051 um2, largest unit 4,998 um2 | `make mim`, netlists |
+| Area of the drawn core | 582,640 um2 (5.8264e5 as printed) | LVS of signoff/core.toml |
+| Area of the drawn bias generator | 20,192 um2 | LVS of signoff/bias.toml |
+| Wiring capacitance of the core | 20,545 fF (20,440 fF kept in the reduced netlist) | extraction |
 | Output common mode at typ | 0.46 V | supply bench, extracted core |
-| Conversion phase, 28 of 30 mismatch samples at typ | mean 89.99 deg, sigma 0.53 deg | `make mismatch`, schematic, see the design notes |
+| Conversion phase, 28 of 30 mismatch samples at typ | mean 89.99 deg, sigma 0.53 deg | `make mismatch`, schematic, before the input shunt, see the design notes |
 
 ### CI time
 
-`bash .ci/run` of commit 3d382f4 in a fresh clone, alone on 8 cores with an empty HOME, took 18.9
-minutes (1,131 s): the Python tests 40 s, layout and extraction under a minute, the spec group of
-signoff/kinrx.toml 807 s and its faults 258 s, with signoff/core.toml (DRC, LVS, extraction and
-its row) beside them. A second clean run, of 69962df (README and doc/ changed since), gave the same figures in 22.6 minutes (spec group 976 s, faults 299 s), so runs differ by a few minutes on one machine. A clean run of 850d47a took 88 minutes on the same 8 cores. It has not been
-timed on 2 cores, where the 135 CPU-minutes of benches alone would take over an hour. The table
-is printed by `python3 -m kinrx.timing build/signoff/kinrx` from that run's folder (each run's
-span from its deck to its log; a command bench's CPU time is the sum of the ngspice runs it made).
+`bash .ci/run` of commit acc5861 in a fresh clone with an empty HOME on this project's 8-core
+machine took 24.5 minutes (1,469 s), with exit 0 and SIGNOFF PASS on all three configurations.
+For its first 8 minutes the machine also ran the last 8 minutes of `make inchannel` (eight
+ngspice runs), so the run was not alone, and the wall time is an upper bound for an idle machine.
+The spec group of signoff/kinrx.toml took 1,033 s and its faults 336 s, with signoff/core.toml and
+signoff/bias.toml (DRC, LVS, extraction, their rows and faults) beside them on one core. The
+benches of signoff/kinrx.toml took 173 CPU-minutes, against 135 in the clean run of 3d382f4 and
+182 in the review's run of 23ac98b on another machine, so they are within 1.5 times those of
+23ac98b. CI has not been timed on 2 cores. The table is printed by `python3 -m kinrx.timing
+build/signoff/kinrx` from that run's folder (each run's span from its deck to its log; a command
+bench's CPU time is the sum of the ngspice runs it made).
 
 | Bench | Runs | Longest run (min) | Wall, summed (min) | CPU (min) |
 |---|---|---|---|---|
-| model | 4 | 5.9 | 23.3 | 44.8 |
-| conversion | 10 | 2.4 | 21.2 | 21.1 |
-| ranges | 4 | 4.2 | 16.4 | 16.3 |
-| noise | 4 | 2.6 | 10.0 | 10.2 |
-| startup | 4 | 2.8 | 10.1 | 10.1 |
-| supply | 10 | 1.0 | 7.5 | 7.4 |
-| iq_match | 400 | 0.0 | 5.5 | 5.5 |
-| match | 3 | 1.7 | 4.2 | 4.2 |
-| flow | 1 | 1.2 | 1.2 | 1.2 |
-| loop_tia, loop_cm, logic, standby, baseband | 17 | 0.1 | 0.6 | 0.5 |
-| fault: attenuator gate on VSS (model at typ) | 1 | 4.1 | 4.1 | 8.1 |
-| fault: start-up kick drain (startup) | 4 | 1.5 | 5.7 | 5.6 |
+| model | 4 | 7.1 | 27.6 | 53.2 |
+| conversion | 10 | 3.3 | 30.3 | 30.2 |
+| ranges | 4 | 6.1 | 23.8 | 23.8 |
+| startup | 4 | 3.6 | 13.7 | 13.6 |
+| noise | 4 | 3.0 | 11.3 | 11.6 |
+| supply | 10 | 1.1 | 9.9 | 9.8 |
+| iq_match | 400 | 0.0 | 7.5 | 7.5 |
+| match | 3 | 1.6 | 4.4 | 4.4 |
+| flow | 1 | 1.4 | 1.4 | 1.4 |
+| loop_tia, loop_cm, baseband, logic, standby | 17 | 0.2 | 1.0 | 1.0 |
+| fault: attenuator gate on VSS (layout and extraction rebuilt, model at typ) | 1 | 4.5 | 4.5 | 8.7 |
+| fault: start-up kick drain (bias redrawn, startup) | 4 | 2.1 | 8.0 | 7.9 |
 | fault: attenuator decoded in the wrong range (logic) | 1 | 0.1 | 0.1 | 0.1 |
-| all of signoff/kinrx.toml | 463 | | | 135 |
-| baseband of signoff/core.toml | 4 | 0.3 | 1.0 | 1.0 |
+| all of signoff/kinrx.toml | 463 | | | 173 |
+| baseband of signoff/core.toml | 4 | 0.4 | 1.5 | 1.5 |
+| bias_alone of signoff/bias.toml, with its start-up fault | 8 | 1.1 | 6.6 | 4.8 |
 
 The open items are listed in `signoff/pending`: the model's compression against the
-transistors, its two missed static states, and its LO law, group delay, LO load and start-up,
-which it does not model (design review MC-6, MC-7, MC-9, MC-10 and R-15).
+transistors, its two missed static states, its LO law, group delay, LO load and start-up, its
+gain prediction against the 0.5 dB aim, and its in-channel corner, which reads 1 to 2% below the
+transistors' (design review MC-6, MC-7, MC-9, MC-10, R-15 and R-18).
 
 ## Use
 
