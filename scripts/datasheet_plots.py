@@ -54,13 +54,14 @@ def source(folder):
     path = Path(folder) / "cells.spice"
     if not path.is_file():
         raise MeasurementError(f"{path} is missing, so the run's netlist is unknown")
+    # Each cell's netlist opens with its own comment line, so the lines are read through.
     extracted = []
     with path.open(errors="replace") as handle:
         for line in handle:
-            if not line.startswith("*"):
-                break
-            name, _, how = line[1:].strip().partition(",")
-            if how.strip().startswith("extracted"):
+            if not line.startswith("* "):
+                continue
+            name, _, how = line[2:].strip().partition(",")
+            if how.strip().startswith("extracted") and " " not in name.strip():
                 extracted.append(name.strip())
     if not extracted:
         return "schematic"

@@ -58,6 +58,13 @@ def test_values_give_one_figure_for_each_corner():
         plots.figure(table, "filter_corner", "typ")
 
 
+def test_source_reads_every_cell_header(tmp_path):
+    (tmp_path / "cells.spice").write_text(
+        "* The cells of bench baseband\n* bias, extracted by Magic\n.subckt bias A VSS\nR1 A VSS 1\n.ends\n"
+        "* kinrx_core, extracted by the project\n.subckt kinrx_core A VSS\nR1 A VSS 1\n.ends\n* ctrl\n")
+    assert plots.source(tmp_path) == "extracted bias, kinrx_core, other blocks schematic"
+
+
 def test_source_names_the_netlist(tmp_path):
     assert plots.source(CASES / "spec" / "baseband" / "typ") == "extracted kinrx_core, other blocks schematic"
     (tmp_path / "cells.spice").write_text("* The cells of bench baseband\n* ctrl\n.subckt ctrl A\n.ends\n")

@@ -49,7 +49,7 @@ The figures below hold at four locked corners: typ (tt, 1.2 V, 27 C), slow_cold 
 attenuator, TIAs and CMFBs) and the bias generator are simulated from their extracted layouts,
 and the control and the transformer model as schematics; such figures are marked "extracted". Figures marked
 "model" come from the Verilog-A model, which the model bench fits at each corner. Every figure
-comes from `bash .ci/run` in a fresh clone of commit 3d382f4, unless another run is named.
+comes from `bash .ci/run` in a fresh clone of commit acc5861, unless another run is named.
 
 ## Electrical characteristics
 
@@ -59,24 +59,24 @@ the baseband current at 10 MHz is referred through the TIA transimpedance at 100
 
 | Parameter | Conditions | typ | slow_cold | slow_hot | fast_hot | Unit | Specification | Source |
 |---|---|---|---|---|---|---|---|---|
-| Conversion gain, high range | -50 dBm, 10 MHz above the LO | 17.64 to 17.65 | 17.40 to 17.41 | 17.27 to 17.29 | 17.65 to 17.66 | dB | 12 to 22 | extracted core |
-| Range step, low below high | same tone | 11.27 | 10.43 | 10.33 to 10.36 | 11.87 to 11.88 | dB | 9 to 15 | extracted core |
-| I/Q phase | same tone | 90.00 | 90.03 | 90.03 | 89.98 | deg | 85 to 95 | extracted core |
-| I/Q gain difference | same tone | 0.008 | 0.008 | 0.018 | 0.004 | dB | at most 1 | extracted core |
-| I/Q phase, 6 mismatch samples | typ | 88.96 to 91.61 |  |  |  | deg | 85 to 95 | extracted core |
-| I minus Q transimpedance phase at 10 MHz, mean +/- 3 sigma of 100 samples |  | -2.07 to 1.95 | -2.47 to 2.34 | -1.56 to 1.45 | -1.78 to 1.68 | deg | within +/-3 (project row) | extracted core |
-| DC current in a mixer switch | LO running | 0.094 | 0.069 | 0.040 | 0.124 | uA | at most 1 | extracted core |
-| DC current in a mixer switch, 6 mismatch samples | typ | 0.135 to 0.274 |  |  |  | uA | at most 1 (project row) | extracted core |
-| Channel-filter corner, both ranges | baseband fixture | 643 to 683 | 540 to 570 | 532 to 561 | 792 to 842 | kHz | 480 to 900 | extracted core |
-| TIA loop phase margin, every state |  | 64.5 to 92.4 | 65.7 to 93.9 | 62.5 to 93.3 | 62.7 to 89.3 | deg | at least 55 | extracted core |
-| Common-mode loop phase margin |  | 80.7 to 81.0 | 83.0 to 83.3 | 80.4 to 80.6 | 75.7 to 75.9 | deg | at least 55 | extracted core |
-| Noise figure, 10 to 500 kHz, estimate | high range | 18.06 | 17.48 | 19.45 | 18.35 | dB | at most 20 (16 stretch) | extracted core |
-| Differential S11, 2.40 / 2.44 / 2.48 GHz | high range, typ | -13.8 to -11.4 |  |  |  | dB | at most -10 (stretch) | extracted core |
-| Supply current, EN high | LO running | 0.730 | 0.481 | 0.728 | 1.089 | mA | at most 1.0 at typ | extracted core |
-| Supply current, EN low | LO stopped | 0.2086 | 0.0015 | 0.6786 | 4.8105 | uA | at most 10 (project row) | extracted core |
+| Conversion gain, high range | -50 dBm, 10 MHz above the LO | 19.53 to 19.61 | 18.57 to 18.58 | 19.05 to 19.21 | 19.58 to 19.60 | dB | 12 to 22 | extracted core |
+| Range step, low below high | same tone | 11.18 to 11.22 | 10.38 to 10.41 | 10.32 to 10.38 | 11.76 to 11.79 | dB | 9 to 15 | extracted core |
+| I/Q phase | same tone | 90.37 | 89.99 | 88.90 | 90.35 | deg | 85 to 95 | extracted core |
+| I/Q gain difference | same tone | 0.076 | 0.018 | 0.155 | 0.026 | dB | at most 1 | extracted core |
+| I/Q phase, 6 mismatch samples | typ | 89.59 to 90.82 |  |  |  | deg | 85 to 95 | extracted core |
+| I minus Q transimpedance phase at 10 MHz, mean +/- 3 sigma of 100 samples |  | -1.27 to 1.17 | -1.85 to 1.73 | -0.95 to 0.86 | -1.08 to 0.99 | deg | within +/-3 (project row) | extracted core |
+| DC current in a mixer switch | LO running | 0.095 | 0.073 | 0.044 | 0.126 | uA | at most 1 | extracted core |
+| DC current in a mixer switch, 6 mismatch samples | typ | 0.080 to 0.757 |  |  |  | uA | at most 1 (project row) | extracted core |
+| Channel-filter corner, both ranges | baseband fixture | 642 to 685 | 522 to 551 | 531 to 563 | 799 to 854 | kHz | 480 to 900 | extracted core |
+| TIA loop phase margin, every state |  | 65.5 to 86.3 | 62.2 to 87.6 | 61.3 to 84.9 | 66.4 to 85.1 | deg | at least 55 | extracted core |
+| Common-mode loop phase margin |  | 77.1 | 76.8 | 79.4 | 76.7 | deg | at least 55 | extracted core |
+| Noise figure, 10 to 500 kHz, estimate | high range | 16.20 | 16.28 | 17.67 | 16.53 | dB | at most 20 (16 stretch) | extracted core |
+| Differential S11, 2.40 / 2.44 / 2.48 GHz | high range, typ | -13.5 to -11.4 |  |  |  | dB | at most -10 (stretch) | extracted core |
+| Supply current, EN high | LO running | 0.730 | 0.481 | 0.727 | 1.090 | mA | at most 1.0 at typ | extracted core |
+| Supply current, EN low | LO stopped | 0.2088 | 0.0016 | 0.6787 | 4.8149 | uA | at most 10 (project row) | extracted core |
 | Bias reference current after start-up | VDD ramps of 10 ns and 10 us | 10.04 | 6.83 | 10.28 | 14.64 | uA | at least 2 | extracted core |
-| Start-up time, EN high until the reference is within 5% and every output within 10 mV | outputs held at VDD until EN | 1.80 | 2.24 | 2.05 | 1.52 | us | none (datasheet figure) | extracted core |
-| Model against transistors, conversion gain |  | 0.684 | 0.731 | 0.837 | 0.573 | dB | at most 1 | model |
+| Start-up time, EN high until the reference is within 5% and every output within 10 mV | outputs held at VDD until EN | 4.27 | 5.76 | 4.45 | 2.82 | us | none (datasheet figure) | extracted core |
+| Model against transistors, conversion gain |  | 0.598 | 0.688 | 0.673 | 0.544 | dB | at most 1 | model |
 | Input P1dB, low range | lower of tones 250 kHz and 1 MHz above the LO, typ | -3.08 |  |  |  | dBm | at least -10 | model |
 
 The table is printed by `scripts/datasheet_table.py` from that run's folder. Each corner gives
@@ -100,24 +100,27 @@ through the in-channel gain gains nothing from it (design review AR-12).
 The specification reads conversion gain at a 10 MHz offset, where the TIA inputs present several
 hundred ohm, and its channel corner in a fixture with the I switches held on. `make inchannel`
 runs the receiver itself with two -50 dBm tones 300 kHz and 1 MHz above the LO, 4 us in each
-range, and fits a first-order response through the two tones (run on the finished layout from
-commit 6ff2397 with the in-channel bench of 74551d3, extracted core; the model with each corner's
-committed card at commit 245eb18).
+range, and fits a first-order response through the two tones (run once on the finished circuit,
+commit c9aeb1e, core and bias extracted; the model with each corner's committed card of acc5861;
+the 10 MHz and fixture rows from the CI run of acc5861).
 
 | Parameter | Method | typ | slow_cold | slow_hot | fast_hot | Unit | Specification's range | Source |
 |---|---|---|---|---|---|---|---|---|
-| Conversion gain, high range | 10 MHz offset, the specification's | 17.64 to 17.65 | 17.40 to 17.41 | 17.27 to 17.29 | 17.65 to 17.66 | dB | 12 to 22 | extracted core |
-| Conversion gain, high range | in the channel, 300 kHz | 20.41 | 19.94 to 19.95 | 19.54 to 19.55 | 20.41 | dB | | extracted core |
-| Conversion gain, high range | in the channel, passband | 21.26 to 21.27 | 21.22 to 21.23 | 20.83 to 20.84 | 20.94 | dB | 12 to 22 | extracted core |
-| Conversion gain, low range | in the channel, passband | 10.05 | 10.75 | 10.38 | 9.24 | dB | | extracted core |
-| Range step | 10 MHz offset, the specification's | 11.27 | 10.43 | 10.33 to 10.36 | 11.87 to 11.88 | dB | 9 to 15 | extracted core |
-| Range step | in the channel, passband | 11.21 to 11.22 | 10.47 to 10.49 | 10.45 to 10.46 | 11.70 | dB | 9 to 15 | extracted core |
-| Channel corner, both ranges | fixture, I switches held on | 643 to 683 | 540 to 570 | 532 to 561 | 792 to 842 | kHz | 480 to 900 | extracted core |
-| Channel corner, high / low range | in the channel, first order | 642 to 643 / 629 to 630 | 512 to 514 / 507 | 510 to 512 / 506 | 826 / 806 to 807 | kHz | 480 to 900 | extracted core |
-| I/Q phase | in the channel, both tones and ranges | 89.99 to 90.01 | 89.99 to 90.11 | 89.98 to 90.05 | 89.99 to 90.00 | deg | 85 to 95 | extracted core |
-| Conversion gain, high range | in the channel, passband | 20.60 | 20.39 | 20.00 | 20.44 | dB | | model |
-| Range step | in the channel, passband | 11.45 | 10.62 | 10.56 | 11.96 | dB | | model |
-| Channel corner, high / low range | in the channel, first order | 627 / 622 | 507 / 505 | 499 / 496 | 796 / 788 | kHz | | model |
+| Conversion gain, high range | 10 MHz offset, the specification's | 19.53 to 19.61 | 18.57 to 18.58 | 19.05 to 19.21 | 19.58 to 19.60 | dB | 12 to 22 | extracted core |
+| Conversion gain, high range | in the channel, passband | 21.32 | 21.19 to 21.22 | 20.88 to 20.89 | 21.01 | dB | 12 to 22 | extracted core |
+| Range step | 10 MHz offset, the specification's | 11.18 to 11.22 | 10.38 to 10.41 | 10.32 to 10.38 | 11.76 to 11.79 | dB | 9 to 15 | extracted core |
+| Range step | in the channel, passband | 11.23 | 10.44 to 10.47 | 10.41 to 10.43 | 11.73 | dB | 9 to 15 | extracted core |
+| Channel corner, both ranges | fixture, I switches held on | 642 to 685 | 522 to 551 | 531 to 563 | 799 to 854 | kHz | 480 to 900 | extracted core |
+| Channel corner, high / low range | in the channel, first order | 623 / 611 to 612 | 492 to 494 / 487 | 488 to 489 / 486 | 815 / 794 to 795 | kHz | 480 to 900 | extracted core |
+| I/Q phase | in the channel, both tones and ranges | 89.99 to 90.02 | 89.99 to 90.10 | 89.91 to 90.09 | 89.99 to 90.00 | deg | 85 to 95 | extracted core |
+| I/Q gain difference | in the channel, both tones and ranges | at most 0.004 | at most 0.020 | at most 0.009 | at most 0.003 | dB | at most 1 | extracted core |
+| Conversion gain, high range | in the channel, passband | 20.62 | 20.39 | 20.00 | 20.45 | dB | | model |
+| Range step | in the channel, passband | 11.55 | 10.52 | 10.61 to 10.62 | 12.21 | dB | | model |
+| Channel corner, high / low range | in the channel, first order | 608 / 607 | 480 / 477 | 485 / 481 | 781 / 787 | kHz | | model |
+
+The input shunt brings the 10 MHz reading to within 1.4 to 2.6 dB of the gain in the channel,
+against 3.3 to 3.8 dB before. The model's corner at slow_cold in the low range, 477 kHz, lies
+below the 480 kHz of its project row and stands in the pending list.
 
 The two tones' phases differ by up to 12 deg more than a single pole gives, so the first-order
 corner depends a little on the tones chosen.
@@ -129,7 +132,7 @@ corner depends a little on the tones chosen.
 | Load on each LO pin | typ | 78 to 121 fF | extracted core, review run at typ for design review MC-10, before the axis pins; its commit is not recorded |
 | Baseband output impedance, differential | typ, EN high | 620 ohm at 100 kHz, 1.42 kohm at 10 MHz | extracted core, same review run (design review MC-4) |
 | Baseband outputs with EN low | typ | float at about 0.17 V through about 60 kohm | extracted core, same review run (design review MC-3) |
-| Start-up time | EN high until the reference is within 5% and every output within 10 mV, outputs held at VDD until EN | 1.52 to 2.24 us over the corners (table above) | extracted core, start-up bench, CI run of 3d382f4 |
+| Start-up time | EN high until the reference is within 5% and every output within 10 mV, outputs held at VDD until EN | 2.82 to 5.76 us over the corners (table above); the input shunt's capacitance doubled it | extracted core, start-up bench, CI run of acc5861 |
 | Antenna DC path | | 3.2 ohm between ANT_P and ANT_N (the primary), none to ground | transformer model |
 
 ## Control logic
@@ -171,30 +174,30 @@ gives the fit of the CI run.
 | Parameter | typ | slow_cold | slow_hot | fast_hot |
 |---|---|---|---|---|
 | zt | 1.497e+04 | 1.631e+04 | 1.661e+04 | 1.363e+04 |
-| pole | 8.131e+05 | 6.789e+05 | 6.733e+05 | 9.923e+05 |
-| zin_r1 | 547.1 | 608.1 | 692.9 | 469.1 |
-| zin_l1 | 9.539e-06 | 1.321e-05 | 2.074e-05 | 6.738e-06 |
-| zin_r2 | 295.6 | 317.8 | 480.1 | 275.1 |
-| zin_c1 | 1.613e-11 | 1.662e-11 | 1.89e-11 | 1.567e-11 |
-| zin_r3 | 72.4 | 72.16 | 101.3 | 70.06 |
-| zin_l3 | 0.000117 | 0.0001537 | 0.0001795 | 8.342e-05 |
-| zin_r4 | 139.7 | 188.3 | 204.7 | 93.28 |
-| gm_high | 0.0007502 | 0.0006711 | 0.0006367 | 0.0008089 |
-| r_mix_high | 1408 | 1429 | 1520 | 1400 |
-| c_mix_high | 8.769e-12 | 8.712e-12 | 8.121e-12 | 8.461e-12 |
-| gm_low | 0.0002009 | 0.0001979 | 0.0001891 | 0.0002046 |
-| r_mix_low | 1390 | 1414 | 1493 | 1339 |
-| c_mix_low | 7.729e-12 | 7.756e-12 | 7.173e-12 | 7.756e-12 |
-| swing | 1.178 | 0.9049 | 1.232 | 1.445 |
-| load_tau | 1.199e-07 | 1.34e-07 | 1.823e-07 | 1.168e-07 |
-| vcm | 0.4646 | 0.3436 | 0.5268 | 0.6123 |
+| pole | 8.336e+05 | 6.522e+05 | 6.963e+05 | 1.032e+06 |
+| zin_r1 | 515.1 | 575.8 | 652.3 | 441.2 |
+| zin_l1 | 9.749e-06 | 1.514e-05 | 2.153e-05 | 6.116e-06 |
+| zin_r2 | 184.9 | 384.3 | 357.8 | 124.1 |
+| zin_c1 | 5.539e-11 | 3.506e-11 | 6.002e-11 | 5.897e-11 |
+| zin_r3 | 73 | 72.65 | 102.2 | 70.85 |
+| zin_l3 | 0.0001191 | 0.0001555 | 0.0001829 | 8.516e-05 |
+| zin_r4 | 149.5 | 120 | 159.7 | 140.6 |
+| gm_high | 0.0007551 | 0.0006707 | 0.0006365 | 0.0008132 |
+| r_mix_high | 1288 | 1369 | 1443 | 1271 |
+| c_mix_high | 9.099e-12 | 8.678e-12 | 8.416e-12 | 8.366e-12 |
+| gm_low | 0.0001998 | 0.0001998 | 0.0001877 | 0.0001991 |
+| r_mix_low | 1293 | 1338 | 1413 | 1333 |
+| c_mix_low | 6.382e-12 | 7.823e-12 | 5.942e-12 | 5.735e-12 |
+| swing | 1.178 | 0.9049 | 1.231 | 1.443 |
+| load_tau | 1.374e-07 | 1.504e-07 | 2.114e-07 | 1.358e-07 |
+| vcm | 0.4646 | 0.3436 | 0.5268 | 0.6121 |
 | idd | 0.0007296 | 0.0004804 | 0.0007272 | 0.001089 |
-| noise_white | 2.703e-17 | 2.455e-17 | 4.195e-17 | 2.89e-17 |
-| noise_corner | 5995 | 5954 | 6020 | 6171 |
-| noise_white_low | 5.492e-16 | 3.987e-16 | 6.511e-16 | 6.788e-16 |
-| noise_corner_low | 6965 | 6891 | 6978 | 7194 |
-| gain_error_db | 0.6836 | 0.7309 | 0.837 | 0.5735 |
-| p1db_low_dbm | -3.085 | -5.712 | -2.909 | -1.129 |
+| noise_white | 2.73e-17 | 2.476e-17 | 4.301e-17 | 2.936e-17 |
+| noise_corner | 5738 | 5895 | 5713 | 5895 |
+| noise_white_low | 5.642e-16 | 3.936e-16 | 6.73e-16 | 7.254e-16 |
+| noise_corner_low | 6790 | 6868 | 6768 | 7001 |
+| gain_error_db | 0.5978 | 0.6877 | 0.6729 | 0.5444 |
+| p1db_low_dbm | -3.082 | -5.765 | -2.915 | -0.9744 |
 
 gm is the IF current per volt at the port, r_mix and c_mix the running mixer's differential output
 resistance and capacitance at baseband, zin_* the TIA input network, zt and pole the
@@ -204,9 +207,9 @@ port) and noise_corner (Hz) the added noise, each for both ranges where named. g
 p1db_low_dbm are the model bench's figures at each corner; the specification judges P1dB at typ
 alone.
 
-The model's gain is a prediction from the block benches. It reads 0.57 to 0.84 dB below the
+The model's gain is a prediction from the block benches. It reads 0.54 to 0.69 dB below the
 transistors by the specification's method, because the mixer bench does (its schematic switches
-and a passive stand-in for the TIA above about 20 MHz), and 0.5 to 0.8 dB below them in the
+and a passive stand-in for the TIA above about 20 MHz), and 0.6 to 0.9 dB below them in the
 channel. The model presents 100 ohm at the antenna at the LO in every state (the transistors give
 S11 of -12.7 dB in the high range and -2.8 dB in the low range at typ) and passes baseband signals
 from the antenna when an LO phase is held high.
@@ -216,6 +219,7 @@ from the antenna when an LO phase is held high.
 `make compression` drives the receiver on transistors (extracted core) in the low range at typ
 with a tone 250 kHz or 1 MHz above the LO, 5 us long, and the model at the same levels (run of
 commit 245eb18, `POINTS=... WORKERS=8 make compression`, eight points at once in 46 minutes).
+That run predates the input shunt and was not repeated on the present circuit.
 
 | Tone | Input (dBm) | Transistors, gain (dB) | Model, gain (dB) | Transistors, compression (dB) | Model, compression (dB) |
 |---|---|---|---|---|---|
@@ -247,7 +251,7 @@ is optimistic by 1.2 dB at 250 kHz and 2.1 dB at 1 MHz.
 ![Layout of the bias generator](bias.png)
 
 The plots are drawn by `scripts/datasheet_plots.py` (`make datasheet`) from the run folders of the
-CI run of commit 3d382f4 and of `make compression` at 245eb18.
+CI run of commit acc5861 and of `make compression` at 245eb18 (before the input shunt).
 
 ## Not covered
 
