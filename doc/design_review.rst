@@ -532,14 +532,18 @@ tests.
        bench's schematic switches and its stand-in for the TIA above 20 MHz.
      - serious
      - Not done: the mixer bench still uses the schematic switches. The model
-       refits its input network from the TIA bench, which sees the shunt.
-     - model_gain at four corners; pending item model_gain_aim.
+       refits its input network from the TIA bench, which sees the shunt, and
+       the cards were regenerated on the finished circuit.
+     - model_gain at four corners (0.54 to 0.69 dB in the CI run of acc5861);
+       pending item model_gain_aim.
    * - R-19
      - CI sat at its 30-minute aim on the reviewer's machine, 182 CPU-minutes.
      - minor
      - The bias configuration uses one short bench; the new faults rebuild
        only the block they patch.
-     - The per-bench timing table in the README.
+     - The per-bench timing table in the README: 173 CPU-minutes in the CI
+       run of acc5861, 24.5 minutes with the machine shared for its first
+       8 minutes.
    * - R-20
      - Standby current was 4.81 uA at fast_hot.
      - minor
@@ -608,8 +612,10 @@ tests.
      - serious
      - The gates sit on the damping nodes and the channels on VSS, with
        0.24 to 0.45 V across, so the gates leak nothing measurable.
-     - supply at fast_hot with 6 samples on the built design (design notes,
-       "Noise margin").
+     - supply at fast_hot with 6 samples on the built design: 0.12 to 0.90 uA
+       (design notes, "Noise margin"); switch_dc_mismatch at typ in CI (0.08
+       to 0.76 uA, 0.27 uA before the shunt), so the margin is smaller but the
+       row holds.
    * - AR-7
      - The candidate's channel corner reached 894 kHz at ss, 1.08 V, -40 C
        with bcs passives (extracted), against 900.
@@ -631,7 +637,8 @@ tests.
    * - AR-10
      - The start-up time doubled with the gates on VDD (4.82 us at slow_cold).
      - minor
-     - None beyond AR-6; the figure goes into the datasheet.
+     - None; the built shunt's capacitance doubles the start-up time too
+       (2.82 to 5.76 us in the CI run of acc5861), and the datasheet gives it.
      - startup start_time_us.
    * - AR-11
      - Supply ripple reached the I output at -46.9 dB differential at 100 kHz
@@ -639,7 +646,8 @@ tests.
        VDD.
      - minor
      - As AR-6: the capacitors are referred to VSS.
-     - A scratch ripple run in the design notes.
+     - The review's scratch ripple run on the built design: -60.7 dB at worst
+       (design notes).
    * - AR-12
      - The noise figure falls because the method's gain at 10 MHz rises; the
        fixture's output noise rises slightly, so a figure referred through
@@ -660,8 +668,9 @@ Open covers
 
 These covers stand in signoff/pending: the model's antenna and held-LO path
 (MC-6, MC-7), its compression against the transistors (MC-8, R-15: P1dB 1.2 dB
-optimistic at 250 kHz and 2.1 dB at 1 MHz) and its LO law, LO load and start-up
-(MC-9, MC-10).
+optimistic at 250 kHz and 2.1 dB at 1 MHz, before the input shunt), its LO law,
+LO load and start-up (MC-9, MC-10), its gain prediction against the 0.5 dB aim
+(R-18), and its in-channel corner, 477 kHz in the low range at slow_cold.
 
 CI has been timed on 8 cores only; a run on two cores is still to be made
-(DR-13).
+(DR-13, R-19).

@@ -185,7 +185,9 @@ alone 560 to 827 kHz), in 52 s.
 - The core-alone filter corner reads 886 kHz at fast_hot, 14 kHz under its limit, and the
   highest corner of the receiver's fixture is at ss, 1.08 V, 85 C with bcs passives (864 kHz on
   the schematic).
-- The switch DC current under mismatch reaches 0.90 uA at fast_hot (6 samples, outside CI).
+- The switch DC current under mismatch reaches 0.76 uA at typ (the CI row, 6 samples) and
+  0.90 uA at fast_hot (6 samples, outside CI), against 1.0 uA; it was 0.27 uA at typ before the
+  input shunt, and its cause is not settled.
 
 ## Noise figure attempts
 
@@ -334,6 +336,12 @@ The core-alone corner at fast_hot, 886 kHz, is now the figure nearest a limit of
   while 40 starts found 2.7%. The start is now the typical fit of the new circuit, and the fit
   then lands at 2.1, 0.8, 2.7 and 2.0% at typ, slow_cold, slow_hot and fast_hot from the same
   block benches.
+
+The clean CI run of acc5861 (the bias generator drawn too) reads the noise figure at 16.20,
+16.28, 17.67 and 16.53 dB, the TIA margin at 61.3 deg or more, the fixture's corner at 522 to
+854 kHz, the core-alone corner at 562 to 886 kHz and the start-up time at 2.82 to 5.76 us, against
+1.52 to 2.24 us before the shunt. The switch DC current over the 6 mismatch samples at typ
+(row switch_dc_mismatch) rose from 0.27 to 0.76 uA at worst, against its 1.0 uA limit.
 
 Two review findings were rerun on the built design (extracted core and bias of commit c9aeb1e),
 outside CI:
