@@ -127,14 +127,18 @@ expected failures in `tests/test_model_states.py`.
 `bash .ci/run` of commit acc5861 in a fresh clone with an empty HOME on this project's 8-core
 machine took 24.5 minutes (1,469 s), with exit 0 and SIGNOFF PASS on all three configurations.
 For its first 8 minutes the machine also ran the last 8 minutes of `make inchannel` (eight
-ngspice runs), so the run was not alone, and the wall time is an upper bound for an idle machine.
-The spec group of signoff/kinrx.toml took 1,033 s and its faults 336 s, with signoff/core.toml and
-signoff/bias.toml (DRC, LVS, extraction, their rows and faults) beside them on one core. The
-benches of signoff/kinrx.toml took 173 CPU-minutes, against 135 in the clean run of 3d382f4 and
-182 in the review's run of 23ac98b on another machine, so they are within 1.5 times those of
-23ac98b. CI has not been timed on 2 cores. The table is printed by `python3 -m kinrx.timing
-build/signoff/kinrx` from that run's folder (each run's span from its deck to its log; a command
-bench's CPU time is the sum of the ngspice runs it made).
+ngspice runs), so that run was not alone. The spec group of signoff/kinrx.toml took 1,033 s and
+its faults 336 s, with signoff/core.toml and signoff/bias.toml (DRC, LVS, extraction, their rows
+and faults) beside them on one core, and its benches took 173 CPU-minutes. A second clean run, of
+76e2caa (README, doc/, the datasheet's plot script and its test changed since), alone on the same
+machine, gave the same figures to the last digit in 29.4 minutes (1,763 s: spec group 1,336 s,
+faults 328 s) and 217 CPU-minutes, so the time of one run varies by a quarter on this machine.
+Against them stand 135 CPU-minutes in the clean run of 3d382f4 here and 182 in the review's run of
+23ac98b on another machine: the first run is within 1.5 times the latter, the second is 1.19
+times it, and 1.6 times the former. CI has not been timed on 2 cores. The table comes from the
+first run and is printed by `python3 -m kinrx.timing build/signoff/kinrx` from its folder (each
+run's span from its deck to its log; a command bench's CPU time is the sum of the ngspice runs it
+made).
 
 | Bench | Runs | Longest run (min) | Wall, summed (min) | CPU (min) |
 |---|---|---|---|---|
