@@ -133,9 +133,9 @@ and faults) beside them on one core, and its benches took 173 CPU-minutes. A sec
 76e2caa (README, doc/, the datasheet's plot script and its test changed since), alone on the same
 machine, gave the same figures to the last digit in 29.4 minutes (1,763 s: spec group 1,336 s,
 faults 328 s) and 217 CPU-minutes, so the time of one run varies by a quarter on this machine.
-Against them stand 135 CPU-minutes in the clean run of 3d382f4 here and 182 in the review's run of
-23ac98b on another machine: the first run is within 1.5 times the latter, the second is 1.19
-times it, and 1.6 times the former. CI has not been timed on 2 cores. The table comes from the
+Against the 182 CPU-minutes of the review's run of 23ac98b on another machine both runs are
+within 1.5 times (0.95 and 1.19 times); against the 135 of the clean run of 3d382f4 on this
+machine they are 1.28 and 1.61 times. CI has not been timed on 2 cores. The table comes from the
 first run and is printed by `python3 -m kinrx.timing build/signoff/kinrx` from its folder (each
 run's span from its deck to its log; a command bench's CPU time is the sum of the ngspice runs it
 made).
