@@ -47,22 +47,8 @@ set x_start 0.0                   ;# left edge of the device rows
 set y_start 2.0                   ;# lowest row, above its tie
 
 # DRAWING
-proc snap {v} { return [expr {round($v * 200.0) / 200.0}] }
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [snap [expr {min($x1, $x2)}]] [snap [expr {min($y1, $y2)}]] \
-        [snap [expr {max($x1, $x2)}]] [snap [expr {max($y1, $y2)}]]
-    paint $layer
-}
-
-proc square {layer x y size} {
-    set h [expr {$size / 2.0}]
-    rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
-}
-
-proc stack {x y from to} {
-    for {set k $from} {$k < $to} {incr k} { square via$k $x $y 0.4 }
-}
+# shared with the other block's script
+source [file join [file dirname [info script]] draw.tcl]
 
 # Places a generated cell with its lower left corner at x, y.
 # A second gencell under a name in use would redraw the first instance.
@@ -93,29 +79,7 @@ proc stub {name x y} {
     }
 }
 
-proc track_width {net} {
-    if {$net in {VDD VSS}} { return $::power_width }
-    return 0.3
-}
-
-# Fixes the channel's tracks above y and returns its upper edge.
-proc open_channel {channel y} {
-    set position [expr {$y + 1.0}]
-    foreach net [dict get $::tracks $channel] {
-        set width [track_width $net]
-        set position [expr {$position + $width / 2.0}]
-        dict set ::track_y $channel $net $position
-        set position [expr {$position + $width / 2.0 + $::track_pitch - 0.3}]
-    }
-    return [expr {$position + 2.0}]
-}
-
 # DEVICES
-proc advance {width height} {
-    set ::cursor [expr {$::cursor + $width + $::gap}]
-    if {$height > $::row_height} { set ::row_height $height }
-}
-
 # MOS with drain and source led out on M3 and the gate strap led out on the right.
 # Fingers of one device are joined on M3 bars. At the minimum length the drain and source
 # columns are only 0.51 um apart, so their vias are set apart vertically and the source stub
@@ -234,14 +198,6 @@ proc end_row {kind} {
     set ::row_y [open_channel $::channel [expr {$::row_y + $::row_height}]]
 }
 
-proc label_port {name x1 y1 x2 y2 layer} {
-    rect $layer $x1 $y1 $x2 $y2
-    label $name c $layer
-    select area label
-    port make
-    select clear
-}
-
 # TRACKS, STUBS AND SPINES
 # A net in two channels gets an M4 spine left of the rows, and a port is labelled at the top
 # of its spine or at the left end of its track.
@@ -249,7 +205,7 @@ proc finish {} {
     set extent [dict create]
     foreach entry $::stubs {
         lassign $entry channel net x y
-        set yt [dict get $::track_y $channel $net]
+        set yt [dict get $::track_u $channel $net]
         rect metal4 [expr {$x - 0.15}] $y [expr {$x + 0.15}] $yt
         square via3 $x $y 0.4
         square via3 $x $yt 0.4
@@ -269,7 +225,7 @@ proc finish {} {
         set position [expr {$position - $width - 1.0}]
         set ends {}
         foreach channel $channels {
-            set yt [dict get $::track_y $channel $net]
+            set yt [dict get $::track_u $channel $net]
             lappend ends $yt
             dict lappend extent "$channel $net" $x
             square via3 $x $yt [expr {min($width, 2.0)}]
@@ -285,7 +241,7 @@ proc finish {} {
 
     dict for {key xs} $extent {
         lassign $key channel net
-        set yt [dict get $::track_y $channel $net]
+        set yt [dict get $::track_u $channel $net]
         set width [track_width $net]
         set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.2}]
         set x2 [expr {[tcl::mathfunc::max {*}$xs] + 0.2}]
@@ -303,7 +259,7 @@ proc finish {} {
 # CELL
 set stubs {}
 set tracks [dict create]
-set track_y [dict create]
+set track_u [dict create]
 set widest 0
 set row_y $y_start
 cellname rename (UNNAMED) bias
