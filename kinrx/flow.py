@@ -7,7 +7,7 @@ import xml.etree.ElementTree as ElementTree
 from .wave import MeasurementError
 
 CORNERS = ("slow", "fast")
-OUTPUTS = ("BIAS_EN", "BIAS_ENB", "ATT_ON")
+OUTPUTS = ("BIAS_EN", "BIAS_ENB", "ATT_ON", "CF_ON")
 ELECTRICAL = ("max_slew", "max_capacitance", "max_fanout")
 
 

@@ -30,6 +30,7 @@ def test_corners_are_not_swapped():
 @pytest.mark.parametrize("broken", [
     "",
     TIMING.replace("slack fast min ATT_ON 0.722138\n", ""),
+    TIMING.replace("slack slow min CF_ON 1.515677\n", ""),
     TIMING.replace("slack slow max BIAS_EN 9.370469", "slack slow max BIAS_EN INF"),
     TIMING.replace("slack slow max BIAS_EN 9.370469", "slack slow max BIAS_EN nan"),
     TIMING.replace("slack slow max BIAS_EN 9.370469", "slack slow max BIAS_EN"),

@@ -75,13 +75,20 @@ def test_check_fails_on_other_cells_and_on_a_missing_netlist(tmp_path):
     script = ROOT / "circuit/make_ctrl.py"
     hand_drawn = tmp_path / "hand_drawn.v"
     hand_drawn.write_text(
-        "module kinrx_ctrl (ATT_ON, BIAS_EN, BIAS_ENB, EN, RANGE);\n"
-        " input EN; input RANGE; output ATT_ON; output BIAS_EN; output BIAS_ENB;\n"
+        "module kinrx_ctrl (ATT_ON, BIAS_EN, BIAS_ENB, CF_ON, EN, RANGE, RATE);\n"
+        " input EN; input RANGE; input RATE; output ATT_ON; output BIAS_EN; output BIAS_ENB; output CF_ON;\n"
         " sg13g2_buf_1 xbuf (.A(EN), .X(BIAS_EN));\n"
         " sg13g2_inv_1 xinv (.A(EN), .Y(BIAS_ENB));\n"
         " sg13g2_nor2b_2 xatt (.A(RANGE), .B_N(EN), .Y(ATT_ON));\n"
+        " sg13g2_nor2b_2 xcf (.A(RATE), .B_N(EN), .Y(CF_ON));\n"
         "endmodule\n")
     result = subprocess.run([sys.executable, str(script), "--check", str(hand_drawn)], env=environment, capture_output=True, text=True)
     assert result.returncode == 1 and "differs" in result.stderr
     result = subprocess.run([sys.executable, str(script), "--check", str(tmp_path / "absent.v")], env=environment, capture_output=True)
     assert result.returncode != 0
+
+
+def test_committed_decode_has_the_port_order_of_the_receiver():
+    lines = (ROOT / "circuit/ctrl.sp").read_text().splitlines()
+    headers = [line.split()[1:] for line in lines if line.lower().startswith(".subckt")]
+    assert headers == [["ctrl", "EN", "RANGE", "RATE", "BIAS_EN", "BIAS_ENB", "ATT_ON", "CF_ON", "VDD", "VSS"]]

@@ -12,7 +12,7 @@ FAIL = (CASES / "logic_fail.log").read_text()
 
 def test_clean_run():
     run = bench_run("rtl", PASS)
-    assert (run.checks, run.failures, run.samples, run.unknowns) == (86, 0, 620, 0)
+    assert (run.checks, run.failures, run.samples, run.unknowns) == (1159, 0, 5360, 0)
 
 
 def test_failures_and_unknowns_are_read_apart():
@@ -29,11 +29,12 @@ def test_totals_add_the_runs_in_either_order():
 @pytest.mark.parametrize("broken", [
     "",
     PASS.replace("kinrx_ctrl_tb:", "kinrx_ctrl_tb"),
-    PASS.replace("checks 86", "checks 0"),
-    PASS.replace("samples 620", "samples 0"),
+    PASS.replace("checks 1159", "checks 0"),
+    PASS.replace("samples 5360", "samples 0"),
     PASS + PASS,
     FAIL.replace("failures 2", "failures 1"),
     FAIL.replace("UNKNOWN t=10100", "t=10100"),
+    FAIL.replace("FAIL t=100000", "t=100000"),
     PASS.replace("unknown_outputs 0", "unknown_outputs x"),
 ])
 def test_garbled_logs_fail(broken):
