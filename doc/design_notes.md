@@ -547,13 +547,28 @@ stimulus), and the block benches and the model's runs shared the other worker be
 
 ## Control logic
 
-The decode is `rtl/kinrx_ctrl.sv`. The logic bench synthesises it with the OpenROAD flow's own
-synthesis step and runs one self-checking testbench on the RTL and on the gate netlist with the
-kit's cell models: a reset part, with EN low from power-up and RANGE unknown and then floating, and
-all four input states with all twelve transitions (86 checks a netlist). The flow bench runs the
-stock flow with the slow and fast libraries, times every output at both corners from the routed
-database, runs the flow's KLayout deck and the testbench on the routed netlist, and fails if
-`circuit/ctrl.sp` differs from that netlist.
+The decode is `rtl/kinrx_ctrl.sv`. It gives BIAS_EN = EN, BIAS_ENB = not EN, ATT_ON = EN and
+not RANGE, and CF_ON = EN and not RATE. RATE high selects the 2 Mbps channel. CF_ON drives the
+NMOS switches that keep the switched part of each TIA's Cf in circuit, so it is high in the 1 Mbps
+mode and low in the 2 Mbps mode and with EN low. RATE reaches CF_ON alone, and RANGE reaches
+ATT_ON alone.
+
+The logic bench synthesises the decode with the OpenROAD flow's own synthesis step and runs one
+self-checking testbench on the RTL and on the gate netlist with the kit's cell models. It has a
+reset part, with EN low from power-up and RANGE and RATE unknown and then floating, and a part
+with unknown or floating inputs while EN is high. It then applies all eight input states with all
+56 transitions between them, and from every state changes each pair of inputs one after the other
+in both orders (1,159 checks a netlist). A change of RATE alone must leave ATT_ON without a single
+event, and a change of RANGE alone must do the same for CF_ON, so a glitch fails as well as a wrong
+level. The flow bench runs the stock flow with the slow and fast libraries, times every output at
+both corners from the routed database, runs the flow's KLayout deck and the testbench on the
+routed netlist, and fails if `circuit/ctrl.sp` differs from that netlist.
+
+With RATE and CF_ON the routed decode holds ten cells (85.3 um2): three input buffers, inv_1, two
+nor2b_2 and four output buffers, of which ATT_ON and CF_ON get a buf_2. The worst slack is
+0.584 ns at the slow corner and 0.386 ns at the fast corner, both on the hold of BIAS_EN, with no
+violation (`signoff sim signoff/kinrx.toml flow`). The flow met its rows at its first run with the
+new pins.
 
 - **The stock power grid did not fit a small core.** On a 45 um core pdngen stopped with
   PDN-0185, because the platform's TopMetal1 stripes need more width. The die is 100 um with a
@@ -573,6 +588,10 @@ database, runs the flow's KLayout deck and the testbench on the routed netlist, 
   before it.
 - **Icarus limits.** Array parameters are not supported, so the expected outputs are a function,
   and the kit's cell models need `sg13g2_udp.v`.
+- **CF_ON is timed against a budget.** The Cf switches are sized with the analog change, so the
+  SDC gives CF_ON the attenuator's 0.55 pF, which covers 320 um of switch gate over the four
+  switches. Their gate load must be read at ss, tt and ff once they are in the circuit, and the
+  SDC follows it.
 
 ## Supply current with EN low
 
