@@ -2,9 +2,10 @@ kinrx channel filter and transimpedance, fixture with R_term, both ranges
 .include ../circuit/xfmr.sp
 .include lib/stimulus.sp
 .include lib/fixture.sp
+.param rate=0
 
 xcore rf_p rf_n lo_0 lo_90 lo_180 lo_270 bbi_p bbi_n bbq_p bbq_n bbi_p bbi_n bbq_p bbq_n
-+ cmi cmi cmq cmq ib_tia ib_cmi ib_cmq vcmref att_on vdd 0 kinrx_core
++ cmi cmi cmq cmq ib_tia ib_cmi ib_cmq vcmref att_on cf_on bias_en vdd 0 kinrx_core
 
 * Differential unit current into the I virtual grounds
 iinjp 0 xcore.ifi_p dc 0 ac 1

@@ -5,8 +5,9 @@ kinrx in its channel, two -50 dBm tones 300 kHz and 1 MHz above the LO, 4 us
 * range.sp sets range_high to 1 or 0; kinrx.inchannel writes it beside the deck
 .include range.sp
 .include lib/channel.sp
+.param rate=0
 
-xdut ant_p ant_n lo_0 lo_90 lo_180 lo_270 range en bbi_p bbi_n bbq_p bbq_n vdd 0 kinrx
+xdut ant_p ant_n lo_0 lo_90 lo_180 lo_270 range en rate bbi_p bbi_n bbq_p bbq_n vdd 0 kinrx
 
 .control
 * Everything on a 5 ns grid, where the EMF's two tones fall at 40.3 and 41.0 MHz

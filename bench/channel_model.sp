@@ -4,6 +4,7 @@ kinrx behavioural model in its channel, two -50 dBm tones 300 kHz and 1 MHz abov
 .include range.sp
 .include lib/channel.sp
 .include kinrx_fit.mod
+.param rate=0
 
 ndut ant_p ant_n lo_0 lo_90 lo_180 lo_270 range en bbi_p bbi_n bbq_p bbq_n vdd 0 kinrx_fit
 

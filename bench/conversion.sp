@@ -3,8 +3,9 @@ kinrx conversion gain and I/Q balance, high range, -50 dBm tone 10 MHz above the
 .include ../circuit/kinrx.sp
 .include lib/stimulus.sp
 .include lib/tone.sp
+.param rate=0
 
-xdut ant_p ant_n lo_0 lo_90 lo_180 lo_270 range en bbi_p bbi_n bbq_p bbq_n vdd 0 kinrx
+xdut ant_p ant_n lo_0 lo_90 lo_180 lo_270 range en rate bbi_p bbi_n bbq_p bbq_n vdd 0 kinrx
 
 * Transimpedance probe: zero in the transient, a differential unit current in .ac
 iinjip 0 xdut.xcore.ifi_p dc 0 ac 1

@@ -2,9 +2,10 @@ kinrx common-mode loop gain by Tian's probe between each CMFB output and its TIA
 .include ../circuit/xfmr.sp
 .include lib/stimulus.sp
 .include lib/fixture.sp
+.param rate=0
 
 xcore rf_p rf_n lo_0 lo_90 lo_180 lo_270 bbi_p bbi_n bbq_p bbq_n bbi_p bbi_n bbq_p bbq_n
-+ cmio cmii cmqo cmqi ib_tia ib_cmi ib_cmq vcmref att_on vdd 0 kinrx_core
++ cmio cmii cmqo cmqi ib_tia ib_cmi ib_cmq vcmref att_on cf_on bias_en vdd 0 kinrx_core
 
 * PROBES
 vpi cmii cmio dc 0 ac 0

@@ -2,9 +2,10 @@ kinrx TIA loop gain by Tian's probe between the joined amplifier and output port
 .include ../circuit/xfmr.sp
 .include lib/stimulus.sp
 .include lib/fixture.sp
+.param rate=0
 
 xcore rf_p rf_n lo_0 lo_90 lo_180 lo_270 bbi_p bbi_n bbq_p bbq_n aip ain aqp aqn
-+ cmi cmi cmq cmq ib_tia ib_cmi ib_cmq vcmref att_on vdd 0 kinrx_core
++ cmi cmi cmq cmq ib_tia ib_cmi ib_cmq vcmref att_on cf_on bias_en vdd 0 kinrx_core
 
 * DIFFERENTIAL PROBES
 * Each probe sits where kinrx joins AI_P to BBI_P; the N side is driven in antiphase.

@@ -3,13 +3,14 @@ kinrx output noise on the baseband fixture, high range, and the resistance each 
 .include ../circuit/kinrx.sp
 .include lib/stimulus.sp
 .include lib/fixture.sp
+.param rate=0
 
 .param flo=2.44e9
 .option method=gear reltol=1e-4
 
 * FIXTURE
 xcore rf_p rf_n lo_0 lo_90 lo_180 lo_270 bbi_p bbi_n bbq_p bbq_n bbi_p bbi_n bbq_p bbq_n
-+ cmi cmi cmq cmq ib_tia ib_cmi ib_cmq vcmref att_on vdd 0 kinrx_core
++ cmi cmi cmq cmq ib_tia ib_cmi ib_cmq vcmref att_on cf_on bias_en vdd 0 kinrx_core
 inoise 0 xcore.ifi_p dc 0 ac 0
 
 * RECEIVER FOR THE SWITCH RESISTANCE
@@ -17,7 +18,7 @@ inoise 0 xcore.ifi_p dc 0 ac 0
 xrlo rlo_0 rlo_90 rlo_180 rlo_270 lo_quad flo={flo}
 rantp ant_p 0 50
 rantn ant_n 0 50
-xdut ant_p ant_n rlo_0 rlo_90 rlo_180 rlo_270 range en obi_p obi_n obq_p obq_n vdd 0 kinrx
+xdut ant_p ant_n rlo_0 rlo_90 rlo_180 rlo_270 range en rate obi_p obi_n obq_p obq_n vdd 0 kinrx
 xrload obi_p obi_n obq_p obq_n bb_load
 irsp 0 xdut.xcore.legp dc 0 ac 0
 irsn xdut.xcore.legn 0 dc 0 ac 0

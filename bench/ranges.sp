@@ -3,8 +3,9 @@ kinrx range step, both ranges in one deck, -50 dBm tone 10 MHz above the LO
 .include ../circuit/kinrx.sp
 .include lib/stimulus.sp
 .include lib/tone.sp
+.param rate=0
 
-xdut ant_p ant_n lo_0 lo_90 lo_180 lo_270 range en bbi_p bbi_n bbq_p bbq_n vdd 0 kinrx
+xdut ant_p ant_n lo_0 lo_90 lo_180 lo_270 range en rate bbi_p bbi_n bbq_p bbq_n vdd 0 kinrx
 
 iinjip 0 xdut.xcore.ifi_p dc 0 ac 1
 iinjin xdut.xcore.ifi_n 0 dc 0 ac 1

@@ -2,15 +2,17 @@ kinrx supply current with EN low
 .include ../circuit/xfmr.sp
 .include ../circuit/kinrx.sp
 .include lib/stimulus.sp
+.param rate=0
 
 vdd vdd 0 {vdd}
 ven en 0 {vdd}
 * ATT_ON stays low with EN low, so RANGE moves the current by a few nA of logic leakage only
 vrange range 0 {vdd}
+vrate rate 0 {rate*vdd}
 xlo lo_0 lo_90 lo_180 lo_270 lo_low
 rantp ant_p 0 50
 rantn ant_n 0 50
-xdut ant_p ant_n lo_0 lo_90 lo_180 lo_270 range en bbi_p bbi_n bbq_p bbq_n vdd 0 kinrx
+xdut ant_p ant_n lo_0 lo_90 lo_180 lo_270 range en rate bbi_p bbi_n bbq_p bbq_n vdd 0 kinrx
 xload bbi_p bbi_n bbq_p bbq_n bb_load
 
 .control

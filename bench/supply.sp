@@ -2,6 +2,7 @@ kinrx supply current and switch DC current, LO running, no tone
 .include ../circuit/xfmr.sp
 .include ../circuit/kinrx.sp
 .include lib/stimulus.sp
+.param rate=0
 
 .param flo=2.44e9
 .option method=gear reltol=1e-3
@@ -9,10 +10,11 @@ kinrx supply current and switch DC current, LO running, no tone
 vdd vdd 0 {vdd}
 ven en 0 {vdd}
 vrange range 0 {vdd}
+vrate rate 0 {rate*vdd}
 xlo lo_0 lo_90 lo_180 lo_270 lo_quad flo={flo}
 rantp ant_p 0 50
 rantn ant_n 0 50
-xdut ant_p ant_n lo_0 lo_90 lo_180 lo_270 range en bbi_p bbi_n bbq_p bbq_n vdd 0 kinrx
+xdut ant_p ant_n lo_0 lo_90 lo_180 lo_270 range en rate bbi_p bbi_n bbq_p bbq_n vdd 0 kinrx
 xload bbi_p bbi_n bbq_p bbq_n bb_load
 
 * Series resistor probe: zero in the transient, a unit current through both legs in .ac

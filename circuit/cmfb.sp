@@ -1,9 +1,11 @@
 * kinrx TIA common-mode feedback
-.subckt cmfb OUTP OUTN VCMREF CMC IBIAS VDD VSS
+.subckt cmfb OUTP OUTN VCMREF CMC IBIAS BIAS_EN VDD VSS
 
 * BIAS
 * two 5 uA units take the 10 uA bias current
 xbias IBIAS IBIAS VDD VDD sg13_lv_pmos w=4u l=1u ng=2
+* holds the mirror off with EN low
+xstandby IBIAS BIAS_EN VDD VDD sg13_lv_pmos w=1u l=0.5u ng=1
 * two units, 10 uA
 xtail TAIL IBIAS VDD VDD sg13_lv_pmos w=4u l=1u ng=2
 * one unit, same chain as the TIA sink reference
@@ -58,5 +60,7 @@ xrefdiode REFOUT REFOUT VSS VSS sg13_lv_nmos w=8u l=4u ng=1
 xcopy CMC SENSEOUT VSS VSS sg13_lv_nmos w=8u l=4u ng=1
 * one 5 uA unit of the TIA output sources
 xoutdiode CMC CMC VDD VDD sg13_lv_pmos w=8u l=2u ng=1
+* holds the TIA output sources off with EN low
+xstandbycmc CMC BIAS_EN VDD VDD sg13_lv_pmos w=1u l=0.5u ng=1
 
 .ends cmfb

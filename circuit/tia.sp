@@ -1,5 +1,5 @@
 * kinrx baseband TIA
-.subckt tia INP INN AOP AON OUTP OUTN CMC IBIAS VDD VSS
+.subckt tia INP INN AOP AON OUTP OUTN CMC IBIAS CF_ON BIAS_EN VDD VSS
 
 * BIAS
 * IBIAS is shared by the I and Q amplifiers, so this diode and its twin in
@@ -8,6 +8,8 @@
 * Units are 2u/2u, long for matching.
 * four 2.5 uA units take this channel's 10 uA share
 xbias IBIAS IBIAS VDD VDD sg13_lv_pmos w=8u l=2u ng=4
+* With EN low only NMOS off leakage would hold IBIAS, and the mirrors multiply it.
+xstandby IBIAS BIAS_EN VDD VDD sg13_lv_pmos w=1u l=0.5u ng=1
 * two units feed the sink reference
 xsinkfeed VBN IBIAS VDD VDD sg13_lv_pmos w=4u l=2u ng=2
 * a quarter of an input sink, four times its degeneration
@@ -79,15 +81,27 @@ xmillern2 NULLN AON cap_cmim w=58u l=58u
 * Rf 7.5 kohm sets the gain near 18.5 dB with the 655 ohm series resistors
 xrfp OUTP INP VSS rppd w=1u l=29u b=0
 xrfn OUTN INN VSS rppd w=1u l=29u b=0
-* Cf 30 pF in four units; the input shunt below lifts the closed-loop corner by 4 to 13 %
-xcfp1 OUTP INP cap_cmim w=70.7u l=70.7u
-xcfp2 OUTP INP cap_cmim w=70.7u l=70.7u
-xcfp3 OUTP INP cap_cmim w=70.7u l=70.7u
-xcfp4 OUTP INP cap_cmim w=70.7u l=70.7u
-xcfn1 OUTN INN cap_cmim w=70.7u l=70.7u
-xcfn2 OUTN INN cap_cmim w=70.7u l=70.7u
-xcfn3 OUTN INN cap_cmim w=70.7u l=70.7u
-xcfn4 OUTN INN cap_cmim w=70.7u l=70.7u
+* Cf 30 pF, 13.3 pF fixed in two units; the input shunt below lifts the closed-loop corner by 4 to 13 %
+xcfp1 OUTP INP cap_cmim w=66.6u l=66.6u
+xcfp2 OUTP INP cap_cmim w=66.6u l=66.6u
+xcfn1 OUTN INN cap_cmim w=66.6u l=66.6u
+xcfn2 OUTN INN cap_cmim w=66.6u l=66.6u
+
+* SWITCHED CF
+* 16.7 pF in three units, 56 % of Cf, leaves in the 2 Mbps mode. The IF division pulls harder at the higher corner,
+* so half of Cf would not double it.
+xcfp3 OUTP CSP cap_cmim w=60.9u l=60.9u
+xcfp4 OUTP CSP cap_cmim w=60.9u l=60.9u
+xcfp5 OUTP CSP cap_cmim w=60.9u l=60.9u
+xcfn3 OUTN CSN cap_cmim w=60.9u l=60.9u
+xcfn4 OUTN CSN cap_cmim w=60.9u l=60.9u
+xcfn5 OUTN CSN cap_cmim w=60.9u l=60.9u
+* on the virtual-ground side, where the swing is smallest
+xcfswp CSP CF_ON INP VSS sg13_lv_nmos w=40u l=0.13u ng=8
+xcfswn CSN CF_ON INN VSS sg13_lv_nmos w=40u l=0.13u ng=8
+* A long channel, always on, gives the open section its DC level.
+xcfdcp CSP VDD INP VSS sg13_lv_nmos w=0.15u l=10u ng=1
+xcfdcn CSN VDD INN VSS sg13_lv_nmos w=0.15u l=10u ng=1
 
 * INPUT SHUNT
 * 90 ohm into 15 pF across the inputs and 60 to 120 pF from each side to VSS holds the

@@ -8,6 +8,7 @@
 vdd vdd 0 {vdd}
 ven en 0 {vdd}
 vrange range 0 {range_high*vdd}
+vrate rate 0 {rate*vdd}
 xlo lo_0 lo_90 lo_180 lo_270 lo_quad flo={flo}
 xload bbi_p bbi_n bbq_p bbq_n bb_load
 

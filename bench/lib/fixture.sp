@@ -5,8 +5,9 @@
 vdd vdd 0 {vdd}
 ven en 0 {vdd}
 vrange range 0 {vdd}
+vrate rate 0 {rate*vdd}
 xlo lo_0 lo_90 lo_180 lo_270 lo_held
-xctrl en range bias_en bias_enb att_on vdd 0 ctrl
+xctrl en range rate bias_en bias_enb att_on cf_on vdd 0 ctrl
 xbias bias_en bias_enb ib_tia ib_tia ib_cmi ib_cmq vcmref vdd 0 bias
 rterm rf_p rf_n 680
 xload bbi_p bbi_n bbq_p bbq_n bb_load

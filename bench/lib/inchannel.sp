@@ -9,6 +9,7 @@
 vdd vdd 0 {vdd}
 ven en 0 {vdd}
 vrange range 0 0
+vrate rate 0 {rate*vdd}
 xlo lo_0 lo_90 lo_180 lo_270 lo_quad flo={flo}
 xrf ant_p ant_n emf_p emf_n rf_source frf={flo+fin} emf={emf}
 xload bbi_p bbi_n bbq_p bbq_n bb_load

@@ -7,6 +7,7 @@
 vdd vdd 0 {vdd}
 ven en 0 {vdd}
 vrange range 0 {vdd}
+vrate rate 0 {rate*vdd}
 xlo lo_0 lo_90 lo_180 lo_270 lo_quad flo={flo}
 xrf ant_p ant_n emf_p emf_n rf_source frf={flo+fif} emf={emf}
 xload bbi_p bbi_n bbq_p bbq_n bb_load

@@ -3,6 +3,7 @@ kinrx behavioural model, low range, tones 250 kHz and 1 MHz above the LO swept i
 .param level=-30 fin=250e3
 .include ../lib/inchannel.sp
 .include kinrx_fit.mod
+.param rate=0
 
 ndut ant_p ant_n lo_0 lo_90 lo_180 lo_270 range en bbi_p bbi_n bbq_p bbq_n vdd 0 kinrx_fit
 

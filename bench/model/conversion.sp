@@ -2,6 +2,7 @@ kinrx behavioural model in the conversion stimulus
 .include ../lib/stimulus.sp
 .include ../lib/tone.sp
 .include kinrx_fit.mod
+.param rate=0
 
 ndut ant_p ant_n lo_0 lo_90 lo_180 lo_270 range en bbi_p bbi_n bbq_p bbq_n vdd 0 kinrx_fit
 

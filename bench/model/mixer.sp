@@ -14,15 +14,17 @@ kinrx mixer for the model: antenna source, transformer, attenuator and mixer wit
 vdd vdd 0 {vdd}
 ven en 0 {vdd}
 vrange range 0 {range}
+vrate rate 0 {rate*vdd}
 xlo lo_0 lo_90 lo_180 lo_270 lo_quad flo={flo}
 xrf ant_p ant_n emf_p emf_n rf_source frf={flo+fif} emf={emf}
 xxfmr ant_p ant_n rf_p rf_n xfmr
-xctrl en range bias_en bias_enb att_on vdd 0 ctrl
+xctrl en range rate bias_en bias_enb att_on cf_on vdd 0 ctrl
 * The attenuator is the schematic one. The extracted core is flat, so wiring.sp brings the drawn
 * attenuator's wiring on RF_P and RF_N but not on its own nodes.
 xatt rf_p rf_n att_on 0 atten
 xmix rf_p rf_n lo_0 lo_90 lo_180 lo_270 ifi_p ifi_n ifq_p ifq_n legp legn 0 mixer
 .include wiring.sp
+.param rate=0
 
 * TIA INPUTS
 vground ground 0 {vground}

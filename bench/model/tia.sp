@@ -2,6 +2,7 @@ kinrx TIAs for the model: levels, transimpedance, input impedance, DC transfer a
 .include ../../circuit/xfmr.sp
 .include ../../circuit/kinrx.sp
 .include ../lib/stimulus.sp
+.param rate=0
 
 .param amplitude=10u tone=1e6
 .option method=gear reltol=1e-3
@@ -10,9 +11,10 @@ vdd vdd 0 {vdd}
 ven en 0 {vdd}
 * Low range, whose swing limit the model takes, though the TIAs see no range
 vrange range 0 0
+vrate rate 0 {rate*vdd}
 xlo lo_0 lo_90 lo_180 lo_270 lo_low
 xant ant_p ant_n emf_p emf_n rf_source frf=2.45g emf=0
-xdut ant_p ant_n lo_0 lo_90 lo_180 lo_270 range en bbi_p bbi_n bbq_p bbq_n vdd 0 kinrx
+xdut ant_p ant_n lo_0 lo_90 lo_180 lo_270 range en rate bbi_p bbi_n bbq_p bbq_n vdd 0 kinrx
 xload bbi_p bbi_n bbq_p bbq_n bb_load
 
 * Differential current into the I virtual grounds: in at IFI_P, out at IFI_N
