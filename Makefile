@@ -4,7 +4,7 @@ CONFIG := signoff/kinrx.toml
 LAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: demo check test signoff layout gds extract setup mim crossings mismatch inchannel compression cards datasheet logic flow ctrl clean
+.PHONY: demo check test signoff layout gds extract setup mim crossings mismatch inchannel rate2m compression cards datasheet logic flow ctrl clean
 
 demo: setup extract
 	$(SIGNOFF) sim $(CONFIG) conversion --corner typ --samples 0
@@ -36,6 +36,11 @@ mismatch: setup
 inchannel: setup extract
 	@status=0; $(SIGNOFF) run bench/inchannel.toml -j 4 || status=1; \
 	$(PYTHON) -m kinrx.inchannel table build/signoff/inchannel $(wildcard build/signoff/kinrx) || status=1; exit $$status
+
+# The 2 Mbps mode's rows that need a receiver transient (conversion, ranges, noise) at the four corners;
+# the table is build/signoff/rate2m/spec/table.md.
+rate2m: setup extract
+	$(SIGNOFF) run bench/rate2m.toml -j 4
 
 # The model bench at typ, then the transistors at -30 dBm, -10 dBm and the model's P1dB at each tone
 # (about two hours on two cores); POINTS=250e3:-3.4 runs only the points named, WORKERS=4 four at once.

@@ -30,7 +30,7 @@ print r_term_ohm
 alter rterm = $&r_term_ohm
 set r_term_value = $&r_term_ohm
 
-noise v(bbi_p,bbi_n) inoise dec 50 5k 1meg
+noise v(bbi_p,bbi_n) inoise dec 50 5k 2meg
 setplot noise1
 wrdata noise.txt onoise_spectrum
 

@@ -13,6 +13,16 @@ ROOT = Path(__file__).resolve().parents[1]
 FAILURE = re.compile(r"^\s*(error\b|.*\berror:|.*timestep too small|.*simulation\(s\) aborted|.*no such (vector|device))", re.I)
 
 
+def header_parameters(header):
+    """Names that the corner's header sets with .param."""
+    names = set()
+    for line in Path(header).read_text().splitlines():
+        words = line.split()
+        if words and words[0].lower() == ".param":
+            names.update(word.split("=")[0].lower() for word in words[1:] if "=" in word)
+    return names
+
+
 def deck(source, header, netlist, folder, name="run.sp"):
     """Write a runnable deck: the source's title, the corner header and cells, then its body.
 
@@ -23,9 +33,13 @@ def deck(source, header, netlist, folder, name="run.sp"):
     lines = source.read_text().splitlines()
     if not lines:
         raise MeasurementError(f"{source} is empty")
+    given = header_parameters(header) if header else set()
     body = []
     for line in lines[1:]:
         words = line.split()
+        # A default that the corner's header sets (a row's rate, say) must not override it.
+        if words and words[0].lower() == ".param" and len(words) == 2 and words[1].split("=")[0].lower() in given:
+            continue
         if words and words[0].lower() == ".include" and len(words) == 2 and not os.path.isabs(words[1]):
             target = (source.parent / words[1]).resolve()
             if target.is_file():

@@ -3,6 +3,7 @@ import math
 import numpy as np
 import pytest
 
+from kinrx.post.noise import band_edge
 from kinrx.rf import BOLTZMANN, T0, integrate, noise_figure_db, r_term
 from kinrx.wave import MeasurementError
 
@@ -58,3 +59,14 @@ def test_reflection_of_known_loads():
     assert reflection(Tone(1.0, 120.0, 0.0, 0.0, 1e-6), emf) == pytest.approx(20 * math.log10(math.sqrt(2)), abs=1e-9)
     with pytest.raises(MeasurementError):
         reflection(Tone(1.0, 30.0, 0.0, 0.0, 1e-6), emf)
+
+
+def test_band_edge_follows_the_rate():
+    assert band_edge("0") == 500e3
+    assert band_edge("1.0") == 1e6
+
+
+@pytest.mark.parametrize("text", ["", "fast", "0.5", "2"])
+def test_band_edge_garbled_fails(text):
+    with pytest.raises(MeasurementError):
+        band_edge(text)

@@ -37,6 +37,23 @@ def test_deck_keeps_the_title_and_makes_includes_absolute(tmp_path):
     assert f".include {source / 'parts.sp'}" in lines
 
 
+def test_deck_lets_the_header_set_a_default(tmp_path):
+    (tmp_path / "bench.sp").write_text("rate bench\n.param rate=0\n.param fif=10e6\nv1 a 0 {rate}\n.end\n")
+    (tmp_path / "header.sp").write_text(".temp 27\n.param vdd=1.2\n.param rate=1.0\n")
+    lines = deck(tmp_path / "bench.sp", tmp_path / "header.sp", None, tmp_path, "run.sp").read_text().splitlines()
+    assert ".param rate=0" not in lines
+    assert ".param fif=10e6" in lines
+    (tmp_path / "header.sp").write_text(".temp 27\n.param vdd=1.2\n")
+    lines = deck(tmp_path / "bench.sp", tmp_path / "header.sp", None, tmp_path, "run.sp").read_text().splitlines()
+    assert ".param rate=0" in lines
+
+
+def test_deck_fails_without_its_header(tmp_path):
+    (tmp_path / "bench.sp").write_text("rate bench\n.param rate=0\n.end\n")
+    with pytest.raises(FileNotFoundError):
+        deck(tmp_path / "bench.sp", tmp_path / "missing.sp", None, tmp_path, "run.sp")
+
+
 def test_run_gives_the_divider(tmp_path):
     (tmp_path / "bench.sp").write_text(DIVIDER)
     (tmp_path / "parts.sp").write_text(PARTS)

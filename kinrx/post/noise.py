@@ -4,17 +4,32 @@ Two decks run side by side: the fixture's .noise, and the conversion deck for th
 transient solves the receiver alone.
 """
 
+import os
+
 from ..rf import integrate, noise_figure_db
 from ..spice import ROOT, bench_files, command, deck, run_decks
-from ..wave import logged, read, report
+from ..wave import MeasurementError, logged, read, report
 from .conversion import channels
 
-LOW, HIGH = 10e3, 500e3
+LOW = 10e3
+HIGH = {0: 500e3, 1: 1e6}  # channel edge by rate, 1 and 2 Mbps
 SOURCE = 100.0
+
+
+def band_edge(rate_text):
+    """Upper edge of the integration band for the rate that the corner's header sets."""
+    try:
+        rate = float(rate_text)
+    except ValueError:
+        raise MeasurementError(f"rate {rate_text!r} is not a number") from None
+    if rate not in HIGH:
+        raise MeasurementError(f"rate {rate_text!r} is neither 0 nor 1")
+    return HIGH[int(rate)]
 
 
 def main():
     folder, header, netlist = bench_files()
+    high = band_edge(os.environ.get("SIGNOFF_RATE", "0"))
     places = {name: folder / name for name in ("fixture", "gain")}
     for place in places.values():
         place.mkdir(exist_ok=True)
@@ -25,8 +40,8 @@ def main():
 
     _, gains, _ = channels(places["gain"])
     frequency, traces = read(places["fixture"] / "noise.txt", ["onoise"])
-    total = integrate(frequency, abs(traces["onoise"]) ** 2, LOW, HIGH)
-    report("nf_db", noise_figure_db(total, gains["i"], SOURCE, HIGH - LOW))
+    total = integrate(frequency, abs(traces["onoise"]) ** 2, LOW, high)
+    report("nf_db", noise_figure_db(total, gains["i"], SOURCE, high - LOW))
     report("output_noise_uv", total ** 0.5 * 1e6)
     for name in ("r_term_ohm", "r_switch_ohm"):
         report(name, logged(places["fixture"] / "run.log", name))
