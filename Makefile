@@ -32,7 +32,8 @@ crossings: setup
 mismatch: setup
 	$(SIGNOFF) run bench/mismatch.toml
 
-# Four corners at once, each running both ranges, so eight 4 us transients of the receiver; the model beside them.
+# Four corners at once, each running both ranges in both modes: eight 4 us and eight 2.5 us transients of the
+# receiver, the model beside them.
 inchannel: setup extract
 	@status=0; $(SIGNOFF) run bench/inchannel.toml -j 4 || status=1; \
 	$(PYTHON) -m kinrx.inchannel table build/signoff/inchannel $(wildcard build/signoff/kinrx) || status=1; exit $$status

@@ -25,6 +25,8 @@ FLO = 2.44e9
 TONES = (300e3, 1e6)
 STOP = 4e-6
 START = STOP - 1 / TONES[0]
+# tones inside each mode's channel and the run's stop time, by rate (1 and 2 Mbps)
+MODES = {0: (TONES, STOP), 1: ((600e3, 2e6), 2.5e-6)}
 RANGES = {"high": 1, "low": 0}
 CARDS = ROOT / "model/cards"
 MINUTES = 300
@@ -32,7 +34,7 @@ MINUTES = 300
 
 # FIT
 
-def port_amplitudes(t, emf):
+def port_amplitudes(t, emf, tones=TONES):
     """Amplitude at the matched port of each tone, half its EMF, from the EMF on a uniform grid.
 
     The grid is far coarser than the RF, so each tone is fitted at its alias, which the samples
@@ -45,7 +47,7 @@ def port_amplitudes(t, emf):
     step = float(np.median(steps))
     if step <= 0 or np.max(np.abs(steps - step)) > 1e-3 * step:
         raise MeasurementError("the EMF is not on a uniform grid")
-    aliases = [alias(FLO + tone, step) for tone in TONES]
+    aliases = [alias(FLO + tone, step) for tone in tones]
     if min(aliases) <= 0 or abs(aliases[0] - aliases[1]) * (t[-1] - t[0]) < 1:
         raise MeasurementError(f"the tones' aliases on a {step:g} s grid can't be told apart")
     fitted = fit_tones(t, emf, aliases, t[0], t[-1], step=step, decay=False)
@@ -72,21 +74,22 @@ def first_order(frequencies, amplitudes):
     return a * math.sqrt(1 + (f_a / corner) ** 2), corner
 
 
-def channel(t, trace, ports):
+def channel(t, trace, ports, frequencies=TONES, stop=STOP):
     """Both tones of one differential output, and each tone's gain over its port amplitude."""
-    tones = fit_tones(t, trace, TONES, START, STOP)
+    tones = fit_tones(t, trace, frequencies, stop - 1 / frequencies[0], stop)
     return tones, [tone.amplitude / port for tone, port in zip(tones, ports)]
 
 
-def measure(path):
+def measure(path, rate=0):
     """Figures of one range from the deck's out.txt."""
+    frequencies, stop = MODES[rate]
     t, out = read(path, ["i", "q", "emf"])
-    ports = port_amplitudes(t, out["emf"])
-    figures = {"port_mv": [1e3 * port for port in ports]}
+    ports = port_amplitudes(t, out["emf"], frequencies)
+    figures = {"port_mv": [1e3 * port for port in ports], "tones": frequencies}
     tones = {}
     for name in ("i", "q"):
-        tones[name], gains = channel(t, out[name], ports)
-        passband, corner = first_order(TONES, gains)
+        tones[name], gains = channel(t, out[name], ports, frequencies, stop)
+        passband, corner = first_order(frequencies, gains)
         figures[name] = {"gains_db": [db(gain) for gain in gains], "gain_db": db(passband), "corner_khz": corner / 1e3}
     balance = [quadrature(i_tone, q_tone) for i_tone, q_tone in zip(tones["i"], tones["q"])]
     figures["iq_phase_deg"] = [phase for phase, _ in balance]
@@ -104,18 +107,31 @@ def ranges_asked():
     return names
 
 
-def simulate(source, folder, header, netlist, ranges, setup=None):
+def rate_asked(text=None):
+    """The rate of the corner's header (SIGNOFF_RATE, default 0): 0 for 1 Mbps, 1 for 2 Mbps."""
+    text = os.environ.get("SIGNOFF_RATE", "0") if text is None else text
+    try:
+        rate = float(text)
+    except ValueError:
+        raise MeasurementError(f"rate {text!r} is not a number") from None
+    if rate not in MODES:
+        raise MeasurementError(f"rate {text!r} is neither 0 nor 1")
+    return int(rate)
+
+
+def simulate(source, folder, header, netlist, ranges, setup=None, rate=0):
     """One run of the deck for each range, in a folder of its own, all at once."""
+    (first, second), stop = MODES[rate]
     paths = {}
     for name in ranges:
         place = folder / name
         place.mkdir(parents=True, exist_ok=True)
-        (place / "range.sp").write_text(f".param range_high={RANGES[name]}\n")
+        (place / "range.sp").write_text(f".param range_high={RANGES[name]} ftone1={first:g} ftone2={second:g} tstop={stop:g}\n")
         if setup:
             setup(place)
         paths[name] = deck(source, header, netlist, place)
     run_decks([(path, ["out.txt"]) for path in paths.values()], workers=len(paths), minutes=MINUTES)
-    return {name: measure(folder / name / "out.txt") for name in ranges}
+    return {name: measure(folder / name / "out.txt", rate) for name in ranges}
 
 
 def card(corner, cards=CARDS):
@@ -140,10 +156,9 @@ def print_figures(results):
         print(f"* {name} range: port {figures['port_mv'][0]:.4f} and {figures['port_mv'][1]:.4f} mV")
         for channel_name in ("i", "q"):
             entry = figures[channel_name]
-            low_tone, high_tone = entry["gains_db"]
+            for tone, gain in zip(figures["tones"], entry["gains_db"]):
+                report(f"gain_{name}_{tone_label(tone)}_db", gain)
             report(f"gain_{name}_db", entry["gain_db"])
-            report(f"gain_{name}_300k_db", low_tone)
-            report(f"gain_{name}_1m_db", high_tone)
             report(f"corner_{name}_khz", entry["corner_khz"])
         # Each range's tones go under one name, so a row judges every one.
         for phase, gain in zip(figures["iq_phase_deg"], figures["iq_gain_db"]):
@@ -154,11 +169,16 @@ def print_figures(results):
             report("range_step_db", results["high"][channel_name]["gain_db"] - results["low"][channel_name]["gain_db"])
 
 
+def tone_label(frequency):
+    """300k, 1m: a tone's frequency as a figure's name takes it."""
+    return f"{frequency / 1e6:g}m" if frequency >= 1e6 else f"{frequency / 1e3:g}k"
+
+
 def transistors():
     folder, header, netlist = environment()
     if not netlist:
         raise MeasurementError("SIGNOFF_NETLIST must name the corner's cells")
-    print_figures(simulate(ROOT / "bench/channel.sp", folder, header, netlist, ranges_asked()))
+    print_figures(simulate(ROOT / "bench/channel.sp", folder, header, netlist, ranges_asked(), rate=rate_asked()))
 
 
 def model():
@@ -169,7 +189,8 @@ def model():
     path = card(corner)
     osdi = compile_model(folder)
     print(f"* card {path.relative_to(ROOT)}")
-    print_figures(simulate(ROOT / "bench/channel_model.sp", folder, header, None, ranges_asked(), model_setup(osdi, path)))
+    print_figures(simulate(ROOT / "bench/channel_model.sp", folder, header, None, ranges_asked(), model_setup(osdi, path),
+                           rate_asked()))
 
 
 def environment():
@@ -198,6 +219,13 @@ COLUMNS = [
     ("signoff", "filter_corner", "Corner, both ranges, fixture with the I switches on (kHz)", 0),
     ("inchannel", "iq_phase", "I/Q phase, in channel (deg)", 2),
     ("inchannel", "iq_gain", "I/Q gain difference, in channel (dB)", 3),
+    ("inchannel", "gain_high_2m", "Gain, high range, 2 Mbps, in channel (dB)", 2),
+    ("inchannel", "range_step_2m", "Range step, 2 Mbps, in channel (dB)", 2),
+    ("inchannel", "corner_high_2m", "Corner, high range, 2 Mbps, in channel (kHz)", 0),
+    ("inchannel", "corner_low_2m", "Corner, low range, 2 Mbps, in channel (kHz)", 0),
+    ("signoff", "corner_2m", "Corner, both ranges, 2 Mbps, fixture (kHz)", 0),
+    ("inchannel", "iq_phase_2m", "I/Q phase, 2 Mbps, in channel (deg)", 2),
+    ("inchannel", "iq_gain_2m", "I/Q gain difference, 2 Mbps, in channel (dB)", 3),
 ]
 
 

@@ -28,12 +28,12 @@ def two_tones(amplitudes, phases, tail=0.0, tau=245e-9, offset=0.0, points=8000)
     return t, y
 
 
-def write_run(path, q_shift=90.0, q_scale=0.98, emf=(2 * PORT, 2 * PORT)):
+def write_run(path, q_shift=90.0, q_scale=0.98, emf=(2 * PORT, 2 * PORT), tones=TONES, stop=STOP, corner=CORNER):
     """An out.txt as the channel deck writes it: I, Q and the EMF on a 5 ns grid."""
-    t = np.arange(0, STOP + 2.5e-9, 5e-9)
+    t = np.arange(0, stop + 2.5e-9, 5e-9)
     traces = {"i": 0.46 + 0.02 * np.exp(-t / 245e-9), "q": 0.46 - 0.01 * np.exp(-t / 245e-9), "emf": 0 * t}
-    for frequency, level in zip(TONES, emf):
-        amplitude, phase = response(frequency)
+    for frequency, level in zip(tones, emf):
+        amplitude, phase = response(frequency, corner=corner)
         amplitude *= level / 2
         traces["i"] = traces["i"] + amplitude * np.cos(2 * math.pi * frequency * t + math.radians(phase))
         traces["q"] = traces["q"] + q_scale * amplitude * np.cos(2 * math.pi * frequency * t + math.radians(phase + q_shift))
@@ -130,6 +130,29 @@ def test_a_range_of_known_gain_corner_and_balance(tmp_path):
     assert figures["i"]["gains_db"] == pytest.approx([20 * math.log10(response(f)[0]) for f in TONES], abs=0.01)
     assert figures["iq_phase_deg"] == pytest.approx([90, 90], abs=0.05)
     assert figures["iq_gain_db"] == pytest.approx([-20 * math.log10(0.98)] * 2, abs=0.005)
+
+
+def test_the_2_mbps_mode_reads_its_own_tones(tmp_path):
+    tones, stop = inchannel.MODES[1]
+    figures = measure(write_run(tmp_path / "out.txt", tones=tones, stop=stop, corner=1.3e6), rate=1)
+    assert figures["tones"] == tones
+    assert figures["i"]["corner_khz"] == pytest.approx(1300, abs=2)
+    assert figures["i"]["gain_db"] == pytest.approx(20 * math.log10(GAIN), abs=0.01)
+    # the 1 Mbps window lies beyond the end of a 2 Mbps run
+    with pytest.raises(MeasurementError):
+        measure(tmp_path / "out.txt", rate=0)
+
+
+def test_rate_asked():
+    assert inchannel.rate_asked("0") == 0
+    assert inchannel.rate_asked("1.0") == 1
+    for text in ("", "two", "0.5", "2"):
+        with pytest.raises(MeasurementError):
+            inchannel.rate_asked(text)
+
+
+def test_tone_labels():
+    assert [inchannel.tone_label(f) for f in (300e3, 1e6, 600e3, 2e6)] == ["300k", "1m", "600k", "2m"]
 
 
 def test_a_lagging_q_reads_minus_90(tmp_path):

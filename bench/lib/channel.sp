@@ -1,7 +1,8 @@
 * Channel stimulus: supply, controls, LO and output loads as in the conversion stimulus, and two
-* -50 dBm tones 300 kHz and 1 MHz above the LO from the 100 ohm source. The deck sets range_high.
+* -50 dBm tones ftone1 and ftone2 above the LO from the 100 ohm source. The deck sets range_high,
+* the tones and the stop time tstop.
 
-.param flo=2.44e9 ftone1=300e3 ftone2=1e6 emf=2.828e-3
+.param flo=2.44e9 emf=2.828e-3
 * reltol 1e-3 was checked on the conversion stimulus only (0.016 dB of gain, half the run time)
 .option method=gear reltol=1e-3
 
