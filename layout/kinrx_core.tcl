@@ -14,6 +14,9 @@ array set mos {
     tia.drive   {17 2 4}
     tia.shunt   {5000 2 250}
     tia.source  {96 2 12}
+    tia.standby {1 0.5 1}
+    tia.cfsw    {40 0.13 8}
+    tia.cfdc    {0.15 10 1}
     cm.bias     {4 1 2}
     cm.tail     {4 1 2}
     cm.feed     {2 1 1}
@@ -23,6 +26,8 @@ array set mos {
     cm.diode    {8 4 1}
     cm.copy     {8 4 1}
     cm.out      {8 2 1}
+    cm.standby  {1 0.5 1}
+    cm.standbyout {1 0.5 1}
 }
 array set res {
     rs          {2 4.8 1}
@@ -42,10 +47,11 @@ array set mim {
     tank        {9.25 9.25 1}
     rfremoval   {44.7 44.7 1}
     tia.miller  {58 58 2}
-    tia.cf      {70.7 70.7 4}
+    tia.cf      {66.6 66.6 2}
+    tia.cfsw    {60.9 60.9 3}
     tia.damp    {50 50 4}
 }
-set cap_columns 5                 ;# MIM units in a line of the capacitor field
+set cap_columns 6                 ;# MIM units in a line of the capacitor field
 set field_gap 9.0                 ;# between lines, room for the leads
 
 # FLOORPLAN
@@ -54,7 +60,7 @@ set track_pitch 0.9
 set power_width 2.0
 set x_start 0.0                   ;# left edge of the device rows
 set u_mixer 14.0                  ;# switch row, from the axis
-set axis_nets {VDD VSS VCMREF IB_TIA} ;# spines of both halves meet on the axis, where the pin is
+set axis_nets {VDD VSS VCMREF IB_TIA CF_ON BIAS_EN} ;# spines of both halves meet on the axis, where the pin is
 
 # DRAWING
 # shared with the other block's script
@@ -85,7 +91,7 @@ proc place {name device x u params} {
 # A terminal is an M3 point. Its stub is an M4 line to the net's M3 track in a channel.
 proc net {name} {
     if {[dict exists $::ports $name]} { return [dict get $::ports $name] }
-    if {$name in {VDD VSS VCMREF}} { return $name }
+    if {$name in {VDD VSS VCMREF CF_ON BIAS_EN}} { return $name }
     return "$::half.$name"
 }
 
@@ -98,33 +104,57 @@ proc declare {channel names} {
     }
 }
 
-proc stub {name x u {layer metal4}} {
+proc stub {name x u {layer ""}} {
+    if {$layer eq ""} { set layer $::stub_layer }
     lappend ::stubs [list $::channel [net $name] $x $u $::s $layer]
     declare $::channel [list $name]
 }
 
 # DEVICES
 # MOS with drain and source joined on M3 bars and the gate strap led out on the right.
+# A single finger under 1.2 um has no room for two bars, so each strip gets its own via.
+# Under 0.5 um the generator's gate contacts come within 0.12 um of the strips' Metal1, so
+# the gate is contacted by hand in the middle of its length, above the channel.
 proc mos {name type total l nf d g s {inward ""}} {
     set w [expr {double($total) / $nf}]
-    lassign [place $::half.$name sg13_lv_$type $::cursor $::row_u \
-        [list w $w l $l nf $nf conn_gates 1 viagate 0 guard 0]] width height
+    set single [expr {$nf == 1 && $w < 1.2}]
+    set narrow [expr {$nf == 1 && $w < 0.5}]
+    set params [list w $w l $l nf $nf conn_gates 1 viagate 0 guard 0]
+    if {$narrow} { lappend params topc 0 botc 0 }
+    lassign [place $::half.$name sg13_lv_$type $::cursor $::row_u $params] width height
     set xc [expr {$::cursor + $width / 2.0}]
     set uc [expr {$::row_u + $height / 2.0}]
-    set pitch [expr {$l + 0.38}]
+    set pitch [expr {$narrow ? $width - 0.3 : $l + 0.38}]
     set first [expr {$xc - $nf * $pitch / 2.0}]
     set last [expr {$xc + $nf * $pitch / 2.0}]
-    set ud [expr {$uc + $w / 4.0}]
-    set us [expr {$uc - $w / 4.0}]
-    urect metal3 [expr {$first - 0.15}] [expr {$ud - 0.15}] [expr {$last + 0.15}] [expr {$ud + 0.15}]
-    urect metal3 [expr {$first - 0.15}] [expr {$us - 0.15}] [expr {$last + 0.15}] [expr {$us + 0.15}]
-    for {set i 0} {$i <= $nf} {incr i} {
-        set x [expr {$first + $i * $pitch}]
-        if {$i % 2 == 0} { square via2 $x [y $ud] 0.3 } else { square via2 $x [y $us] 0.3 }
+    if {$single} {
+        set ud $uc
+        set us $uc
+        square via2 $first [y $uc] 0.4
+        square via2 $last [y $uc] 0.4
+    } else {
+        set ud [expr {$uc + $w / 4.0}]
+        set us [expr {$uc - $w / 4.0}]
+        urect metal3 [expr {$first - 0.15}] [expr {$ud - 0.15}] [expr {$last + 0.15}] [expr {$ud + 0.15}]
+        urect metal3 [expr {$first - 0.15}] [expr {$us - 0.15}] [expr {$last + 0.15}] [expr {$us + 0.15}]
+        for {set i 0} {$i <= $nf} {incr i} {
+            set x [expr {$first + $i * $pitch}]
+            if {$i % 2 == 0} { square via2 $x [y $ud] 0.3 } else { square via2 $x [y $us] 0.3 }
+        }
     }
-    set ug [expr {$uc + $w / 2.0 + 0.22}]
-    set xg [expr {$last + 0.7}]
-    urect metal1 $first [expr {$ug - 0.105}] [expr {$xg + 0.2}] [expr {$ug + 0.105}]
+    if {$narrow} {
+        set xg $xc
+        set ug [expr {$::row_u + $height + 0.25}]
+        urect metal1 [expr {$first - 0.15}] [expr {$uc - 0.105}] [expr {$first + 0.45}] [expr {$uc + 0.105}]
+        urect metal1 [expr {$last - 0.45}] [expr {$uc - 0.105}] [expr {$last + 0.15}] [expr {$uc + 0.105}]
+        urect poly [expr {$xg - 0.3}] [expr {$::row_u + $height - 0.1}] [expr {$xg + 0.3}] [expr {$ug + 0.3}]
+        square polycont $xg [y $ug] 0.3
+        square metal1 $xg [y $ug] 0.4
+    } else {
+        set ug [expr {$uc + $w / 2.0 + 0.22}]
+        set xg [expr {$last + 0.7}]
+        urect metal1 $first [expr {$ug - 0.105}] [expr {$xg + 0.2}] [expr {$ug + 0.105}]
+    }
     ustack $xg $ug 1 3
     set xs [expr {$first + ($nf >= 3 ? 3 : 1) * $pitch}]
     if {$inward eq ""} { stub $d $first $ud } else { lappend ::inward [list [net $d] $first $ud $::s] }
@@ -291,6 +321,7 @@ proc channel {name sign ports} {
     mos bias1 pmos {*}[piece tia.bias 2] IBIAS IBIAS VDD
     mos tail1 pmos {*}[piece tia.tail 2] TAIL IBIAS VDD
     dummy taildr pmos tia.tail VDD
+    mos standby pmos {*}$::mos(tia.standby) IBIAS BIAS_EN VDD
     mos sourcep pmos {*}$::mos(tia.source) AOP CMC VDD
     mos sourcen pmos {*}$::mos(tia.source) AON CMC VDD
     dummy cmdl pmos cm.tail VDD
@@ -300,7 +331,9 @@ proc channel {name sign ports} {
     mos cmbias1 pmos {*}[piece cm.bias 2] IBCM IBCM VDD
     mos cmtail1 pmos {*}[piece cm.tail 2] CTAIL IBCM VDD
     dummy cmdr pmos cm.tail VDD
+    mos cmstandby pmos {*}$::mos(cm.standby) IBCM BIAS_EN VDD
     mos cmout pmos {*}$::mos(cm.out) CMO CMO VDD
+    mos cmstandbyout pmos {*}$::mos(cm.standbyout) CMO BIAS_EN VDD
     end_row p VDD
 
     # CMFB PAIR
@@ -328,7 +361,17 @@ proc channel {name sign ports} {
     # CAPACITOR UNITS
     # Units of a kind alternate between the two sides. Pairs go beside the resistors while the
     # row stays within the widest row, and the rest fill a field beyond, centred on one pitch
-    # so that each line of leads keeps its own offset.
+    # so that each line of leads keeps its own offset. The switched units take the field's
+    # first line, the P side's on the left and the N side's mirrored on the right, so that
+    # nothing else runs under them.
+    set count [lindex $::mim(tia.cfsw) 2]
+    if {2 * $count > $::cap_columns} { error "tia.cfsw: $count units a side do not fit one line of the field" }
+    set switched_p {}
+    set switched_n {}
+    for {set k 0} {$k < $count} {incr k} {
+        lappend switched_p [list cfsp$k tia.cfsw OUTP CSP]
+        set switched_n [linsert $switched_n 0 [list cfsn$k tia.cfsw OUTN CSN]]
+    }
     set units {}
     for {set k 0} {$k < [lindex $::mim(tia.cf) 2]} {incr k} {
         lappend units [list cfp$k tia.cf OUTP INP] [list cfn$k tia.cf OUTN INN]
@@ -342,6 +385,7 @@ proc channel {name sign ports} {
     set size [tcl::mathfunc::max {*}[lmap key [array names ::mim tia.*] {lindex $::mim($key) 0}]]
 
     # RESISTORS
+    # CSP and CSN are kept beside their own side's virtual ground.
     row $name.c6
     chain refdeg tia.refdeg SREF VSS
     chain sinkdegp tia.sinkdeg SP VSS
@@ -352,6 +396,7 @@ proc channel {name sign ports} {
     chain sensen tia.sense XN XG
     chain nullp tia.null XP NULLP
     chain nulln tia.null XN NULLN
+    declare $name.c6 {OUTP INP CSP CSN INN OUTN}
     chain rfp tia.rf OUTP INP
     chain rfn tia.rf OUTN INN
     chain dampp tia.damp INP DP
@@ -360,7 +405,7 @@ proc channel {name sign ports} {
     chain cmsensep cm.sense OUTP SENSE
     chain cmsensen cm.sense OUTN SENSE
     chain cmsinkdeg cm.sinkdeg RS VSS
-    declare $name.c6 {NULLP AOP NULLN AON}
+    declare $name.c6 {NULLP AOP NULLN AON CF_ON VDD}
     set pitch [expr {$size + 5.0}]
     while {$::cursor + 2.0 * $pitch <= $::widest} {
         foreach unit [lrange $units 0 1] { cap {*}$unit 1 8 }
@@ -368,10 +413,29 @@ proc channel {name sign ports} {
     }
     end_row r
 
-    # CAPACITOR FIELD
-    set ::channel $name.c6
+    # CF SWITCHES
+    # Above the resistor channel, each side's switch and DC device sit between the leads of its
+    # last two switched units. Their stubs come down on M2, because an M4 stub would meet the
+    # resistors' stubs where both pass the same track.
     set left [expr {$::widest - $::cap_columns * $pitch}]
-    set ::row_u [expr {$::row_u + 6.0}]
+    set ::row_height 0
+    set ::stub_layer metal2
+    foreach side {p n} column [list [expr {$count - 1.5}] [expr {$count + 0.5}]] devices {{switch dc} {dc switch}} {
+        set ::cursor [expr {$left + $column * $pitch + $size / 2.0 - 9.5}]
+        set start $::cursor
+        foreach device $devices {
+            set key [expr {$device eq "switch" ? "tia.cfsw" : "tia.cfdc"}]
+            set gate [expr {$device eq "switch" ? "CF_ON" : "VDD"}]
+            mos cf$device$side nmos {*}$::mos($key) CS[string toupper $side] $gate IN[string toupper $side]
+        }
+        # tie led down 2 um left of the devices, clear of the switch's drain stub
+        tie psubdiffcont VSS [expr {$start - 1.0}] [expr {$::cursor - $::gap}]
+    }
+    set ::stub_layer metal4
+
+    # CAPACITOR FIELD
+    set units [concat $switched_p $switched_n $units]
+    set ::row_u [expr {$::row_u + $::row_height + 4.0}]
     for {set line 0} {[llength $units]} {incr line} {
         set ::row_height 0
         set group [lrange $units 0 [expr {$::cap_columns - 1}]]
@@ -598,6 +662,7 @@ proc finish {} {
 
 # CELL
 set stubs {}
+set stub_layer metal4
 set inward {}
 set tracks [dict create]
 set track_u [dict create]

@@ -5,7 +5,7 @@ import sys
 
 # PIN LIST
 # Nets of both halves, fed on the axis or from a mirrored pair of pins
-SHARED = ("VDD", "VSS", "VCMREF", "IB_TIA", "RF_P", "RF_N", "ATT_ON")
+SHARED = ("VDD", "VSS", "VCMREF", "IB_TIA", "RF_P", "RF_N", "ATT_ON", "CF_ON", "BIAS_EN")
 
 # I pin and its Q partner, the same pin mirrored about the axis
 PARTNERS = {

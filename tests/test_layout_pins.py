@@ -84,7 +84,7 @@ def test_drawn_core_is_fed_symmetrically(core):
 
 def test_symmetric_case_passes(tmp_path):
     case = drawn(tmp_path, SYMMETRIC)
-    assert len(case) == 26
+    assert len(case) == 28
     assert pins.faults(case) == []
 
 
@@ -98,6 +98,23 @@ def test_attenuator_gate_off_the_axis_fails(tmp_path):
     # the gate pin at the top of the switch, where its strap is
     case = drawn(tmp_path, edited({"ATT_ON": [[30, 62.69, 2.52, 63.09, 3.52]]}))
     assert nets(pins.faults(case)) == ["ATT_ON"]
+
+
+def test_control_pins_off_the_axis_fail(tmp_path):
+    # CF_ON at the switch track of the I half only, BIAS_EN on its Q spine short of the axis
+    case = drawn(tmp_path, edited({
+        "CF_ON": [[50, -53.2, 430.0, -52.8, 431.0]],
+        "BIAS_EN": [[50, -46.2, -2.5, -45.8, -1.5]],
+    }))
+    assert nets(pins.faults(case)) == ["BIAS_EN", "CF_ON"]
+
+
+def test_drawn_core_has_the_control_pins_on_the_axis(core):
+    for net in ("CF_ON", "BIAS_EN"):
+        boxes = [pin for pin in core if pin[0] == net]
+        assert len(boxes) == 1
+        _, _, _, y1, _, y2 = boxes[0]
+        assert y1 < 0 < y2
 
 
 def test_pairs_shifted_along_x_fail(tmp_path):
