@@ -418,16 +418,20 @@ proc channel {name sign ports} {
     # last two switched units. Their stubs come down on M2, because an M4 stub would meet the
     # resistors' stubs where both pass the same track.
     set left [expr {$::widest - $::cap_columns * $pitch}]
+    set lines [expr {(2 * $count + [llength $units] + $::cap_columns - 1) / $::cap_columns}]
+    set clear [expr {$pitch / 2.0 - (8.0 + 3.0 * ($lines - 1)) - 2.0}]
     set ::row_height 0
     set ::stub_layer metal2
     foreach side {p n} column [list [expr {$count - 1.5}] [expr {$count + 0.5}]] devices {{switch dc} {dc switch}} {
-        set ::cursor [expr {$left + $column * $pitch + $size / 2.0 - 9.5}]
-        set start $::cursor
+        set middle [expr {$left + $column * $pitch + $size / 2.0}]
+        set start [expr {$middle - $clear + 3.0}]
+        set ::cursor $start
         foreach device $devices {
             set key [expr {$device eq "switch" ? "tia.cfsw" : "tia.cfdc"}]
             set gate [expr {$device eq "switch" ? "CF_ON" : "VDD"}]
             mos cf$device$side nmos {*}$::mos($key) CS[string toupper $side] $gate IN[string toupper $side]
         }
+        if {$::cursor - $::gap > $middle + $clear} { error "the Cf switches do not fit between the field's leads" }
         # tie led down 2 um left of the devices, clear of the switch's drain stub
         tie psubdiffcont VSS [expr {$start - 1.0}] [expr {$::cursor - $::gap}]
     }
