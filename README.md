@@ -115,10 +115,10 @@ expected failures in `tests/test_model_states.py`.
 
 | Other figure | Value | Source |
 |---|---|---|
-| MIM area of the core | 135,051 um2, largest unit 4,998 um2 | `make mim`, netlists |
-| Area of the drawn core | 582,640 um2 (5.8264e5 as printed) | LVS of signoff/core.toml |
+| MIM area of the core | 135,066 um2, largest unit 4,436 um2 | `make mim`, netlists |
+| Area of the drawn core | 568,000 um2 (5.68e5 as printed) | LVS of signoff/core.toml with the switched Cf drawn, see the design notes |
 | Area of the drawn bias generator | 20,192 um2 | LVS of signoff/bias.toml |
-| Wiring capacitance of the core | 20,545 fF (20,440 fF kept in the reduced netlist) | extraction |
+| Wiring capacitance of the core | 20,944 fF (20,831 fF kept in the reduced netlist) | extraction with the switched Cf drawn |
 | Output common mode at typ | 0.46 V | supply bench, extracted core |
 | Conversion phase, 28 of 30 mismatch samples at typ | mean 89.99 deg, sigma 0.53 deg | `make mismatch`, schematic, before the input shunt, see the design notes |
 

@@ -1049,3 +1049,86 @@ configuration 1.4 minutes, ranges at two corners side by side 5.4 minutes, conve
 its six samples 10.4 minutes, the model bench at one corner 5.1 to 5.8 minutes. Not run: ranges,
 conversion, the model and the short benches at slow_cold and fast_hot, the noise, supply, match
 and in-channel records, and the receiver's configuration as a whole.
+
+## Switched Cf in the core
+
+The drawn core follows the 2 Mbps mode and the standby pull-ups of the schematic. Each TIA side
+holds two fixed Cf units of 66.6 um (OUTP to INP) and three switched units of 60.9 um (OUTP to
+CSP), the switch from CSP to INP and the long DC device beside it. The three standby PMOS of each
+channel are in its PMOS mirror row. CF_ON and BIAS_EN are Metal4 pins on the axis, where the
+spines of the two halves meet, in the manner of VDD and IB_TIA, so the I and Q halves see the
+same wire. The sizes are the script's `mim(tia.cf)`, `mim(tia.cfsw)`, `mos(tia.cfsw)`,
+`mos(tia.cfdc)`, `mos(tia.standby)`, `mos(cm.standby)` and `mos(cm.standbyout)`.
+
+- The capacitor field has six columns at a 71.6 um pitch. Its first line holds the switched units,
+  the P side's three on the left and the N side's three mirrored on the right, so no other lead
+  runs under them and CSP and CSN never run side by side. The rest keep their order, and with the
+  smaller pitch the first fixed pair now fits beside the resistors.
+- Each side's switch (8 fingers of 5 um) and DC device sit just above the resistor channel,
+  between the leads of its last two switched units, with a substrate tie of their own. The script
+  stops with an error if larger devices would reach the leads of the field's outermost line. CSP
+  is a Metal3 track of 143 um between the first and third unit's leads, and its track lies
+  between INP and CSN, which has no length in common with it.
+- The TIA's pull-up sits right of the tail dummies on IB_TIA. The CMFB's two are either side of
+  cmout, on IB_CMI (IB_CMQ) and on CMI_O (CMQ_O).
+- Under 0.5 um the kit's generator puts the gate contacts 0.12 um from the source and drain Metal1
+  (M1.b), and the strips' Metal1 and Metal2 fall under their minimum areas. The 0.15 um DC device is
+  therefore drawn without the generator's gate contacts, with a poly contact added by hand in the
+  middle of its 10 um gate and Metal1 added along the strips.
+
+| Pin | Layer | Place (um) |
+|---|---|---|
+| CF_ON | Metal4 | x = -53.0, on the axis |
+| BIAS_EN | Metal4 | x = -46.0, on the axis |
+
+Figures of the drawn core against the previous layout (940b8ae, extracted with the same flow):
+
+| Figure | 940b8ae | Now |
+|---|---|---|
+| Outline (um) | 397.7 x 1463.4 | 430.6 x 1319.1 |
+| Area (um2) | 582,638 | 567,996 |
+| MIM, schematic and drawn (um2) | 135,051 | 135,066 |
+| Largest MIM unit (um2) | 4,998 | 4,436 |
+| Wiring, Magic's netlist (fF) | 20,545 | 20,944 |
+| INP wiring (fF) | 1,602 | 1,485 |
+
+Extracted coupling of the switched nodes in the I half (the Q half reads the same):
+
+| Net | Total (fF) | To VSS (fF) | To its own input (fF) | To its own output (fF) | To all other nets (fF) | Largest others (fF) |
+|---|---|---|---|---|---|---|
+| CSP | 175.7 | 111.0 | 26.1 | 15.4 | 23.3 | DP 5.0, INN 4.8, DN 4.6, AI_P 1.9 |
+| CSN | 168.9 | 111.9 | 23.6 | 14.3 | 19.1 | NULLN 4.1, AI_N 3.9, AI_P 2.2, NULLP 1.9 |
+
+The VSS share is the bottom plates over the substrate. Most of the other coupling comes from the
+leads of the second and third lines, which pass under the switched units on Metal2. It is about
+0.1 % of the switched 16.7 pF, and the P and N sides differ only in which of those leads they
+cover. CF_ON carries 156.8 fF of wiring and BIAS_EN 133.2 fF, for the load budget of the decode.
+
+- **The first drawing shorted XG to VSS in both halves.** The switch group's tie came down to the
+  VSS track on Metal4 where a sense resistor's XG stub goes up from the resistor row to its own
+  track, and the two lines overlapped between the tracks. Every stub of the group above the
+  channel now comes down on Metal2, which only the field's leads use there. DRC was clean from
+  the first drawing.
+
+Runs, after `make layout extract`:
+
+- `signoff run signoff/core.toml` ends in SIGNOFF PASS in about a minute: zero DRC errors, an LVS
+  match with CF_ON and BIAS_EN in the port list, the filter corner of the core alone (CF_ON high)
+  561.2 to 885.0 kHz, and the layout fault caught by LVS. On the same bench the schematic reads
+  683.4 kHz at typ and 873.3 kHz at fast_hot (`signoff sim signoff/core.toml baseband --corner
+  typ,fast_hot --schematic`), and the layout 686.9 and 885.0 kHz.
+- The receiver benches on the extracted core (`signoff sim signoff/kinrx.toml baseband --corner typ
+  --at rate=0,1` and `loop_tia --corner slow_hot --at rate=0,1`):
+
+| Bench | Rate | Figure | Extracted core |
+|---|---|---|---|
+| baseband, typ | 0 | channel corner (kHz) | 641.5 to 683.9 |
+| baseband, typ | 1 | channel corner (kHz) | 1,241.6 to 1,409.1 |
+| baseband, typ | 0 / 1 | transimpedance at 100 kHz (kohm) | 14.361 / 14.156 |
+| loop_tia, slow_hot | 0 | phase margin (deg), UGF (MHz) | 61.07, 2.12 to 2.49 |
+| loop_tia, slow_hot | 1 | phase margin (deg), UGF (MHz) | 60.80, 1.50 to 1.88 |
+
+The 2 Mbps corner lies above the 900 kHz of the filter_corner row, which does not yet know the
+rate. iq_match at typ without samples reads 2.2e-5 deg and 3.1e-6 dB, and the standby bench at typ
+0.031 uA with EN low. The other corners, the noise, supply, match and in-channel records and the
+receiver's configuration as a whole were not run on this layout.
