@@ -33,6 +33,11 @@ of the input shunt, made before it was built, with simulations of a candidate
 edited by hand, at the locked corners and at crossings. The shunt was changed
 after that review, and the covers name the runs of the design as built.
 
+AR-14 to AR-16 come from a review of the 2 Mbps mode and the standby pull-ups,
+made before they were built, with simulations of a hand-edited extracted core
+at the locked corners and at two crossings. The review's candidate switched 60%
+of Cf; 56% was built, and the covers name the runs of the design as built.
+
 Benches are plain ngspice decks run by signoff at typ, slow_cold, slow_hot and
 fast_hot. The Python measurements in kinrx have their own unit tests under
 tests.
@@ -547,9 +552,13 @@ tests.
    * - R-20
      - Standby current was 4.81 uA at fast_hot.
      - minor
-     - Left for the standby work. The input shunt was moved off VDD so that
-       it adds no gate leakage (AR-9).
-     - standby_current row.
+     - The input shunt was moved off VDD so that it adds no gate leakage
+       (AR-9). A PMOS pull-up driven by BIAS_EN holds each mirror gate (the
+       TIA and CMFB IBIAS nets and CMC) at VDD with EN low, which gives
+       0.687 uA at fast_hot (0.349 uA core, 0.272 uA bias, 0.067 uA decode)
+       and 0.031 uA at typ on the extracted core.
+     - standby_current row, tightened to 1 uA; the standby row of the
+       crossings run; startup in both modes.
    * - R-21
      - The README compared wall times of two machines.
      - minor
@@ -578,11 +587,17 @@ tests.
      - The fault group of signoff/kinrx.toml.
    * - R-25
      - The bias configuration, the re-planted faults and the drawn blocks put
-       CI at 33 to 36 minutes by hand.
+       CI at 33 to 36 minutes by hand. The 2 Mbps noise figure needs a
+       2 Mbps conversion gain.
      - serious
      - The bias bench runs in seconds a corner beside the receiver's
-       configuration, and the 2 Mbps rows are not built.
-     - The README's timing table of the final clean run.
+       configuration. In CI the 2 Mbps mode adds only the fixture's .ac rows
+       (corner and both loop margins at every corner). Its conversion gain,
+       range step, I/Q balance and the noise figure referred through its own
+       gain (10 kHz to 1 MHz) run at four corners in `make rate2m`. Switching
+       Cf moved the 10 MHz gain by 0.01 dB at slow_hot, not the 1 dB
+       expected by hand.
+     - The README's timing table of the final clean run; `make rate2m`.
    * - R-26
      - A 1.5 times larger Cf would take the TIA margin towards 49 to 53 deg at
        slow_hot.
@@ -662,6 +677,47 @@ tests.
      - minor
      - The shunt was drawn and extracted. The core grew to 582,640 um2.
      - signoff/core.toml.
+   * - R-30
+     - Half of Cf does not double the corner, and the far node of the
+       switched section floats with its DC set by leakage.
+     - minor
+     - 16.7 of 30 pF (56%) switch out, by an NMOS switch on the virtual-ground
+       side, and an always-on long NMOS (0.15/10 um, 252 to 547 kohm) gives
+       the far node its DC level. Extracted fixture corners 977 to 1,761 kHz
+       in the 2 Mbps mode, 521 to 853 kHz at 1 Mbps.
+     - corner_2m at every corner, the crossings' corner_2m, startup with two
+       of its four cases in each mode, the fault
+       tests/faults/cf_section_on_output.patch.
+   * - AR-14
+     - With 60% switched the 2 Mbps corner read 1,870 kHz at fast_hot and
+       1,895 kHz at ss, 1.08 V, 85 C with bcs passives, against 1,800. The
+       spread over corners and ranges (1.79:1) nearly fills the window
+       (1.875:1), because the low range pulls 12.5% harder at 2 MHz.
+     - serious
+     - 13.3 pF fixed (two 66.6 um units) and 16.7 pF switched (three
+       60.9 um units). The review's 15 pF fixed would put the low end at
+       901 kHz, below the project row. Margins are about 2% at both ends.
+     - corner_2m (extracted, 977 to 1,761 kHz) and the crossings' corner_2m
+       (hand-edited extraction: 1,012 to 1,794 kHz).
+   * - AR-15
+     - The TIA margin with the LO stopped fell to 53.5 deg in the 2 Mbps
+       mode at ss, 1.08 V, 85 C with bcs passives (60% switched), because
+       the loop gain at the 2 Mbps corner is near one.
+     - serious
+     - Not fixed. With 13.3 pF fixed the crossing reads 55.2 deg nominal
+       and 53.8 deg over 12 mismatch samples on the extracted core (56.8 and
+       56.2 deg on the schematic). The corner window leaves no room for more
+       fixed Cf, and a larger first-stage current in the 2 Mbps mode was not
+       sized. Every locked corner holds (60.8 deg at slow_hot, extracted).
+     - pm_tia_2m at four corners; the crossings' pm_tia_2m; pending item
+       crossing_pm_tia_2m.
+   * - AR-16
+     - The noise deck swept to 997.6 kHz, so a 10 kHz to 1 MHz figure could
+       not be integrated and the row would fail.
+     - minor
+     - The sweep runs to 2 MHz, and the noise bench takes its band from the
+       rate of the corner's header.
+     - noise_figure_2m in `make rate2m`; tests/test_rf.py.
 
 Open covers
 -----------

@@ -588,10 +588,9 @@ new pins.
   before it.
 - **Icarus limits.** Array parameters are not supported, so the expected outputs are a function,
   and the kit's cell models need `sg13g2_udp.v`.
-- **CF_ON is timed against a budget.** The Cf switches are sized with the analog change, so the
-  SDC gives CF_ON the attenuator's 0.55 pF, which covers 320 um of switch gate over the four
-  switches. Their gate load must be read at ss, tt and ff once they are in the circuit, and the
-  SDC follows it.
+- **CF_ON is timed against a budget.** The SDC gives CF_ON the attenuator's 0.55 pF. The drawn
+  switches and their wiring load it with 0.325 to 0.336 pF from slow_cold to fast_hot (section
+  "2 Mbps mode"), so the budget holds.
 
 ## Supply current with EN low
 
@@ -604,12 +603,17 @@ new pins.
   hand-drawn decode converged. The bench now solves with EN high and sweeps EN down to 0 V, each
   point starting from the last (`signoff sim signoff/kinrx.toml standby`: 0.209, 0.0015, 0.679 and
   4.81 uA at typ, slow_cold, slow_hot and fast_hot, extracted core).
-- **4.8 uA at fast_hot.** With EN low the gates of the TIA's PMOS mirrors (CMC and IB_TIA) are
-  held only by diodes that carry NMOS off leakage, and the 12:1 and 9:1 mirror ratios multiply it.
-  The second-stage sources take 69% of the current. PMOS pull-ups on those nets, driven by
-  BIAS_EN outside the drawn core, would remove most of it. That change has not been made or
-  reviewed. The project row `standby_current` holds the figure below 10 uA at every corner, which
-  catches a receiver that does not turn off.
+- **4.8 uA at fast_hot.** With EN low the gates of the TIA's PMOS mirrors (CMC and IB_TIA) were
+  held only by diodes that carry NMOS off leakage, and the 12:1 and 9:1 mirror ratios multiplied it.
+  The second-stage sources took 69% of the current.
+- **Pull-ups on the mirror gates.** Each TIA's IBIAS, each CMFB's IBIAS and each CMFB's output
+  (CMC) now has a PMOS pull-up (1/0.5 um) in the core, gated by BIAS_EN, so the decode holds every
+  mirror off with EN low. Each leaks 0.31 nA at fast_hot with the receiver on, by the review's run
+  before the change. On the extracted core the standby bench gives 0.031, 0.0007, 0.087 and
+  0.687 uA at typ, slow_cold, slow_hot and fast_hot (`signoff sim signoff/kinrx.toml standby` at
+  688fd81), and a hand-edited extraction gave 0.684 uA at ff, 1.32 V, 85 C with wcs passives. Split by supply at fast_hot (scratch copy of the bench with a meter in each block's
+  VDD): 0.349 uA in the core, 0.272 uA in the bias generator and 0.067 uA in the decode. The project
+  row `standby_current` is now 1 uA.
 
 ## Compression run
 
@@ -1050,6 +1054,54 @@ its six samples 10.4 minutes, the model bench at one corner 5.1 to 5.8 minutes. 
 conversion, the model and the short benches at slow_cold and fast_hot, the noise, supply, match
 and in-channel records, and the receiver's configuration as a whole.
 
+## 2 Mbps mode
+
+RATE high selects the 2M PHY's channel. The decode gives CF_ON = EN and not RATE, and CF_ON
+closes an NMOS switch (40/0.13 um, 8 fingers) in each TIA side that joins 16.7 of the 30 pF of Cf
+to the virtual ground. The switch sits on the virtual-ground side, so in the 1 Mbps mode its
+terminals swing only as much as the TIA input does, and its 28 to 74 ohm (fast_hot to slow_hot)
+puts a zero above 120 MHz, far beyond the loop's 4 MHz crossover. With the switch open the far
+node (CSP, CSN) would float, so a long NMOS (0.15/10 um, gate on VDD) ties it to the input,
+252 to 547 kohm over the corners. The range still never changes the TIA, and RATE is the only
+input that does.
+
+The IF current division pulls harder at twice the frequency and pulls harder still in the low
+range, so the share of Cf that switches out was set on the fixture (`baseband --at rate=0,1`)
+with a hand-edited extraction, then confirmed on the drawn core:
+
+| Attempt | Fixed / switched Cf (pF) | 2 Mbps corner, four corners (kHz) | TIA margin at ss, 1.08 V, 85 C, bcs, 2 Mbps (deg) | Result |
+|---|---|---|---|---|
+| 1 | 12 / 18 (60%) | 1,046 to 1,869 | 53.5 (review) | top above 1,800 at fast_hot |
+| 2 | 12.8 / 17.2 (57%) | 1,002 to 1,800 | 54.9 with 13 pF (review) | top on the limit |
+| 3, built | 13.3 / 16.7 (56%) | 977 to 1,761 | 55.2, 53.8 over 12 samples | inside, about 2% at each end |
+
+- **The window leaves no room for the margin.** The 2 Mbps corner spreads 1.80:1 over the
+  corners and both ranges against the row's 1.875:1, because the low range reads 12% below the
+  high range at 2 MHz (6% at 1 MHz). More fixed Cf raises the margin at the slow, hot crossing
+  with bcs passives (the review found 57.0 deg with 15 pF), but 15 pF puts the low end at 901 kHz.
+  Halving the Miller capacitor in the mode made the margin worse (51.1 deg, review). The crossing
+  stays in `signoff/pending` (crossing_pm_tia_2m). A larger first-stage current in the 2 Mbps
+  mode would raise the loop gain at the corner, which was not sized.
+- **The 10 MHz gain hardly moves.** Taking 56% of Cf out moved the gain at the offset by about
+  0.01 dB at slow_hot (review run), not the 1 dB expected by hand, so the 2 Mbps noise figure
+  differs from the 1 Mbps one mostly by its wider band.
+- **CF_ON load.** With the switches and 157 fF of wiring the decode's CF_ON drives 0.33 pF at typ
+  (0.325 pF at slow_cold and 0.336 pF at fast_hot, .ac of the fixture with a meter in CF_ON),
+  inside the 0.55 pF that the flow's SDC budgets.
+
+Extracted core, fixture benches (`signoff sim signoff/kinrx.toml BENCH --at rate=0,1` at 688fd81):
+
+| Corner | Corner, 1 / 2 Mbps (kHz) | Zt at 100 kHz, 1 / 2 Mbps (kohm) | TIA margin, 1 / 2 Mbps (deg) | CM margin, 1 / 2 Mbps (deg) |
+|---|---|---|---|---|
+| typ | 641 to 684 / 1,242 to 1,409 | 14.36 / 14.16 | 65.3 / 64.8 | 77.1 / 85.1 |
+| slow_cold | 521 to 550 / 977 to 1,108 | 15.57 / 15.33 | 62.0 / 69.2 | 76.7 / 83.9 |
+| slow_hot | 530 to 562 / 1,006 to 1,133 | 15.72 / 15.72 | 61.1 / 60.8 | 79.4 / 87.5 |
+| fast_hot | 797 to 853 / 1,562 to 1,761 | 13.12 / 12.95 | 66.3 / 63.9 | 76.7 / 84.1 |
+
+At the crossings with bcs passives (schematic, as the crossings run simulates) the 2 Mbps corner
+reads 1,569 to 1,770 kHz at ss, 1.08 V, 85 C and 1,571 to 1,781 kHz at ff, 1.32 V, -40 C, and the
+hand-edited extraction gave 1,012 to 1,794 kHz over six crossings.
+
 ## Switched Cf in the core
 
 The drawn core follows the 2 Mbps mode and the standby pull-ups of the schematic. Each TIA side
@@ -1128,7 +1180,6 @@ Runs, after `make layout extract`:
 | loop_tia, slow_hot | 0 | phase margin (deg), UGF (MHz) | 61.07, 2.12 to 2.49 |
 | loop_tia, slow_hot | 1 | phase margin (deg), UGF (MHz) | 60.80, 1.50 to 1.88 |
 
-The 2 Mbps corner lies above the 900 kHz of the filter_corner row, which does not yet know the
-rate. iq_match at typ without samples reads 2.2e-5 deg and 3.1e-6 dB, and the standby bench at typ
+The 2 Mbps corner is judged by its own row, corner_2m (section "2 Mbps mode"). iq_match at typ without samples reads 2.2e-5 deg and 3.1e-6 dB, and the standby bench at typ
 0.031 uA with EN low. The other corners, the noise, supply, match and in-channel records and the
 receiver's configuration as a whole were not run on this layout.
