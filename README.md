@@ -15,7 +15,8 @@ shunts the tank with a switched rppd and leaves the TIAs untouched.
  ANT_N ──┘      k = 0.85       └── RF_N ─┤  tank MIM         ├─ switches ──┤        CMFB I ┘
                                           ├──[Rs 655]── legn ─┘  LO_0..270  └─ IFQ ─ TIA Q ─┬─ BBQ_P/N
                                           └── atten (rppd + NMOS, on in the low range)  CMFB Q ┘
-   EN, RANGE ── ctrl (kit cells) ── bias (drawn: constant-gm, start-up, VCMREF) ── IB_TIA (both tails), CMFB currents
+   EN, RANGE, RATE ── ctrl (kit cells) ── bias (drawn: constant-gm, start-up, VCMREF) ── IB_TIA (both tails), CMFB currents
+                      └── ATT_ON, CF_ON (56% of each Cf in 1 Mbps), BIAS_EN (standby pull-ups) to the core
 ```
 
 ![kinrx_core layout](doc/kinrx_core.png)

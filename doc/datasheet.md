@@ -7,8 +7,9 @@ low-impedance baseband TIAs. The gain is set by the ratio of the TIA feedback re
 series resistors. A shunt across each TIA's inputs (an rppd into a floating MIM and NMOS
 capacitors to VSS) is low at blocker offsets and high inside the channel, so it takes the mixer
 current where the amplifier's loop has run out of gain. A low range shunts the tank with a
-switched rppd and leaves the TIAs untouched.
-The receiver draws 0.73 mA from 1.2 V at the typical corner.
+switched rppd and leaves the TIAs untouched. A rate pin selects the 1 Mbps or the 2 Mbps channel
+by switching 56% of each feedback capacitor out, which doubles the channel corner.
+The receiver draws 0.73 mA from 1.2 V at the typical corner and under 1 uA with EN low.
 
 ```
                     xfmr (model)            kinrx_core (drawn)
@@ -16,7 +17,8 @@ The receiver draws 0.73 mA from 1.2 V at the typical corner.
  ANT_N ──┘      k = 0.85       └── RF_N ─┤  tank MIM         ├─ switches ──┤        CMFB I ┘
                                           ├──[Rs 655]── legn ─┘  LO_0..270  └─ IFQ ─ TIA Q ─┬─ BBQ_P/N
                                           └── atten (rppd + NMOS, on in the low range)  CMFB Q ┘
-   EN, RANGE ── ctrl (kit cells) ── bias (drawn: constant-gm, start-up, VCMREF) ── IB_TIA (both tails), CMFB currents
+   EN, RANGE, RATE ── ctrl (kit cells) ── bias (drawn: constant-gm, start-up, VCMREF) ── IB_TIA (both tails), CMFB currents
+                      └── ATT_ON, CF_ON (56% of each Cf in 1 Mbps), BIAS_EN (standby pull-ups) to the core
 ```
 
 ## Pins
@@ -26,12 +28,13 @@ The receiver draws 0.73 mA from 1.2 V at the typical corner.
 | ANT_P, ANT_N | input | antenna, 100 ohm differential, through the transformer's 2-turn winding |
 | LO_0, LO_90, LO_180, LO_270 | input | four 25% LO phases, rail to rail, 50% points a quarter period apart |
 | RANGE | input | high selects the high gain range, low the low range (attenuator on) |
-| EN | input | high enables the receiver; low turns every current source off and opens the attenuator |
+| EN | input | high enables the receiver; low turns every current source off, holds every PMOS mirror gate at VDD and opens the attenuator |
+| RATE | input | low selects the 1 Mbps channel (480 to 900 kHz corner), high the 2 Mbps channel (960 to 1,800 kHz) |
 | BBI_P, BBI_N | output | I baseband, differential, common mode about 0.46 V |
 | BBQ_P, BBQ_N | output | Q baseband, differential |
 | VDD, VSS | supply | 1.2 V nominal |
 
-EN and RANGE come from SoC control registers, and EN must reset low.
+EN, RANGE and RATE come from SoC control registers, and EN must reset low.
 
 ## Operating conditions
 
@@ -137,18 +140,19 @@ corner depends a little on the tones chosen.
 
 ## Control logic
 
-The decode (BIAS_EN = EN, BIAS_ENB = not EN, ATT_ON = EN and not RANGE) is `rtl/kinrx_ctrl.sv`,
-synthesised, placed and routed by the stock OpenROAD flow with the kit's slow (1.08 V, 125 C) and
-fast (1.32 V, -40 C) libraries and a 5% derate. It is timed against a 50 MHz virtual clock, the SoC
-control clock that drives EN and RANGE, with 0.25 ns of uncertainty, input delays of 6.0 ns
-(max) and 0.5 ns (min) from a `buf_1`, and output delays of 4.0 ns (max) and 0 ns (min). Nothing
-samples the outputs, but they must settle within the cycle. The outputs carry the loads of the
-attenuator switch and the bias block, up to 0.55 pF on ATT_ON. The routed block holds seven cells
-(56.2 um2), which `circuit/ctrl.sp` repeats for the transistor benches.
+The decode (BIAS_EN = EN, BIAS_ENB = not EN, ATT_ON = EN and not RANGE, CF_ON = EN and not RATE)
+is `rtl/kinrx_ctrl.sv`, synthesised, placed and routed by the stock OpenROAD flow with the kit's
+slow (1.08 V, 125 C) and fast (1.32 V, -40 C) libraries and a 5% derate. It is timed against a
+50 MHz virtual clock, the SoC control clock that drives EN, RANGE and RATE, with 0.25 ns of
+uncertainty, input delays of 6.0 ns (max) and 0.5 ns (min) from a `buf_1`, and output delays of
+4.0 ns (max) and 0 ns (min). Nothing samples the outputs, but they must settle within the cycle.
+The outputs carry the loads of the core and the bias block, up to 0.55 pF on ATT_ON and CF_ON
+(CF_ON measures 0.33 pF). The routed block holds ten cells (85.3 um2), which `circuit/ctrl.sp`
+repeats for the transistor benches.
 
 | Figure | Value | Source |
 |---|---|---|
-| Testbench on the RTL and the synthesised gates, failed checks | 0 (86 checks each) | RTL, gates (Icarus) |
+| Testbench on the RTL and the synthesised gates, failed checks | 0 (1,159 checks each) | RTL, gates (Icarus) |
 | Reset test, unknown outputs | 0 | RTL, gates (Icarus) |
 | Worst setup slack, slow / fast | 8.03 / 9.04 ns | routed layout with its parasitics, flow bench run of commit ba08998 |
 | Worst slack, hold included, slow / fast | 0.57 / 0.38 ns | routed layout with its parasitics |

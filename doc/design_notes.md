@@ -1098,6 +1098,19 @@ Extracted core, fixture benches (`signoff sim signoff/kinrx.toml BENCH --at rate
 | slow_hot | 530 to 562 / 1,006 to 1,133 | 15.72 / 15.72 | 61.1 / 60.8 | 79.4 / 87.5 |
 | fast_hot | 797 to 853 / 1,562 to 1,761 | 13.12 / 12.95 | 66.3 / 63.9 | 76.7 / 84.1 |
 
+The rows that need a receiver transient in the mode run in `make rate2m` (four corners at once,
+16 minutes on 8 shared cores at 688fd81, SIGNOFF PASS), extracted core and bias:
+
+| Corner | Gain, high range (dB) | Range step (dB) | I/Q phase (deg) | I/Q gain (dB) | Noise figure 10 kHz to 1 MHz, estimate (dB) |
+|---|---|---|---|---|---|
+| typ | 19.50 to 19.55 | 11.18 to 11.21 | 90.37 | 0.046 | 16.52 |
+| slow_cold | 18.56 to 18.57 | 10.39 to 10.40 | 89.94 | 0.017 | 16.21 |
+| slow_hot | 19.05 to 19.21 | 10.30 to 10.33 | 89.86 | 0.161 | 18.08 |
+| fast_hot | 19.57 to 19.58 | 11.76 to 11.77 | 90.51 | 0.010 | 16.86 |
+
+The gain and step equal the 1 Mbps figures within 0.05 dB, because the 10 MHz offset sees hardly
+any of Cf, and the noise figure is referred through this gain, as the review asked.
+
 At the crossings with bcs passives (schematic, as the crossings run simulates) the 2 Mbps corner
 reads 1,569 to 1,770 kHz at ss, 1.08 V, 85 C and 1,571 to 1,781 kHz at ff, 1.32 V, -40 C, and the
 hand-edited extraction gave 1,012 to 1,794 kHz over six crossings.
