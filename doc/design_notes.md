@@ -1108,7 +1108,7 @@ The rows that need a receiver transient in the mode run in `make rate2m` (four c
 | slow_hot | 19.05 to 19.21 | 10.30 to 10.33 | 89.86 | 0.161 | 18.08 |
 | fast_hot | 19.57 to 19.58 | 11.76 to 11.77 | 90.51 | 0.010 | 16.86 |
 
-The gain and step equal the 1 Mbps figures within 0.05 dB, because the 10 MHz offset sees hardly
+The gain and step equal the 1 Mbps figures within 0.1 dB, because the 10 MHz offset sees hardly
 any of Cf, and the noise figure is referred through this gain, as the review asked.
 
 At the crossings with bcs passives (schematic, as the crossings run simulates) the 2 Mbps corner
