@@ -7,7 +7,10 @@ commutates that current straight into the virtual grounds of two low-impedance b
 gain is set by the ratio of the TIA feedback resistor to the series resistors, so it holds over the
 resistor corners. A shunt across each TIA's inputs, low at blocker offsets and high inside the
 channel, takes the mixer current where the amplifier's loop has run out of gain. A low range
-shunts the tank with a switched rppd and leaves the TIAs untouched.
+shunts the tank with a switched rppd and leaves the TIAs untouched. A rate pin selects the 1 Mbps
+channel or the twice as wide 2 Mbps channel of the 2M PHY by switching 56% of each feedback
+capacitor out, and with EN low pull-ups hold every PMOS mirror off, so the receiver draws under
+1 uA.
 
 ```
                     xfmr (model)            kinrx_core (drawn)
@@ -182,7 +185,8 @@ Two commands do all the set-up on a fresh machine and need only the tools listed
 | `make extract` | extracts the core and the bias generator with `signoff extract` and reduces the core's netlist for the receiver benches (`layout/reduce_extracted.py`) |
 | `make crossings` | the blocks' benches at the specification's crossings (`bench/crossings.toml`), outside CI |
 | `make mismatch` | 30 conversion transients at typ and 200 samples of the I/Q balance bench at each locked corner (`bench/mismatch.toml`), outside CI |
-| `make inchannel` | the receiver (extracted core) with two -50 dBm tones 300 kHz and 1 MHz above the LO, 4 us in each range, at the four locked corners at once (eight transients), and the model with each corner's committed card, against the specification's ranges (`bench/inchannel.toml`); then a table beside the specification's methods from the last run of `signoff/kinrx.toml`, outside CI |
+| `make inchannel` | the receiver (extracted core) with two -50 dBm tones inside the channel (300 kHz and 1 MHz above the LO, 4 us, at 1 Mbps; 600 kHz and 2 MHz, 2.5 us, at 2 Mbps) in each range, at the four locked corners at once, and the model with each corner's committed card, against the specification's ranges (`bench/inchannel.toml`); then a table beside the specification's methods from the last run of `signoff/kinrx.toml`, outside CI |
+| `make rate2m` | the 2 Mbps mode's rows that need a receiver transient (conversion gain, range step, I/Q balance and the noise figure from 10 kHz to 1 MHz referred through the mode's own gain) at the four locked corners (`bench/rate2m.toml`), outside CI |
 | `make mim` | the MIM area from the netlists |
 | `make compression` | the model bench at typ, then the transistors in the low range at -30 dBm, -10 dBm and the model's P1dB with tones 250 kHz and 1 MHz above the LO, against the model (about 20 CPU-minutes a point, two at a time; `POINTS=250e3:-3.4` runs only the points named), outside CI |
 | `make cards` | the model bench at the four locked corners at once, and each fitted card in `model/cards/` (about six minutes alone on the machine) |
@@ -216,15 +220,15 @@ kit under `$PDK_ROOT/ihp-sg13g2`, Icarus Verilog, Yosys and OpenROAD with the Op
 
 | Block | Ports | Contents |
 |---|---|---|
-| kinrx | ANT_P ANT_N LO_0 LO_90 LO_180 LO_270 RANGE EN BBI_P BBI_N BBQ_P BBQ_N VDD VSS | top level, joins the loop port pairs and the bias block's IB_I and IB_Q into IB_TIA |
+| kinrx | ANT_P ANT_N LO_0 LO_90 LO_180 LO_270 RANGE EN RATE BBI_P BBI_N BBQ_P BBQ_N VDD VSS | top level, joins the loop port pairs and the bias block's IB_I and IB_Q into IB_TIA |
 | xfmr | ANT_P ANT_N RF_P RF_N | lumped transformer, outside the drawn core |
-| kinrx_core | RF_P RF_N LO_0 LO_90 LO_180 LO_270 BBI_P BBI_N BBQ_P BBQ_N AI_P AI_N AQ_P AQ_N CMI_O CMI_I CMQ_O CMQ_I IB_TIA IB_CMI IB_CMQ VCMREF ATT_ON VDD VSS | the drawn core: mixer, attenuator, two TIAs sharing one tail reference (IB_TIA, 20 uA), two CMFB amplifiers |
+| kinrx_core | RF_P RF_N LO_0 LO_90 LO_180 LO_270 BBI_P BBI_N BBQ_P BBQ_N AI_P AI_N AQ_P AQ_N CMI_O CMI_I CMQ_O CMQ_I IB_TIA IB_CMI IB_CMQ VCMREF ATT_ON CF_ON BIAS_EN VDD VSS | the drawn core: mixer, attenuator, two TIAs sharing one tail reference (IB_TIA, 20 uA), two CMFB amplifiers |
 | atten | RF_P RF_N ATT_ON VSS | 2 x 73 ohm rppd with a 320 um NMOS switch, across the tank, drawn on the core's mixer axis |
 | mixer | RF_P RF_N LO_0 LO_90 LO_180 LO_270 IFI_P IFI_N IFQ_P IFQ_N LEGP LEGN VSS | tank MIM, 655 ohm rppd per leg, eight 48 um NMOS switches, 3 pF on each IF node |
-| tia | INP INN AOP AON OUTP OUTN CMC IBIAS VDD VSS | PMOS pair at 180 uA with degenerated NMOS loads, NMOS second stage, Miller compensation, Rf 7.5 kohm, Cf 30 pF, an input shunt (90 ohm per side into 15 pF across the inputs and an NMOS capacitor of 10,000 um2 from each side to VSS), degenerated 20 uA input sinks |
-| cmfb | OUTP OUTN VCMREF CMC IBIAS VDD VSS | resistive sense with a replica sink, so the outputs sit at VCMREF plus the input-sink lift |
+| tia | INP INN AOP AON OUTP OUTN CMC IBIAS CF_ON BIAS_EN VDD VSS | PMOS pair at 180 uA with degenerated NMOS loads, NMOS second stage, Miller compensation, Rf 7.5 kohm, Cf 30 pF of which 16.7 pF is joined to the input by a 40 um NMOS switch (CF_ON) and held at the input's level by a long NMOS when open, a standby pull-up on IBIAS, an input shunt (90 ohm per side into 15 pF across the inputs and an NMOS capacitor of 10,000 um2 from each side to VSS), degenerated 20 uA input sinks |
+| cmfb | OUTP OUTN VCMREF CMC IBIAS BIAS_EN VDD VSS | resistive sense with a replica sink, so the outputs sit at VCMREF plus the input-sink lift; standby pull-ups on IBIAS and CMC |
 | bias | BIAS_EN BIAS_ENB IB_I IB_Q IB_CMI IB_CMQ VCMREF VDD VSS | constant-gm beta multiplier with start-up, four 10 uA outputs, VCMREF; drawn as its own block |
-| ctrl | EN RANGE BIAS_EN BIAS_ENB ATT_ON VDD VSS | BIAS_EN = EN, BIAS_ENB = not EN, ATT_ON = EN and not RANGE, as seven kit cells from the routed netlist of `rtl/kinrx_ctrl.sv` (input and output buffers, inv_1, nor2b_2, and a buf_2 for the attenuator switch) |
+| ctrl | EN RANGE RATE BIAS_EN BIAS_ENB ATT_ON CF_ON VDD VSS | BIAS_EN = EN, BIAS_ENB = not EN, ATT_ON = EN and not RANGE, CF_ON = EN and not RATE, as ten kit cells from the routed netlist of `rtl/kinrx_ctrl.sv` (input and output buffers, inv_1, two nor2b_2, and a buf_2 each for ATT_ON and CF_ON) |
 
 ## Using the model
 
