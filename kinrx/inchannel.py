@@ -25,8 +25,10 @@ FLO = 2.44e9
 TONES = (300e3, 1e6)
 STOP = 4e-6
 START = STOP - 1 / TONES[0]
-# tones inside each mode's channel and the run's stop time, by rate (1 and 2 Mbps)
-MODES = {0: (TONES, STOP), 1: ((600e3, 2e6), 2.5e-6)}
+# Tones inside each mode's channel and the run's stop time, by rate (1 and 2 Mbps). At 2 Mbps the
+# upper tone stays below the corner, because beyond it the loop's own roll-off steepens the
+# response and a first-order fit through 2 MHz read the fixture's 1.41 MHz corner as 1.08 MHz.
+MODES = {0: (TONES, STOP), 1: ((600e3, 1.2e6), 2.5e-6)}
 RANGES = {"high": 1, "low": 0}
 CARDS = ROOT / "model/cards"
 MINUTES = 300
@@ -170,8 +172,10 @@ def print_figures(results):
 
 
 def tone_label(frequency):
-    """300k, 1m: a tone's frequency as a figure's name takes it."""
-    return f"{frequency / 1e6:g}m" if frequency >= 1e6 else f"{frequency / 1e3:g}k"
+    """300k, 1m, 1200k: a tone's frequency as a figure's name takes it, with no decimal point."""
+    if frequency >= 1e6 and frequency % 1e6 == 0:
+        return f"{frequency / 1e6:.0f}m"
+    return f"{frequency / 1e3:.0f}k"
 
 
 def transistors():

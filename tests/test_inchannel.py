@@ -152,7 +152,7 @@ def test_rate_asked():
 
 
 def test_tone_labels():
-    assert [inchannel.tone_label(f) for f in (300e3, 1e6, 600e3, 2e6)] == ["300k", "1m", "600k", "2m"]
+    assert [inchannel.tone_label(f) for f in (300e3, 1e6, 600e3, 1.2e6, 2e6)] == ["300k", "1m", "600k", "1200k", "2m"]
 
 
 def test_a_lagging_q_reads_minus_90(tmp_path):

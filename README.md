@@ -185,7 +185,7 @@ Two commands do all the set-up on a fresh machine and need only the tools listed
 | `make extract` | extracts the core and the bias generator with `signoff extract` and reduces the core's netlist for the receiver benches (`layout/reduce_extracted.py`) |
 | `make crossings` | the blocks' benches at the specification's crossings (`bench/crossings.toml`), outside CI |
 | `make mismatch` | 30 conversion transients at typ and 200 samples of the I/Q balance bench at each locked corner (`bench/mismatch.toml`), outside CI |
-| `make inchannel` | the receiver (extracted core) with two -50 dBm tones inside the channel (300 kHz and 1 MHz above the LO, 4 us, at 1 Mbps; 600 kHz and 2 MHz, 2.5 us, at 2 Mbps) in each range, at the four locked corners at once, and the model with each corner's committed card, against the specification's ranges (`bench/inchannel.toml`); then a table beside the specification's methods from the last run of `signoff/kinrx.toml`, outside CI |
+| `make inchannel` | the receiver (extracted core) with two -50 dBm tones inside the channel (300 kHz and 1 MHz above the LO, 4 us, at 1 Mbps; 600 kHz and 1.2 MHz, 2.5 us, at 2 Mbps) in each range, at the four locked corners at once, and the model with each corner's committed card, against the specification's ranges (`bench/inchannel.toml`); then a table beside the specification's methods from the last run of `signoff/kinrx.toml`, outside CI |
 | `make rate2m` | the 2 Mbps mode's rows that need a receiver transient (conversion gain, range step, I/Q balance and the noise figure from 10 kHz to 1 MHz referred through the mode's own gain) at the four locked corners (`bench/rate2m.toml`), outside CI |
 | `make mim` | the MIM area from the netlists |
 | `make compression` | the model bench at typ, then the transistors in the low range at -30 dBm, -10 dBm and the model's P1dB with tones 250 kHz and 1 MHz above the LO, against the model (about 20 CPU-minutes a point, two at a time; `POINTS=250e3:-3.4` runs only the points named), outside CI |
