@@ -1111,6 +1111,20 @@ The rows that need a receiver transient in the mode run in `make rate2m` (four c
 The gain and step equal the 1 Mbps figures within 0.1 dB, because the 10 MHz offset sees hardly
 any of Cf, and the noise figure is referred through this gain, as the review asked.
 
+- **In the channel the mode does not double the corner.** `make inchannel`'s 2 Mbps mode ran at
+  typ only (both ranges, `signoff sim bench/inchannel.toml inchannel --corner typ --at rate=1`,
+  29 minutes for the two runs at once on shared cores). The first tones, 600 kHz and 2 MHz, gave a
+  first-order corner of 742 kHz, because beyond the corner the loop's own roll-off steepens the
+  response (on the fixture the same pair reads the 1,409 kHz corner as 1,080 kHz). With 600 kHz
+  and 1.2 MHz the fit gives 1,041 kHz in the high range and 1,014 kHz in the low range, a passband
+  of 21.96 dB and a step of 11.29 dB, against 623 and 611 kHz and 21.32 dB at 1 Mbps, so the
+  mode raises the running receiver's corner by 1.67 times where the fixture shows 2.06. The
+  passband that the fit extrapolates is 0.64 dB above the 1 Mbps one, which the unchanged Rf does
+  not explain, so the response between the tones is still steeper than first order and the corner
+  reads low. By the 1 Mbps ratio of in-channel to fixture corners the slow corners would read near
+  or below 960 kHz in the channel. The other corners were not run, and the item stands in
+  `signoff/pending` (inchannel_2m).
+
 At the crossings with bcs passives (schematic, as the crossings run simulates) the 2 Mbps corner
 reads 1,569 to 1,770 kHz at ss, 1.08 V, 85 C and 1,571 to 1,781 kHz at ff, 1.32 V, -40 C, and the
 hand-edited extraction gave 1,012 to 1,794 kHz over six crossings.
