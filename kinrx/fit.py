@@ -73,10 +73,10 @@ def swing_limit(current, voltage):
     return abs(slope) * amplitude / TANH_KNEE
 
 
-def noise_densities(frequency, output_density, gain, pole, low=5e3, high=500e3):
+def noise_densities(frequency, output_density, gain, pole, low=5e3, high=500e3, pole2=math.inf):
     """Added noise referred to the antenna port, white (V^2/Hz) and its 1/f corner (Hz).
 
-    The output density (V/rtHz) is divided by the gain and the pole, and a + b / f is fitted in
+    The output density (V/rtHz) is divided by the gain and the poles, and a + b / f is fitted in
     relative terms. The source's own noise at the matched port, kT Rs from each sideband, is taken
     off the white part.
     """
@@ -88,7 +88,7 @@ def noise_densities(frequency, output_density, gain, pole, low=5e3, high=500e3):
     if pick.sum() < 4:
         raise MeasurementError(f"the noise sweep holds too few points from {low:g} to {high:g} Hz")
     f = frequency[pick]
-    referred = density[pick] ** 2 * (1 + (f / pole) ** 2) / gain ** 2
+    referred = density[pick] ** 2 * (1 + (f / pole) ** 2) * (1 + (f / pole2) ** 2) / gain ** 2
     basis = np.column_stack([np.ones_like(f), 1 / f]) / referred[:, None]
     (white, flicker), *_ = np.linalg.lstsq(basis, np.ones_like(f), rcond=None)
     added = white - 2 * BOLTZMANN * T0 * SOURCE
@@ -271,16 +271,195 @@ def division(values, band, frequency):
 
 
 def transimpedance(values, frequency):
-    return values["zt"] / (1 + 1j * np.asarray(frequency, float) / values["pole"])
+    frequency = np.asarray(frequency, float)
+    return values["zt"] / ((1 + 1j * frequency / values["pole"]) * (1 + 1j * frequency / values["pole2"]))
+
+
+def fit_transimpedance(frequency, response, corner_hz, reference=100e3, low=10e3):
+    """zt and two real poles fitted to a measured transimpedance from low to twice its corner.
+
+    The poles fit magnitude and phase, so the model keeps the TIA's group delay in the channel. zt
+    is then set so that the model meets the measured magnitude at the reference. A fit off by more
+    than 3% below the corner, or 10% up to twice it, fails.
+    """
+    frequency, response = np.asarray(frequency, float), np.asarray(response, complex)
+    high = 2 * corner_hz
+    pick = (frequency >= low) & (frequency <= high)
+    if pick.sum() < 10 or not low < reference < corner_hz or not np.all(np.isfinite(response[pick])):
+        raise MeasurementError(f"the transimpedance needs a finite sweep from {low:g} to {high:g} Hz")
+    f, z = frequency[pick], response[pick]
+    sign = -1.0 if z[0].real < 0 else 1.0
+
+    def shape(logs):
+        gain, first, second = np.exp(logs)
+        return sign * gain / ((1 + 1j * f / first) * (1 + 1j * f / second))
+
+    def residual(logs):
+        error = shape(logs) / z - 1
+        return np.concatenate([error.real, error.imag])
+
+    best = None
+    for ratio in (1.5, 3.0, 10.0):
+        start = np.log([abs(z[0]), corner_hz, ratio * corner_hz])
+        with np.errstate(all="ignore"):
+            logs, cost = levenberg_marquardt(residual, start)
+        if np.isfinite(cost) and (best is None or cost < best[1]):
+            best = (logs, cost)
+    if best is None:
+        raise MeasurementError("the transimpedance fit did not converge")
+    gain, first, second = np.exp(best[0])
+    error = np.abs(shape(best[0]) / z - 1)
+    inside = f <= corner_hz
+    if error[inside].max() > 0.03 or error.max() > 0.10:
+        raise MeasurementError(f"two poles miss the transimpedance by {100 * error[inside].max():.1f}% below the corner "
+                               f"and {100 * error.max():.1f}% up to twice it")
+    first, second = sorted((float(first), float(second)))
+    values = {"zt": 1.0, "pole": first, "pole2": second}
+    values["zt"] = float(abs(complex_at(frequency, response, reference)) / abs(transimpedance(values, reference)))
+    return values
+
+
+def port_share(values, band):
+    """Port voltage over half the EMF at the LO, times the transformer's coupling there, in one range."""
+    frequency = values["f_ant"]
+    primary = R_PRIMARY + 2j * math.pi * frequency * L_PRIMARY
+    port = 1 / (1 / complex(values[f"r_ant_{band}"], values[f"x_ant_{band}"]) + 1 / primary)
+    return abs(2 * port / (port + SOURCE)) * high_pass(values["tau_xfmr"], frequency)
 
 
 def inchannel_gain(values, band, frequency):
-    """The model's gain for a port tone this far from the LO, in one range: mixer, division and TIA."""
-    return np.abs(values[f"gm_{band}"] * division(values, band, frequency) * transimpedance(values, frequency))
+    """The model's gain for a port tone this far from the LO, over half the EMF, in one range: port, mixer, division and TIA."""
+    return np.abs(port_share(values, band) * values[f"gm_{band}"] * division(values, band, frequency)
+                  * transimpedance(values, frequency))
+
+
+def delay_response(values, band, frequency, zt=None, zin=None):
+    """The in-channel response from IF current to output: the division and the transimpedance, each the model's unless given."""
+    s = 2j * math.pi * np.asarray(frequency, float)
+    mixer = 1 / (1 / values[f"r_mix_{band}"] + s * values[f"c_mix_{band}"])
+    zin = input_network(values, frequency) if zin is None else np.asarray(zin, complex)
+    zt = transimpedance(values, frequency) if zt is None else np.asarray(zt, complex)
+    return zt * mixer / (mixer + zin)
 
 
 def dc_gain(values, band):
     return float(inchannel_gain(values, band, 1.0))
+
+
+# ANTENNA PORT AND LO
+
+R_PRIMARY, L_PRIMARY = 3.2, 1e-6  # the model's port below 100 kHz, beside the RF branch
+
+
+def port_impedance(port, emf, source=SOURCE):
+    """Differential impedance at the antenna from the port and source EMF phasors."""
+    port, emf = complex(port), complex(emf)
+    if not abs(port) or abs(emf - port) < 1e-6 * abs(emf):
+        raise MeasurementError("the port voltage gives no antenna impedance")
+    return source * port / (emf - port)
+
+
+def s11_db(impedance, reference=SOURCE):
+    return 20 * math.log10(max(abs((complex(impedance) - reference) / (complex(impedance) + reference)), 1e-15))
+
+
+def rf_branch(impedance, frequency):
+    """Resistance and reactance of the model's RF branch, which sits beside its primary branch at the port."""
+    primary = R_PRIMARY + 2j * math.pi * frequency * L_PRIMARY
+    branch = 1 / (1 / complex(impedance) - 1 / primary)
+    if branch.real <= 0:
+        raise MeasurementError(f"the antenna impedance {complex(impedance):.4g} ohm has no positive resistance")
+    return branch.real, branch.imag
+
+
+def high_pass(tau, frequency):
+    """Magnitude of the transformer's coupling in the model, a first-order high-pass."""
+    x = 2 * math.pi * frequency * tau
+    return x / math.sqrt(1 + x * x)
+
+
+def coupling_tau(ratio, low, high):
+    """The high-pass time constant whose response at low over that at high is ratio."""
+    if not 0 < ratio < 1 or not 0 < low < high:
+        raise MeasurementError(f"a coupling ratio of {ratio:.3g} from {low:g} to {high:g} Hz is not a high-pass")
+    bottom, top = math.log(1e-15), math.log(1e-3)
+    for _ in range(200):
+        middle = (bottom + top) / 2
+        tau = math.exp(middle)
+        if high_pass(tau, low) / high_pass(tau, high) < ratio:
+            bottom = middle
+        else:
+            top = middle
+    return math.exp((bottom + top) / 2)
+
+
+LO_EDGE = 20e-12  # the benches' LO edges, 10 to 90% free, through LO_SOURCE
+LO_SOURCE = 50.0
+LO_POINTS = 2048
+
+
+def lo_share(level, knee, load, reference, frequency=2.44e9):
+    """Fundamental of one LO pair's wave in the model, over that of an ideal 25% wave.
+
+    Each phase is the benches' trapezoid to level, through the LO source into the pin's load,
+    and each switch conducts tanh(V / knee), scaled to one at the reference level.
+    """
+    period = 1 / frequency
+    t = np.arange(LO_POINTS) * period / LO_POINTS
+    width = period / 4 - LO_EDGE
+    spectrum_frequency = np.fft.fftfreq(LO_POINTS, period / LO_POINTS)
+
+    def phase(delay):
+        x = (t - delay) % period
+        ramp = np.clip(np.minimum(x / LO_EDGE, (2 * LO_EDGE + width - x) / LO_EDGE), 0, 1)
+        return np.real(np.fft.ifft(np.fft.fft(level * ramp) / (1 + 2j * math.pi * spectrum_frequency * LO_SOURCE * load)))
+
+    wave = (np.tanh(phase(0) / knee) - np.tanh(phase(period / 2) / knee)) / math.tanh(reference / knee)
+    return float(2 * abs(np.mean(wave * np.exp(-2j * math.pi * t / period)))) / (4 / math.pi * math.sin(math.pi / 4))
+
+
+def lo_knee(ratio, reduced, level, load):
+    """The knee for which the model's mixing with the reduced LO keeps ratio of its gain at the nominal level."""
+    if not 0 < reduced < level:
+        raise MeasurementError("the reduced LO level must lie between zero and the nominal level")
+
+    def kept(knee):
+        return lo_share(reduced, knee, load, level) / lo_share(level, knee, load, level)
+
+    bottom, top = math.log(0.02), math.log(50.0)
+    if not kept(math.exp(top)) < ratio < min(1.0, kept(math.exp(bottom))):
+        raise MeasurementError(f"a gain ratio of {ratio:.4g} for an LO of {reduced:g} against {level:g} V has no tanh knee")
+    for _ in range(50):
+        middle = (bottom + top) / 2
+        if kept(math.exp(middle)) > ratio:
+            bottom = middle
+        else:
+            top = middle
+    return math.exp((bottom + top) / 2)
+
+
+def lo_load(voltage, current, frequency):
+    """Capacitance of an LO pin from its voltage and the current into it at the LO fundamental."""
+    voltage, current = complex(voltage), complex(current)
+    if not abs(voltage):
+        raise MeasurementError("the LO pin carries no fundamental")
+    capacitance = (current / voltage).imag / (2 * math.pi * frequency)
+    if capacitance <= 0:
+        raise MeasurementError(f"the LO pin's admittance {current / voltage:.3g} S is not capacitive")
+    return capacitance
+
+
+def group_delay(frequency, response, low, high):
+    """Mean group delay of a response from low to high: the phase change over the angular span."""
+    frequency = np.asarray(frequency, float)
+    response = np.asarray(response, complex)
+    if not frequency[0] <= low < high <= frequency[-1]:
+        raise MeasurementError(f"{low:g} to {high:g} Hz lies outside the sweep")
+    pick = (frequency >= low) & (frequency <= high)
+    x = np.concatenate([[low], frequency[pick], [high]])
+    phase = np.unwrap(np.angle(np.concatenate([[complex_at(frequency, response, low)], response[pick],
+                                               [complex_at(frequency, response, high)]])))
+    return float(-(phase[-1] - phase[0]) / (2 * math.pi * (x[-1] - x[0])))
 
 
 # OUTPUT STAGE

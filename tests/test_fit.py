@@ -1,5 +1,6 @@
 """Fit of the behavioural model and its figures, on curves with known answers."""
 
+import cmath
 import math
 
 import numpy as np
@@ -100,6 +101,25 @@ def test_pole_from_the_corner_of_a_one_pole_response():
     for pole in (500e3, 900e3):
         response = 15e3 / (1 + 1j * frequency / pole)
         assert fit.pole_from_corner(corner(frequency, response)) == pytest.approx(pole, rel=0.005)
+
+
+@pytest.mark.parametrize("first, second", [(800e3, 2.5e6), (1.6e6, 5e6)])
+def test_transimpedance_fit_recovers_two_poles(first, second):
+    frequency = np.geomspace(10e3, 100e6, 121)
+    response = -15e3 / ((1 + 1j * frequency / first) * (1 + 1j * frequency / second))
+    found = fit.fit_transimpedance(frequency, response, corner(frequency, response))
+    assert found["pole"] == pytest.approx(first, rel=1e-3)
+    assert found["pole2"] == pytest.approx(second, rel=1e-3)
+    assert found["zt"] == pytest.approx(15e3, rel=1e-4)
+
+
+def test_transimpedance_fit_fails_on_a_response_that_two_poles_miss():
+    frequency = np.geomspace(10e3, 100e6, 121)
+    response = -15e3 / (1 + 1j * frequency / 800e3) ** 4
+    with pytest.raises(MeasurementError):
+        fit.fit_transimpedance(frequency, response, corner(frequency, response))
+    with pytest.raises(MeasurementError):
+        fit.fit_transimpedance(frequency[:20], response[:20], 800e3)
 
 
 def test_pole_from_a_corner_below_the_reference_fails():
@@ -213,9 +233,13 @@ def test_mixer_output_fails_unless_a_conductance_with_a_capacitor(impedance):
         fit.mixer_output(impedance, 10e6)
 
 
+MATCHED = fit.rf_branch(100.0, 2.45e9)  # the RF branch that makes the port 100 ohm
+
+
 def model_values(**changes):
     values = dict(NETWORK, gm_high=0.76e-3, gm_low=0.21e-3, r_mix_high=1400.0, r_mix_low=1340.0,
-                  c_mix_high=9e-12, c_mix_low=8.5e-12, zt=15e3, pole=810e3)
+                  c_mix_high=9e-12, c_mix_low=8.5e-12, zt=15e3, pole=810e3, pole2=1e15, f_ant=2.45e9, tau_xfmr=1.0,
+                  r_ant_high=MATCHED[0], x_ant_high=MATCHED[1], r_ant_low=MATCHED[0], x_ant_low=MATCHED[1])
     values.update(changes)
     return values
 
@@ -230,9 +254,123 @@ def test_inchannel_gain_is_the_product_of_mixer_division_and_tia():
     assert 20 * math.log10(doubled / fit.inchannel_gain(values, "low", 300e3)) == pytest.approx(6.0206, abs=1e-3)
 
 
+def test_port_share_of_a_match_and_of_the_low_range():
+    assert fit.port_share(model_values(), "high") == pytest.approx(1.0, rel=1e-9)
+    low = fit.rf_branch(complex(16.08, 11.10), 2.45e9)
+    values = model_values(r_ant_low=low[0], x_ant_low=low[1], tau_xfmr=0.45e-9)
+    expected = 2 * abs(complex(16.08, 11.10)) / abs(complex(116.08, 11.10)) * fit.high_pass(0.45e-9, 2.45e9)
+    assert fit.port_share(values, "low") == pytest.approx(expected, rel=1e-9)
+    assert 0.3 < expected < 0.35
+
+
 def test_division_falls_towards_the_offset():
     values = model_values()
     assert abs(fit.division(values, "high", 10e6)) < abs(fit.division(values, "high", 300e3)) < abs(fit.division(values, "high", 1.0))
+
+
+# ANTENNA PORT AND LO
+
+@pytest.mark.parametrize("impedance", [complex(66.8, 20.0), complex(20.0, -12.0)])
+def test_port_impedance_from_the_port_and_emf(impedance):
+    emf = 2.8e-3 * cmath.exp(0.4j)
+    port = emf * impedance / (impedance + 100)
+    assert fit.port_impedance(port, emf) == pytest.approx(impedance, rel=1e-9)
+    assert fit.port_impedance(emf / 2, emf) == pytest.approx(100)
+
+
+def test_port_impedance_fails_without_a_port_voltage():
+    with pytest.raises(MeasurementError):
+        fit.port_impedance(0, 1e-3)
+    with pytest.raises(MeasurementError):
+        fit.port_impedance(1e-3, 1e-3)
+
+
+def test_s11_of_a_match_and_of_the_high_range():
+    assert fit.s11_db(100) == pytest.approx(-300)
+    assert fit.s11_db(complex(66.76, 20.01)) == pytest.approx(-12.73, abs=0.05)
+    assert fit.s11_db(complex(20.01, 66.76)) > -3
+
+
+def test_rf_branch_takes_the_primary_out():
+    frequency = 2.45e9
+    primary = fit.R_PRIMARY + 2j * math.pi * frequency * fit.L_PRIMARY
+    branch = complex(60.0, -15.0)
+    total = 1 / (1 / branch + 1 / primary)
+    r, x = fit.rf_branch(total, frequency)
+    assert (r, x) == (pytest.approx(60.0), pytest.approx(-15.0))
+    assert abs(total - branch) > 0.1
+    with pytest.raises(MeasurementError):
+        fit.rf_branch(complex(-5, 10), frequency)
+
+
+@pytest.mark.parametrize("tau", [0.2e-9, 0.5e-9, 2e-9])
+def test_coupling_tau_recovers_a_known_high_pass(tau):
+    ratio = fit.high_pass(tau, 100e3) / fit.high_pass(tau, 2.45e9)
+    assert fit.coupling_tau(ratio, 100e3, 2.45e9) == pytest.approx(tau, rel=1e-6)
+    assert fit.high_pass(tau, 100e3) == pytest.approx(2 * math.pi * 100e3 * tau, rel=1e-6)
+
+
+@pytest.mark.parametrize("ratio", [0.0, 1.0, 1.5, -0.1])
+def test_coupling_tau_fails_unless_a_high_pass(ratio):
+    with pytest.raises(MeasurementError):
+        fit.coupling_tau(ratio, 100e3, 2.45e9)
+
+
+def test_lo_share_of_a_nearly_ideal_wave_and_of_a_soft_switch():
+    # A linear switch on 20 ps edges keeps 99.6% of the ideal 25% wave's fundamental.
+    assert fit.lo_share(1.2, 50.0, 0.0, 1.2) == pytest.approx(0.996, abs=0.002)
+    assert fit.lo_share(0.6, 50.0, 0.0, 1.2) == pytest.approx(0.5 * fit.lo_share(1.2, 50.0, 0.0, 1.2), rel=1e-3)
+    # A tanh switch conducts longer than a quarter, so it gives more
+    assert fit.lo_share(1.2, 0.6, 0.0, 1.2) > 1.02
+    # The load slows the edges, and the soft switch then conducts longer still
+    assert fit.lo_share(1.2, 0.6, 200e-15, 1.2) > fit.lo_share(1.2, 0.6, 0.0, 1.2) + 0.01
+
+
+@pytest.mark.parametrize("knee", [0.3, 0.6, 1.2])
+def test_lo_knee_recovers_a_known_knee(knee):
+    ratio = fit.lo_share(1.0, knee, 100e-15, 1.2) / fit.lo_share(1.2, knee, 100e-15, 1.2)
+    assert fit.lo_knee(ratio, 1.0, 1.2, 100e-15) == pytest.approx(knee, rel=1e-4)
+
+
+def test_lo_knee_fails_outside_its_range():
+    for ratio in (1.01, 1.0 / 1.25, 0.5):
+        with pytest.raises(MeasurementError):
+            fit.lo_knee(ratio, 1.0, 1.2, 100e-15)
+    with pytest.raises(MeasurementError):
+        fit.lo_knee(0.97, 1.2, 1.0, 100e-15)
+
+
+def test_lo_load_of_a_capacitor():
+    frequency, capacitance = 2.44e9, 100e-15
+    voltage = 0.6 * cmath.exp(0.3j)
+    current = 2j * math.pi * frequency * capacitance * voltage + voltage / 20e3
+    assert fit.lo_load(voltage, current, frequency) == pytest.approx(capacitance, rel=1e-9)
+    assert fit.lo_load(voltage, 2 * current, frequency) == pytest.approx(2 * capacitance, rel=1e-9)
+    with pytest.raises(MeasurementError):
+        fit.lo_load(voltage, -current, frequency)
+    with pytest.raises(MeasurementError):
+        fit.lo_load(0, current, frequency)
+
+
+@pytest.mark.parametrize("delay", [100e-9, 250e-9])
+def test_group_delay_of_a_pure_delay_and_a_pole(delay):
+    frequency = np.geomspace(10e3, 10e6, 121)
+    assert fit.group_delay(frequency, np.exp(-2j * math.pi * frequency * delay), 100e3, 1e6) == pytest.approx(delay, rel=1e-3)
+    pole = 1 / (2 * math.pi * delay)
+    response = -1 / (1 + 1j * frequency / pole)
+    expected = -(math.atan(-1e6 / pole) - math.atan(-100e3 / pole)) / (2 * math.pi * 900e3)
+    assert fit.group_delay(frequency, response, 100e3, 1e6) == pytest.approx(expected, rel=1e-3)
+    with pytest.raises(MeasurementError):
+        fit.group_delay(frequency, response, 1e3, 1e6)
+
+
+def test_delay_response_uses_the_given_parts():
+    values = model_values()
+    frequency = np.geomspace(10e3, 10e6, 61)
+    modelled = fit.delay_response(values, "high", frequency)
+    assert np.allclose(np.abs(modelled), fit.inchannel_gain(values, "high", frequency) / values["gm_high"])
+    doubled = fit.delay_response(values, "high", frequency, zt=2 * fit.transimpedance(values, frequency))
+    assert np.allclose(doubled, 2 * modelled)
 
 
 def tanh_sweep(limit, drives, slope=15e3):

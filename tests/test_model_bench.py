@@ -47,34 +47,52 @@ def test_mixer_deck_includes_the_schematic_blocks_that_the_netlist_lacks(tmp_pat
 NETWORK = dict(zip(fit.NETWORK, fit.NETWORK_START))
 
 
-def write_run(folder, voltage, port, decay=0.0):
-    """A mixer run's tran.txt: the EMF at the RF tone and the I channel's IF phasor, Q in quadrature."""
+def write_run(folder, voltage, port, decay=0.0, antenna=100.0, lo_load=100e-15):
+    """A mixer run's tran.txt: the EMF and port voltage at the RF tone, the I channel's IF phasor with Q in quadrature,
+    and an LO pin through 50 ohm with a capacitor on it. port is the port voltage of a matched antenna, half the EMF."""
     folder.mkdir()
     t = np.arange(0, 300e-9 + 1e-12, 2e-12)
     rf = 2 * math.pi * (model.FLO + model.FIF) * t
     emf = 2 * port * np.cos(rf)
+    divided = 2 * port * antenna / (antenna + 100)
+    at_port = abs(divided) * np.cos(rf + cmath.phase(divided))
     i = abs(voltage) * np.cos(2 * math.pi * model.FIF * t + cmath.phase(voltage)) + decay * np.exp(-t / 40e-9)
     q = abs(voltage) * np.sin(2 * math.pi * model.FIF * t + cmath.phase(voltage))
-    rows = np.column_stack([t, i, t, q, t, emf])
+    omega = 2 * math.pi * model.FLO
+    pin = 0.6 / (1 + 1j * omega * 50 * lo_load)
+    lo = 0.6 + abs(pin) * np.cos(omega * t + cmath.phase(pin))
+    drive = 0.6 + 0.6 * np.cos(omega * t)
+    rows = np.column_stack([t, i, t, q, t, emf, t, at_port, t, lo, t, drive])
     np.savetxt(folder / "tran.txt", rows)
     return folder
 
 
-@pytest.mark.parametrize("gm, resistance, capacitance", [(0.76e-3, 1400.0, 9e-12), (0.21e-3, 2800.0, 4e-12)])
-def test_mixer_figures_recover_a_known_norton_source(tmp_path, gm, resistance, capacitance):
+@pytest.mark.parametrize("gm, resistance, capacitance, antenna", [(0.76e-3, 1400.0, 9e-12, complex(66.8, 20.0)),
+                                                                  (0.21e-3, 2800.0, 4e-12, complex(16.1, 11.1))])
+def test_mixer_figures_recover_a_known_norton_source(tmp_path, gm, resistance, capacitance, antenna):
     port = 1.4142e-3
+    at_port = abs(2 * port * antenna / (antenna + 100))
     source = gm * cmath.exp(0.7j)
     impedance = 1 / (1 / resistance + 2j * math.pi * model.FIF * capacitance)
     load = complex(fit.input_network(NETWORK, model.FIF))
     both = load * model.SHUNT / (load + model.SHUNT)
-    voltages = [port * source * impedance * z / (impedance + z) for z in (load, both)]
-    loaded = write_run(tmp_path / "loaded", voltages[0], port, decay=1e-4)
-    shunted = write_run(tmp_path / "shunted", voltages[1], port)
+    voltages = [at_port * source * impedance * z / (impedance + z) for z in (load, both)]
+    loaded = write_run(tmp_path / "loaded", voltages[0], port, decay=1e-4, antenna=antenna)
+    shunted = write_run(tmp_path / "shunted", voltages[1], port, antenna=antenna, lo_load=200e-15)
     found = model.mixer_figures(loaded, shunted, NETWORK)
     assert found["gm"] == pytest.approx(gm, rel=2e-3)
     assert found["r_mix"] == pytest.approx(resistance, rel=5e-3)
     assert found["c_mix"] == pytest.approx(capacitance, rel=2e-2)
     assert found["offset_current"] == pytest.approx(abs(voltages[0] / load) / port, rel=2e-3)
+    assert found["antenna"] == pytest.approx(antenna, rel=2e-3)
+    assert found["lo_load"] == pytest.approx(100e-15, rel=2e-2)
+
+
+def test_lo_ratio_of_two_runs_in_both_orders(tmp_path):
+    nominal = write_run(tmp_path / "nominal", 1e-4, 1.4142e-3)
+    reduced = write_run(tmp_path / "reduced", 0.9e-4 * cmath.exp(0.1j), 1.4142e-3)
+    assert model.lo_ratio(nominal, reduced) == pytest.approx(0.9, rel=2e-3)
+    assert model.lo_ratio(reduced, nominal) == pytest.approx(1 / 0.9, rel=2e-3)
 
 
 def test_mixer_figures_fail_on_a_missing_run(tmp_path):
@@ -138,7 +156,7 @@ def write_tia_run(folder, limit=1.18, zt=15e3, missing=None):
         for level in model.TIA_LEVELS:
             drive = zt * level * 1e-6 * np.sin(2 * math.pi * tone * t)
             np.savetxt(folder / f"tone_{name}_{level:g}.txt", np.column_stack([t, limit * np.tanh(drive / limit)]))
-    (folder / "run.log").write_text("vcm_out = 4.646e-01\nidd_out = 7.296e-04\nvground = 3.142e-01\n")
+    (folder / "run.log").write_text("vcm_out = 4.646e-01\nidd_out = 7.296e-04\nvground = 3.142e-01\nsupply = 1.2\n")
     if missing:
         (folder / missing).unlink()
     return folder

@@ -1,12 +1,12 @@
 * Bench stimulus: LO phases, RF source, output loads
 
-* LO: four 25% rail-to-rail phases through 50 ohm, 20 ps edges, 50% points a quarter apart
-.subckt lo_quad LO_0 LO_90 LO_180 LO_270 flo=2.44e9
+* LO: four 25% phases through 50 ohm, 20 ps edges, 50% points a quarter apart, rail to rail unless level is given
+.subckt lo_quad LO_0 LO_90 LO_180 LO_270 flo=2.44e9 level={vdd}
 .param period={1/flo} edge=20p width={period/4-edge}
-v0 s0 0 pulse(0 {vdd} {0*period/4} {edge} {edge} {width} {period})
-v90 s90 0 pulse(0 {vdd} {1*period/4} {edge} {edge} {width} {period})
-v180 s180 0 pulse(0 {vdd} {2*period/4} {edge} {edge} {width} {period})
-v270 s270 0 pulse(0 {vdd} {3*period/4} {edge} {edge} {width} {period})
+v0 s0 0 pulse(0 {level} {0*period/4} {edge} {edge} {width} {period})
+v90 s90 0 pulse(0 {level} {1*period/4} {edge} {edge} {width} {period})
+v180 s180 0 pulse(0 {level} {2*period/4} {edge} {edge} {width} {period})
+v270 s270 0 pulse(0 {level} {3*period/4} {edge} {edge} {width} {period})
 r0 s0 LO_0 50
 r90 s90 LO_90 50
 r180 s180 LO_180 50

@@ -4,7 +4,7 @@ kinrx mixer for the model: antenna source, transformer, attenuator and mixer wit
 .include ../../circuit/mixer.sp
 .include ../lib/stimulus.sp
 .include ../lib/input_network.sp
-* fixture.sp sets the range, the network, its shunt and the virtual grounds' level; wiring.sp holds the
+* fixture.sp sets the range, the LO level, the network, its shunt and the virtual grounds' level; wiring.sp holds the
 * extracted core's wiring between the mixer's nets. The model bench writes both beside the deck.
 .include fixture.sp
 
@@ -14,7 +14,7 @@ kinrx mixer for the model: antenna source, transformer, attenuator and mixer wit
 vdd vdd 0 {vdd}
 ven en 0 {vdd}
 vrange range 0 {range}
-xlo lo_0 lo_90 lo_180 lo_270 lo_quad flo={flo}
+xlo lo_0 lo_90 lo_180 lo_270 lo_quad flo={flo} level={lo}
 xrf ant_p ant_n emf_p emf_n rf_source frf={flo+fif} emf={emf}
 xxfmr ant_p ant_n rf_p rf_n xfmr
 xctrl en range bias_en bias_enb att_on vdd 0 ctrl
@@ -32,8 +32,8 @@ rshunti ifi_p ifi_n {shunt}
 rshuntq ifq_p ifq_n {shunt}
 
 .control
-save v(ifi_p) v(ifi_n) v(ifq_p) v(ifq_n) v(emf_p) v(emf_n)
+save v(ifi_p) v(ifi_n) v(ifq_p) v(ifq_n) v(emf_p) v(emf_n) v(ant_p) v(ant_n) v(lo_0) v(xlo.s0)
 tran 10p 300n 0 10p
-wrdata tran.txt v(ifi_p,ifi_n) v(ifq_p,ifq_n) v(emf_p,emf_n)
+wrdata tran.txt v(ifi_p,ifi_n) v(ifq_p,ifq_n) v(emf_p,emf_n) v(ant_p,ant_n) v(lo_0) v(xlo.s0)
 .endc
 .end

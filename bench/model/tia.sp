@@ -23,7 +23,8 @@ op
 let vcm_out = (v(bbi_p)+v(bbi_n))/2
 let idd_out = -i(vdd)
 let vground = (v(xdut.xcore.ifi_p)+v(xdut.xcore.ifi_n))/2
-print vcm_out idd_out vground
+let supply = v(vdd)
+print vcm_out idd_out vground supply
 ac dec 20 10k 100meg
 wrdata ac.txt v(bbi_p,bbi_n) v(xdut.xcore.ifi_p,xdut.xcore.ifi_n)
 dc iinj -100u 100u 2u

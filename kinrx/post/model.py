@@ -21,6 +21,7 @@ from .. import fit
 from ..filter import corner
 from ..gain import db
 from ..spice import ROOT, bench_files, command, deck, run
+from ..start import settling_time
 from ..tone import fit as tone_fit
 from ..wave import MeasurementError, at, logged, read, report
 from .conversion import channels
@@ -29,6 +30,11 @@ BENCH = ROOT / "bench"
 FLO, FIF = 2.44e9, 10e6
 RANGES = {"high": "{vdd}", "low": "0"}
 SHUNT = 600.0  # second load of the mixer bench, across the network, for the mixer's output admittance
+LO_DROP = 0.2  # the reduced LO of the mixer bench sits this far below the supply, V
+LO_SOURCE = 50.0
+HELD = 100e3  # the path with LO_0 held is read here
+START_BAND = 0.01  # every output within this of its final value, V
+CHANNEL_DELAY = ((100e3, 1e6), (1e6, 3e6))  # spans of the group delay that the bench prints
 INCHANNEL = 300e3  # tone of the in-channel gain that the bench prints
 SWEEP_TONES = (250e3, 1e6)
 SWEEP_FILES = {250e3: "compression_model.txt", 1e6: "compression_model_1mhz.txt"}  # pin_dbm gain_db, as the datasheet plots read them
@@ -37,7 +43,7 @@ SWEEP_STOPS = {250e3: 5e-6, 1e6: 3e-6}  # a period at 250 kHz, two at 1 MHz, aft
 TIA_TONES = {"1e6": (1e6, 1e-6, 3e-6), "250e3": (250e3, 2e-6, 10e-6)}  # the TIA bench's tones: name, Hz, fit window
 MIXER_NETS = {"rf_p", "rf_n", "legp", "legn", "ifi_p", "ifi_n", "ifq_p", "ifq_n",
               "lo_0", "lo_90", "lo_180", "lo_270", "vss"}
-WORKERS = 2
+WORKERS = int(os.environ.get("MODEL_WORKERS", 2))  # ngspice runs at once
 
 
 def foreach_values(path, name):
@@ -101,10 +107,10 @@ def defines(netlist, cell):
     return re.search(rf"^\s*\.subckt\s+{cell}\s", Path(netlist).read_text(), re.I | re.M) is not None
 
 
-def fixture(folder, band, vground, network=None, shunt=None):
-    """The fixture file of one mixer run: range, level of the virtual grounds, network and shunt."""
+def fixture(folder, band, vground, network=None, shunt=None, drop=0.0):
+    """The fixture file of one mixer run: range, LO level below the supply, level of the virtual grounds, network and shunt."""
     values = dict(zip(fit.NETWORK, fit.NETWORK_START)) if network is None else network
-    lines = [f".param range={RANGES[band]} vground={vground:.6g} shunt={shunt or 1e12:.6g}"]
+    lines = [f".param range={RANGES[band]} lo={{vdd-{drop:g}}} vground={vground:.6g} shunt={shunt or 1e12:.6g}"]
     lines += [f".param {name}={values[name]:.6g}" for name in fit.NETWORK]
     (folder / "fixture.sp").write_text("\n".join(lines) + "\n")
 
@@ -157,47 +163,87 @@ def tia_figures(folder):
         "frequency": frequency, "zt": ac["zt"], "zin": ac["zin"],
         "swing": fit.swing_limit(current, dc["v"]), "tones": tones,
         "vcm": logged(folder / "run.log", "vcm_out"), "idd": logged(folder / "run.log", "idd_out"),
-        "vground": logged(folder / "run.log", "vground"),
+        "vground": logged(folder / "run.log", "vground"), "supply": logged(folder / "run.log", "supply"),
     }
 
 
-def if_phasor(folder):
-    """The I channel's IF voltage at the offset as a phasor, and the port amplitude (half the EMF)."""
-    t, out = read(folder / "tran.txt", ["i", "q", "emf"])
-    port = tone_fit(t, out["emf"], FLO + FIF, 100e-9, 300e-9, step=1 / ((FLO + FIF) * 20), decay=False).amplitude / 2
-    tone = tone_fit(t, out["i"], FIF, 100e-9, 300e-9)
-    return tone.amplitude * cmath.exp(1j * math.radians(tone.phase_deg)), port
+def phasor(t, trace, frequency, decay=True):
+    step = 1 / (frequency * 20) if frequency > 1e9 else None
+    tone = tone_fit(t, trace, frequency, 100e-9, 300e-9, step=step, decay=decay)
+    return tone.amplitude * cmath.exp(1j * math.radians(tone.phase_deg))
+
+
+def mixer_run(folder):
+    """Phasors of one mixer run: the I channel's IF voltage at the offset, and the source EMF and port voltage at the RF tone."""
+    t, out = read(folder / "tran.txt", ["i", "q", "emf", "port", "lo", "drive"])
+    return {"if": phasor(t, out["i"], FIF), "emf": phasor(t, out["emf"], FLO + FIF, decay=False),
+            "port": phasor(t, out["port"], FLO + FIF, decay=False),
+            "lo": phasor(t, out["lo"], FLO, decay=False), "drive": phasor(t, out["drive"], FLO, decay=False)}
 
 
 def mixer_figures(loaded, shunted, network):
-    """Each range's Norton current per port volt and the mixer's output resistance and capacitance at the offset."""
+    """Each range's Norton current per port volt, the mixer's output resistance and capacitance at the offset, and the antenna.
+
+    gm is per volt at the port, which the model's own antenna impedance then sets; offset_current
+    is per half EMF, as the specification's method reads the port.
+    """
     load = complex(fit.input_network(network, FIF))
     both = load * SHUNT / (load + SHUNT)
-    voltage, port = if_phasor(loaded)
-    voltage_shunted, port_shunted = if_phasor(shunted)
-    first = (voltage / load / port, load)
-    source, impedance = fit.norton(first, (voltage_shunted / both / port_shunted, both))
+    runs = [mixer_run(folder) for folder in (loaded, shunted)]
+    first = (runs[0]["if"] / load / runs[0]["port"], load)
+    source, impedance = fit.norton(first, (runs[1]["if"] / both / runs[1]["port"], both))
     r_mix, c_mix = fit.mixer_output(impedance, FIF)
-    return {"gm": abs(source), "r_mix": r_mix, "c_mix": c_mix, "offset_current": abs(first[0])}
+    antenna = fit.port_impedance(runs[0]["port"], runs[0]["emf"])
+    lo_current = (runs[0]["drive"] - runs[0]["lo"]) / LO_SOURCE
+    return {"gm": abs(source), "r_mix": r_mix, "c_mix": c_mix, "antenna": antenna,
+            "offset_current": abs(runs[0]["if"] / load) / (abs(runs[0]["emf"]) / 2),
+            "lo_load": fit.lo_load(runs[0]["lo"], lo_current, FLO)}
 
 
-def model_values(tia, network, mixers, noise_folder):
+def lo_ratio(nominal, reduced):
+    """Gain kept with the reduced LO, IF voltage over EMF against the nominal run's."""
+    first, second = mixer_run(nominal), mixer_run(reduced)
+    return abs(second["if"] / second["emf"]) / abs(first["if"] / first["emf"])
+
+
+def start_time(folder):
+    """Time after EN rises until every output stays within START_BAND of its final value."""
+    t, out = read(folder / "enable.txt", ["ip", "in", "qp", "qn"])
+    release = logged(folder / "run.log", "release_s")
+    return settling_time(t, [out[name] for name in ("ip", "in", "qp", "qn")], release, START_BAND)
+
+
+def model_values(tia, network, mixers, noise_folder, static):
     """The card's parameters from the block benches."""
     frequency, zt = tia["frequency"], tia["zt"]
-    pole = fit.pole_from_corner(corner(frequency, zt))
     # The model's transimpedance meets the measured one at 100 kHz, where the specification reads it.
-    values = {"zt": abs(at(frequency, zt, 100e3)) * abs(1 + 1j * 100e3 / pole), "pole": pole}
+    values = fit.fit_transimpedance(frequency, zt, corner(frequency, zt))
+    pole = values["pole"]
     values.update(network)
     for band, mixer in mixers.items():
         for name in ("gm", "r_mix", "c_mix"):
             values[f"{name}_{band}"] = mixer[name]
+        values[f"r_ant_{band}"], values[f"x_ant_{band}"] = fit.rf_branch(mixer["antenna"], FLO + FIF)
+    values["r_ant_off"], values["x_ant_off"] = fit.rf_branch(static["antenna"], FLO + FIF)
+    values["f_ant"] = FLO + FIF
+    values["c_lo"] = mixers["high"]["lo_load"]
+    values["lo_level"] = level = static["lo_level"]
+    values["lo_knee"] = fit.lo_knee(static["lo_ratio"], level - LO_DROP, level, values["c_lo"])
+    # The IF share of the model's own LO wave, which its switches' law widens, and gm makes up for the
+    # small loss of the transformer's high-pass at the LO.
+    values["mixing"] = fit.MIXING * fit.lo_share(level, values["lo_knee"], values["c_lo"], level)
+    ratio = static["held"] * values["mixing"] / values["gm_high"]
+    values["tau_xfmr"] = fit.coupling_tau(ratio, HELD, FLO + FIF)
+    for band in mixers:
+        values[f"gm_{band}"] /= fit.high_pass(values["tau_xfmr"], FLO + FIF)
+    values["t_start"] = static["start"]
     values["swing"] = tia["swing"]
     values["load_tau"] = fit.load_tau(tia["swing"], tia["tones"])
     values["vcm"], values["idd"] = tia["vcm"], tia["idd"]
     for suffix, name, band in (("", "noise.txt", "high"), ("_low", "noise_low.txt", "low")):
         noise_frequency, noise = read(noise_folder / name, ["onoise"])
         values[f"noise_white{suffix}"], values[f"noise_corner{suffix}"] = fit.noise_densities(
-            noise_frequency, noise["onoise"], fit.dc_gain(values, band), pole)
+            noise_frequency, noise["onoise"], fit.dc_gain(values, band), pole, pole2=values["pole2"])
     return values
 
 
@@ -207,6 +253,7 @@ def fit_blocks(bench):
     tia_run, tia_folder = bench.submit("tia", BENCH / "model/tia.sp",
                                        ["ac.txt", "dc.txt"] + [f"tone_{t}_{l:g}.txt" for t in TIA_TONES for l in TIA_LEVELS])
     noise_run, noise_folder = bench.submit("noise", BENCH / "model/noise.sp", ["noise.txt", "noise_low.txt"])
+    enable_run, enable_folder = bench.submit("enable", BENCH / "model/enable.sp", ["enable.txt"])
     tia_run.result()
     tia = tia_figures(tia_folder)
     off_run, off_folder = bench.submit("mixer_off", BENCH / "model/mixer_off.sp", ["ac.txt"], mixer=True,
@@ -215,21 +262,29 @@ def fit_blocks(bench):
     off_frequency, off = read(off_folder / "ac.txt", ["z"])
     if len(off_frequency) != len(tia["frequency"]) or np.any(abs(off_frequency / tia["frequency"] - 1) > 1e-6):
         raise MeasurementError("the TIA and mixer benches sweep different frequencies")
-    network = fit.fit_input_network(tia["frequency"], fit.without(tia["zin"], off["z"]))
+    tia["zin_tia"] = fit.without(tia["zin"], off["z"])
+    network = fit.fit_input_network(tia["frequency"], tia["zin_tia"])
 
     runs = {}
-    for band in RANGES:
-        for shunt in (None, SHUNT):
-            name = f"mixer_{band}" + ("_shunted" if shunt else "")
-            runs[band, bool(shunt)] = bench.submit(
-                name, BENCH / "model/mixer.sp", ["tran.txt"], mixer=True,
-                prepare=lambda place, band=band, shunt=shunt: fixture(place, band, tia["vground"], network, shunt))
+    for band, shunt, drop in (("high", None, 0.0), ("high", SHUNT, 0.0), ("low", None, 0.0), ("low", SHUNT, 0.0),
+                              ("high", None, LO_DROP)):
+        name = f"mixer_{band}" + ("_shunted" if shunt else "") + ("_lo" if drop else "")
+        runs[band, bool(shunt), bool(drop)] = bench.submit(
+            name, BENCH / "model/mixer.sp", ["tran.txt"], mixer=True,
+            prepare=lambda place, band=band, shunt=shunt, drop=drop: fixture(place, band, tia["vground"], network, shunt, drop))
     for future, _ in runs.values():
         future.result()
-    mixers = {band: mixer_figures(runs[band, False][1], runs[band, True][1], network) for band in RANGES}
+    mixers = {band: mixer_figures(runs[band, False, False][1], runs[band, True, False][1], network) for band in RANGES}
     noise_run.result()
-    values = model_values(tia, network, mixers, noise_folder)
-    return values, tia, mixers, (conversion, transistors)
+    enable_run.result()
+    log = off_folder / "run.log"
+    static = {
+        "antenna": complex(logged(log, "zant_re"), logged(log, "zant_im")), "held": logged(log, "held"),
+        "lo_level": tia["supply"], "lo_ratio": lo_ratio(runs["high", False, False][1], runs["high", False, True][1]),
+        "start": start_time(enable_folder),
+    }
+    values = model_values(tia, network, mixers, noise_folder, static)
+    return values, tia, mixers, static, (conversion, transistors)
 
 
 # MODEL RUNS
@@ -244,7 +299,8 @@ def model_runs(bench, osdi, card):
 
     Each tone's levels are split over two decks, so that the two workers share the sweep.
     """
-    jobs = [("model_conversion", BENCH / "model/conversion.sp", None, None)]
+    jobs = [("model_conversion", BENCH / "model/conversion.sp", None, None),
+            ("model_enable", BENCH / "model/enable_model.sp", None, None)]
     for tone in SWEEP_TONES:
         for half in (0, 1):
             jobs.append((f"model_sweep_{tone:g}_{half}", BENCH / "model/compression.sp", tone, LEVELS[half::2]))
@@ -255,7 +311,7 @@ def model_runs(bench, osdi, card):
         shutil.copy(osdi, place / "kinrx.osdi")
         shutil.copy(card, place / "kinrx_fit.mod")
         path = deck(source, bench.header, None, place)
-        outputs = ["tran.txt", "zt.txt"]
+        outputs = ["enable.txt"] if name == "model_enable" else ["tran.txt", "zt.txt"]
         if tone:
             text = re.sub(r"^(\s*)foreach tone .*$", rf"\1foreach tone {tone:g}", path.read_text(), flags=re.M)
             text = re.sub(r"^(\s*)foreach level .*$", r"\1foreach level " + " ".join(f"{level:g}" for level in levels), text, flags=re.M)
@@ -266,7 +322,7 @@ def model_runs(bench, osdi, card):
         futures.append(bench.pool.submit(run, path, outputs))
     for future in futures:
         future.result()
-    return bench.folder / "model_conversion", sweeps
+    return bench.folder / "model_conversion", bench.folder / "model_enable", sweeps
 
 
 def sweep_gains(folders, tone, levels=LEVELS):
@@ -287,7 +343,7 @@ def main():
     osdi = compile_model(folder)
     bench = Bench(folder, header, netlist)
     try:
-        values, tia, mixers, (conversion, transistors) = fit_blocks(bench)
+        values, tia, mixers, static, (conversion, transistors) = fit_blocks(bench)
         card = folder / "kinrx_fit.mod"
         model_card(values, card, f"* Fitted by kinrx.post.model at {os.environ.get('SIGNOFF_CORNER', 'an unnamed corner')}")
         for name, value in values.items():
@@ -295,12 +351,27 @@ def main():
         for band, mixer in mixers.items():
             print(f"* mixer bench, {band} range: {db(mixer['offset_current'] * abs(at(tia['frequency'], tia['zt'], 100e3))):.3f} dB "
                   "at the offset by the specification's method")
+            print(f"* mixer bench, {band} range: antenna {mixer['antenna'].real:.2f} {mixer['antenna'].imag:+.2f}j ohm, "
+                  f"S11 {fit.s11_db(mixer['antenna']):.2f} dB")
+        print(f"* mixer bench, EN low: antenna {static['antenna'].real:.2f} {static['antenna'].imag:+.2f}j ohm, "
+              f"S11 {fit.s11_db(static['antenna']):.2f} dB")
+        print(f"* mixer bench: LO load {values['c_lo'] * 1e15:.1f} fF, gain kept with the LO {LO_DROP:g} V low "
+              f"{db(static['lo_ratio']):.3f} dB")
         for tone, output in tia["tones"].items():
             print(f"* TIA bench: 1 dB output {output:.3f} V at {tone / 1e3:g} kHz")
-        converted, swept = model_runs(bench, osdi, card)
+        converted, enabled, swept = model_runs(bench, osdi, card)
         conversion.result()
     finally:
         bench.pool.shutdown(cancel_futures=True)
+
+    print(f"* start-up after EN: transistors {static['start'] * 1e6:.3f} us, model {start_time(enabled) * 1e6:.3f} us")
+    for band, mixer in mixers.items():
+        model_only = fit.delay_response(values, band, tia["frequency"])
+        transistor = fit.delay_response(values, band, tia["frequency"], tia["zt"], tia["zin_tia"])
+        for low, high in CHANNEL_DELAY:
+            print(f"* group delay, {band} range, {low / 1e3:g} kHz to {high / 1e3:g} kHz: "
+                  f"transistors {fit.group_delay(tia['frequency'], transistor, low, high) * 1e9:.1f} ns, "
+                  f"model {fit.group_delay(tia['frequency'], model_only, low, high) * 1e9:.1f} ns")
 
     _, model_gains, _ = channels(converted)
     _, transistor_gains, _ = channels(transistors)

@@ -22,6 +22,7 @@ ion_n onbin 0 dc 0 ac 1
 xlo_off off0 off90 off180 off270 lo_low
 roff ant_off ant_off_n 100
 roff_dc ant_off_n 0 1g
+ioff_ant ant_off_n ant_off dc 0 ac 1
 noff ant_off ant_off_n off0 off90 off180 off270 vdd 0 offbip offbin offbqp offbqn vdd 0 kinrx_fit
 xoff_load offbip offbin offbqp offbqn bb_load
 ioff_p 0 offbip dc 0 ac 1
@@ -35,10 +36,19 @@ rheld_dc ant_held_n 0 1g
 nheld ant_held ant_held_n held0 held90 held180 held270 vdd en heldbip heldbin heldbqp heldbqn vdd 0 kinrx_fit
 xheld_load heldbip heldbin heldbqp heldbqn bb_load
 
-* LOW RANGE, FOR ITS NOISE
+* EVERY LO PHASE LOW, ANTENNA DRIVEN AT BASEBAND
+xlo_quiet quiet0 quiet90 quiet180 quiet270 lo_low
+vquiet emf_quiet ant_quiet_n dc 0 ac 1
+rquiet emf_quiet ant_quiet 100
+rquiet_dc ant_quiet_n 0 1g
+nquiet ant_quiet ant_quiet_n quiet0 quiet90 quiet180 quiet270 vdd en quietbip quietbin quietbqp quietbqn vdd 0 kinrx_fit
+xquiet_load quietbip quietbin quietbqp quietbqn bb_load
+
+* LOW RANGE, FOR ITS NOISE AND ANTENNA
 xlo_low low0 low90 low180 low270 lo_low
 rlow ant_low ant_low_n 100
 rlow_dc ant_low_n 0 1g
+ilow_ant ant_low_n ant_low dc 0 ac 1
 nlow ant_low ant_low_n low0 low90 low180 low270 0 en lowbip lowbin lowbqp lowbqn vdd 0 kinrx_fit
 xlow_load lowbip lowbin lowbqp lowbqn bb_load
 
@@ -62,12 +72,19 @@ ac lin 1 2.44g 2.44g
 let z_on = 100 * v(ant_on, ant_on_n) / (1 - v(ant_on, ant_on_n))
 let zin_re_ohm = real(z_on)
 let zin_im_ohm = imag(z_on)
-print zin_re_ohm zin_im_ohm
+let z_low = 1 / (1 / v(ant_low, ant_low_n) - 1 / 100)
+let zin_low_re_ohm = real(z_low)
+let zin_low_im_ohm = imag(z_low)
+let z_off = 1 / (1 / v(ant_off, ant_off_n) - 1 / 100)
+let zin_off_re_ohm = real(z_off)
+let zin_off_im_ohm = imag(z_off)
+print zin_re_ohm zin_im_ohm zin_low_re_ohm zin_low_im_ohm zin_off_re_ohm zin_off_im_ohm
 
 ac lin 1 100k 100k
 let path_held = mag(v(heldbip, heldbin))
+let path_low = mag(v(quietbip, quietbin))
 let zout_on_ohm = mag(v(onbip, onbin))
-print path_held zout_on_ohm
+print path_held path_low zout_on_ohm
 
 ac lin 1 1k 1k
 let zout_off_ohm = mag(v(offbip, offbin)) / 2
