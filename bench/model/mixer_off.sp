@@ -8,6 +8,7 @@ kinrx mixer for the model with the LO static: its admittance at the IF ports wit
 vdd vdd 0 {vdd}
 ven en 0 {vdd}
 vrange range 0 {range}
+vrate rate 0 {rate*vdd}
 * LO_0 is low for the first sweeps and held high for the last, when rlo0 and rhold trade values.
 vhold lo_high 0 {vdd}
 rhold lo_high lo_0 1g
@@ -17,12 +18,13 @@ rlo180 lo_180 0 50
 rlo270 lo_270 0 50
 xrf ant_p ant_n emf_p emf_n rf_source frf=2.45g emf=0
 xxfmr ant_p ant_n rf_p rf_n xfmr
-xctrl en range bias_en bias_enb att_on vdd 0 ctrl
+xctrl en range rate bias_en bias_enb att_on cf_on vdd 0 ctrl
 * The attenuator is the schematic one. The extracted core is flat, so wiring.sp brings the drawn
 * attenuator's wiring on RF_P and RF_N but not on its own nodes.
 xatt rf_p rf_n att_on 0 atten
 xmix rf_p rf_n lo_0 lo_90 lo_180 lo_270 ifi_p ifi_n ifq_p ifq_n legp legn 0 mixer
 .include wiring.sp
+.param rate=0
 
 * The IF nodes sit at the virtual grounds' level through 1 Gohm, as the TIAs hold them.
 vground ground 0 {vground}
