@@ -7,7 +7,7 @@ kinrx behavioural model in its channel, two -50 dBm tones inside the channel
 .param rate=0
 .csparam tstop={tstop}
 
-ndut ant_p ant_n lo_0 lo_90 lo_180 lo_270 range en bbi_p bbi_n bbq_p bbq_n vdd 0 kinrx_fit
+ndut ant_p ant_n lo_0 lo_90 lo_180 lo_270 range en rate bbi_p bbi_n bbq_p bbq_n vdd 0 kinrx_fit
 
 .control
 pre_osdi kinrx.osdi

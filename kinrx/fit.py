@@ -38,14 +38,6 @@ def compression_amplitude(transfer, slope, top):
 TANH_KNEE = compression_amplitude(np.tanh, 1.0, 4.0)
 
 
-def pole_from_corner(corner_hz, reference=100e3):
-    """The pole of a one-pole low-pass whose response falls 3 dB below its value at the reference at corner_hz."""
-    square = corner_hz ** 2 - 2 * reference ** 2
-    if corner_hz <= reference or square <= 0:
-        raise MeasurementError(f"a corner of {corner_hz:g} Hz lies too near the reference {reference:g} Hz")
-    return math.sqrt(square)
-
-
 def swing_limit(current, voltage):
     """The limit L of a tanh that compresses a sine by 1 dB where the measured DC transfer does.
 
@@ -73,22 +65,23 @@ def swing_limit(current, voltage):
     return abs(slope) * amplitude / TANH_KNEE
 
 
-def noise_densities(frequency, output_density, gain, pole, low=5e3, high=500e3, pole2=math.inf):
+def noise_densities(frequency, output_density, gain, tia, low=5e3, high=500e3):
     """Added noise referred to the antenna port, white (V^2/Hz) and its 1/f corner (Hz).
 
-    The output density (V/rtHz) is divided by the gain and the poles, and a + b / f is fitted in
-    relative terms. The source's own noise at the matched port, kT Rs from each sideband, is taken
-    off the white part.
+    The output density (V/rtHz) is divided by the gain and the TIA's response (zt, f_tia and
+    q_tia in tia), and a + b / f is fitted in relative terms. The source's own noise at the
+    matched port, kT Rs from each sideband, is taken off the white part.
     """
     frequency = np.asarray(frequency, float)
     density = np.abs(np.asarray(output_density))
-    if gain <= 0 or pole <= 0:
-        raise MeasurementError("noise densities need a gain and a pole")
+    if gain <= 0 or tia["zt"] <= 0:
+        raise MeasurementError("noise densities need a gain and a transimpedance")
     pick = (frequency >= low) & (frequency <= high)
     if pick.sum() < 4:
         raise MeasurementError(f"the noise sweep holds too few points from {low:g} to {high:g} Hz")
     f = frequency[pick]
-    referred = density[pick] ** 2 * (1 + (f / pole) ** 2) * (1 + (f / pole2) ** 2) / gain ** 2
+    shape = np.abs(transimpedance(tia, f) / tia["zt"]) ** 2
+    referred = density[pick] ** 2 / shape / gain ** 2
     basis = np.column_stack([np.ones_like(f), 1 / f]) / referred[:, None]
     (white, flicker), *_ = np.linalg.lstsq(basis, np.ones_like(f), rcond=None)
     added = white - 2 * BOLTZMANN * T0 * SOURCE
@@ -270,15 +263,16 @@ def division(values, band, frequency):
     return mixer / (mixer + input_network(values, frequency))
 
 
-def transimpedance(values, frequency):
-    frequency = np.asarray(frequency, float)
-    return values["zt"] / ((1 + 1j * frequency / values["pole"]) * (1 + 1j * frequency / values["pole2"]))
+def transimpedance(values, frequency, suffix=""):
+    """The TIA's transimpedance, a second-order low-pass of natural frequency f_tia and quality factor q_tia."""
+    x = np.asarray(frequency, float) / values[f"f_tia{suffix}"]
+    return values[f"zt{suffix}"] / (1 + 1j * x / values[f"q_tia{suffix}"] - x * x)
 
 
 def fit_transimpedance(frequency, response, corner_hz, reference=100e3, low=10e3):
-    """zt and two real poles fitted to a measured transimpedance from low to twice its corner.
+    """zt, f_tia and q_tia of a second-order low-pass fitted to a measured transimpedance from low to twice its corner.
 
-    The poles fit magnitude and phase, so the model keeps the TIA's group delay in the channel. zt
+    The fit takes magnitude and phase, so the model keeps the TIA's group delay in the channel. zt
     is then set so that the model meets the measured magnitude at the reference. A fit off by more
     than 3% below the corner, or 10% up to twice it, fails.
     """
@@ -291,30 +285,29 @@ def fit_transimpedance(frequency, response, corner_hz, reference=100e3, low=10e3
     sign = -1.0 if z[0].real < 0 else 1.0
 
     def shape(logs):
-        gain, first, second = np.exp(logs)
-        return sign * gain / ((1 + 1j * f / first) * (1 + 1j * f / second))
+        gain, natural, quality = np.exp(logs)
+        return sign * transimpedance({"zt": gain, "f_tia": natural, "q_tia": quality}, f)
 
     def residual(logs):
         error = shape(logs) / z - 1
         return np.concatenate([error.real, error.imag])
 
     best = None
-    for ratio in (1.5, 3.0, 10.0):
-        start = np.log([abs(z[0]), corner_hz, ratio * corner_hz])
+    for quality in (0.45, 0.7, 1.0):
+        start = np.log([abs(z[0]), 1.5 * corner_hz, quality])
         with np.errstate(all="ignore"):
             logs, cost = levenberg_marquardt(residual, start)
         if np.isfinite(cost) and (best is None or cost < best[1]):
             best = (logs, cost)
     if best is None:
         raise MeasurementError("the transimpedance fit did not converge")
-    gain, first, second = np.exp(best[0])
     error = np.abs(shape(best[0]) / z - 1)
     inside = f <= corner_hz
     if error[inside].max() > 0.03 or error.max() > 0.10:
-        raise MeasurementError(f"two poles miss the transimpedance by {100 * error[inside].max():.1f}% below the corner "
-                               f"and {100 * error.max():.1f}% up to twice it")
-    first, second = sorted((float(first), float(second)))
-    values = {"zt": 1.0, "pole": first, "pole2": second}
+        raise MeasurementError(f"a second-order low-pass misses the transimpedance by {100 * error[inside].max():.1f}% "
+                               f"below the corner and {100 * error.max():.1f}% up to twice it")
+    _, natural, quality = (float(value) for value in np.exp(best[0]))
+    values = {"zt": 1.0, "f_tia": natural, "q_tia": quality}
     values["zt"] = float(abs(complex_at(frequency, response, reference)) / abs(transimpedance(values, reference)))
     return values
 

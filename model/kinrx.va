@@ -6,9 +6,9 @@
 // Nodes that carry a current hold it in milliamps, so their voltages sit near those of the others.
 `define MA 1e3
 
-module kinrx(ant_p, ant_n, lo_0, lo_90, lo_180, lo_270, range, en, bbi_p, bbi_n, bbq_p, bbq_n, vdd, vss);
-    inout ant_p, ant_n, lo_0, lo_90, lo_180, lo_270, range, en, bbi_p, bbi_n, bbq_p, bbq_n, vdd, vss;
-    electrical ant_p, ant_n, lo_0, lo_90, lo_180, lo_270, range, en, bbi_p, bbi_n, bbq_p, bbq_n, vdd, vss;
+module kinrx(ant_p, ant_n, lo_0, lo_90, lo_180, lo_270, range, en, rate, bbi_p, bbi_n, bbq_p, bbq_n, vdd, vss);
+    inout ant_p, ant_n, lo_0, lo_90, lo_180, lo_270, range, en, rate, bbi_p, bbi_n, bbq_p, bbq_n, vdd, vss;
+    electrical ant_p, ant_n, lo_0, lo_90, lo_180, lo_270, range, en, rate, bbi_p, bbi_n, bbq_p, bbq_n, vdd, vss;
     electrical primary, antenna, coupling; // antenna port: primary current and RF branch current (mA), series capacitor voltage
     electrical coupled;             // port voltage below the transformer's baseband corner
     electrical ready;               // start-up state, 0 off to 1 running
@@ -17,7 +17,7 @@ module kinrx(ant_p, ant_n, lo_0, lo_90, lo_180, lo_270, range, en, bbi_p, bbi_n,
     electrical ci, cq;              // voltage on the input capacitance
     electrical l1i, l1q, l3i, l3q;  // inductor currents of the TIA input network (mA)
     electrical gi, gq;              // current into the virtual grounds (mA)
-    electrical wi, wq;              // TIA outputs after the first pole
+    electrical vi, vq;              // slopes of the TIA outputs over 2 pi f_tia
     electrical yi, yq;              // TIA outputs before the output stage
     electrical ui, uq;              // TIA outputs after it
     electrical dyi, dyq, dui, duq;  // load_tau times the band-limited slopes of y and u
@@ -38,8 +38,11 @@ module kinrx(ant_p, ant_n, lo_0, lo_90, lo_180, lo_270, range, en, bbi_p, bbi_n,
     parameter real zin_l3 = 117e-6 from (0:inf);
     parameter real zin_r4 = 139.7 from (0:inf);
     parameter real zt = 14.97e3 from (0:inf);           // TIA transimpedance at DC, differential
-    parameter real pole = 813.1e3 from (0:inf);         // its poles, Hz
-    parameter real pole2 = 2.5e6 from (0:inf);
+    parameter real f_tia = 1.541e6 from (0:inf);        // its second-order roll-off: natural frequency, Hz
+    parameter real q_tia = 0.447 from (0:inf);          // and quality factor
+    parameter real zt_fast = 14.63e3 from (0:inf);      // the same with RATE high, part of Cf switched out
+    parameter real f_tia_fast = 1.789e6 from (0:inf);
+    parameter real q_tia_fast = 0.785 from (0:inf);
     parameter real swing = 1.178 from (0:inf);          // differential output limit at DC, V
     parameter real load_tau = 119.9e-9 from [0:inf);    // output stage's load, current over DC current is |1 + j w tau|
     // The slopes in the load current stop at 20 MHz, so the LO ripple that the ideal mixer leaves on y does not load the stage.
@@ -76,7 +79,7 @@ module kinrx(ant_p, ant_n, lo_0, lo_90, lo_180, lo_270, range, en, bbi_p, bbi_n,
     // The transformer leaves the antenna pins floating; a gigaohm to VSS only gives a floating source a reference.
     parameter real r_float = 1e9 from (0:inf);
 
-    real supply, powered, enabled, running, low, gm, r_mix, c_mix, gain, white, corner, lo_i, lo_q, lo_scale, port, rf;
+    real supply, powered, enabled, running, low, fast, transimpedance, natural, quality, gm, r_mix, c_mix, gain, white, corner, lo_i, lo_q, lo_scale, port, rf;
     real r_ant, x_ant, c_ant, omega, g_re, g_im, z_re, z_im, share, rise, in_i, in_q, out_i, out_q;
 
     analog begin
@@ -85,6 +88,10 @@ module kinrx(ant_p, ant_n, lo_0, lo_90, lo_180, lo_270, range, en, bbi_p, bbi_n,
         powered = 0.5 * (1 + tanh((V(vdd, vss) - vdd_on) / 0.05));
         enabled = powered * 0.5 * (1 + tanh((V(en, vss) - 0.5 * supply) / 0.02));
         low = 0.5 * (1 - tanh((V(range, vss) - 0.5 * supply) / 0.02));
+        fast = 0.5 * (1 + tanh((V(rate, vss) - 0.5 * supply) / 0.02));
+        transimpedance = zt + fast * (zt_fast - zt);
+        natural = 2 * `M_PI * (f_tia + fast * (f_tia_fast - f_tia));
+        quality = q_tia + fast * (q_tia_fast - q_tia);
         running = enabled * 0.5 * (1 + tanh((V(ready) - 0.995) / 0.001));
         gm = running * (gm_high + low * (gm_low - gm_high));
         r_mix = r_mix_high + low * (r_mix_low - r_mix_high);
@@ -112,7 +119,7 @@ module kinrx(ant_p, ant_n, lo_0, lo_90, lo_180, lo_270, range, en, bbi_p, bbi_n,
         z_im = -g_im / (g_re * g_re + g_im * g_im);
         share = 2 * sqrt((z_re * z_re + z_im * z_im) / (pow(z_re + r_source, 2) + z_im * z_im))
             * omega * tau_xfmr / sqrt(1 + pow(omega * tau_xfmr, 2));
-        gain = share * gm * zt * r_mix / (r_mix + zin_r1 * zin_r3 / (zin_r1 + zin_r3));
+        gain = share * gm * transimpedance * r_mix / (r_mix + zin_r1 * zin_r3 / (zin_r1 + zin_r3));
         I(ant_p, ant_n) <+ V(primary) / `MA + V(antenna) / `MA;
         I(primary) <+ (r_primary * V(primary) + l_primary * ddt(V(primary))) / `MA - port;
         I(antenna) <+ (r_ant * V(antenna) + l_ant * ddt(V(antenna))) / `MA + V(coupling) - port;
@@ -155,14 +162,14 @@ module kinrx(ant_p, ant_n, lo_0, lo_90, lo_180, lo_270, range, en, bbi_p, bbi_n,
 
         // TIA AND ADDED NOISE
         // The TIAs invert.
-        I(wi) <+ V(wi) + zt * V(gi) / `MA + ddt(V(wi)) / (2 * `M_PI * pole);
-        I(wq) <+ V(wq) + zt * V(gq) / `MA + ddt(V(wq)) / (2 * `M_PI * pole);
-        I(wi) <+ white_noise(gain * gain * white, "white");
-        I(wi) <+ flicker_noise(gain * gain * white * corner, 1, "flicker");
-        I(wq) <+ white_noise(gain * gain * white, "white");
-        I(wq) <+ flicker_noise(gain * gain * white * corner, 1, "flicker");
-        I(yi) <+ V(yi) - V(wi) + ddt(V(yi)) / (2 * `M_PI * pole2);
-        I(yq) <+ V(yq) - V(wq) + ddt(V(yq)) / (2 * `M_PI * pole2);
+        I(yi) <+ ddt(V(yi)) / natural - V(vi);
+        I(yq) <+ ddt(V(yq)) / natural - V(vq);
+        I(vi) <+ ddt(V(vi)) / natural + V(vi) / quality + V(yi) + transimpedance * V(gi) / `MA;
+        I(vq) <+ ddt(V(vq)) / natural + V(vq) / quality + V(yq) + transimpedance * V(gq) / `MA;
+        I(vi) <+ white_noise(gain * gain * white, "white");
+        I(vi) <+ flicker_noise(gain * gain * white * corner, 1, "flicker");
+        I(vq) <+ white_noise(gain * gain * white, "white");
+        I(vq) <+ flicker_noise(gain * gain * white * corner, 1, "flicker");
 
         // OUTPUT STAGE
         // The limit acts on the stage's current into its load, y + tau dy/dt in volts of DC swing, and the

@@ -96,24 +96,18 @@ def test_swing_limit_fails_on_a_sweep_that_misses_zero():
         fit.swing_limit(current, 15e3 * current)
 
 
-def test_pole_from_the_corner_of_a_one_pole_response():
-    frequency = np.geomspace(1e3, 10e6, 401)
-    for pole in (500e3, 900e3):
-        response = 15e3 / (1 + 1j * frequency / pole)
-        assert fit.pole_from_corner(corner(frequency, response)) == pytest.approx(pole, rel=0.005)
-
-
-@pytest.mark.parametrize("first, second", [(800e3, 2.5e6), (1.6e6, 5e6)])
-def test_transimpedance_fit_recovers_two_poles(first, second):
+@pytest.mark.parametrize("natural, quality", [(1.54e6, 0.447), (1.79e6, 0.785)])
+def test_transimpedance_fit_recovers_a_known_low_pass(natural, quality):
     frequency = np.geomspace(10e3, 100e6, 121)
-    response = -15e3 / ((1 + 1j * frequency / first) * (1 + 1j * frequency / second))
+    known = {"zt": 15e3, "f_tia": natural, "q_tia": quality}
+    response = -fit.transimpedance(known, frequency)
     found = fit.fit_transimpedance(frequency, response, corner(frequency, response))
-    assert found["pole"] == pytest.approx(first, rel=1e-3)
-    assert found["pole2"] == pytest.approx(second, rel=1e-3)
+    assert found["f_tia"] == pytest.approx(natural, rel=1e-3)
+    assert found["q_tia"] == pytest.approx(quality, rel=1e-3)
     assert found["zt"] == pytest.approx(15e3, rel=1e-4)
 
 
-def test_transimpedance_fit_fails_on_a_response_that_two_poles_miss():
+def test_transimpedance_fit_fails_on_a_response_that_it_misses():
     frequency = np.geomspace(10e3, 100e6, 121)
     response = -15e3 / (1 + 1j * frequency / 800e3) ** 4
     with pytest.raises(MeasurementError):
@@ -122,17 +116,16 @@ def test_transimpedance_fit_fails_on_a_response_that_two_poles_miss():
         fit.fit_transimpedance(frequency[:20], response[:20], 800e3)
 
 
-def test_pole_from_a_corner_below_the_reference_fails():
-    with pytest.raises(MeasurementError):
-        fit.pole_from_corner(120e3)
+TIA = {"zt": 15e3, "f_tia": 1.54e6, "q_tia": 0.447}
 
 
 def test_noise_densities_recover_white_and_corner():
     frequency = np.geomspace(1e3, 1e6, 61)
-    gain, pole, added, corner = 7.5, 700e3, 3e-17, 8e3
+    gain, added, corner = 7.5, 3e-17, 8e3
     total = added + 2 * BOLTZMANN * T0 * 100
-    onoise = np.sqrt(gain ** 2 * (total + added * corner / frequency) / (1 + (frequency / pole) ** 2))
-    white, fitted_corner = fit.noise_densities(frequency, onoise, gain, pole)
+    shape = np.abs(fit.transimpedance(TIA, frequency) / TIA["zt"])
+    onoise = gain * shape * np.sqrt(total + added * corner / frequency)
+    white, fitted_corner = fit.noise_densities(frequency, onoise, gain, TIA)
     assert white == pytest.approx(added, rel=0.01)
     assert fitted_corner == pytest.approx(corner, rel=0.02)
 
@@ -141,7 +134,7 @@ def test_noise_below_the_source_fails():
     frequency = np.geomspace(1e3, 1e6, 61)
     onoise = np.full_like(frequency, 1e-9)
     with pytest.raises(MeasurementError, match="source"):
-        fit.noise_densities(frequency, onoise, 7.5, 700e3)
+        fit.noise_densities(frequency, onoise, 7.5, TIA)
 
 
 def test_model_noise_figure_of_a_noiseless_flat_receiver_is_zero():
@@ -238,7 +231,7 @@ MATCHED = fit.rf_branch(100.0, 2.45e9)  # the RF branch that makes the port 100 
 
 def model_values(**changes):
     values = dict(NETWORK, gm_high=0.76e-3, gm_low=0.21e-3, r_mix_high=1400.0, r_mix_low=1340.0,
-                  c_mix_high=9e-12, c_mix_low=8.5e-12, zt=15e3, pole=810e3, pole2=1e15, f_ant=2.45e9, tau_xfmr=1.0,
+                  c_mix_high=9e-12, c_mix_low=8.5e-12, zt=15e3, f_tia=810e3, q_tia=0.5, f_ant=2.45e9, tau_xfmr=1.0,
                   r_ant_high=MATCHED[0], x_ant_high=MATCHED[1], r_ant_low=MATCHED[0], x_ant_low=MATCHED[1])
     values.update(changes)
     return values
@@ -248,8 +241,9 @@ def test_inchannel_gain_is_the_product_of_mixer_division_and_tia():
     values = model_values()
     share = 1400 / (1400 + 480 * 80 / 560)
     assert fit.dc_gain(values, "high") == pytest.approx(0.76e-3 * share * 15e3, rel=1e-4)
-    at_pole = fit.inchannel_gain(values, "high", 810e3) / abs(fit.division(values, "high", 810e3))
-    assert at_pole == pytest.approx(0.76e-3 * 15e3 / math.sqrt(2), rel=1e-4)
+    # At f_tia a second-order low-pass is down by its quality factor
+    at_natural = fit.inchannel_gain(values, "high", 810e3) / abs(fit.division(values, "high", 810e3))
+    assert at_natural == pytest.approx(0.76e-3 * 15e3 * 0.5, rel=1e-4)
     doubled = fit.inchannel_gain(model_values(gm_low=0.42e-3), "low", 300e3)
     assert 20 * math.log10(doubled / fit.inchannel_gain(values, "low", 300e3)) == pytest.approx(6.0206, abs=1e-3)
 

@@ -149,6 +149,8 @@ def write_tia_run(folder, limit=1.18, zt=15e3, missing=None):
     impedance = fit.input_network(NETWORK, frequency)
     np.savetxt(folder / "ac.txt", np.column_stack([frequency, response.real, response.imag,
                                                     frequency, impedance.real, impedance.imag]))
+    fast = -zt / (1 + 1j * frequency / 1.6e6)
+    np.savetxt(folder / "ac_fast.txt", np.column_stack([frequency, fast.real, fast.imag]))
     current = np.arange(-100e-6, 100.1e-6, 2e-6)
     np.savetxt(folder / "dc.txt", np.column_stack([current, -limit * np.tanh(zt * current / limit)]))
     for name, (tone, _, stop) in model.TIA_TONES.items():
@@ -174,7 +176,7 @@ def test_tia_figures_read_a_known_tia(tmp_path):
     assert halved["tones"][1e6] == pytest.approx(figures["tones"][1e6] / 2, rel=0.02)
 
 
-@pytest.mark.parametrize("missing", ["dc.txt", "tone_1e6_60.txt", "run.log"])
+@pytest.mark.parametrize("missing", ["dc.txt", "ac_fast.txt", "tone_1e6_60.txt", "run.log"])
 def test_tia_figures_fail_on_a_missing_file(tmp_path, missing):
     with pytest.raises(MeasurementError):
         model.tia_figures(write_tia_run(tmp_path / "tia", missing=missing))

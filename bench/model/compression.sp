@@ -5,7 +5,7 @@ kinrx behavioural model, low range, tones 250 kHz and 1 MHz above the LO swept i
 .include kinrx_fit.mod
 .param rate=0
 
-ndut ant_p ant_n lo_0 lo_90 lo_180 lo_270 range en bbi_p bbi_n bbq_p bbq_n vdd 0 kinrx_fit
+ndut ant_p ant_n lo_0 lo_90 lo_180 lo_270 range en rate bbi_p bbi_n bbq_p bbq_n vdd 0 kinrx_fit
 
 .control
 pre_osdi kinrx.osdi
@@ -14,7 +14,7 @@ option interp
 save v(bbi_p) v(bbi_n)
 foreach tone 250e3 1e6
   alterparam fin=$tone
-  foreach level -30 -12 -8 -6 -4 -2 0 2 4
+  foreach level -30 -8 -6 -4 -2 0 2
     alterparam level=$level
     reset
     tran 5n 5u 0 10p

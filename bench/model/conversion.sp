@@ -4,7 +4,7 @@ kinrx behavioural model in the conversion stimulus
 .include kinrx_fit.mod
 .param rate=0
 
-ndut ant_p ant_n lo_0 lo_90 lo_180 lo_270 range en bbi_p bbi_n bbq_p bbq_n vdd 0 kinrx_fit
+ndut ant_p ant_n lo_0 lo_90 lo_180 lo_270 range en rate bbi_p bbi_n bbq_p bbq_n vdd 0 kinrx_fit
 
 * A second copy with its I switches held, driven at its port, gives the model's transimpedance in .ac:
 * its output over the current into its virtual grounds (internal node gi, in mA).
@@ -13,7 +13,7 @@ vpp pemf_p 0 dc 0 ac 0.5
 vpn pemf_n 0 dc 0 ac -0.5
 rpp pemf_p pant_p 50
 rpn pemf_n pant_n 50
-nprobe pant_p pant_n plo_0 plo_90 plo_180 plo_270 range en pbi_p pbi_n pbq_p pbq_n vdd 0 kinrx_fit
+nprobe pant_p pant_n plo_0 plo_90 plo_180 plo_270 range en rate pbi_p pbi_n pbq_p pbq_n vdd 0 kinrx_fit
 xpload pbi_p pbi_n pbq_p pbq_n bb_load
 
 .control

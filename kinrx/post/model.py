@@ -35,11 +35,12 @@ LO_SOURCE = 50.0
 HELD = 100e3  # the path with LO_0 held is read here
 START_BAND = 0.01  # every output within this of its final value, V
 CHANNEL_DELAY = ((100e3, 1e6), (1e6, 3e6))  # spans of the group delay that the bench prints
+FAST_DELAY = (100e3, 2e6)
 INCHANNEL = 300e3  # tone of the in-channel gain that the bench prints
 SWEEP_TONES = (250e3, 1e6)
 SWEEP_FILES = {250e3: "compression_model.txt", 1e6: "compression_model_1mhz.txt"}  # pin_dbm gain_db, as the datasheet plots read them
 SWEEP_START = 1e-6
-SWEEP_STOPS = {250e3: 5e-6, 1e6: 3e-6}  # a period at 250 kHz, two at 1 MHz, after the filter settles
+SWEEP_STOPS = {250e3: 5e-6, 1e6: 2e-6}  # a period of each tone after the filter settles
 TIA_TONES = {"1e6": (1e6, 1e-6, 3e-6), "250e3": (250e3, 2e-6, 10e-6)}  # the TIA bench's tones: name, Hz, fit window
 MIXER_NETS = {"rf_p", "rf_n", "legp", "legn", "ifi_p", "ifi_n", "ifq_p", "ifq_n",
               "lo_0", "lo_90", "lo_180", "lo_270", "vss"}
@@ -150,6 +151,9 @@ class Bench:
 def tia_figures(folder):
     """Levels, transimpedance, input impedance, swing and the 1 dB output at each tone, from the TIA bench."""
     frequency, ac = read(folder / "ac.txt", ["zt", "zin"])
+    fast_frequency, fast = read(folder / "ac_fast.txt", ["zt"])
+    if len(fast_frequency) != len(frequency) or np.any(abs(fast_frequency / frequency - 1) > 1e-6):
+        raise MeasurementError("the TIA bench sweeps the two rates at different frequencies")
     current, dc = read(folder / "dc.txt", ["v"])
     tones = {}
     for name, (tone, start, stop) in TIA_TONES.items():
@@ -160,7 +164,7 @@ def tia_figures(folder):
             outputs.append(tone_fit(t, out["v"], tone, start, stop).amplitude)
         tones[tone] = fit.one_db_output(drives, outputs)
     return {
-        "frequency": frequency, "zt": ac["zt"], "zin": ac["zin"],
+        "frequency": frequency, "zt": ac["zt"], "zin": ac["zin"], "zt_fast": fast["zt"],
         "swing": fit.swing_limit(current, dc["v"]), "tones": tones,
         "vcm": logged(folder / "run.log", "vcm_out"), "idd": logged(folder / "run.log", "idd_out"),
         "vground": logged(folder / "run.log", "vground"), "supply": logged(folder / "run.log", "supply"),
@@ -218,7 +222,8 @@ def model_values(tia, network, mixers, noise_folder, static):
     frequency, zt = tia["frequency"], tia["zt"]
     # The model's transimpedance meets the measured one at 100 kHz, where the specification reads it.
     values = fit.fit_transimpedance(frequency, zt, corner(frequency, zt))
-    pole = values["pole"]
+    fast = fit.fit_transimpedance(frequency, tia["zt_fast"], corner(frequency, tia["zt_fast"]))
+    values.update({f"{name}_fast": value for name, value in fast.items()})
     values.update(network)
     for band, mixer in mixers.items():
         for name in ("gm", "r_mix", "c_mix"):
@@ -243,7 +248,7 @@ def model_values(tia, network, mixers, noise_folder, static):
     for suffix, name, band in (("", "noise.txt", "high"), ("_low", "noise_low.txt", "low")):
         noise_frequency, noise = read(noise_folder / name, ["onoise"])
         values[f"noise_white{suffix}"], values[f"noise_corner{suffix}"] = fit.noise_densities(
-            noise_frequency, noise["onoise"], fit.dc_gain(values, band), pole, pole2=values["pole2"])
+            noise_frequency, noise["onoise"], fit.dc_gain(values, band), values)
     return values
 
 
@@ -251,7 +256,7 @@ def fit_blocks(bench):
     """Runs the block benches and the transistor transient, two at a time, and fits the model."""
     conversion, transistors = bench.submit("transistors", BENCH / "conversion.sp", ["tran.txt", "zt.txt"])
     tia_run, tia_folder = bench.submit("tia", BENCH / "model/tia.sp",
-                                       ["ac.txt", "dc.txt"] + [f"tone_{t}_{l:g}.txt" for t in TIA_TONES for l in TIA_LEVELS])
+                                       ["ac.txt", "ac_fast.txt", "dc.txt"] + [f"tone_{t}_{l:g}.txt" for t in TIA_TONES for l in TIA_LEVELS])
     noise_run, noise_folder = bench.submit("noise", BENCH / "model/noise.sp", ["noise.txt", "noise_low.txt"])
     enable_run, enable_folder = bench.submit("enable", BENCH / "model/enable.sp", ["enable.txt"])
     tia_run.result()
@@ -365,6 +370,16 @@ def main():
         bench.pool.shutdown(cancel_futures=True)
 
     print(f"* start-up after EN: transistors {static['start'] * 1e6:.3f} us, model {start_time(enabled) * 1e6:.3f} us")
+    frequency = tia["frequency"]
+    for suffix, name in (("", "RATE low"), ("_fast", "RATE high")):
+        measured = tia[f"zt{suffix}"]
+        print(f"* TIA bench, {name}: corner {corner(frequency, measured) / 1e3:.1f} kHz, "
+              f"model {corner(frequency, fit.transimpedance(values, frequency, suffix)) / 1e3:.1f} kHz")
+    low, high = FAST_DELAY
+    modelled = fit.transimpedance(values, frequency, "_fast")
+    print(f"* group delay of the TIA, RATE high, {low / 1e3:g} kHz to {high / 1e3:g} kHz: "
+          f"transistors {fit.group_delay(frequency, -tia['zt_fast'], low, high) * 1e9:.1f} ns, "
+          f"model {fit.group_delay(frequency, modelled, low, high) * 1e9:.1f} ns")
     for band, mixer in mixers.items():
         model_only = fit.delay_response(values, band, tia["frequency"])
         transistor = fit.delay_response(values, band, tia["frequency"], tia["zt"], tia["zin_tia"])

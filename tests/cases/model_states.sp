@@ -13,7 +13,7 @@ von emf_on ant_on_n dc 0 ac 1
 ron emf_on ant_on 100
 ron_dc ant_on_n 0 1g
 vdd_on vdd_on 0 {vdd}
-non ant_on ant_on_n on0 on90 on180 on270 vdd en onbip onbin onbqp onbqn vdd_on 0 kinrx_fit
+non ant_on ant_on_n on0 on90 on180 on270 vdd en 0 onbip onbin onbqp onbqn vdd_on 0 kinrx_fit
 xon_load onbip onbin onbqp onbqn bb_load
 ion_p 0 onbip dc 0 ac 1
 ion_n onbin 0 dc 0 ac 1
@@ -23,7 +23,7 @@ xlo_off off0 off90 off180 off270 lo_low
 roff ant_off ant_off_n 100
 roff_dc ant_off_n 0 1g
 ioff_ant ant_off_n ant_off dc 0 ac 1
-noff ant_off ant_off_n off0 off90 off180 off270 vdd 0 offbip offbin offbqp offbqn vdd 0 kinrx_fit
+noff ant_off ant_off_n off0 off90 off180 off270 vdd 0 0 offbip offbin offbqp offbqn vdd 0 kinrx_fit
 xoff_load offbip offbin offbqp offbqn bb_load
 ioff_p 0 offbip dc 0 ac 1
 ioff_n offbin 0 dc 0 ac 1
@@ -33,7 +33,7 @@ xlo_held held0 held90 held180 held270 lo_held
 vheld emf_held ant_held_n dc 0 ac 1
 rheld emf_held ant_held 100
 rheld_dc ant_held_n 0 1g
-nheld ant_held ant_held_n held0 held90 held180 held270 vdd en heldbip heldbin heldbqp heldbqn vdd 0 kinrx_fit
+nheld ant_held ant_held_n held0 held90 held180 held270 vdd en 0 heldbip heldbin heldbqp heldbqn vdd 0 kinrx_fit
 xheld_load heldbip heldbin heldbqp heldbqn bb_load
 
 * EVERY LO PHASE LOW, ANTENNA DRIVEN AT BASEBAND
@@ -41,7 +41,7 @@ xlo_quiet quiet0 quiet90 quiet180 quiet270 lo_low
 vquiet emf_quiet ant_quiet_n dc 0 ac 1
 rquiet emf_quiet ant_quiet 100
 rquiet_dc ant_quiet_n 0 1g
-nquiet ant_quiet ant_quiet_n quiet0 quiet90 quiet180 quiet270 vdd en quietbip quietbin quietbqp quietbqn vdd 0 kinrx_fit
+nquiet ant_quiet ant_quiet_n quiet0 quiet90 quiet180 quiet270 vdd en 0 quietbip quietbin quietbqp quietbqn vdd 0 kinrx_fit
 xquiet_load quietbip quietbin quietbqp quietbqn bb_load
 
 * LOW RANGE, FOR ITS NOISE AND ANTENNA
@@ -49,7 +49,7 @@ xlo_low low0 low90 low180 low270 lo_low
 rlow ant_low ant_low_n 100
 rlow_dc ant_low_n 0 1g
 ilow_ant ant_low_n ant_low dc 0 ac 1
-nlow ant_low ant_low_n low0 low90 low180 low270 0 en lowbip lowbin lowbqp lowbqn vdd 0 kinrx_fit
+nlow ant_low ant_low_n low0 low90 low180 low270 0 en 0 lowbip lowbin lowbqp lowbqn vdd 0 kinrx_fit
 xlow_load lowbip lowbin lowbqp lowbqn bb_load
 
 * NO SUPPLY, EN HIGH
@@ -57,7 +57,7 @@ vdead dead 0 0
 xlo_dead dead0 dead90 dead180 dead270 lo_low
 rdead ant_dead ant_dead_n 100
 rdead_dc ant_dead_n 0 1g
-ndead ant_dead ant_dead_n dead0 dead90 dead180 dead270 vdd en deadbip deadbin deadbqp deadbqn dead 0 kinrx_fit
+ndead ant_dead ant_dead_n dead0 dead90 dead180 dead270 vdd en 0 deadbip deadbin deadbqp deadbqn dead 0 kinrx_fit
 xdead_load deadbip deadbin deadbqp deadbqn bb_load
 
 .control

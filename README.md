@@ -256,7 +256,7 @@ v270 lo_270 0 pulse(0 {vdd} {3*period/4} {edge} {edge} {width} {period})
 * 100 ohm antenna, floating; an EMF of 6.32 mV is -40 dBm available
 vant emf ant_n sin(0 6.32m {flo+300k})
 rant emf ant_p 100
-nrx ant_p ant_n lo_0 lo_90 lo_180 lo_270 range en bbi_p bbi_n bbq_p bbq_n vdd 0 kinrx_fit
+nrx ant_p ant_n lo_0 lo_90 lo_180 lo_270 range en 0 bbi_p bbi_n bbq_p bbq_n vdd 0 kinrx_fit
 
 .control
 pre_osdi kinrx.osdi
@@ -271,16 +271,20 @@ print gain_db
 
 | Part | Model | Parameters |
 |---|---|---|
-| Antenna port | 3.2 ohm below 100 kHz (the transformer's primary), 100 ohm at the LO, 1 Gohm from each pin to VSS | `r_primary`, `rin`, `r_float` |
-| Mixer | IF current per volt at the port, with the mixer's output resistance and capacitance at baseband, in each range | `gm_*`, `r_mix_*`, `c_mix_*` |
+| Antenna port | 3.2 ohm below 100 kHz (the transformer's primary), the transistors' impedance at the LO in each range and with EN low (a series R, L and C), 1 Gohm from each pin to VSS | `r_primary`, `r_ant_*`, `x_ant_*`, `f_ant`, `l_ant`, `r_float` |
+| Mixer | IF current per volt at the port, with the mixer's output resistance and capacitance at baseband, in each range; the port reaches it through the transformer's first-order high-pass, and each switch conducts tanh(V / `lo_knee`) of its share, one at `lo_level` | `gm_*`, `r_mix_*`, `c_mix_*`, `tau_xfmr`, `lo_level`, `lo_knee`, `mixing` |
+| LO pins | a capacitor from each pin to VSS | `c_lo` |
 | TIA input | r3 + l3 across r4 + c1 and r1 + (l1 \|\| r2), fitted to the TIA's input impedance | `zin_*` |
-| TIA | transimpedance at DC and one pole, inverting | `zt`, `pole` |
+| TIA | transimpedance at DC and two poles, inverting, with a second set for RATE high | `zt`, `pole`, `pole2`, `zt_fast`, `pole_fast`, `pole2_fast` |
 | Output stage | tanh limit on the current into its load, y + tau dy/dt | `swing`, `load_tau` |
 | Noise | white and 1/f, referred to the port, in each range | `noise_*` |
-| Levels | output common mode, supply current, output resistance with EN high and low | `vcm`, `idd`, `rout`, `rout_off` |
+| Levels | output common mode, supply current, output resistance with EN high and low, start-up time after EN rises | `vcm`, `idd`, `rout`, `rout_off`, `t_start` |
 
-The LO inputs take four 25% rail-to-rail phases, as the transistors do. The gain is referred to
-half the source EMF of a 100 ohm differential antenna. For `.noise`, hold every LO phase low: the
+The LO inputs take four 25% phases, as the transistors do, and the mixing follows their level
+through the switches' law, fitted with the LO at the supply and 0.2 V below it. The gain is
+referred to half the source EMF of a 100 ohm differential antenna. With a static LO (a phase held
+high, or every phase low) the antenna reaches the outputs only through the transformer's coupling
+at baseband. In .ac the port presents the impedance that the transistors give with the LO running
+when EN is high, and with the LO static when EN is low. For `.noise`, hold every LO phase low: the
 output noise is then the receiver's added noise, and the antenna's own 2 G^2 kT Rs must be added
-by hand. The model does not carry the transformer's match, so it presents 100 ohm at the LO in
-every state.
+by hand.
