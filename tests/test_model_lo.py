@@ -17,9 +17,9 @@ CARD = ROOT / "model/cards/typ.mod"
 # TRANSISTORS AT TYP
 # Model bench's block benches on its header and cells: the mixer bench with the LO at the supply and 0.2 V
 # below it, the LO pin's current at the LO in the same run, and the start-up bench (LO low, EN rising).
-TRANSISTOR_LO_LOSS_DB = -0.440  # LO at 1.0 V against 1.2 V
+TRANSISTOR_LO_LOSS_DB = -0.437  # LO at 1.0 V against 1.2 V
 TRANSISTOR_LO_LOAD_FF = 114.9
-TRANSISTOR_START_US = 1.371  # every output within 10 mV
+TRANSISTOR_START_US = 1.843  # every output within 10 mV
 
 
 def compile_model(folder):

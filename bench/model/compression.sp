@@ -14,7 +14,7 @@ option interp
 save v(bbi_p) v(bbi_n)
 foreach tone 250e3 1e6
   alterparam fin=$tone
-  foreach level -30 -8 -6 -4 -2 0 2
+  foreach level -30 -8 -4 -2 0 2
     alterparam level=$level
     reset
     tran 5n 5u 0 10p

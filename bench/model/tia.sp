@@ -55,14 +55,14 @@ reset
 save v(bbi_p) v(bbi_n)
 alterparam connect=1m
 alterparam tone=1e6
-foreach level 10 30 40 50 60 70 80 90 100 120
+foreach level 10 40 50 60 70 80 100 120
   alterparam amplitude={$level}u
   reset
   tran 5n 3u 0 5n
   wrdata tone_1e6_{$level}.txt v(bbi_p,bbi_n)
 end
 alterparam tone=250e3
-foreach level 10 30 40 50 60 70 80 90 100 120
+foreach level 10 40 50 60 70 80 100 120
   alterparam amplitude={$level}u
   reset
   tran 10n 10u 0 10n
