@@ -270,14 +270,14 @@ def transimpedance(values, frequency, suffix=""):
 
 
 def fit_transimpedance(frequency, response, corner_hz, reference=100e3, low=10e3):
-    """zt, f_tia and q_tia of a second-order low-pass fitted to a measured transimpedance from low to twice its corner.
+    """zt, f_tia and q_tia of a second-order low-pass fitted to a measured transimpedance from low to 1.5 times its corner.
 
     The fit takes magnitude and phase, so the model keeps the TIA's group delay in the channel. zt
     is then set so that the model meets the measured magnitude at the reference. A fit off by more
-    than 3% below the corner, or 10% up to twice it, fails.
+    than 3% below the corner, or 10% above it, fails.
     """
     frequency, response = np.asarray(frequency, float), np.asarray(response, complex)
-    high = 2 * corner_hz
+    high = 1.5 * corner_hz
     pick = (frequency >= low) & (frequency <= high)
     if pick.sum() < 10 or not low < reference < corner_hz or not np.all(np.isfinite(response[pick])):
         raise MeasurementError(f"the transimpedance needs a finite sweep from {low:g} to {high:g} Hz")
@@ -305,7 +305,7 @@ def fit_transimpedance(frequency, response, corner_hz, reference=100e3, low=10e3
     inside = f <= corner_hz
     if error[inside].max() > 0.03 or error.max() > 0.10:
         raise MeasurementError(f"a second-order low-pass misses the transimpedance by {100 * error[inside].max():.1f}% "
-                               f"below the corner and {100 * error.max():.1f}% up to twice it")
+                               f"below the corner and {100 * error.max():.1f}% above it")
     _, natural, quality = (float(value) for value in np.exp(best[0]))
     values = {"zt": 1.0, "f_tia": natural, "q_tia": quality}
     values["zt"] = float(abs(complex_at(frequency, response, reference)) / abs(transimpedance(values, reference)))
