@@ -160,9 +160,8 @@ made).
 | bias_alone of signoff/bias.toml, with its start-up fault | 8 | 1.1 | 6.6 | 4.8 |
 
 The open items are listed in `signoff/pending`: the model's compression against the
-transistors, its two missed static states, its LO law, group delay, LO load and start-up, its
-gain prediction against the 0.5 dB aim, and its in-channel corner, which reads 1 to 2% below the
-transistors' (design review MC-6, MC-7, MC-9, MC-10, R-15 and R-18).
+transistors, its gain prediction against the 0.5 dB aim, and its in-channel corner, which reads
+1 to 2% below the transistors' (design review R-15 and R-18).
 
 ## Use
 

@@ -561,6 +561,52 @@ stimulus), and the block benches and the model's runs shared the other worker be
   commit b5202b8 with the patch applied, 5.6 minutes), and to -14.66 dBm with the final bench (a
   copy of commit c5f7e3c with the model's defaults at the typ card, 4.9 minutes).
 
+- **The antenna follows the range and EN.** On transistors at typ (extracted core with the
+  bias, attenuator and control as schematics, 120 ns runs with the LO running and a -50 dBm tone
+  10 MHz above it, on the model bench's header and cells of c65b598) the port is 66.8 + 20.0j ohm
+  in the high range (S11 -12.7 dB), 16.1 + 11.1j ohm in the low range (-2.8 dB) and 65.0 + 14.3j
+  ohm with EN low in either range (-12.8 dB). With the LO low and EN low an .ac gives 69.4 + 6.3j
+  ohm (-14.7 dB). The mixer bench gives 66.0 + 15.1j and 16.1 + 11.1j ohm, and the static bench
+  68.1 + 4.8j ohm, each with the model's primary branch taken out (`make cards` at 2cc1b62). The
+  model's EN-low port takes the static figure, because its .ac sees a static LO. With the LO
+  running and EN low it is therefore 1.5 dB off in S11.
+- **The mixer's current is per volt at the port.** Once the port carries the transistors'
+  impedance, a Norton current per half EMF would count the mismatch twice, so the mixer bench now
+  fits the port voltage itself and the model's port sets the rest.
+- **A static LO passed the antenna's baseband at full gain.** With LO_0 held high the transistors
+  pass 2.25e-4 of the EMF at 100 kHz to BBI, through the transformer's mutual inductance into the
+  3.2 ohm primary. The model multiplied the port voltage by the held LO and gave the conversion
+  gain. The port now reaches the mixer through a first-order high-pass, fitted from the static
+  bench with LO_0 held (0.42 ns at typ, a corner of 380 MHz). At the LO it loses 0.1 dB, which gm
+  makes up.
+- **The tanh law widened the model's LO pulses.** The first fit kept sqrt(2)/pi as the IF share,
+  and the model read 0.46 dB above the mixer bench at the offset (19.50 against 19.05 dB at typ,
+  which happened to fall within 0.1 dB of the transistors). The share is now that of the model's
+  own wave with the fitted knee, its LO load and the benches' 20 ps edges through 50 ohm (0.4798
+  at typ). The model then meets the mixer bench within 0.02 dB, and its gain error returns to
+  0.57 dB. The knee is fitted on the same wave, because tanh(1.0 / k) / tanh(1.2 / k) alone gave
+  0.55 dB of loss at 1.0 V for the 0.44 dB that the mixer bench loses.
+- **The first start-up gate read 4% early.** The outputs blend the running and the EN-low state
+  through 295 ohm and 60 kohm, so they came within 10 mV of their final value while the gate was a
+  third open. The gate is now a step at 99.5% of the ramp, 0.1% wide, and the model starts within
+  1% of `t_start`.
+- **Start-up from EN low.** The start-up bench of the model gives 1.84 us at typ on the circuit
+  with the 2 Mbps section (1.37 us before it), against 4.27 us for the start-up bench's case with
+  the outputs held at VDD until EN and the reference within 5% (design review DR-7). The model
+  carries the start from EN low, its normal use. The held case is not modelled.
+- **One pole missed the TIA's group delay.** With one pole from the 3 dB corner the model's
+  transimpedance had 134 ns of group delay from 100 kHz to 1 MHz against 184 ns on the TIA bench
+  at typ. Two real poles gave 185 ns but missed the 2 Mbps response by 27%, which peaks. A
+  second-order low-pass fits both: 1.54 MHz with Q 0.447 in the 1 Mbps mode and 1.79 MHz with Q
+  0.785 with RATE high. From the IF current to the output, with the division, the model has
+  204 ns from 100 kHz to 1 MHz against 202 ns for the TIA bench's transimpedance and input
+  impedance, and 63 ns against 78 ns from 1 to 3 MHz (high range, typ). With RATE high the TIA
+  alone has 140 ns against 141 ns from 100 kHz to 2 MHz. No receiver transient checks it.
+- **The LO load doubled the model's level sweep.** 50 ohm into 115 fF is a 5.7 ps time constant
+  on every LO edge, which the 10 ps steps must follow, so the sweep took 339 s against 168 s at
+  typ. The sweep now runs six levels, and the 1 MHz tone one period after the settling
+  microsecond.
+
 ## Control logic
 
 The decode is `rtl/kinrx_ctrl.sv`. It gives BIAS_EN = EN, BIAS_ENB = not EN, ATT_ON = EN and
@@ -683,12 +729,49 @@ WORKERS=8 make compression`, 46 minutes), the levels chosen to bracket both P1dB
   against the model's -3.08 and -0.35 dBm. The model's P1dB is optimistic by 1.2 and 2.1 dB. At
   the transistors' P1dB the model's gain is within 0.8 dB of theirs at both tones, because it
   starts 0.9 to 1.0 dB lower.
-- The TIA bench drives the virtual grounds with a clean sine current, and the mixer bench is flat
+- The TIA bench drove the virtual grounds with a clean sine current, and the mixer bench is flat
   within 0.02 dB up to -4 dBm, so the earlier compression lies in the TIA as the running mixer
-  drives it. Its cause has not been isolated, and no block bench of the model carries it. It
-  stays in the pending list as model_compression.
+  drives it. The cause is the mixer's source resistance (below).
 - Both tones meet the specification's -10 dBm on transistors with 0.01 dB of compression, and
   with 5.7 dB of margin on P1dB at 250 kHz.
+
+### After the input shunt
+
+`make compression` was started on c65b598 with
+`POINTS=250e3:-30,250e3:-5,250e3:-3.5,1e6:-30,1e6:-3,1e6:-1.5 WORKERS=1`. Each point took 44
+minutes beside other runs, and the third failed because the RATE pin was merged into the circuit
+files that the run still had to read. The two points that finished are on the extracted core with
+the input shunt:
+
+| Tone | Input (dBm) | Transistors (dB) | Compression (dB) |
+|---|---|---|---|
+| 250 kHz | -30 | 9.363 | 0 |
+| 250 kHz | -5 | 8.727 | -0.636 |
+
+With the slope of the run at 245eb18 (0.63 dB per dB from -4.6 to -3.08 dBm) the P1dB at
+250 kHz is about -4.4 dBm, against -4.31 dBm before the shunt. The 1 MHz tone was not rerun.
+
+The attempts on the model's compression, low range, typ:
+
+1. **Port, LO law and second-order TIA, clean sine current.** With the antenna's impedance, the
+   model's own LO share and the second-order transimpedance the model gives -3.68 dBm at 250 kHz
+   and -0.35 dBm at 1 MHz (the model bench's fit of the block benches at typ on the merged
+   circuit, working tree of 1a8058c before the compression runs changed). Against -4.31 and
+   -2.40 dBm that is 0.63 and 2.05 dB optimistic. The TIA bench's 1 dB outputs were 0.772 V at
+   250 kHz and 0.563 V at 1 MHz, against about 0.69 and 0.51 V in the receiver.
+2. **Compression runs through the mixer's series resistors.** Near its limit the TIA's input
+   impedance rises, and a source of 1.3 kohm, which is what the mixer's two series resistors
+   present, then delivers less current than the clean source forces in. The TIA bench's
+   compression runs now drive the virtual grounds through two kit rppd resistors of the mixer's
+   size. Their 1 dB outputs are 0.706 V at 250 kHz and 0.498 V at 1 MHz, as in the receiver, and
+   `load_tau` rises from 138 to 179 ns. The model gives -3.79 and -1.46 dBm (`make cards` at
+   1a8058c, typ), 0.52 and 0.94 dB above the transistors' figures at 245eb18 and about 0.6 dB
+   above today's estimate at 250 kHz. This is the best figure. The rest is the model's in-channel
+   gain, 1.0 dB below the transistors' at 250 kHz (8.36 against 9.36 dB at -30 dBm) and 1.2 dB
+   at 1 MHz (3.34 against 4.57 dB at 245eb18).
+
+The item stays open until the transistors' P1dB at both tones is measured on the circuit with
+the 2 Mbps section.
 ## CI time
 
 A clean `.ci/run` of 850d47a took 88 minutes on 8 cores (466 CPU-minutes), against an aim of 30.
