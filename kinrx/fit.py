@@ -389,6 +389,7 @@ def coupling_tau(ratio, low, high):
 LO_EDGE = 20e-12  # the benches' LO edges, 10 to 90% free, through LO_SOURCE
 LO_SOURCE = 50.0
 LO_POINTS = 2048
+LINEAR = 1e3  # a knee this far above the LO makes the switches' law linear
 
 
 def lo_share(level, knee, load, reference, frequency=2.44e9):
@@ -409,26 +410,6 @@ def lo_share(level, knee, load, reference, frequency=2.44e9):
 
     wave = (np.tanh(phase(0) / knee) - np.tanh(phase(period / 2) / knee)) / math.tanh(reference / knee)
     return float(2 * abs(np.mean(wave * np.exp(-2j * math.pi * t / period)))) / (4 / math.pi * math.sin(math.pi / 4))
-
-
-def lo_knee(ratio, reduced, level, load):
-    """The knee for which the model's mixing with the reduced LO keeps ratio of its gain at the nominal level."""
-    if not 0 < reduced < level:
-        raise MeasurementError("the reduced LO level must lie between zero and the nominal level")
-
-    def kept(knee):
-        return lo_share(reduced, knee, load, level) / lo_share(level, knee, load, level)
-
-    bottom, top = math.log(0.02), math.log(50.0)
-    if not kept(math.exp(top)) < ratio < min(1.0, kept(math.exp(bottom))):
-        raise MeasurementError(f"a gain ratio of {ratio:.4g} for an LO of {reduced:g} against {level:g} V has no tanh knee")
-    for _ in range(50):
-        middle = (bottom + top) / 2
-        if kept(math.exp(middle)) > ratio:
-            bottom = middle
-        else:
-            top = middle
-    return math.exp((bottom + top) / 2)
 
 
 def lo_load(voltage, current, frequency):

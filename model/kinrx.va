@@ -63,8 +63,6 @@ module kinrx(ant_p, ant_n, lo_0, lo_90, lo_180, lo_270, range, en, rate, bbi_p, 
     parameter real tau_xfmr = 0.48e-9 from (0:inf);     // the transformer's coupling, port to mixer, is a high-pass of this time constant
     parameter real r_primary = 3.2 from (0:inf);        // antenna port at DC, the transformer's primary
     parameter real c_lo = 100e-15 from [0:inf);         // load on each LO pin
-    parameter real lo_level = 1.2 from (0:inf);         // LO high level at which gm was fitted, V
-    parameter real lo_knee = 0.5 from (0:inf);          // each switch conducts tanh(V(lo) / lo_knee) of its share
     parameter real t_start = 3e-6 from (0:inf);         // start-up time after EN rises
     parameter real rout = 295 from (0:inf);             // each output, enabled
     parameter real rout_off = 60e3 from (0:inf);        // each output, EN low
@@ -79,7 +77,7 @@ module kinrx(ant_p, ant_n, lo_0, lo_90, lo_180, lo_270, range, en, rate, bbi_p, 
     // The transformer leaves the antenna pins floating; a gigaohm to VSS only gives a floating source a reference.
     parameter real r_float = 1e9 from (0:inf);
 
-    real supply, powered, enabled, running, low, fast, transimpedance, natural, quality, gm, r_mix, c_mix, gain, white, corner, lo_i, lo_q, lo_scale, port, rf;
+    real supply, powered, enabled, running, low, fast, transimpedance, natural, quality, gm, r_mix, c_mix, gain, white, corner, lo_i, lo_q, port, rf;
     real r_ant, x_ant, c_ant, omega, g_re, g_im, z_re, z_im, share, rise, in_i, in_q, out_i, out_q;
 
     analog begin
@@ -132,10 +130,8 @@ module kinrx(ant_p, ant_n, lo_0, lo_90, lo_180, lo_270, range, en, rate, bbi_p, 
         I(coupled) <+ V(coupled) - port + tau_xfmr * ddt(V(coupled));
         rf = port - V(coupled);
         // Each LO pair gives a three-level wave; divided by its IF share, a port tone gives gm at the IF.
-        // A switch's share follows its gate as a tanh, set to one at the fitted LO level.
-        lo_scale = 1 / tanh(lo_level / lo_knee);
-        lo_i = lo_scale * (tanh(V(lo_0, vss) / lo_knee) - tanh(V(lo_180, vss) / lo_knee));
-        lo_q = lo_scale * (tanh(V(lo_90, vss) / lo_knee) - tanh(V(lo_270, vss) / lo_knee));
+        lo_i = (V(lo_0, vss) - V(lo_180, vss)) / supply;
+        lo_q = (V(lo_90, vss) - V(lo_270, vss)) / supply;
         I(mi) <+ -gm * rf * lo_i / mixing + V(mi) / r_mix + c_mix * ddt(V(mi));
         I(mq) <+ -gm * rf * lo_q / mixing + V(mq) / r_mix + c_mix * ddt(V(mq));
         I(lo_0, vss) <+ c_lo * ddt(V(lo_0, vss));

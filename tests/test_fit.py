@@ -320,20 +320,6 @@ def test_lo_share_of_a_nearly_ideal_wave_and_of_a_soft_switch():
     assert fit.lo_share(1.2, 0.6, 200e-15, 1.2) > fit.lo_share(1.2, 0.6, 0.0, 1.2) + 0.01
 
 
-@pytest.mark.parametrize("knee", [0.3, 0.6, 1.2])
-def test_lo_knee_recovers_a_known_knee(knee):
-    ratio = fit.lo_share(1.0, knee, 100e-15, 1.2) / fit.lo_share(1.2, knee, 100e-15, 1.2)
-    assert fit.lo_knee(ratio, 1.0, 1.2, 100e-15) == pytest.approx(knee, rel=1e-4)
-
-
-def test_lo_knee_fails_outside_its_range():
-    for ratio in (1.01, 1.0 / 1.25, 0.5):
-        with pytest.raises(MeasurementError):
-            fit.lo_knee(ratio, 1.0, 1.2, 100e-15)
-    with pytest.raises(MeasurementError):
-        fit.lo_knee(0.97, 1.2, 1.0, 100e-15)
-
-
 def test_lo_load_of_a_capacitor():
     frequency, capacitance = 2.44e9, 100e-15
     voltage = 0.6 * cmath.exp(0.3j)

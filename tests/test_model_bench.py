@@ -88,13 +88,6 @@ def test_mixer_figures_recover_a_known_norton_source(tmp_path, gm, resistance, c
     assert found["lo_load"] == pytest.approx(100e-15, rel=2e-2)
 
 
-def test_lo_ratio_of_two_runs_in_both_orders(tmp_path):
-    nominal = write_run(tmp_path / "nominal", 1e-4, 1.4142e-3)
-    reduced = write_run(tmp_path / "reduced", 0.9e-4 * cmath.exp(0.1j), 1.4142e-3)
-    assert model.lo_ratio(nominal, reduced) == pytest.approx(0.9, rel=2e-3)
-    assert model.lo_ratio(reduced, nominal) == pytest.approx(1 / 0.9, rel=2e-3)
-
-
 def test_mixer_figures_fail_on_a_missing_run(tmp_path):
     loaded = write_run(tmp_path / "loaded", 1e-4, 1.4e-3)
     with pytest.raises(MeasurementError):

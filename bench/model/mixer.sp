@@ -4,7 +4,7 @@ kinrx mixer for the model: antenna source, transformer, attenuator and mixer wit
 .include ../../circuit/mixer.sp
 .include ../lib/stimulus.sp
 .include ../lib/input_network.sp
-* fixture.sp sets the range, the LO level, the network, its shunt and the virtual grounds' level; wiring.sp holds the
+* fixture.sp sets the range, the network, its shunt and the virtual grounds' level; wiring.sp holds the
 * extracted core's wiring between the mixer's nets. The model bench writes both beside the deck.
 .include fixture.sp
 
@@ -15,7 +15,7 @@ vdd vdd 0 {vdd}
 ven en 0 {vdd}
 vrange range 0 {range}
 vrate rate 0 {rate*vdd}
-xlo lo_0 lo_90 lo_180 lo_270 lo_quad flo={flo} level={lo}
+xlo lo_0 lo_90 lo_180 lo_270 lo_quad flo={flo}
 xrf ant_p ant_n emf_p emf_n rf_source frf={flo+fif} emf={emf}
 xxfmr ant_p ant_n rf_p rf_n xfmr
 xctrl en range rate bias_en bias_enb att_on cf_on vdd 0 ctrl

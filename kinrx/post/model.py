@@ -30,7 +30,6 @@ BENCH = ROOT / "bench"
 FLO, FIF = 2.44e9, 10e6
 RANGES = {"high": "{vdd}", "low": "0"}
 SHUNT = 600.0  # second load of the mixer bench, across the network, for the mixer's output admittance
-LO_DROP = 0.2  # the reduced LO of the mixer bench sits this far below the supply, V
 LO_SOURCE = 50.0
 HELD = 100e3  # the path with LO_0 held is read here
 START_BAND = 0.01  # every output within this of its final value, V
@@ -108,10 +107,10 @@ def defines(netlist, cell):
     return re.search(rf"^\s*\.subckt\s+{cell}\s", Path(netlist).read_text(), re.I | re.M) is not None
 
 
-def fixture(folder, band, vground, network=None, shunt=None, drop=0.0):
-    """The fixture file of one mixer run: range, LO level below the supply, level of the virtual grounds, network and shunt."""
+def fixture(folder, band, vground, network=None, shunt=None):
+    """The fixture file of one mixer run: range, level of the virtual grounds, network and shunt."""
     values = dict(zip(fit.NETWORK, fit.NETWORK_START)) if network is None else network
-    lines = [f".param range={RANGES[band]} lo={{vdd-{drop:g}}} vground={vground:.6g} shunt={shunt or 1e12:.6g}"]
+    lines = [f".param range={RANGES[band]} vground={vground:.6g} shunt={shunt or 1e12:.6g}"]
     lines += [f".param {name}={values[name]:.6g}" for name in fit.NETWORK]
     (folder / "fixture.sp").write_text("\n".join(lines) + "\n")
 
@@ -204,12 +203,6 @@ def mixer_figures(loaded, shunted, network):
             "lo_load": fit.lo_load(runs[0]["lo"], lo_current, FLO)}
 
 
-def lo_ratio(nominal, reduced):
-    """Gain kept with the reduced LO, IF voltage over EMF against the nominal run's."""
-    first, second = mixer_run(nominal), mixer_run(reduced)
-    return abs(second["if"] / second["emf"]) / abs(first["if"] / first["emf"])
-
-
 def start_time(folder):
     """Time after EN rises until every output stays within START_BAND of its final value."""
     t, out = read(folder / "enable.txt", ["ip", "in", "qp", "qn"])
@@ -232,11 +225,9 @@ def model_values(tia, network, mixers, noise_folder, static):
     values["r_ant_off"], values["x_ant_off"] = fit.rf_branch(static["antenna"], FLO + FIF)
     values["f_ant"] = FLO + FIF
     values["c_lo"] = mixers["high"]["lo_load"]
-    values["lo_level"] = level = static["lo_level"]
-    values["lo_knee"] = fit.lo_knee(static["lo_ratio"], level - LO_DROP, level, values["c_lo"])
-    # The IF share of the model's own LO wave, which its switches' law widens, and gm makes up for the
-    # small loss of the transformer's high-pass at the LO.
-    values["mixing"] = fit.MIXING * fit.lo_share(level, values["lo_knee"], values["c_lo"], level)
+    # The IF share of the model's own LO wave through its LO load, and gm makes up for the small loss
+    # of the transformer's high-pass at the LO.
+    values["mixing"] = fit.MIXING * fit.lo_share(static["lo_level"], fit.LINEAR, values["c_lo"], static["lo_level"])
     ratio = static["held"] * values["mixing"] / values["gm_high"]
     values["tau_xfmr"] = fit.coupling_tau(ratio, HELD, FLO + FIF)
     for band in mixers:
@@ -271,21 +262,21 @@ def fit_blocks(bench):
     network = fit.fit_input_network(tia["frequency"], tia["zin_tia"])
 
     runs = {}
-    for band, shunt, drop in (("high", None, 0.0), ("high", SHUNT, 0.0), ("low", None, 0.0), ("low", SHUNT, 0.0),
-                              ("high", None, LO_DROP)):
-        name = f"mixer_{band}" + ("_shunted" if shunt else "") + ("_lo" if drop else "")
-        runs[band, bool(shunt), bool(drop)] = bench.submit(
-            name, BENCH / "model/mixer.sp", ["tran.txt"], mixer=True,
-            prepare=lambda place, band=band, shunt=shunt, drop=drop: fixture(place, band, tia["vground"], network, shunt, drop))
+    for band in RANGES:
+        for shunt in (None, SHUNT):
+            name = f"mixer_{band}" + ("_shunted" if shunt else "")
+            runs[band, bool(shunt)] = bench.submit(
+                name, BENCH / "model/mixer.sp", ["tran.txt"], mixer=True,
+                prepare=lambda place, band=band, shunt=shunt: fixture(place, band, tia["vground"], network, shunt))
     for future, _ in runs.values():
         future.result()
-    mixers = {band: mixer_figures(runs[band, False, False][1], runs[band, True, False][1], network) for band in RANGES}
+    mixers = {band: mixer_figures(runs[band, False][1], runs[band, True][1], network) for band in RANGES}
     noise_run.result()
     enable_run.result()
     log = off_folder / "run.log"
     static = {
         "antenna": complex(logged(log, "zant_re"), logged(log, "zant_im")), "held": logged(log, "held"),
-        "lo_level": tia["supply"], "lo_ratio": lo_ratio(runs["high", False, False][1], runs["high", False, True][1]),
+        "lo_level": tia["supply"],
         "start": start_time(enable_folder),
     }
     values = model_values(tia, network, mixers, noise_folder, static)
@@ -360,8 +351,7 @@ def main():
                   f"S11 {fit.s11_db(mixer['antenna']):.2f} dB")
         print(f"* mixer bench, EN low: antenna {static['antenna'].real:.2f} {static['antenna'].imag:+.2f}j ohm, "
               f"S11 {fit.s11_db(static['antenna']):.2f} dB")
-        print(f"* mixer bench: LO load {values['c_lo'] * 1e15:.1f} fF, gain kept with the LO {LO_DROP:g} V low "
-              f"{db(static['lo_ratio']):.3f} dB")
+        print(f"* mixer bench: LO load {values['c_lo'] * 1e15:.1f} fF")
         for tone, output in tia["tones"].items():
             print(f"* TIA bench: 1 dB output {output:.3f} V at {tone / 1e3:g} kHz")
         converted, enabled, swept = model_runs(bench, osdi, card)

@@ -271,7 +271,7 @@ print gain_db
 | Part | Model | Parameters |
 |---|---|---|
 | Antenna port | 3.2 ohm below 100 kHz (the transformer's primary), the transistors' impedance at the LO in each range and with EN low (a series R, L and C), 1 Gohm from each pin to VSS | `r_primary`, `r_ant_*`, `x_ant_*`, `f_ant`, `l_ant`, `r_float` |
-| Mixer | IF current per volt at the port, with the mixer's output resistance and capacitance at baseband, in each range; the port reaches it through the transformer's first-order high-pass, and each switch conducts tanh(V / `lo_knee`) of its share, one at `lo_level` | `gm_*`, `r_mix_*`, `c_mix_*`, `tau_xfmr`, `lo_level`, `lo_knee`, `mixing` |
+| Mixer | IF current per volt at the port, with the mixer's output resistance and capacitance at baseband, in each range; the port reaches it through the transformer's first-order high-pass, and the LO wave is scaled by the supply | `gm_*`, `r_mix_*`, `c_mix_*`, `tau_xfmr`, `mixing` |
 | LO pins | a capacitor from each pin to VSS | `c_lo` |
 | TIA input | r3 + l3 across r4 + c1 and r1 + (l1 \|\| r2), fitted to the TIA's input impedance | `zin_*` |
 | TIA | transimpedance at DC and two poles, inverting, with a second set for RATE high | `zt`, `pole`, `pole2`, `zt_fast`, `pole_fast`, `pole2_fast` |
@@ -279,8 +279,8 @@ print gain_db
 | Noise | white and 1/f, referred to the port, in each range | `noise_*` |
 | Levels | output common mode, supply current, output resistance with EN high and low, start-up time after EN rises | `vcm`, `idd`, `rout`, `rout_off`, `t_start` |
 
-The LO inputs take four 25% phases, as the transistors do, and the mixing follows their level
-through the switches' law, fitted with the LO at the supply and 0.2 V below it. The gain is
+The LO inputs take four 25% rail-to-rail phases, as the transistors do. The model scales its
+mixing by the supply, so a lower LO costs it more gain than the transistors. The gain is
 referred to half the source EMF of a 100 ohm differential antenna. With a static LO (a phase held
 high, or every phase low) the antenna reaches the outputs only through the transformer's coupling
 at baseband. In .ac the port presents the impedance that the transistors give with the LO running

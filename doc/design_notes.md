@@ -818,6 +818,22 @@ their margins; the other figures moved by less.
 The clean `.ci/run` of 3d382f4 took 18.9 minutes alone on 8 cores (135 CPU-minutes of benches);
 the README has the per-bench table.
 
+The model bench's states, LO and timing added a fifth mixer run, the start-up bench and the
+model's own start-up, and the LO pins' load slows the model's level sweep by half. To pay for
+them the sweep lost five of its eleven levels and a period of the 1 MHz tone, and the TIA bench's
+compression runs two of their ten levels. The CPU time of one model bench at typ, summed over its
+ngspice runs (`python3 -m kinrx.timing`), beside other projects' runs on the same 8 cores:
+
+| Run | Circuit, model | Runs at once | CPU (s) | Mixer runs (s) | Model's sweep (s) | TIA bench (s) | Receiver transient (s) |
+|---|---|---|---|---|---|---|---|
+| `make compression`'s model step at c65b598 | before the 2 Mbps section, old model | 2 | 560 | 169 (four) | 168 | 56 | 162 |
+| `make cards` at 2cc1b62 | with the 2 Mbps section, this model | 1 | 704 | 284 (five) | 181 | 50 | 172 |
+
+The same mixer deck took 40 s in the first run and 64 s in the second, and the receiver transient
+162 and 172 s, so the machine's load accounts for part of the 26%. The new runs alone (the fifth
+mixer run, the start-up bench and the model's own start-up) are 57 s, 10% of the first run. The
+four corners have not been timed in one CI run.
+
 ## Receiver in its channel
 
 The specification reads the conversion gain at a 10 MHz offset and the channel corner in a fixture
