@@ -23,7 +23,7 @@ module kinrx(ant_p, ant_n, lo_0, lo_90, lo_180, lo_270, range, en, rate, bbi_p, 
     electrical dyi, dyq, dui, duq;  // load_tau times the band-limited slopes of y and u
 
     // PARAMETERS
-    // Defaults are the model bench's fit at typ (model/cards/typ.mod).
+    // Defaults are near a fit at typ; a deck loads its corner's card from model/cards.
     parameter real gm_high = 750.5e-6 from (0:inf);     // IF current per volt at the port, high range, A/V
     parameter real gm_low = 201.1e-6 from (0:inf);      // the same, low range
     parameter real r_mix_high = 1.409e3 from (0:inf);   // mixer output resistance at baseband, differential

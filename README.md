@@ -160,8 +160,8 @@ made).
 | bias_alone of signoff/bias.toml, with its start-up fault | 8 | 1.1 | 6.6 | 4.8 |
 
 The open items are listed in `signoff/pending`: the model's compression against the
-transistors, its gain prediction against the 0.5 dB aim, and its in-channel corner, which reads
-1 to 2% below the transistors' (design review R-15 and R-18).
+transistors, its LO law, its gain prediction against the 0.5 dB aim, and its in-channel corner,
+which reads 1 to 2% below the transistors' (design review MC-9, R-15 and R-18).
 
 ## Use
 
@@ -230,7 +230,7 @@ kit under `$PDK_ROOT/ihp-sg13g2`, Icarus Verilog, Yosys and OpenROAD with the Op
 each corner from block benches (see the design notes), and the fitted cards of the four locked
 corners are kept in `model/cards/` (`typ.mod`, `slow_cold.mod`, `slow_hot.mod`, `fast_hot.mod`).
 `make cards` regenerates them, the four model benches at once, and writes the command and commit
-into each card's first line. The model's defaults are the typ card of commit c5f7e3c, fitted before the input shunt, so a deck should load a card. From Python,
+into each card's first line. The model's defaults are only near a typ fit, so a deck should load a card. From Python,
 `kinrx.fit.card_parameters(path)` reads a card into a dictionary of parameters, and
 `kinrx.fit.inchannel_gain(values, "high", frequency)` gives the model's gain for a tone that far
 above the LO.
