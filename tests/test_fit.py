@@ -1,5 +1,6 @@
 """Fit of the behavioural model and its figures, on curves with known answers."""
 
+import cmath
 import math
 
 import numpy as np
@@ -95,24 +96,36 @@ def test_swing_limit_fails_on_a_sweep_that_misses_zero():
         fit.swing_limit(current, 15e3 * current)
 
 
-def test_pole_from_the_corner_of_a_one_pole_response():
-    frequency = np.geomspace(1e3, 10e6, 401)
-    for pole in (500e3, 900e3):
-        response = 15e3 / (1 + 1j * frequency / pole)
-        assert fit.pole_from_corner(corner(frequency, response)) == pytest.approx(pole, rel=0.005)
+@pytest.mark.parametrize("natural, quality", [(1.54e6, 0.447), (1.79e6, 0.785)])
+def test_transimpedance_fit_recovers_a_known_low_pass(natural, quality):
+    frequency = np.geomspace(10e3, 100e6, 121)
+    known = {"zt": 15e3, "f_tia": natural, "q_tia": quality}
+    response = -fit.transimpedance(known, frequency)
+    found = fit.fit_transimpedance(frequency, response, corner(frequency, response))
+    assert found["f_tia"] == pytest.approx(natural, rel=1e-3)
+    assert found["q_tia"] == pytest.approx(quality, rel=1e-3)
+    assert found["zt"] == pytest.approx(15e3, rel=1e-4)
 
 
-def test_pole_from_a_corner_below_the_reference_fails():
+def test_transimpedance_fit_fails_on_a_response_that_it_misses():
+    frequency = np.geomspace(10e3, 100e6, 121)
+    response = -15e3 / (1 + 1j * frequency / 800e3) ** 4
     with pytest.raises(MeasurementError):
-        fit.pole_from_corner(120e3)
+        fit.fit_transimpedance(frequency, response, corner(frequency, response))
+    with pytest.raises(MeasurementError):
+        fit.fit_transimpedance(frequency[:20], response[:20], 800e3)
+
+
+TIA = {"zt": 15e3, "f_tia": 1.54e6, "q_tia": 0.447}
 
 
 def test_noise_densities_recover_white_and_corner():
     frequency = np.geomspace(1e3, 1e6, 61)
-    gain, pole, added, corner = 7.5, 700e3, 3e-17, 8e3
+    gain, added, corner = 7.5, 3e-17, 8e3
     total = added + 2 * BOLTZMANN * T0 * 100
-    onoise = np.sqrt(gain ** 2 * (total + added * corner / frequency) / (1 + (frequency / pole) ** 2))
-    white, fitted_corner = fit.noise_densities(frequency, onoise, gain, pole)
+    shape = np.abs(fit.transimpedance(TIA, frequency) / TIA["zt"])
+    onoise = gain * shape * np.sqrt(total + added * corner / frequency)
+    white, fitted_corner = fit.noise_densities(frequency, onoise, gain, TIA)
     assert white == pytest.approx(added, rel=0.01)
     assert fitted_corner == pytest.approx(corner, rel=0.02)
 
@@ -121,7 +134,7 @@ def test_noise_below_the_source_fails():
     frequency = np.geomspace(1e3, 1e6, 61)
     onoise = np.full_like(frequency, 1e-9)
     with pytest.raises(MeasurementError, match="source"):
-        fit.noise_densities(frequency, onoise, 7.5, 700e3)
+        fit.noise_densities(frequency, onoise, 7.5, TIA)
 
 
 def test_model_noise_figure_of_a_noiseless_flat_receiver_is_zero():
@@ -213,9 +226,13 @@ def test_mixer_output_fails_unless_a_conductance_with_a_capacitor(impedance):
         fit.mixer_output(impedance, 10e6)
 
 
+MATCHED = fit.rf_branch(100.0, 2.45e9)  # the RF branch that makes the port 100 ohm
+
+
 def model_values(**changes):
     values = dict(NETWORK, gm_high=0.76e-3, gm_low=0.21e-3, r_mix_high=1400.0, r_mix_low=1340.0,
-                  c_mix_high=9e-12, c_mix_low=8.5e-12, zt=15e3, pole=810e3)
+                  c_mix_high=9e-12, c_mix_low=8.5e-12, zt=15e3, f_tia=810e3, q_tia=0.5, f_ant=2.45e9, tau_xfmr=1.0,
+                  r_ant_high=MATCHED[0], x_ant_high=MATCHED[1], r_ant_low=MATCHED[0], x_ant_low=MATCHED[1])
     values.update(changes)
     return values
 
@@ -224,15 +241,116 @@ def test_inchannel_gain_is_the_product_of_mixer_division_and_tia():
     values = model_values()
     share = 1400 / (1400 + 480 * 80 / 560)
     assert fit.dc_gain(values, "high") == pytest.approx(0.76e-3 * share * 15e3, rel=1e-4)
-    at_pole = fit.inchannel_gain(values, "high", 810e3) / abs(fit.division(values, "high", 810e3))
-    assert at_pole == pytest.approx(0.76e-3 * 15e3 / math.sqrt(2), rel=1e-4)
+    # At f_tia a second-order low-pass is down by its quality factor
+    at_natural = fit.inchannel_gain(values, "high", 810e3) / abs(fit.division(values, "high", 810e3))
+    assert at_natural == pytest.approx(0.76e-3 * 15e3 * 0.5, rel=1e-4)
     doubled = fit.inchannel_gain(model_values(gm_low=0.42e-3), "low", 300e3)
     assert 20 * math.log10(doubled / fit.inchannel_gain(values, "low", 300e3)) == pytest.approx(6.0206, abs=1e-3)
+
+
+def test_port_share_of_a_match_and_of_the_low_range():
+    assert fit.port_share(model_values(), "high") == pytest.approx(1.0, rel=1e-9)
+    low = fit.rf_branch(complex(16.08, 11.10), 2.45e9)
+    values = model_values(r_ant_low=low[0], x_ant_low=low[1], tau_xfmr=0.45e-9)
+    expected = 2 * abs(complex(16.08, 11.10)) / abs(complex(116.08, 11.10)) * fit.high_pass(0.45e-9, 2.45e9)
+    assert fit.port_share(values, "low") == pytest.approx(expected, rel=1e-9)
+    assert 0.3 < expected < 0.35
 
 
 def test_division_falls_towards_the_offset():
     values = model_values()
     assert abs(fit.division(values, "high", 10e6)) < abs(fit.division(values, "high", 300e3)) < abs(fit.division(values, "high", 1.0))
+
+
+# ANTENNA PORT AND LO
+
+@pytest.mark.parametrize("impedance", [complex(66.8, 20.0), complex(20.0, -12.0)])
+def test_port_impedance_from_the_port_and_emf(impedance):
+    emf = 2.8e-3 * cmath.exp(0.4j)
+    port = emf * impedance / (impedance + 100)
+    assert fit.port_impedance(port, emf) == pytest.approx(impedance, rel=1e-9)
+    assert fit.port_impedance(emf / 2, emf) == pytest.approx(100)
+
+
+def test_port_impedance_fails_without_a_port_voltage():
+    with pytest.raises(MeasurementError):
+        fit.port_impedance(0, 1e-3)
+    with pytest.raises(MeasurementError):
+        fit.port_impedance(1e-3, 1e-3)
+
+
+def test_s11_of_a_match_and_of_the_high_range():
+    assert fit.s11_db(100) == pytest.approx(-300)
+    assert fit.s11_db(complex(66.76, 20.01)) == pytest.approx(-12.73, abs=0.05)
+    assert fit.s11_db(complex(20.01, 66.76)) > -3
+
+
+def test_rf_branch_takes_the_primary_out():
+    frequency = 2.45e9
+    primary = fit.R_PRIMARY + 2j * math.pi * frequency * fit.L_PRIMARY
+    branch = complex(60.0, -15.0)
+    total = 1 / (1 / branch + 1 / primary)
+    r, x = fit.rf_branch(total, frequency)
+    assert (r, x) == (pytest.approx(60.0), pytest.approx(-15.0))
+    assert abs(total - branch) > 0.1
+    with pytest.raises(MeasurementError):
+        fit.rf_branch(complex(-5, 10), frequency)
+
+
+@pytest.mark.parametrize("tau", [0.2e-9, 0.5e-9, 2e-9])
+def test_coupling_tau_recovers_a_known_high_pass(tau):
+    ratio = fit.high_pass(tau, 100e3) / fit.high_pass(tau, 2.45e9)
+    assert fit.coupling_tau(ratio, 100e3, 2.45e9) == pytest.approx(tau, rel=1e-6)
+    assert fit.high_pass(tau, 100e3) == pytest.approx(2 * math.pi * 100e3 * tau, rel=1e-6)
+
+
+@pytest.mark.parametrize("ratio", [0.0, 1.0, 1.5, -0.1])
+def test_coupling_tau_fails_unless_a_high_pass(ratio):
+    with pytest.raises(MeasurementError):
+        fit.coupling_tau(ratio, 100e3, 2.45e9)
+
+
+def test_lo_share_of_a_nearly_ideal_wave_and_of_a_soft_switch():
+    # A linear switch on 20 ps edges keeps 99.6% of the ideal 25% wave's fundamental.
+    assert fit.lo_share(1.2, 50.0, 0.0, 1.2) == pytest.approx(0.996, abs=0.002)
+    assert fit.lo_share(0.6, 50.0, 0.0, 1.2) == pytest.approx(0.5 * fit.lo_share(1.2, 50.0, 0.0, 1.2), rel=1e-3)
+    # A tanh switch conducts longer than a quarter, so it gives more
+    assert fit.lo_share(1.2, 0.6, 0.0, 1.2) > 1.02
+    # The load slows the edges, and the soft switch then conducts longer still
+    assert fit.lo_share(1.2, 0.6, 200e-15, 1.2) > fit.lo_share(1.2, 0.6, 0.0, 1.2) + 0.01
+
+
+def test_lo_load_of_a_capacitor():
+    frequency, capacitance = 2.44e9, 100e-15
+    voltage = 0.6 * cmath.exp(0.3j)
+    current = 2j * math.pi * frequency * capacitance * voltage + voltage / 20e3
+    assert fit.lo_load(voltage, current, frequency) == pytest.approx(capacitance, rel=1e-9)
+    assert fit.lo_load(voltage, 2 * current, frequency) == pytest.approx(2 * capacitance, rel=1e-9)
+    with pytest.raises(MeasurementError):
+        fit.lo_load(voltage, -current, frequency)
+    with pytest.raises(MeasurementError):
+        fit.lo_load(0, current, frequency)
+
+
+@pytest.mark.parametrize("delay", [100e-9, 250e-9])
+def test_group_delay_of_a_pure_delay_and_a_pole(delay):
+    frequency = np.geomspace(10e3, 10e6, 121)
+    assert fit.group_delay(frequency, np.exp(-2j * math.pi * frequency * delay), 100e3, 1e6) == pytest.approx(delay, rel=1e-3)
+    pole = 1 / (2 * math.pi * delay)
+    response = -1 / (1 + 1j * frequency / pole)
+    expected = -(math.atan(-1e6 / pole) - math.atan(-100e3 / pole)) / (2 * math.pi * 900e3)
+    assert fit.group_delay(frequency, response, 100e3, 1e6) == pytest.approx(expected, rel=1e-3)
+    with pytest.raises(MeasurementError):
+        fit.group_delay(frequency, response, 1e3, 1e6)
+
+
+def test_delay_response_uses_the_given_parts():
+    values = model_values()
+    frequency = np.geomspace(10e3, 10e6, 61)
+    modelled = fit.delay_response(values, "high", frequency)
+    assert np.allclose(np.abs(modelled), fit.inchannel_gain(values, "high", frequency) / values["gm_high"])
+    doubled = fit.delay_response(values, "high", frequency, zt=2 * fit.transimpedance(values, frequency))
+    assert np.allclose(doubled, 2 * modelled)
 
 
 def tanh_sweep(limit, drives, slope=15e3):

@@ -34,8 +34,8 @@ rshunti ifi_p ifi_n {shunt}
 rshuntq ifq_p ifq_n {shunt}
 
 .control
-save v(ifi_p) v(ifi_n) v(ifq_p) v(ifq_n) v(emf_p) v(emf_n)
+save v(ifi_p) v(ifi_n) v(ifq_p) v(ifq_n) v(emf_p) v(emf_n) v(ant_p) v(ant_n) v(lo_0) v(xlo.s0)
 tran 10p 300n 0 10p
-wrdata tran.txt v(ifi_p,ifi_n) v(ifq_p,ifq_n) v(emf_p,emf_n)
+wrdata tran.txt v(ifi_p,ifi_n) v(ifq_p,ifq_n) v(emf_p,emf_n) v(ant_p,ant_n) v(lo_0) v(xlo.s0)
 .endc
 .end
