@@ -468,9 +468,11 @@ start-up beside the transistors', the corner of the TIA in both rates, and the g
 the IF current to the output over 100 kHz to 1 MHz and 1 to 3 MHz, the transistors' from the TIA
 bench's transimpedance and input impedance with the fitted mixer across them.
 
-The cards in `model/cards/` come from `make cards` at commit e2f56c1, two corners at a time with
-one ngspice run each (`MODEL_WORKERS=1 make cards CARD_CORNERS="typ slow_hot"`, then slow_cold
-and fast_hot), on 8 cores shared with other runs. The transistors are the extracted core with the
+The cards in `model/cards/` come from `make cards` at commit e2f56c1 (typ, slow_hot) and 77643e1
+(slow_cold, fast_hot, whose model and benches are those of e2f56c1), two corners at a time with
+one ngspice run each (`MODEL_WORKERS=1 make cards CARD_CORNERS="typ slow_hot"`), on 8 cores
+shared with other runs. The table's slow_cold and fast_hot rows are from the same runs at
+e2f56c1, whose cards carried a dirty tree's name. The transistors are the extracted core with the
 2 Mbps section, and the bias, attenuator and control as schematics. The gains are by the
 specification's method, worst of I and Q; the in-channel gains and the P1dB are the model's, in
 the low range for the P1dB. The start-up is from EN rising, on transistors and on the model.
