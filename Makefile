@@ -4,7 +4,7 @@ CONFIG := signoff/kinrx.toml
 LAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: demo check test signoff layout gds extract setup mim crossings mismatch inchannel rate2m compression cards datasheet logic flow ctrl clean
+.PHONY: demo check test signoff layout gds extract setup mim crossings mismatch inchannel rate2m compression linearity cards datasheet logic flow ctrl clean
 
 demo: setup extract
 	$(SIGNOFF) sim $(CONFIG) conversion --corner typ --samples 0
@@ -46,6 +46,19 @@ rate2m: setup extract
 # (about two hours on two cores); POINTS=250e3:-3.4 runs only the points named, WORKERS=4 four at once.
 compression: setup extract
 	$(PYTHON) -m kinrx.compression
+
+# The model's IIP3 and blocking at the four corners, two at a time, then the transistors at typ at the
+# model's answers, two transients of 3 to 4 us at a time (about an hour); the table is build/linearity/table.md.
+# The drawn core lacks the RATE pin, so the schematic runs; LINEARITY_CORE= runs the extracted core.
+# LINEARITY_POINTS=im3:high:1m:-24.4,block:high:1m:3e6:-12.95 runs only the transistor points named.
+LINEARITY_CORE ?= --schematic
+linearity: setup
+	@status=0; \
+	nice $(SIGNOFF) sim bench/linearity.toml linearity_model --corner typ,slow_cold,slow_hot,fast_hot -j 2 \
+	  --out build/linearity/model || status=1; \
+	nice $(SIGNOFF) sim bench/linearity.toml linearity --corner typ $(LINEARITY_CORE) --out build/linearity/transistors || status=1; \
+	$(PYTHON) -m kinrx.linearity table build/linearity/table.md build/linearity/model build/linearity/transistors \
+	  $(if $(LINEARITY_CORE),schematic,extracted) || status=1; exit $$status
 
 # The model bench at each locked corner, all corners at once (about six minutes alone), and its card in model/cards/.
 CARD_CORNERS ?= typ slow_cold slow_hot fast_hot

@@ -39,11 +39,12 @@ def fit(t, y, frequency, start, stop, step=None, decay=True):
     return fit_tones(t, y, [frequency], start, stop, step, decay)[0]
 
 
-def fit_tones(t, y, frequencies, start, stop, step=None, decay=True):
+def fit_tones(t, y, frequencies, start, stop, step=None, decay=True, periods=1.0):
     """The fit of `fit` with a cosine and a sine for each of several tones, all solved at once.
 
-    The window should hold whole periods of the lowest tone. One Tone is returned for each
-    frequency, in the order given, and all share the offset and the decay.
+    The window should hold whole periods of the lowest tone, and must hold the given number of
+    them. One Tone is returned for each frequency, in the order given, and all share the offset
+    and the decay.
     """
     frequencies = [float(frequency) for frequency in frequencies]
     if not frequencies or min(frequencies) <= 0 or len(set(frequencies)) != len(frequencies):
@@ -53,9 +54,9 @@ def fit_tones(t, y, frequencies, start, stop, step=None, decay=True):
         raise MeasurementError("too few samples for a tone fit")
     if not (t[0] <= start < stop <= t[-1] * (1 + 1e-9)):
         raise MeasurementError(f"the fit window {start:g} to {stop:g} s is not inside the trace ({t[0]:g} to {t[-1]:g} s)")
-    periods = (stop - start) * min(frequencies)
-    if periods < 1:
-        raise MeasurementError("the fit window holds less than one period")
+    if (stop - start) * min(frequencies) < periods * (1 - 1e-6):
+        share = "one period" if periods == 1 else f"{periods:g} of a period"
+        raise MeasurementError(f"the fit window holds less than {share}")
     step = step or 1 / (max(frequencies) * 200)
     grid, values = uniform(t, y, step)
     inside = (grid >= start) & (grid <= stop)

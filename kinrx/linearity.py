@@ -1,0 +1,542 @@
+"""In-channel IIP3 and blocking of the receiver, on the behavioural model at every corner and on the
+transistors at typ at the model's answers.
+
+Tones are fitted on I and on Q and combined into the sidebands of I - jQ, so a tone above the LO and
+its twin below it are told apart.
+"""
+
+import json
+import math
+import os
+import shutil
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor, as_completed
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from .fit import port_amplitude
+from .gain import db
+from .inchannel import card
+from .post.model import compile_model
+from .spice import ROOT, command, deck, run
+from .tone import fit_tones
+from .wave import MeasurementError, read, report
+
+CORNERS = ("typ", "slow_cold", "slow_hot", "fast_hot")
+RANGES = {"high": 1, "low": 0}
+MODES = {"1m": 0, "2m": 1}  # RATE pin
+SCALE = {"1m": 1, "2m": 2}  # the 2 Mbps channel is twice as wide, and so are its tones
+MODEL_MODES = tuple(os.environ.get("LINEARITY_MODEL_MODES", "1m").split())  # modes that the model's card can run
+
+SPACING = 150e3  # two-tone test at LO + and - this; its IM3 falls at 3x, inside the channel
+WANTED, WANTED_LEVEL = 500e3, -60.0  # desensitisation test's tone and its level in dBm
+BLOCKERS = (3e6, 10e6)  # offsets from the LO, the same in both modes
+RAMP, START = 0.3e-6, 0.8e-6  # tones rise over the ramp; the fit starts at START, both at 1 Mbps
+TAIL = 10e-9  # run past the window's end, so the last sample is inside the trace
+NONE = -300.0  # a level that leaves the tone out
+IM3_LEVELS = {"high": (-40.0, -35.0, -30.0), "low": (-30.0, -25.0, -20.0)}  # model's slope sweep, per tone
+# First guesses of the model's blocking level in dBm, each searched from 3 dB either side
+BLOCKER_GUESSES = {"high": -13.0, "low": -2.0}
+SEARCH_STEPS, SEARCH_CLOSE = 5, 0.1  # a search ends once a run's loss is within SEARCH_CLOSE of 1 dB and 1 dB is bracketed
+BACKOFF = 20.0  # the transistors' two tones sit this far below the model's IIP3, where the model's IM3 is -40 dBc
+MINUTES = 400
+
+
+# MEASUREMENT
+
+@dataclass
+class Sidebands:
+    upper: complex  # phasor of the tone at LO + f in I - jQ, as amplitude in one output
+    lower: complex
+
+
+def sidebands(i_tone, q_tone):
+    """The sidebands at + and - f of the I and Q tones that a real fit finds at f.
+
+    A tone above the LO gives Q leading I by 90 degrees, so all of it lands in the upper sideband.
+    """
+    i_phasor = i_tone.amplitude * np.exp(1j * math.radians(i_tone.phase_deg))
+    q_phasor = q_tone.amplitude * np.exp(1j * math.radians(q_tone.phase_deg))
+    return Sidebands(complex((i_phasor - 1j * q_phasor) / 2), complex(np.conj(i_phasor + 1j * q_phasor) / 2))
+
+
+def fit_sidebands(t, i, q, frequencies, start, stop):
+    """Sidebands of each frequency, fitted over [start, stop] on both outputs.
+
+    Upper and lower sidebands of one frequency are orthogonal over half its period, so the window
+    may be as short as that; a shorter one fails.
+    """
+    frequencies = sorted(float(frequency) for frequency in frequencies)
+    if (stop - start) * frequencies[0] < 0.5 * (1 - 1e-6):
+        raise MeasurementError(f"the window {start:g} to {stop:g} s holds less than half a period of {frequencies[0]:g} Hz")
+    i_tones = fit_tones(t, i, frequencies, start, stop, periods=0.5)
+    q_tones = fit_tones(t, q, frequencies, start, stop, periods=0.5)
+    return {frequency: sidebands(i_tone, q_tone) for frequency, i_tone, q_tone in zip(frequencies, i_tones, q_tones)}
+
+
+def intercept(level_dbm, fundamental, product):
+    """IIP3 in dBm from one level with the 3:1 extrapolation: fundamental and IM3 as output amplitudes."""
+    if fundamental <= 0 or product <= 0:
+        raise MeasurementError("an intercept needs a fundamental and a product")
+    if product >= fundamental:
+        raise MeasurementError(f"the IM3 product ({product:g}) is not below the fundamental ({fundamental:g})")
+    return level_dbm + (db(fundamental) - db(product)) / 2
+
+
+def two_tone(t, i, q, spacing, level_dbm, start, stop):
+    """IIP3 of the pair at LO + and - spacing: the worse of the products at + and - 3 spacing."""
+    found = fit_sidebands(t, i, q, (spacing, 3 * spacing), start, stop)
+    tones, products = found[spacing], found[3 * spacing]
+    upper = intercept(level_dbm, abs(tones.upper), abs(products.upper))
+    lower = intercept(level_dbm, abs(tones.lower), abs(products.lower))
+    return {"iip3_dbm": min(upper, lower), "iip3_upper_dbm": upper, "iip3_lower_dbm": lower,
+            "gain_upper_db": db(abs(tones.upper) / port_amplitude(level_dbm)),
+            "gain_lower_db": db(abs(tones.lower) / port_amplitude(level_dbm)),
+            "im3_upper_dbc": db(abs(products.upper) / abs(tones.upper)),
+            "im3_lower_dbc": db(abs(products.lower) / abs(tones.lower))}
+
+
+def slopes(levels, fundamentals_db, products_db, tolerance=0.15):
+    """IIP3 in dBm where the slope-1 line through the fundamentals meets the slope-3 line through the
+    products, both taken over a sweep below compression.
+
+    The measured slopes must lie within the tolerance of 1 and 3, or the sweep is not below compression.
+    """
+    levels = np.asarray(levels, float)
+    fundamentals_db, products_db = np.asarray(fundamentals_db, float), np.asarray(products_db, float)
+    if len(levels) < 3 or len(levels) != len(fundamentals_db) or len(levels) != len(products_db):
+        raise MeasurementError("an intercept from the slopes needs three or more levels with both outputs")
+    if np.any(np.diff(levels) <= 0) or not np.all(np.isfinite(fundamentals_db) & np.isfinite(products_db)):
+        raise MeasurementError("the levels must rise and every output be finite")
+    fundamental_slope = np.polyfit(levels, fundamentals_db, 1)[0]
+    product_slope = np.polyfit(levels, products_db, 1)[0]
+    if abs(fundamental_slope - 1) > tolerance / 3 or abs(product_slope - 3) > tolerance:
+        raise MeasurementError(f"slopes {fundamental_slope:.3f} and {product_slope:.3f} are not 1 and 3")
+    gain = np.mean(fundamentals_db - levels)
+    offset = np.mean(products_db - 3 * levels)
+    return float((gain - offset) / 2)
+
+
+def swept_intercept(levels, results):
+    """IIP3 from the slopes of a two-tone sweep, the worse of the two sides; results as two_tone gives them."""
+    if len(levels) != len(results):
+        raise MeasurementError("one two-tone result is needed at each level")
+    found = []
+    for side in ("upper", "lower"):
+        fundamentals = [20 * math.log10(port_amplitude(level)) + result[f"gain_{side}_db"] for level, result in zip(levels, results)]
+        products = [fundamental + result[f"im3_{side}_dbc"] for fundamental, result in zip(fundamentals, results)]
+        found.append(slopes(levels, fundamentals, products))
+    return min(found)
+
+
+def wanted_gain(t, i, q, wanted, blocker, level_dbm, start, stop):
+    """Gain in dB of the wanted tone at LO + wanted, with the blocker at LO + blocker in the fit."""
+    found = fit_sidebands(t, i, q, (wanted, blocker), start, stop)
+    return db(abs(found[wanted].upper) / port_amplitude(level_dbm))
+
+
+def shares(reference_db, levels, gains_db):
+    """(level, log10 of the wanted tone's share that the blocker takes) of each run, by level.
+
+    That share, 1 - g / g0, grows about as the blocker's power, so its logarithm is close to linear in
+    the level.
+    """
+    losses = [reference_db - gain for gain in gains_db]
+    if len(levels) < 2 or len(levels) != len(gains_db) or any(loss <= 0 for loss in losses):
+        raise MeasurementError(f"a blocking level needs two or more runs with a loss, not {list(zip(levels, losses))}")
+    return sorted((level, math.log10(1 - 10 ** (-loss / 20))) for level, loss in zip(levels, losses))
+
+
+ONE_DB_SHARE = math.log10(1 - 10 ** (-1 / 20))
+
+
+def between(low, high):
+    (low_level, low_share), (high_level, high_share) = low, high
+    if high_share <= low_share:
+        raise MeasurementError(f"the loss does not grow from {low_level:g} to {high_level:g} dBm")
+    return low_level + (ONE_DB_SHARE - low_share) * (high_level - low_level) / (high_share - low_share)
+
+
+def blocking(reference_db, levels, gains_db):
+    """Blocker level in dBm that takes 1 dB off the wanted tone's gain without a blocker, from the runs
+    on either side of it. The levels may come in any order."""
+    found = shares(reference_db, levels, gains_db)
+    for low, high in zip(found, found[1:]):
+        if low[1] < ONE_DB_SHARE <= high[1]:
+            return between(low, high)
+    raise MeasurementError(f"no two runs bracket a loss of 1 dB: {levels}")
+
+
+def next_level(reference_db, levels, gains_db):
+    """The blocker level to run next, between or beyond the two runs whose losses lie nearest 1 dB."""
+    found = shares(reference_db, levels, gains_db)
+    return between(*sorted(sorted(found, key=lambda pair: abs(pair[1] - ONE_DB_SHARE))[:2]))
+
+
+# RUNS
+
+@dataclass
+class Run:
+    name: str
+    band: str
+    mode: str
+    offset_a: float
+    level_a: float
+    offset_b: float
+    level_b: float
+    stop: float
+
+    def parameters(self):
+        scale = SCALE[self.mode]
+        return {"range_high": RANGES[self.band], "rate": MODES[self.mode], "offset_a": self.offset_a, "level_a": self.level_a,
+                "offset_b": self.offset_b, "level_b": self.level_b, "ramp": RAMP / scale}
+
+
+def window(mode, lowest, half=True):
+    """Start and stop of the fit for a lowest tone: half its period for a two-tone test, a whole one beside a blocker."""
+    start = START / SCALE[mode]
+    return start, start + (0.5 if half else 1.0) / lowest
+
+
+def two_tone_run(band, mode, level):
+    spacing = SPACING * SCALE[mode]
+    stop = window(mode, spacing)[1] + TAIL
+    return Run(f"im3_{band}_{mode}_{level:+.2f}", band, mode, spacing, level, -spacing, level, stop)
+
+
+def blocker_run(band, mode, blocker, level):
+    wanted = WANTED * SCALE[mode]
+    stop = window(mode, wanted, half=False)[1] + TAIL
+    label = "none" if level <= NONE else f"{level:+.2f}"
+    return Run(f"block_{band}_{mode}_{blocker / 1e6:g}m_{label}", band, mode, wanted, WANTED_LEVEL, blocker, level, stop)
+
+
+def control(runs):
+    """The deck's control lines for a list of runs, each writing NAME.txt."""
+    lines = []
+    for item in runs:
+        lines += [f"alterparam {name}={value:.8g}" for name, value in item.parameters().items()]
+        lines += ["reset", f"tran 5n {item.stop:.6g} 0 10p", f"wrdata {item.name}.txt v(bbi_p,bbi_n) v(bbq_p,bbq_n)"]
+    return "\n".join(lines)
+
+
+def write_deck(source, folder, header, netlist, runs, name="run.sp"):
+    """The deck with its tones.sp and its runs in place of the '* RUNS' line."""
+    folder.mkdir(parents=True, exist_ok=True)
+    first = runs[0].parameters()
+    (folder / "tones.sp").write_text(".param " + " ".join(f"{key}={value:.8g}" for key, value in first.items()) + "\n")
+    path = deck(source, header, netlist, folder, name)
+    text = path.read_text()
+    if "* RUNS\n" not in text:
+        raise MeasurementError(f"{source} has no '* RUNS' line")
+    path.write_text(text.replace("* RUNS\n", control(runs) + "\n"))
+    return path
+
+
+def measure(folder, item):
+    t, out = read(folder / f"{item.name}.txt", ["i", "q"])
+    scale = SCALE[item.mode]
+    if item.name.startswith("im3_"):
+        start, stop = window(item.mode, SPACING * scale)
+        return two_tone(t, out["i"], out["q"], SPACING * scale, item.level_a, start, stop)
+    start, stop = window(item.mode, WANTED * scale, half=False)
+    return {"gain_db": wanted_gain(t, out["i"], out["q"], WANTED * scale, item.offset_b, WANTED_LEVEL, start, stop)}
+
+
+# POINTS
+
+def point(text):
+    """A transistor point: 'im3:RANGE:MODE:LEVEL' or 'block:RANGE:MODE:OFFSET:LEVEL', LEVEL 'none' for no blocker."""
+    words = text.strip().split(":")
+    try:
+        if words[0] == "im3" and len(words) == 4:
+            band, mode, level = words[1], words[2], float(words[3])
+            found = two_tone_run(band, mode, level) if band in RANGES and mode in MODES else None
+        elif words[0] == "block" and len(words) == 5:
+            band, mode, blocker = words[1], words[2], float(words[3])
+            level = NONE if words[4] == "none" else float(words[4])
+            found = blocker_run(band, mode, blocker, level) if band in RANGES and mode in MODES and blocker in BLOCKERS else None
+        else:
+            found = None
+    except ValueError:
+        found = None
+    if found is None:
+        raise MeasurementError(f"point {text!r} is not im3:RANGE:MODE:LEVEL or block:RANGE:MODE:OFFSET:LEVEL")
+    return found
+
+
+def environment():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    header = os.environ.get("SIGNOFF_HEADER")
+    if not header:
+        raise MeasurementError("SIGNOFF_HEADER must name the corner's header")
+    return folder, header, os.environ.get("SIGNOFF_NETLIST")
+
+
+def save(path, results):
+    path.write_text(json.dumps(results, indent=1, sort_keys=True) + "\n")
+
+
+def timed(path, outputs):
+    """Run a deck and give its wall time in minutes."""
+    begin = time.monotonic()
+    run(path, outputs, minutes=MINUTES)
+    return (time.monotonic() - begin) / 60
+
+
+def transistor_points(folder, header, netlist, runs, workers=2):
+    """Each run in a folder of its own, two at a time; points.json gains each result as it ends."""
+    results, jobs = {}, []
+    for item in runs:
+        place = folder / item.name
+        jobs.append((item, write_deck(ROOT / "bench/linearity.sp", place, header, netlist, [item])))
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        futures = {pool.submit(timed, path, [f"{item.name}.txt"]): item for item, path in jobs}
+        failures = []
+        for future in as_completed(futures):
+            item = futures[future]
+            try:
+                minutes = future.result()
+                results[item.name] = {"run": item.parameters(), "wall_minutes": minutes, **measure(folder / item.name, item)}
+            except MeasurementError as error:
+                failures.append(f"{item.name}: {error}")
+                continue
+            save(folder / "points.json", results)
+            print(f"* {item.name}: {results[item.name]}", flush=True)
+    if failures:
+        raise MeasurementError("; ".join(failures))
+    return results
+
+
+def model_setup(folder, corner):
+    """The compiled model and the corner's card in the folder."""
+    folder.mkdir(parents=True, exist_ok=True)
+    shutil.copy(card(corner), folder / "kinrx_fit.mod")
+    return compile_model(folder)
+
+
+def model_runs(folder, header, runs, name):
+    """Runs of the model in one deck, one after another, and each one's figures."""
+    path = write_deck(ROOT / "bench/linearity_model.sp", folder, header, None, runs, f"{name}.sp")
+    run(path, [f"{item.name}.txt" for item in runs], minutes=MINUTES)
+    return {item.name: measure(folder, item) for item in runs}
+
+
+def search_step(reference_db, levels, gains_db):
+    """The next blocker level of a search, or None once one run lies close to 1 dB and two bracket it."""
+    losses = [reference_db - gain for gain in gains_db]
+    nearest = min(range(len(losses)), key=lambda index: abs(losses[index] - 1))
+    close = abs(losses[nearest] - 1) <= SEARCH_CLOSE
+    if close and min(losses) < 1 <= max(losses):
+        return None
+    if close:
+        # The nearest run is close but alone on its side, so the other side gets a run half a dB away.
+        return round(levels[nearest] + (0.5 if losses[nearest] < 1 else -0.5), 2)
+    return round(next_level(reference_db, levels, gains_db), 2)
+
+
+def characterise(folder, header, band, mode):
+    """The model's IIP3 from the slopes and its blocking level at each blocker, in one range and mode."""
+    guess = BLOCKER_GUESSES[band] - (3 if mode == "2m" else 0)
+    reference = blocker_run(band, mode, BLOCKERS[0], NONE)
+    two_tones = [two_tone_run(band, mode, level) for level in IM3_LEVELS[band]]
+    searches = {blocker: [blocker_run(band, mode, blocker, guess + step) for step in (-3, 3)] for blocker in BLOCKERS}
+    found = model_runs(folder, header, [reference, *two_tones, *[item for runs in searches.values() for item in runs]], f"{band}_{mode}_0")
+    reference_db = found[reference.name]["gain_db"]
+
+    for step in range(1, SEARCH_STEPS + 1):
+        pending = []
+        for blocker, runs in searches.items():
+            level = search_step(reference_db, [item.level_b for item in runs], [found[item.name]["gain_db"] for item in runs])
+            if level is not None:
+                runs.append(blocker_run(band, mode, blocker, level))
+                pending.append(runs[-1])
+        if not pending:
+            break
+        found.update(model_runs(folder, header, pending, f"{band}_{mode}_{step}"))
+
+    figures = {"reference_db": reference_db, "runs": found}
+    figures["iip3_dbm"] = swept_intercept(IM3_LEVELS[band], [found[item.name] for item in two_tones])
+    for blocker, runs in searches.items():
+        figures[f"block_{blocker / 1e6:g}m_dbm"] = blocking(reference_db, [item.level_b for item in runs], [found[item.name]["gain_db"] for item in runs])
+    return figures
+
+
+def model():
+    folder, header, _ = environment()
+    corner = os.environ.get("SIGNOFF_CORNER")
+    if not corner:
+        raise MeasurementError("SIGNOFF_CORNER must name the corner, whose card the model takes")
+    model_setup(folder, corner)
+    results = {}
+    for mode in MODEL_MODES:
+        for band in RANGES:
+            figures = characterise(folder, header, band, mode)
+            results[f"{band}_{mode}"] = figures
+            save(folder / "results.json", results)
+            report(f"iip3_{band}_{mode}_dbm", figures["iip3_dbm"])
+            for blocker in BLOCKERS:
+                report(f"block_{blocker / 1e6:g}m_{band}_{mode}_dbm", figures[f"block_{blocker / 1e6:g}m_dbm"])
+
+
+def compare(folder, header):
+    """The model at typ at the transistors' points in points.json, into comparison.json."""
+    path = folder / "points.json"
+    if not path.is_file():
+        raise MeasurementError(f"{path} is missing")
+    points = json.loads(path.read_text())
+    runs = [point_of(name) for name in points]
+    references = {(item.band, item.mode) for item in runs if item.name.startswith("block_")}
+    runs += [blocker_run(band, mode, BLOCKERS[0], NONE) for band, mode in sorted(references)
+             if blocker_run(band, mode, BLOCKERS[0], NONE).name not in points]
+    runs = [item for item in runs if item.mode in MODEL_MODES]
+    if not runs:
+        raise MeasurementError("no transistor point is in a mode that the model runs")
+    place = folder / "model"
+    model_setup(place, "typ")
+    found = model_runs(place, header, list({item.name: item for item in runs}.values()), "points")
+    save(folder / "comparison.json", found)
+    return found
+
+
+def point_of(name):
+    """The run of a point from its folder name, as two_tone_run and blocker_run make them."""
+    words = name.split("_")
+    if words[0] == "im3" and len(words) == 4:
+        return point(f"im3:{words[1]}:{words[2]}:{words[3]}")
+    if words[0] == "block" and len(words) == 5 and words[3].endswith("m"):
+        return point(f"block:{words[1]}:{words[2]}:{float(words[3][:-1]) * 1e6:g}:{words[4]}")
+    raise MeasurementError(f"{name!r} is not the name of a point")
+
+
+def transistors():
+    folder, header, netlist = environment()
+    if not netlist:
+        raise MeasurementError("SIGNOFF_NETLIST must name the corner's cells")
+    text = os.environ.get("LINEARITY_POINTS", "")
+    runs = [point(item) for item in text.split(",") if item.strip()] if text.strip() else chosen_points(folder, header)
+    transistor_points(folder, header, netlist, runs)
+    compare(folder, header)
+
+
+def chosen_points(folder, header):
+    """The model's answers at typ as transistor points, in order of priority: the high range, then the
+    low range, at 1 Mbps and then at 2 Mbps."""
+    runs = []
+    for mode in ("1m", "2m"):
+        if mode not in MODEL_MODES:
+            continue
+        for band in RANGES:
+            place = folder / "model" / f"{band}_{mode}"
+            model_setup(place, "typ")
+            figures = characterise(place, header, band, mode)
+            runs.append(two_tone_run(band, mode, round(figures["iip3_dbm"] - BACKOFF, 2)))
+            runs.append(blocker_run(band, mode, BLOCKERS[0], round(figures["block_3m_dbm"], 2)))
+            runs.append(blocker_run(band, mode, BLOCKERS[0], NONE))
+            runs.append(blocker_run(band, mode, BLOCKERS[1], round(figures["block_10m_dbm"], 2)))
+    if not runs:
+        raise MeasurementError(f"the model runs none of the modes {MODEL_MODES}")
+    return runs
+
+
+# TABLE
+
+def load(path):
+    if not Path(path).is_file():
+        raise MeasurementError(f"{path} is missing")
+    try:
+        return json.loads(Path(path).read_text())
+    except json.JSONDecodeError as error:
+        raise MeasurementError(f"{path}: {error}") from None
+
+
+def wall_minutes(folder):
+    """Minutes from the deck's writing to the log's, which ngspice closes at its end."""
+    deck_path, log = Path(folder) / "run.sp", Path(folder) / "run.log"
+    if not deck_path.is_file() or not log.is_file():
+        return None
+    return (log.stat().st_mtime - deck_path.stat().st_mtime) / 60
+
+
+def model_table(model_run):
+    """Rows of the model's figures at every corner, range and mode that ran."""
+    lines = ["| Corner | Range | Mode | IIP3 (dBm) | Blocking at 3 MHz (dBm) | Blocking at 10 MHz (dBm) | Small-signal gain at the wanted tone (dB) |",
+             "|---|---|---|---|---|---|---|"]
+    found = 0
+    for corner in CORNERS:
+        path = Path(model_run) / "spec/linearity_model" / corner / "results.json"
+        results = load(path) if path.is_file() else {}
+        for mode in MODES:
+            for band in RANGES:
+                figures = results.get(f"{band}_{mode}")
+                if figures is None:
+                    lines.append(f"| {corner} | {band} | {mode[0]} Mbps | not run | not run | not run | not run |")
+                    continue
+                try:
+                    cells = [figures["iip3_dbm"], figures["block_3m_dbm"], figures["block_10m_dbm"], figures["reference_db"]]
+                except KeyError as error:
+                    raise MeasurementError(f"{path}: {band}_{mode} has no {error}") from None
+                lines.append(f"| {corner} | {band} | {mode[0]} Mbps | " + " | ".join(f"{cell:.2f}" for cell in cells) + " |")
+                found += 1
+    if not found:
+        raise MeasurementError(f"{model_run} holds no model figures")
+    return lines
+
+
+def check_table(transistor_run, source):
+    """Rows of the transistor points at typ beside the model at the same levels."""
+    folder = Path(transistor_run) / "spec/linearity/typ"
+    points, modelled = load(folder / "points.json"), load(folder / "comparison.json")
+    lines = ["| Figure | Range | Mode | Level (dBm) | Model | Transistors | Transistors less model | Source | Wall time (min) |",
+             "|---|---|---|---|---|---|---|---|---|"]
+    for name, result in points.items():
+        item = point_of(name)
+        minutes = result.get("wall_minutes", wall_minutes(folder / name))
+        wall = f"{minutes:.0f}" if minutes is not None else "unknown"
+        label = f"{item.band} | {item.mode[0]} Mbps"
+        if name not in modelled:
+            raise MeasurementError(f"the model has no run at the point {name}")
+        if name.startswith("im3_"):
+            ours, theirs = result["iip3_dbm"], modelled[name]["iip3_dbm"]
+            lines.append(f"| IIP3 from one level (dBm) | {label} | {item.level_a:.2f} | {theirs:.2f} | {ours:.2f} | {ours - theirs:+.2f} | {source} | {wall} |")
+            continue
+        if item.level_b <= NONE:
+            ours, theirs = result["gain_db"], modelled[name]["gain_db"]
+            lines.append(f"| Gain at the wanted tone, no blocker (dB) | {label} | none | {theirs:.2f} | {ours:.2f} | {ours - theirs:+.2f} | {source} | {wall} |")
+            continue
+        reference = blocker_run(item.band, item.mode, BLOCKERS[0], NONE).name
+        if reference not in points or reference not in modelled:
+            lines.append(f"| Loss at {item.offset_b / 1e6:g} MHz (dB) | {label} | {item.level_b:.2f} | not run | not run | | {source} | {wall} |")
+            continue
+        ours = points[reference]["gain_db"] - result["gain_db"]
+        theirs = modelled[reference]["gain_db"] - modelled[name]["gain_db"]
+        lines.append(f"| Loss, blocker at {item.offset_b / 1e6:g} MHz (dB) | {label} | {item.level_b:.2f} | {theirs:.2f} | {ours:.2f} | {ours - theirs:+.2f} | {source} | {wall} |")
+    return lines
+
+
+def table(model_run, transistor_run=None, source="schematic"):
+    """The Markdown record: the model at every corner, and the transistor points beside it."""
+    lines = model_table(model_run)
+    if transistor_run:
+        lines += [""] + check_table(transistor_run, source)
+    return "\n".join(lines) + "\n"
+
+
+def main(arguments):
+    if arguments and arguments[0] == "table" and 3 <= len(arguments) <= 5:
+        text = table(*arguments[2:4], *arguments[4:5])
+        Path(arguments[1]).parent.mkdir(parents=True, exist_ok=True)
+        Path(arguments[1]).write_text(text)
+        print(text, end="")
+        return
+    modes = {"model": model, "transistors": transistors}
+    if len(arguments) != 1 or arguments[0] not in modes:
+        raise MeasurementError("usage: python3 -m kinrx.linearity model | transistors | table OUT MODEL_RUN [TRANSISTOR_RUN [SOURCE]]")
+    modes[arguments[0]]()
+
+
+if __name__ == "__main__":
+    command("linearity", lambda: main(sys.argv[1:]))
