@@ -57,8 +57,8 @@ linearity: setup
 	nice $(SIGNOFF) sim bench/linearity.toml linearity_model --corner typ,slow_cold,slow_hot,fast_hot -j 2 \
 	  --out build/linearity/model || status=1; \
 	nice $(SIGNOFF) sim bench/linearity.toml linearity --corner typ $(LINEARITY_CORE) --out build/linearity/transistors || status=1; \
-	$(PYTHON) -m kinrx.linearity table build/linearity/table.md build/linearity/model build/linearity/transistors \
-	  $(if $(LINEARITY_CORE),schematic,extracted) || status=1; exit $$status
+	$(PYTHON) -m kinrx.linearity table build/linearity/table.md $(if $(LINEARITY_CORE),schematic,extracted) \
+	  build/linearity/model build/linearity/transistors || status=1; exit $$status
 
 # The model bench at each locked corner, all corners at once (about six minutes alone), and its card in model/cards/.
 CARD_CORNERS ?= typ slow_cold slow_hot fast_hot

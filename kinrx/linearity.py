@@ -2,7 +2,7 @@
 transistors at typ at the model's answers.
 
 Tones are fitted on I and on Q and combined into the sidebands of I - jQ, so a tone above the LO and
-its twin below it are told apart.
+a product at the same offset below it are told apart.
 """
 
 import json
@@ -31,18 +31,22 @@ MODES = {"1m": 0, "2m": 1}  # RATE pin
 SCALE = {"1m": 1, "2m": 2}  # the 2 Mbps channel is twice as wide, and so are its tones
 MODEL_MODES = tuple(os.environ.get("LINEARITY_MODEL_MODES", "1m").split())  # modes that the model's card can run
 
-SPACING = 150e3  # two-tone test at LO + and - this; its IM3 falls at 3x, inside the channel
+# Two-tone test: f1 and f2 at 1 and 3 times SPACING above the LO, so 2 f1 - f2 falls SPACING below it.
+SPACING = 150e3
+HARMONICS = (1, 3, 5, 7, 9)  # every product of the pair lies at an odd multiple of SPACING, above or below the LO
 WANTED, WANTED_LEVEL = 500e3, -60.0  # desensitisation test's tone and its level in dBm
 BLOCKERS = (3e6, 10e6)  # offsets from the LO, the same in both modes
 RAMP, START = 0.3e-6, 0.8e-6  # tones rise over the ramp; the fit starts at START, both at 1 Mbps
 TAIL = 10e-9  # run past the window's end, so the last sample is inside the trace
 NONE = -300.0  # a level that leaves the tone out
 IM3_LEVELS = {"high": (-40.0, -35.0, -30.0), "low": (-30.0, -25.0, -20.0)}  # model's slope sweep, per tone
+LINEAR = -80.0  # the pair far below compression, taken off the sweep's runs
 # First guesses of the model's blocking level in dBm, each searched from 3 dB either side
 BLOCKER_GUESSES = {"high": -13.0, "low": -2.0}
 SEARCH_STEPS, SEARCH_CLOSE = 5, 0.1  # a search ends once a run's loss is within SEARCH_CLOSE of 1 dB and 1 dB is bracketed
 BACKOFF = 20.0  # the transistors' two tones sit this far below the model's IIP3, where the model's IM3 is -40 dBc
 MINUTES = 400
+WORKERS = int(os.environ.get("LINEARITY_WORKERS", 2))  # transistor points at once
 
 
 # MEASUREMENT
@@ -66,8 +70,8 @@ def sidebands(i_tone, q_tone):
 def fit_sidebands(t, i, q, frequencies, start, stop):
     """Sidebands of each frequency, fitted over [start, stop] on both outputs.
 
-    Upper and lower sidebands of one frequency are orthogonal over half its period, so the window
-    may be as short as that; a shorter one fails.
+    Sidebands at odd multiples of the lowest frequency are orthogonal over half its period, so the
+    window may be as short as that; a shorter one fails.
     """
     frequencies = sorted(float(frequency) for frequency in frequencies)
     if (stop - start) * frequencies[0] < 0.5 * (1 - 1e-6):
@@ -86,17 +90,27 @@ def intercept(level_dbm, fundamental, product):
     return level_dbm + (db(fundamental) - db(product)) / 2
 
 
-def two_tone(t, i, q, spacing, level_dbm, start, stop):
-    """IIP3 of the pair at LO + and - spacing: the worse of the products at + and - 3 spacing."""
-    found = fit_sidebands(t, i, q, (spacing, 3 * spacing), start, stop)
-    tones, products = found[spacing], found[3 * spacing]
-    upper = intercept(level_dbm, abs(tones.upper), abs(products.upper))
-    lower = intercept(level_dbm, abs(tones.lower), abs(products.lower))
-    return {"iip3_dbm": min(upper, lower), "iip3_upper_dbm": upper, "iip3_lower_dbm": lower,
-            "gain_upper_db": db(abs(tones.upper) / port_amplitude(level_dbm)),
-            "gain_lower_db": db(abs(tones.lower) / port_amplitude(level_dbm)),
-            "im3_upper_dbc": db(abs(products.upper) / abs(tones.upper)),
-            "im3_lower_dbc": db(abs(products.lower) / abs(tones.lower))}
+def two_tone(t, i, q, spacing, level_dbm, start, stop, linear=None):
+    """IIP3 of the pair at LO + spacing and LO + 3 spacing from their product 2 f1 - f2, at LO - spacing.
+
+    The product and f1 lie at the same offset, so they see the same channel filter. The intercept is
+    taken against f1's output. linear, (i, q, level) of the same pair at a level far below
+    compression, is scaled to this level and taken off before the product is fitted, which removes
+    the baseband's slow settling that the window cannot tell from a product 60 dB down.
+    """
+    harmonics = [number * spacing for number in HARMONICS]
+    found = fit_sidebands(t, i, q, harmonics, start, stop)
+    first, second, product = found[spacing].upper, found[3 * spacing].upper, found[spacing].lower
+    if linear is not None:
+        linear_i, linear_q, linear_level = linear
+        if len(linear_i) != len(i) or len(linear_q) != len(q):
+            raise MeasurementError("the linear run is not on the grid of the two-tone run")
+        scale = port_amplitude(level_dbm) / port_amplitude(linear_level)
+        product = fit_sidebands(t, i - scale * np.asarray(linear_i), q - scale * np.asarray(linear_q), harmonics, start, stop)[spacing].lower
+    return {"iip3_dbm": intercept(level_dbm, abs(first), abs(product)),
+            "gain_f1_db": db(abs(first) / port_amplitude(level_dbm)),
+            "gain_f2_db": db(abs(second) / port_amplitude(level_dbm)),
+            "im3_dbc": db(abs(product) / abs(first))}
 
 
 def slopes(levels, fundamentals_db, products_db, tolerance=0.15):
@@ -121,15 +135,12 @@ def slopes(levels, fundamentals_db, products_db, tolerance=0.15):
 
 
 def swept_intercept(levels, results):
-    """IIP3 from the slopes of a two-tone sweep, the worse of the two sides; results as two_tone gives them."""
+    """IIP3 from the slopes of a two-tone sweep, with results as two_tone gives them."""
     if len(levels) != len(results):
         raise MeasurementError("one two-tone result is needed at each level")
-    found = []
-    for side in ("upper", "lower"):
-        fundamentals = [20 * math.log10(port_amplitude(level)) + result[f"gain_{side}_db"] for level, result in zip(levels, results)]
-        products = [fundamental + result[f"im3_{side}_dbc"] for fundamental, result in zip(fundamentals, results)]
-        found.append(slopes(levels, fundamentals, products))
-    return min(found)
+    fundamentals = [20 * math.log10(port_amplitude(level)) + result["gain_f1_db"] for level, result in zip(levels, results)]
+    products = [fundamental + result["im3_dbc"] for fundamental, result in zip(fundamentals, results)]
+    return slopes(levels, fundamentals, products)
 
 
 def wanted_gain(t, i, q, wanted, blocker, level_dbm, start, stop):
@@ -204,7 +215,7 @@ def window(mode, lowest, half=True):
 def two_tone_run(band, mode, level):
     spacing = SPACING * SCALE[mode]
     stop = window(mode, spacing)[1] + TAIL
-    return Run(f"im3_{band}_{mode}_{level:+.2f}", band, mode, spacing, level, -spacing, level, stop)
+    return Run(f"im3_{band}_{mode}_{level:+.2f}", band, mode, spacing, level, 3 * spacing, level, stop)
 
 
 def blocker_run(band, mode, blocker, level):
@@ -234,6 +245,17 @@ def write_deck(source, folder, header, netlist, runs, name="run.sp"):
         raise MeasurementError(f"{source} has no '* RUNS' line")
     path.write_text(text.replace("* RUNS\n", control(runs) + "\n"))
     return path
+
+
+def measure_two_tone(folder, item, linear):
+    """Figures of a two-tone run with the linear run taken off for the product."""
+    t, out = read(folder / f"{item.name}.txt", ["i", "q"])
+    linear_t, linear_out = read(folder / f"{linear.name}.txt", ["i", "q"])
+    if len(linear_t) != len(t) or np.max(np.abs(linear_t - t)) > 1e-12:
+        raise MeasurementError(f"{linear.name} and {item.name} are not on one time grid")
+    start, stop = window(item.mode, SPACING * SCALE[item.mode])
+    return two_tone(t, out["i"], out["q"], SPACING * SCALE[item.mode], item.level_a, start, stop,
+                    (linear_out["i"], linear_out["q"], linear.level_a))
 
 
 def measure(folder, item):
@@ -287,8 +309,8 @@ def timed(path, outputs):
     return (time.monotonic() - begin) / 60
 
 
-def transistor_points(folder, header, netlist, runs, workers=2):
-    """Each run in a folder of its own, two at a time; points.json gains each result as it ends."""
+def transistor_points(folder, header, netlist, runs, workers=WORKERS):
+    """Each run in a folder of its own, a few at a time; points.json gains each result as it ends."""
     results, jobs = {}, []
     for item in runs:
         place = folder / item.name
@@ -342,7 +364,8 @@ def characterise(folder, header, band, mode):
     """The model's IIP3 from the slopes and its blocking level at each blocker, in one range and mode."""
     guess = BLOCKER_GUESSES[band] - (3 if mode == "2m" else 0)
     reference = blocker_run(band, mode, BLOCKERS[0], NONE)
-    two_tones = [two_tone_run(band, mode, level) for level in IM3_LEVELS[band]]
+    linear = two_tone_run(band, mode, LINEAR)
+    two_tones = [linear] + [two_tone_run(band, mode, level) for level in IM3_LEVELS[band]]
     searches = {blocker: [blocker_run(band, mode, blocker, guess + step) for step in (-3, 3)] for blocker in BLOCKERS}
     found = model_runs(folder, header, [reference, *two_tones, *[item for runs in searches.values() for item in runs]], f"{band}_{mode}_0")
     reference_db = found[reference.name]["gain_db"]
@@ -359,7 +382,9 @@ def characterise(folder, header, band, mode):
         found.update(model_runs(folder, header, pending, f"{band}_{mode}_{step}"))
 
     figures = {"reference_db": reference_db, "runs": found}
-    figures["iip3_dbm"] = swept_intercept(IM3_LEVELS[band], [found[item.name] for item in two_tones])
+    swept = [measure_two_tone(folder, item, linear) for item in two_tones[1:]]
+    figures["two_tones"] = dict(zip(IM3_LEVELS[band], swept))
+    figures["iip3_dbm"] = swept_intercept(IM3_LEVELS[band], swept)
     for blocker, runs in searches.items():
         figures[f"block_{blocker / 1e6:g}m_dbm"] = blocking(reference_db, [item.level_b for item in runs], [found[item.name]["gain_db"] for item in runs])
     return figures
@@ -395,9 +420,14 @@ def compare(folder, header):
     runs = [item for item in runs if item.mode in MODEL_MODES]
     if not runs:
         raise MeasurementError("no transistor point is in a mode that the model runs")
+    linear = {(item.band, item.mode): two_tone_run(item.band, item.mode, LINEAR) for item in runs if item.name.startswith("im3_")}
     place = folder / "model"
     model_setup(place, "typ")
-    found = model_runs(place, header, list({item.name: item for item in runs}.values()), "points")
+    found = model_runs(place, header, list({item.name: item for item in [*runs, *linear.values()]}.values()), "points")
+    # The model's product again with its linear run taken off, beside the one-run figure that the transistors get
+    for item in runs:
+        if item.name.startswith("im3_"):
+            found[item.name]["iip3_linear_off_dbm"] = measure_two_tone(place, item, linear[item.band, item.mode])["iip3_dbm"]
     save(folder / "comparison.json", found)
     return found
 
@@ -461,14 +491,15 @@ def wall_minutes(folder):
     return (log.stat().st_mtime - deck_path.stat().st_mtime) / 60
 
 
-def model_table(model_run):
-    """Rows of the model's figures at every corner, range and mode that ran."""
+def model_table(model_runs):
+    """Rows of the model's figures at every corner, range and mode that ran, from the first run that holds the corner."""
     lines = ["| Corner | Range | Mode | IIP3 (dBm) | Blocking at 3 MHz (dBm) | Blocking at 10 MHz (dBm) | Small-signal gain at the wanted tone (dB) |",
              "|---|---|---|---|---|---|---|"]
     found = 0
     for corner in CORNERS:
-        path = Path(model_run) / "spec/linearity_model" / corner / "results.json"
-        results = load(path) if path.is_file() else {}
+        paths = [Path(folder) / "spec/linearity_model" / corner / "results.json" for folder in model_runs]
+        path = next((path for path in paths if path.is_file()), None)
+        results = load(path) if path else {}
         for mode in MODES:
             for band in RANGES:
                 figures = results.get(f"{band}_{mode}")
@@ -482,7 +513,7 @@ def model_table(model_run):
                 lines.append(f"| {corner} | {band} | {mode[0]} Mbps | " + " | ".join(f"{cell:.2f}" for cell in cells) + " |")
                 found += 1
     if not found:
-        raise MeasurementError(f"{model_run} holds no model figures")
+        raise MeasurementError(f"{', '.join(map(str, model_runs))} hold no model figures")
     return lines
 
 
@@ -517,24 +548,34 @@ def check_table(transistor_run, source):
     return lines
 
 
-def table(model_run, transistor_run=None, source="schematic"):
-    """The Markdown record: the model at every corner, and the transistor points beside it."""
-    lines = model_table(model_run)
-    if transistor_run:
-        lines += [""] + check_table(transistor_run, source)
+def table(runs, source="schematic"):
+    """The Markdown record: the model at every corner, and the transistor points of each run beside it.
+
+    A run folder of the model bench holds spec/linearity_model, one of the transistor bench spec/linearity.
+    """
+    runs = [Path(folder) for folder in runs]
+    unknown = [str(folder) for folder in runs if not (folder / "spec/linearity_model").is_dir() and not (folder / "spec/linearity").is_dir()]
+    if unknown:
+        raise MeasurementError(f"not a run of bench/linearity.toml: {', '.join(unknown)}")
+    transistor_runs = [folder for folder in runs if (folder / "spec/linearity").is_dir()]
+    lines = model_table([folder for folder in runs if (folder / "spec/linearity_model").is_dir()])
+    if transistor_runs:
+        checks = [check_table(folder, source) for folder in transistor_runs]
+        lines += [""] + checks[0][:2] + [line for rows in checks for line in rows[2:]]
     return "\n".join(lines) + "\n"
 
 
 def main(arguments):
-    if arguments and arguments[0] == "table" and 3 <= len(arguments) <= 5:
-        text = table(*arguments[2:4], *arguments[4:5])
+    if arguments and arguments[0] == "table" and len(arguments) >= 4 and arguments[2] in ("schematic", "extracted"):
+        text = table(arguments[3:], arguments[2])
         Path(arguments[1]).parent.mkdir(parents=True, exist_ok=True)
-        Path(arguments[1]).write_text(text)
+        runs = ", ".join(arguments[3:])
+        Path(arguments[1]).write_text(f"<!-- Generated by python3 -m kinrx.linearity table from {runs}; do not edit -->\n\n{text}")
         print(text, end="")
         return
     modes = {"model": model, "transistors": transistors}
     if len(arguments) != 1 or arguments[0] not in modes:
-        raise MeasurementError("usage: python3 -m kinrx.linearity model | transistors | table OUT MODEL_RUN [TRANSISTOR_RUN [SOURCE]]")
+        raise MeasurementError("usage: python3 -m kinrx.linearity model | transistors | table OUT schematic|extracted RUN...")
     modes[arguments[0]]()
 
 

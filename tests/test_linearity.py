@@ -28,15 +28,19 @@ def outputs(t, sidebands_at, offset=0.46, tail=0.02, tau=260e-9):
     return offset + tail * np.exp(-t / tau) + z.real, offset - tail * np.exp(-t / tau) - z.imag
 
 
-def cubic_pair(level, intercept_dbm, spacing=SPACING, phase=0.7):
-    """Output sidebands of the pair at LO + and - spacing through g (x - k |x|^2 x), whose IIP3 is known."""
+def cubic_pair(level, intercept_dbm, stop, spacing=SPACING, below=False, tail=0.01, phase=1.9):
+    """I and Q of the pair at LO + spacing and LO + 3 spacing (LO + and - spacing if below), each output
+    through g (x - c x^3) with a tail, on a 5 ns grid. A real cubic c gives an IIP3 of sqrt(4 / 3c) in
+    port amplitude."""
+    t = grid(stop)
     amplitude = port_amplitude(level)
-    k = 1 / port_amplitude(intercept_dbm) ** 2
-    fundamental = GAIN * amplitude * (1 - 3 * k * amplitude ** 2)
-    product = GAIN * k * amplitude ** 3
-    below = np.exp(1j * phase)
-    return {spacing: fundamental, -spacing: fundamental * below,
-            3 * spacing: -product * below.conjugate(), -3 * spacing: -product * below ** 2}
+    c = 4 / (3 * port_amplitude(intercept_dbm) ** 2)
+    offsets = np.array([spacing, -spacing if below else 3 * spacing])
+    phases = 2 * math.pi * np.outer(offsets, t) + np.array([[0.4], [phase]])
+    i = amplitude * np.cos(phases).sum(axis=0)
+    q = -amplitude * np.sin(phases).sum(axis=0)
+    decay = tail * np.exp(-t / 260e-9)
+    return t, GAIN * (i - c * i ** 3) + 0.46 + decay, GAIN * (q - c * q ** 3) + 0.46 - decay
 
 
 # SIDEBANDS
@@ -73,29 +77,33 @@ def test_a_window_under_half_a_period_fails():
 
 # INTERCEPT
 
-def test_one_level_of_a_known_cubic():
-    level, known = -30.0, -5.0
+@pytest.mark.parametrize("known", [-5.0, 4.0])
+def test_one_level_of_a_known_cubic(known):
+    level = known - 25
     stop = linearity.START + 0.5 / SPACING
-    t = grid(stop)
-    i, q = outputs(t, cubic_pair(level, known))
+    t, i, q = cubic_pair(level, known, stop)
     found = two_tone(t, i, q, SPACING, level, linearity.START, stop)
+    # f1 loses (3/4) c (A^2 + 2 A^2) of its gain to the cubic, which the one-level intercept carries
     compression = 10 * math.log10(1 - 3 * (port_amplitude(level) / port_amplitude(known)) ** 2)
     assert found["iip3_dbm"] == pytest.approx(known + compression, abs=0.02)
-    assert found["gain_upper_db"] == pytest.approx(20, abs=0.1)
-    assert found["im3_upper_dbc"] == pytest.approx(2 * (level - known), abs=0.1)
+    assert found["gain_f1_db"] == pytest.approx(20 + 2 * compression, abs=0.01)
+    assert found["im3_dbc"] == pytest.approx(2 * (level - known) - 2 * compression, abs=0.05)
 
 
-@pytest.mark.parametrize("upper, lower", [(1e-4, 3e-4), (3e-4, 1e-4)])
-def test_the_worse_side_is_taken_in_both_orders(upper, lower):
-    level = -30.0
+def test_a_pair_about_the_lo_would_read_its_phase():
+    # Tones at LO + and - f fold onto one baseband tone in each output, so their third "product" is that
+    # tone's harmonic and swings with the tones' phases. The pair therefore sits on one side of the LO.
+    level, known = -30.0, -5.0
     stop = linearity.START + 0.5 / SPACING
-    t = grid(stop)
-    fundamental = 0.1
-    i, q = outputs(t, {SPACING: fundamental, -SPACING: fundamental, 3 * SPACING: upper, -3 * SPACING: lower})
-    found = two_tone(t, i, q, SPACING, level, linearity.START, stop)
-    worst = level + 10 * math.log10(fundamental / max(upper, lower))
-    assert found["iip3_dbm"] == pytest.approx(worst, abs=0.02)
-    assert max(found["iip3_upper_dbm"], found["iip3_lower_dbm"]) == pytest.approx(worst + 10 * math.log10(3), abs=0.02)
+    about, beside = [], []
+    for phase in np.linspace(0, math.pi, 7):
+        t, i, q = cubic_pair(level, known, stop, below=True, phase=phase)
+        found = linearity.fit_sidebands(t, i, q, [SPACING, 3 * SPACING], linearity.START, stop)
+        about.append(20 * math.log10(abs(found[3 * SPACING].upper) / abs(found[SPACING].upper)))
+        t, i, q = cubic_pair(level, known, stop, phase=phase)
+        beside.append(two_tone(t, i, q, SPACING, level, linearity.START, stop)["im3_dbc"])
+    assert max(about) - min(about) > 3
+    assert max(beside) - min(beside) < 0.02
 
 
 def test_an_intercept_needs_a_product_below_the_fundamental():
@@ -123,12 +131,12 @@ def test_slopes_that_are_not_one_and_three_fail():
         slopes(levels[::-1], [level + 20 for level in levels], [3 * level for level in levels])
 
 
-@pytest.mark.parametrize("upper, lower", [(-10.0, -4.0), (-4.0, -10.0)])
-def test_the_sweep_takes_the_worse_side_in_both_orders(upper, lower):
+def test_the_sweep_of_a_known_intercept():
     levels = [-40.0, -35.0, -30.0]
-    results = [{"gain_upper_db": 20.0, "gain_lower_db": 20.0, "im3_upper_dbc": 2 * (level - upper),
-                "im3_lower_dbc": 2 * (level - lower)} for level in levels]
-    assert swept_intercept(levels, results) == pytest.approx(min(upper, lower), abs=1e-9)
+    results = [{"gain_f1_db": 20.0, "gain_f2_db": 18.0, "im3_dbc": 2 * (level + 6.5)} for level in levels]
+    assert swept_intercept(levels, results) == pytest.approx(-6.5, abs=1e-9)
+    with pytest.raises(MeasurementError):
+        swept_intercept(levels[:2], results)
 
 
 # BLOCKING
@@ -176,8 +184,8 @@ def test_a_blocker_of_known_loss_from_its_trace():
 
 def test_runs_of_the_two_modes():
     narrow, wide = two_tone_run("high", "1m", -24.4), two_tone_run("low", "2m", -14.0)
-    assert (narrow.offset_a, narrow.offset_b) == (SPACING, -SPACING)
-    assert (wide.offset_a, wide.offset_b) == (2 * SPACING, -2 * SPACING)
+    assert (narrow.offset_a, narrow.offset_b) == (SPACING, 3 * SPACING)
+    assert (wide.offset_a, wide.offset_b) == (2 * SPACING, 6 * SPACING)
     assert narrow.stop == pytest.approx(linearity.START + 0.5 / SPACING + linearity.TAIL)
     assert wide.stop == pytest.approx(linearity.START / 2 + 0.25 / SPACING + linearity.TAIL)
     assert narrow.parameters()["range_high"] == 1 and wide.parameters()["range_high"] == 0
@@ -204,7 +212,7 @@ def test_a_deck_gets_its_tones_and_runs(tmp_path):
     runs = [two_tone_run("high", "1m", -30.0), blocker_run("low", "1m", 3e6, NONE)]
     path = write_deck(source, tmp_path / "run", None, None, runs)
     text = path.read_text()
-    assert "alterparam level_b=-300" in text and "alterparam offset_b=-150000" in text
+    assert "alterparam level_b=-300" in text and "alterparam offset_b=450000" in text
     assert text.count("\nreset\n") == 2 and f"wrdata {runs[1].name}.txt" in text
     assert "level_a=-30" in (tmp_path / "run/tones.sp").read_text()
 
@@ -228,7 +236,7 @@ def test_a_missing_or_garbled_trace_fails(tmp_path):
 # TABLE
 
 def test_the_table_of_a_run():
-    text = table(CASES / "model", CASES / "transistors")
+    text = table([CASES / "model", CASES / "transistors"])
     lines = text.splitlines()
     assert "| typ | high | 1 Mbps | -4.41 | -12.95 | -13.20 | 18.39 |" in lines
     assert "| fast_hot | low | 2 Mbps | not run | not run | not run | not run |" in lines
@@ -237,17 +245,21 @@ def test_the_table_of_a_run():
 
 
 def test_a_table_of_missing_or_garbled_results_fails(tmp_path):
+    with pytest.raises(MeasurementError, match="not a run"):
+        table([tmp_path])
+    (tmp_path / "empty/spec/linearity_model").mkdir(parents=True)
     with pytest.raises(MeasurementError, match="no model figures"):
-        table(tmp_path)
+        table([tmp_path / "empty"])
     shutil.copytree(CASES / "model", tmp_path / "model")
     (tmp_path / "model/spec/linearity_model/typ/results.json").write_text("{\"high_1m\": ")
     with pytest.raises(MeasurementError):
-        table(tmp_path / "model")
+        table([tmp_path / "model"])
     (tmp_path / "model/spec/linearity_model/typ/results.json").write_text(json.dumps({"high_1m": {"iip3_dbm": -4.0}}))
     with pytest.raises(MeasurementError, match="has no"):
-        table(tmp_path / "model")
+        table([tmp_path / "model"])
+    (tmp_path / "transistors/spec/linearity/typ").mkdir(parents=True)
     with pytest.raises(MeasurementError, match="missing"):
-        table(CASES / "model", tmp_path / "transistors")
+        table([CASES / "model", tmp_path / "transistors"])
 
 
 def test_a_search_ends_close_and_bracketed():
@@ -259,3 +271,43 @@ def test_a_search_ends_close_and_bracketed():
     assert linearity.search_step(18.0, levels, [loss_law(level, -12.0) for level in levels]) == pytest.approx(-12.4)
     levels = [-18.0, -15.0]
     assert linearity.search_step(18.0, levels, [loss_law(level, -12.0) for level in levels]) == pytest.approx(-12.0)
+
+
+def test_the_command_writes_the_table_and_refuses_a_garbled_call(tmp_path, capsys):
+    out = tmp_path / "table.md"
+    linearity.main(["table", str(out), "schematic", str(CASES / "model"), str(CASES / "transistors")])
+    assert "| slow_hot | high | 1 Mbps | -5.10 | -13.50 | -14.00 | 17.60 |" in out.read_text()
+    assert out.read_text().startswith("<!-- Generated by")
+    assert "| typ | low | 1 Mbps |" in capsys.readouterr().out
+    for arguments in (["table", str(out), "drawn", str(CASES / "model")], ["table", str(out)], ["sweep"], []):
+        with pytest.raises(MeasurementError, match="usage"):
+            linearity.main(arguments)
+
+
+def test_corners_from_two_model_runs_come_from_the_first_that_holds_each(tmp_path):
+    place = tmp_path / "typ_alone/spec/linearity_model/typ"
+    place.mkdir(parents=True)
+    (place / "results.json").write_text(json.dumps({"high_1m": {"iip3_dbm": -3.0, "block_3m_dbm": -12.0, "block_10m_dbm": -12.5,
+                                                                 "reference_db": 18.0}}))
+    lines = table([tmp_path / "typ_alone", CASES / "model"]).splitlines()
+    assert "| typ | high | 1 Mbps | -3.00 | -12.00 | -12.50 | 18.00 |" in lines
+    assert "| typ | low | 1 Mbps | not run | not run | not run | not run |" in lines
+    assert "| slow_hot | high | 1 Mbps | -5.10 | -13.50 | -14.00 | 17.60 |" in lines
+
+
+def test_the_linear_run_takes_off_a_settling_that_the_fit_cannot_follow():
+    level, known = -40.0, -5.0
+    stop = linearity.START + 0.5 / SPACING
+    t, i, q = cubic_pair(level, known, stop)
+    scale = port_amplitude(level) / port_amplitude(-80.0)
+    t, linear_i, linear_q = cubic_pair(-80.0, known, stop, tail=0)
+    # two slow modes in proportion to the drive, which one decay term does not fit
+    settling = 1e-5 * (np.exp(-t / 1.6e-6) - np.exp(-t / 0.5e-6))
+    i, linear_i = i + settling * scale, linear_i + settling
+    plain = two_tone(t, i, q, SPACING, level, linearity.START, stop)
+    clean = two_tone(t, i, q, SPACING, level, linearity.START, stop, (linear_i, linear_q, -80.0))
+    expected = 2 * (level - known)
+    assert abs(plain["im3_dbc"] - expected) > 1
+    assert clean["im3_dbc"] == pytest.approx(expected, abs=0.05)
+    with pytest.raises(MeasurementError, match="grid"):
+        two_tone(t, i, q, SPACING, level, linearity.START, stop, (linear_i[:-1], linear_q, -80.0))
