@@ -29,7 +29,7 @@ CORNERS = ("typ", "slow_cold", "slow_hot", "fast_hot")
 RANGES = {"high": 1, "low": 0}
 MODES = {"1m": 0, "2m": 1}  # RATE pin
 SCALE = {"1m": 1, "2m": 2}  # the 2 Mbps channel is twice as wide, and so are its tones
-MODEL_MODES = tuple(os.environ.get("LINEARITY_MODEL_MODES", "1m").split())  # modes that the model's card can run
+MODEL_MODES = tuple(os.environ.get("LINEARITY_MODEL_MODES", "1m 2m").split())  # modes that the model runs
 
 # Two-tone test: f1 and f2 at 1 and 3 times SPACING above the LO, so 2 f1 - f2 falls SPACING below it.
 SPACING = 150e3
