@@ -39,8 +39,9 @@ BLOCKERS = (3e6, 10e6)  # offsets from the LO, the same in both modes
 RAMP, START = 0.3e-6, 0.8e-6  # tones rise over the ramp; the fit starts at START, both at 1 Mbps
 TAIL = 10e-9  # run past the window's end, so the last sample is inside the trace
 NONE = -300.0  # a level that leaves the tone out
-IM3_LEVELS = {"high": (-40.0, -35.0, -30.0), "low": (-30.0, -25.0, -20.0)}  # model's slope sweep, per tone
-LINEAR = -80.0  # the pair far below compression, taken off the sweep's runs
+# The model's two-tone levels per tone, each about 20 dB under its IIP3; the middle one gives the figure
+IM3_LEVELS = {"high": (-34.0, -30.0, -26.0), "low": (-22.0, -18.0, -14.0)}
+LINEAR = -60.0  # the pair far below compression, taken off the sweep's runs
 # First guesses of the model's blocking level in dBm, each searched from 3 dB either side
 BLOCKER_GUESSES = {"high": -13.0, "low": -2.0}
 SEARCH_STEPS, SEARCH_CLOSE = 5, 0.1  # a search ends once a run's loss is within SEARCH_CLOSE of 1 dB and 1 dB is bracketed
@@ -134,13 +135,21 @@ def slopes(levels, fundamentals_db, products_db, tolerance=0.15):
     return float((gain - offset) / 2)
 
 
-def swept_intercept(levels, results):
+def swept_intercept(levels, results, tolerance=0.15):
     """IIP3 from the slopes of a two-tone sweep, with results as two_tone gives them."""
     if len(levels) != len(results):
         raise MeasurementError("one two-tone result is needed at each level")
     fundamentals = [20 * math.log10(port_amplitude(level)) + result["gain_f1_db"] for level, result in zip(levels, results)]
     products = [fundamental + result["im3_dbc"] for fundamental, result in zip(fundamentals, results)]
-    return slopes(levels, fundamentals, products)
+    return slopes(levels, fundamentals, products, tolerance)
+
+
+def product_slope(levels, results):
+    """dB of IM3 output per dB of drive over a two-tone sweep, 3 for a cubic below compression."""
+    if len(levels) < 2 or len(levels) != len(results):
+        raise MeasurementError("a product slope needs two or more levels, each with its result")
+    products = [level + result["gain_f1_db"] + result["im3_dbc"] for level, result in zip(levels, results)]
+    return float(np.polyfit(levels, products, 1)[0])
 
 
 def wanted_gain(t, i, q, wanted, blocker, level_dbm, start, stop):
@@ -384,7 +393,8 @@ def characterise(folder, header, band, mode):
     figures = {"reference_db": reference_db, "runs": found}
     swept = [measure_two_tone(folder, item, linear) for item in two_tones[1:]]
     figures["two_tones"] = dict(zip(IM3_LEVELS[band], swept))
-    figures["iip3_dbm"] = swept_intercept(IM3_LEVELS[band], swept)
+    figures["iip3_dbm"] = swept[len(swept) // 2]["iip3_dbm"]
+    figures["im3_slope"] = product_slope(IM3_LEVELS[band], swept)
     for blocker, runs in searches.items():
         figures[f"block_{blocker / 1e6:g}m_dbm"] = blocking(reference_db, [item.level_b for item in runs], [found[item.name]["gain_db"] for item in runs])
     return figures
@@ -493,8 +503,8 @@ def wall_minutes(folder):
 
 def model_table(model_runs):
     """Rows of the model's figures at every corner, range and mode that ran, from the first run that holds the corner."""
-    lines = ["| Corner | Range | Mode | IIP3 (dBm) | Blocking at 3 MHz (dBm) | Blocking at 10 MHz (dBm) | Small-signal gain at the wanted tone (dB) |",
-             "|---|---|---|---|---|---|---|"]
+    lines = ["| Corner | Range | Mode | IIP3 (dBm) | IM3 slope (dB/dB) | Blocking at 3 MHz (dBm) | Blocking at 10 MHz (dBm) | Gain at the wanted tone, no blocker (dB) |",
+             "|---|---|---|---|---|---|---|---|"]
     found = 0
     for corner in CORNERS:
         paths = [Path(folder) / "spec/linearity_model" / corner / "results.json" for folder in model_runs]
@@ -504,10 +514,10 @@ def model_table(model_runs):
             for band in RANGES:
                 figures = results.get(f"{band}_{mode}")
                 if figures is None:
-                    lines.append(f"| {corner} | {band} | {mode[0]} Mbps | not run | not run | not run | not run |")
+                    lines.append(f"| {corner} | {band} | {mode[0]} Mbps | not run | not run | not run | not run | not run |")
                     continue
                 try:
-                    cells = [figures["iip3_dbm"], figures["block_3m_dbm"], figures["block_10m_dbm"], figures["reference_db"]]
+                    cells = [figures["iip3_dbm"], figures["im3_slope"], figures["block_3m_dbm"], figures["block_10m_dbm"], figures["reference_db"]]
                 except KeyError as error:
                     raise MeasurementError(f"{path}: {band}_{mode} has no {error}") from None
                 lines.append(f"| {corner} | {band} | {mode[0]} Mbps | " + " | ".join(f"{cell:.2f}" for cell in cells) + " |")
