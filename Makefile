@@ -48,12 +48,12 @@ rate2m: setup extract
 compression: setup extract
 	$(PYTHON) -m kinrx.compression
 
-# The model's IIP3 and blocking at the four corners, two at a time, then the transistors at typ at the
-# model's answers, two transients of 3 to 4 us at a time (about an hour); the table is build/linearity/table.md.
-# The drawn core lacks the RATE pin, so the schematic runs; LINEARITY_CORE= runs the extracted core.
-# LINEARITY_POINTS=im3:high:1m:-24.4,block:high:1m:3e6:-12.95 runs only the transistor points named.
-LINEARITY_CORE ?= --schematic
-linearity: setup
+# The model's IIP3 and blocking at the four corners, two at a time, then the transistors (extracted core) at
+# typ at the model's answers, two 3 to 4 us transients at a time, about 45 minutes each; the table is
+# build/linearity/table.md. LINEARITY_POINTS=im3:high:1m:-26.3,block:high:1m:3e6:none runs only the points
+# named, LINEARITY_CORE=--schematic the schematic core.
+LINEARITY_CORE ?=
+linearity: setup extract
 	@status=0; \
 	nice $(SIGNOFF) sim bench/linearity.toml linearity_model --corner typ,slow_cold,slow_hot,fast_hot -j 2 \
 	  --out build/linearity/model || status=1; \

@@ -527,15 +527,21 @@ def model_table(model_runs):
     return lines
 
 
-def check_table(transistor_run, source):
-    """Rows of the transistor points at typ beside the model at the same levels."""
-    folder = Path(transistor_run) / "spec/linearity/typ"
-    points, modelled = load(folder / "points.json"), load(folder / "comparison.json")
+def check_table(transistor_runs, source):
+    """Rows of the transistor points at typ beside the model at the same levels. A blocker's loss
+    takes the run without a blocker from whichever run holds it."""
+    points, modelled, places = {}, {}, {}
+    for run_folder in transistor_runs:
+        folder = Path(run_folder) / "spec/linearity/typ"
+        found, model_found = load(folder / "points.json"), load(folder / "comparison.json")
+        points.update(found)
+        modelled.update(model_found)
+        places.update({name: folder / name for name in found})
     lines = ["| Figure | Range | Mode | Level (dBm) | Model | Transistors | Transistors less model | Source | Wall time (min) |",
              "|---|---|---|---|---|---|---|---|---|"]
     for name, result in points.items():
         item = point_of(name)
-        minutes = result.get("wall_minutes", wall_minutes(folder / name))
+        minutes = result.get("wall_minutes", wall_minutes(places[name]))
         wall = f"{minutes:.0f}" if minutes is not None else "unknown"
         label = f"{item.band} | {item.mode[0]} Mbps"
         if name not in modelled:
@@ -549,12 +555,13 @@ def check_table(transistor_run, source):
             lines.append(f"| Gain at the wanted tone, no blocker (dB) | {label} | none | {theirs:.2f} | {ours:.2f} | {ours - theirs:+.2f} | {source} | {wall} |")
             continue
         reference = blocker_run(item.band, item.mode, BLOCKERS[0], NONE).name
+        heading = f"Loss, blocker at {item.offset_b / 1e6:g} MHz (dB)"
         if reference not in points or reference not in modelled:
-            lines.append(f"| Loss at {item.offset_b / 1e6:g} MHz (dB) | {label} | {item.level_b:.2f} | not run | not run | | {source} | {wall} |")
+            lines.append(f"| {heading} | {label} | {item.level_b:.2f} | not run | not run | | {source} | {wall} |")
             continue
         ours = points[reference]["gain_db"] - result["gain_db"]
         theirs = modelled[reference]["gain_db"] - modelled[name]["gain_db"]
-        lines.append(f"| Loss, blocker at {item.offset_b / 1e6:g} MHz (dB) | {label} | {item.level_b:.2f} | {theirs:.2f} | {ours:.2f} | {ours - theirs:+.2f} | {source} | {wall} |")
+        lines.append(f"| {heading} | {label} | {item.level_b:.2f} | {theirs:.2f} | {ours:.2f} | {ours - theirs:+.2f} | {source} | {wall} |")
     return lines
 
 
@@ -570,8 +577,7 @@ def table(runs, source="schematic"):
     transistor_runs = [folder for folder in runs if (folder / "spec/linearity").is_dir()]
     lines = model_table([folder for folder in runs if (folder / "spec/linearity_model").is_dir()])
     if transistor_runs:
-        checks = [check_table(folder, source) for folder in transistor_runs]
-        lines += [""] + checks[0][:2] + [line for rows in checks for line in rows[2:]]
+        lines += [""] + check_table(transistor_runs, source)
     return "\n".join(lines) + "\n"
 
 

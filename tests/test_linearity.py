@@ -321,3 +321,15 @@ def test_the_product_slope_of_a_cubic_and_of_a_floor():
     assert linearity.product_slope(levels, floor) == pytest.approx(1.0, abs=1e-9)
     with pytest.raises(MeasurementError):
         linearity.product_slope(levels[:1], cubic[:1])
+
+
+def test_a_blocker_takes_its_reference_from_another_run(tmp_path):
+    place = tmp_path / "ten/spec/linearity/typ"
+    place.mkdir(parents=True)
+    (place / "points.json").write_text(json.dumps({"block_high_1m_10m_+0.40": {"gain_db": 16.3, "wall_minutes": 29.0}}))
+    (place / "comparison.json").write_text(json.dumps({"block_high_1m_10m_+0.40": {"gain_db": 17.0},
+                                                        "block_high_1m_3m_none": {"gain_db": 18.0}}))
+    lines = table([CASES / "model", CASES / "transistors", tmp_path / "ten"]).splitlines()
+    assert "| Loss, blocker at 10 MHz (dB) | high | 1 Mbps | 0.40 | 1.00 | 3.10 | +2.10 | schematic | 29 |" in lines
+    lines = table([CASES / "model", tmp_path / "ten"]).splitlines()
+    assert "| Loss, blocker at 10 MHz (dB) | high | 1 Mbps | 0.40 | not run | not run | | schematic | 29 |" in lines

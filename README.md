@@ -184,7 +184,7 @@ Two commands do all the set-up on a fresh machine and need only the tools listed
 | `make inchannel` | the receiver (extracted core) with two -50 dBm tones 300 kHz and 1 MHz above the LO, 4 us in each range, at the four locked corners at once (eight transients), and the model with each corner's committed card, against the specification's ranges (`bench/inchannel.toml`); then a table beside the specification's methods from the last run of `signoff/kinrx.toml`, outside CI |
 | `make mim` | the MIM area from the netlists |
 | `make compression` | the model bench at typ, then the transistors in the low range at -30 dBm, -10 dBm and the model's P1dB with tones 250 kHz and 1 MHz above the LO, against the model (about 20 CPU-minutes a point, two at a time; `POINTS=250e3:-3.4` runs only the points named), outside CI |
-| `make linearity` | the model's in-channel IIP3 and its blocking levels at 3 and 10 MHz at the four locked corners in both ranges, then the transistors at typ at the model's answers, two transients at a time (`LINEARITY_POINTS=` names the points, `LINEARITY_CORE=` takes the extracted core); the table is `build/linearity/table.md`, outside CI |
+| `make linearity` | the model's in-channel IIP3 and its blocking levels at 3 and 10 MHz at the four locked corners in both ranges, then the transistors (extracted core) at typ at the model's answers, two transients at a time (`LINEARITY_POINTS=` names the points, `LINEARITY_CORE=--schematic` takes the schematic core); the table is `build/linearity/table.md`, outside CI |
 | `make cards` | the model bench at the four locked corners at once, and each fitted card in `model/cards/` (about six minutes alone on the machine) |
 | `make datasheet` | draws `doc/baseband_response.png`, `doc/noise_density.png`, `doc/compression.png` and `doc/kinrx_core.png` from the last sign-off run and `make compression` (`RUN=` another run folder, `PLOTS=` some of them) |
 | `make logic` | the control decode's testbench on the RTL and the synthesised gates (Icarus) |

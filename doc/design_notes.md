@@ -1148,3 +1148,61 @@ The 2 Mbps corner lies above the 900 kHz of the filter_corner row, which does no
 rate. iq_match at typ without samples reads 2.2e-5 deg and 3.1e-6 dB, and the standby bench at typ
 0.031 uA with EN low. The other corners, the noise, supply, match and in-channel records and the
 receiver's configuration as a whole were not run on this layout.
+
+## Linearity
+
+`make linearity` (`kinrx/linearity.py`, `bench/linearity.toml`) records the in-channel IIP3 and the
+blocking levels of the receiver, which the specification does not limit. The model runs at the
+four locked corners in both ranges and both modes, and the transistors run at typ at the model's
+answers. Levels are the available power of each tone at the matched 100 ohm antenna port, and the
+gain is the output amplitude over the port amplitude, as in the specification's gain.
+
+| Test | 1 Mbps | 2 Mbps |
+|---|---|---|
+| Two tones f1, f2, equal levels | LO + 150 kHz, LO + 450 kHz | LO + 300 kHz, LO + 900 kHz |
+| Product 2 f1 - f2 | LO - 150 kHz | LO - 300 kHz |
+| Wanted tone, -60 dBm | LO + 500 kHz | LO + 1 MHz |
+| Blockers | LO + 3 MHz, LO + 10 MHz | LO + 3 MHz, LO + 10 MHz |
+| Fit window | 0.8 to 4.13 us (two tones), 0.8 to 2.8 us (blocking) | 0.4 to 2.07 us, 0.4 to 1.4 us |
+
+- **Tones.** Every tone rises on a raised cosine over 0.3 us (0.15 us at 2 Mbps), so a blocker
+  does not kick the baseband pole at its start. Both tones are B sources in series in each leg of
+  the 100 ohm source (`bench/lib/linearity.sp`), with the LO, loads and supply of the conversion
+  stimulus.
+- **Sidebands.** Each output is fitted on its own (`kinrx/tone.py`), and the I and Q phasors at
+  each frequency are combined into the parts above and below the LO. The product and f1 then sit
+  at the same offset on either side of the LO and see the same channel filter. Every product of
+  the pair falls at an odd multiple of the spacing, and those are orthogonal over half a period of
+  the spacing, which sets the window.
+- **IIP3.** From one level with the 3:1 extrapolation, P + (P1 - P3) / 2, with P1 the output of
+  f1 and P3 that of the product. The model runs at -34, -30 and -26 dBm per tone in the high range
+  and -22, -18 and -14 dBm in the low range, and its figure is the middle level's. The product's
+  slope over the three is given beside it. The transistors run once, 20 dB under the model's IIP3.
+- **Blocking.** The blocker level that takes 1 dB off the wanted tone's gain without a blocker.
+  The model searches it: two runs 3 dB either side of a guess, then runs where the log of the
+  share that the blocker takes, 1 - g / g0, interpolates to 1 dB, until a run lies within 0.1 dB
+  of it and two runs bracket it. The transistors run once at the model's level and once without a
+  blocker.
+- **Model instance.** The model's benches place it through `bench/lib/model_dut.sp`, which holds
+  its one instance line.
+
+What failed on the way:
+
+- **The drawn core had no RATE pin at first.** At 62d13b3 `make extract` stopped because CF_ON and
+  BIAS_EN had no label in the layout, so the transistor points of the run below use the schematic
+  core (`--schematic`). The drawn core now carries them, and `make linearity` takes the extracted
+  core unless `LINEARITY_CORE=--schematic` is given.
+- **A pair about the LO measured a harmonic.** The first pair sat at LO + 150 kHz and LO - 150 kHz,
+  which halves the window. Both fold onto one 150 kHz tone in each output, and since the receiver
+  limits at baseband its third harmonic stands in for the product, with a size that follows the
+  tones' phases (more than 3 dB across phases for a cubic, `tests/test_linearity.py`). Its
+  transistor run was stopped after 33 minutes. The pair now sits on one side of the LO.
+- **The model's product had a floor.** With the model of main, the product read -63 dBc at
+  -40 dBm, a slope of 2.5, because the slow settling of the TIA's input network leaks into the
+  lowest offset. The model's runs now take off their pair at -60 dBm, scaled to the level. At
+  -80 dBm that pair was at the simulator's tolerance and left a floor of its own.
+- **The stop time was printed to 6 digits.** The first window ended after the trace, so every run
+  now goes 10 ns past its window.
+- **Blocking from a straight line in dB** between runs 1.5 dB apart read 0.07 dB off a known
+  curve. The log of the share is interpolated instead, which is exact where the share grows as the
+  blocker's power.
