@@ -42,8 +42,9 @@ NONE = -300.0  # a level that leaves the tone out
 # The model's two-tone levels per tone, each about 20 dB under its IIP3; the middle one gives the figure
 IM3_LEVELS = {"high": (-34.0, -30.0, -26.0), "low": (-22.0, -18.0, -14.0)}
 LINEAR = -60.0  # the pair far below compression, taken off the sweep's runs
-# First guesses of the model's blocking level in dBm, each searched from 3 dB either side
-BLOCKER_GUESSES = {"high": -13.0, "low": -2.0}
+# First guesses of the model's blocking level in dBm, each searched from 2 dB either side
+BLOCKER_GUESSES = {("high", 3e6): -10.5, ("high", 10e6): 0.5, ("low", 3e6): 0.5, ("low", 10e6): 11.0}
+SHIFT = {"1m": 0.0, "2m": -3.0}
 SEARCH_STEPS, SEARCH_CLOSE = 5, 0.1  # a search ends once a run's loss is within SEARCH_CLOSE of 1 dB and 1 dB is bracketed
 BACKOFF = 20.0  # the transistors' two tones sit this far below the model's IIP3, where the model's IM3 is -40 dBc
 MINUTES = 400
@@ -234,6 +235,12 @@ def blocker_run(band, mode, blocker, level):
     return Run(f"block_{band}_{mode}_{blocker / 1e6:g}m_{label}", band, mode, wanted, WANTED_LEVEL, blocker, level, stop)
 
 
+def alone_run(band, mode, blocker, level):
+    """The blocker of blocker_run without the wanted tone, taken off it before the wanted tone is fitted."""
+    item = blocker_run(band, mode, blocker, level)
+    return Run(item.name.replace("block_", "alone_", 1), band, mode, item.offset_a, NONE, blocker, level, item.stop)
+
+
 def control(runs):
     """The deck's control lines for a list of runs, each writing NAME.txt."""
     lines = []
@@ -267,7 +274,23 @@ def measure_two_tone(folder, item, linear):
                     (linear_out["i"], linear_out["q"], linear.level_a))
 
 
+def blocked_gain(run_file, alone_file, item):
+    """Gain in dB of the wanted tone beside a blocker, with the blocker's own run taken off first.
+
+    The blocker's settling and its own products are 50 dB and more above the wanted tone, and the
+    window cannot tell them from it, so the run of the blocker alone is subtracted.
+    """
+    t, out = read(run_file, ["i", "q"])
+    alone_t, alone = read(alone_file, ["i", "q"])
+    if len(alone_t) != len(t) or np.max(np.abs(alone_t - t)) > 1e-12:
+        raise MeasurementError(f"{Path(alone_file).name} and {Path(run_file).name} are not on one time grid")
+    start, stop = window(item.mode, WANTED * SCALE[item.mode], half=False)
+    return wanted_gain(t, out["i"] - alone["i"], out["q"] - alone["q"], WANTED * SCALE[item.mode], item.offset_b, WANTED_LEVEL, start, stop)
+
+
 def measure(folder, item):
+    if item.name.startswith("alone_"):
+        return {}
     t, out = read(folder / f"{item.name}.txt", ["i", "q"])
     scale = SCALE[item.mode]
     if item.name.startswith("im3_"):
@@ -280,16 +303,20 @@ def measure(folder, item):
 # POINTS
 
 def point(text):
-    """A transistor point: 'im3:RANGE:MODE:LEVEL' or 'block:RANGE:MODE:OFFSET:LEVEL', LEVEL 'none' for no blocker."""
+    """A transistor point: 'im3:RANGE:MODE:LEVEL', 'block:RANGE:MODE:OFFSET:LEVEL' (LEVEL 'none' for no blocker)
+    or 'alone:RANGE:MODE:OFFSET:LEVEL', the blocker without the wanted tone."""
     words = text.strip().split(":")
     try:
         if words[0] == "im3" and len(words) == 4:
             band, mode, level = words[1], words[2], float(words[3])
             found = two_tone_run(band, mode, level) if band in RANGES and mode in MODES else None
-        elif words[0] == "block" and len(words) == 5:
+        elif words[0] in ("block", "alone") and len(words) == 5:
             band, mode, blocker = words[1], words[2], float(words[3])
             level = NONE if words[4] == "none" else float(words[4])
-            found = blocker_run(band, mode, blocker, level) if band in RANGES and mode in MODES and blocker in BLOCKERS else None
+            make = blocker_run if words[0] == "block" else alone_run
+            found = make(band, mode, blocker, level) if band in RANGES and mode in MODES and blocker in BLOCKERS else None
+            if found is not None and words[0] == "alone" and level <= NONE:
+                found = None
         else:
             found = None
     except ValueError:
@@ -370,34 +397,40 @@ def search_step(reference_db, levels, gains_db):
 
 
 def characterise(folder, header, band, mode):
-    """The model's IIP3 from the slopes and its blocking level at each blocker, in one range and mode."""
-    guess = BLOCKER_GUESSES[band] - (3 if mode == "2m" else 0)
+    """The model's IIP3 at the middle of its two-tone sweep and its blocking level at each blocker, in one
+    range and mode."""
     reference = blocker_run(band, mode, BLOCKERS[0], NONE)
     linear = two_tone_run(band, mode, LINEAR)
     two_tones = [linear] + [two_tone_run(band, mode, level) for level in IM3_LEVELS[band]]
-    searches = {blocker: [blocker_run(band, mode, blocker, guess + step) for step in (-3, 3)] for blocker in BLOCKERS}
-    found = model_runs(folder, header, [reference, *two_tones, *[item for runs in searches.values() for item in runs]], f"{band}_{mode}_0")
-    reference_db = found[reference.name]["gain_db"]
+    levels = {blocker: [BLOCKER_GUESSES[band, blocker] + SHIFT[mode] + step for step in (-2, 2)] for blocker in BLOCKERS}
+    pairs = [make(band, mode, blocker, level) for blocker in BLOCKERS for level in levels[blocker] for make in (blocker_run, alone_run)]
+    model_runs(folder, header, [reference, *two_tones, *pairs], f"{band}_{mode}_0")
+    reference_db = measure(folder, reference)["gain_db"]
+    gains = {blocker: [blocked(folder, band, mode, blocker, level) for level in levels[blocker]] for blocker in BLOCKERS}
 
     for step in range(1, SEARCH_STEPS + 1):
-        pending = []
-        for blocker, runs in searches.items():
-            level = search_step(reference_db, [item.level_b for item in runs], [found[item.name]["gain_db"] for item in runs])
-            if level is not None:
-                runs.append(blocker_run(band, mode, blocker, level))
-                pending.append(runs[-1])
+        pending = {blocker: search_step(reference_db, levels[blocker], gains[blocker]) for blocker in BLOCKERS}
+        pending = {blocker: level for blocker, level in pending.items() if level is not None}
         if not pending:
             break
-        found.update(model_runs(folder, header, pending, f"{band}_{mode}_{step}"))
+        model_runs(folder, header, [make(band, mode, blocker, level) for blocker, level in pending.items()
+                                    for make in (blocker_run, alone_run)], f"{band}_{mode}_{step}")
+        for blocker, level in pending.items():
+            levels[blocker].append(level)
+            gains[blocker].append(blocked(folder, band, mode, blocker, level))
 
-    figures = {"reference_db": reference_db, "runs": found}
     swept = [measure_two_tone(folder, item, linear) for item in two_tones[1:]]
-    figures["two_tones"] = dict(zip(IM3_LEVELS[band], swept))
-    figures["iip3_dbm"] = swept[len(swept) // 2]["iip3_dbm"]
-    figures["im3_slope"] = product_slope(IM3_LEVELS[band], swept)
-    for blocker, runs in searches.items():
-        figures[f"block_{blocker / 1e6:g}m_dbm"] = blocking(reference_db, [item.level_b for item in runs], [found[item.name]["gain_db"] for item in runs])
+    figures = {"reference_db": reference_db, "two_tones": dict(zip(IM3_LEVELS[band], swept)),
+               "iip3_dbm": swept[len(swept) // 2]["iip3_dbm"], "im3_slope": product_slope(IM3_LEVELS[band], swept)}
+    for blocker in BLOCKERS:
+        figures[f"block_{blocker / 1e6:g}m_runs"] = dict(zip(levels[blocker], gains[blocker]))
+        figures[f"block_{blocker / 1e6:g}m_dbm"] = blocking(reference_db, levels[blocker], gains[blocker])
     return figures
+
+
+def blocked(folder, band, mode, blocker, level):
+    item = blocker_run(band, mode, blocker, level)
+    return blocked_gain(folder / f"{item.name}.txt", folder / f"{alone_run(band, mode, blocker, level).name}.txt", item)
 
 
 def model():
@@ -431,9 +464,13 @@ def compare(folder, header):
     if not runs:
         raise MeasurementError("no transistor point is in a mode that the model runs")
     linear = {(item.band, item.mode): two_tone_run(item.band, item.mode, LINEAR) for item in runs if item.name.startswith("im3_")}
+    blockers = [item for item in runs if item.name.startswith("block_") and item.level_b > NONE]
+    alone = [alone_run(item.band, item.mode, item.offset_b, item.level_b) for item in blockers]
     place = folder / "model"
     model_setup(place, "typ")
-    found = model_runs(place, header, list({item.name: item for item in [*runs, *linear.values()]}.values()), "points")
+    found = model_runs(place, header, list({item.name: item for item in [*runs, *linear.values(), *alone]}.values()), "points")
+    for item, single in zip(blockers, alone):
+        found[item.name]["gain_db"] = blocked_gain(place / f"{item.name}.txt", place / f"{single.name}.txt", item)
     # The model's product again with its linear run taken off, beside the one-run figure that the transistors get
     for item in runs:
         if item.name.startswith("im3_"):
@@ -447,8 +484,8 @@ def point_of(name):
     words = name.split("_")
     if words[0] == "im3" and len(words) == 4:
         return point(f"im3:{words[1]}:{words[2]}:{words[3]}")
-    if words[0] == "block" and len(words) == 5 and words[3].endswith("m"):
-        return point(f"block:{words[1]}:{words[2]}:{float(words[3][:-1]) * 1e6:g}:{words[4]}")
+    if words[0] in ("block", "alone") and len(words) == 5 and words[3].endswith("m"):
+        return point(f"{words[0]}:{words[1]}:{words[2]}:{float(words[3][:-1]) * 1e6:g}:{words[4]}")
     raise MeasurementError(f"{name!r} is not the name of a point")
 
 
@@ -540,6 +577,8 @@ def check_table(transistor_runs, source):
     lines = ["| Figure | Range | Mode | Level (dBm) | Model | Transistors | Transistors less model | Source | Wall time (min) |",
              "|---|---|---|---|---|---|---|---|---|"]
     for name, result in points.items():
+        if name.startswith("alone_"):
+            continue
         item = point_of(name)
         minutes = result.get("wall_minutes", wall_minutes(places[name]))
         wall = f"{minutes:.0f}" if minutes is not None else "unknown"
@@ -559,8 +598,16 @@ def check_table(transistor_runs, source):
         if reference not in points or reference not in modelled:
             lines.append(f"| {heading} | {label} | {item.level_b:.2f} | not run | not run | | {source} | {wall} |")
             continue
-        ours = points[reference]["gain_db"] - result["gain_db"]
+        single = alone_run(item.band, item.mode, item.offset_b, item.level_b).name
+        if single not in places:
+            lines.append(f"| {heading}, blocker not taken off | {label} | {item.level_b:.2f} | not run | "
+                         f"{points[reference]['gain_db'] - result['gain_db']:.2f} | | {source} | {wall} |")
+            continue
+        gain = blocked_gain(places[name] / f"{name}.txt", places[single] / f"{single}.txt", item)
+        ours = points[reference]["gain_db"] - gain
         theirs = modelled[reference]["gain_db"] - modelled[name]["gain_db"]
+        spent = points[single].get("wall_minutes", wall_minutes(places[single]))
+        wall = f"{wall} + {spent:.0f}" if spent is not None else wall
         lines.append(f"| {heading} | {label} | {item.level_b:.2f} | {theirs:.2f} | {ours:.2f} | {ours - theirs:+.2f} | {source} | {wall} |")
     return lines
 

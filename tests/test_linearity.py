@@ -241,7 +241,7 @@ def test_the_table_of_a_run():
     assert "| typ | high | 1 Mbps | -4.41 | 3.02 | -12.95 | -13.20 | 18.39 |" in lines
     assert "| fast_hot | low | 2 Mbps | not run | not run | not run | not run | not run |" in lines
     assert "| IIP3 from one level (dBm) | high | 1 Mbps | -24.40 | -4.50 | -7.50 | -3.00 | schematic | 30 |" in lines
-    assert "| Loss, blocker at 3 MHz (dB) | high | 1 Mbps | -12.95 | 1.00 | 2.50 | +1.50 | schematic | 20 |" in lines
+    assert "| Loss, blocker at 3 MHz (dB), blocker not taken off | high | 1 Mbps | -12.95 | not run | 2.50 | | schematic | 20 |" in lines
 
 
 def test_a_table_of_missing_or_garbled_results_fails(tmp_path):
@@ -330,6 +330,36 @@ def test_a_blocker_takes_its_reference_from_another_run(tmp_path):
     (place / "comparison.json").write_text(json.dumps({"block_high_1m_10m_+0.40": {"gain_db": 17.0},
                                                         "block_high_1m_3m_none": {"gain_db": 18.0}}))
     lines = table([CASES / "model", CASES / "transistors", tmp_path / "ten"]).splitlines()
-    assert "| Loss, blocker at 10 MHz (dB) | high | 1 Mbps | 0.40 | 1.00 | 3.10 | +2.10 | schematic | 29 |" in lines
+    assert "| Loss, blocker at 10 MHz (dB), blocker not taken off | high | 1 Mbps | 0.40 | not run | 3.10 | | schematic | 29 |" in lines
     lines = table([CASES / "model", tmp_path / "ten"]).splitlines()
     assert "| Loss, blocker at 10 MHz (dB) | high | 1 Mbps | 0.40 | not run | not run | | schematic | 29 |" in lines
+
+
+def write_trace(path, t, i, q):
+    np.savetxt(path, np.column_stack([t, i, t, q]), fmt="%.12e")
+
+
+def test_the_blocker_alone_takes_off_its_settling(tmp_path):
+    item = blocker_run("high", "1m", 3e6, -10.0)
+    t = grid(item.stop)
+    wanted = GAIN * port_amplitude(-60.0) * 10 ** (-1 / 20)
+    blocker_i, blocker_q = outputs(t, {3e6: 0.5 * np.exp(0.2j)}, tail=0)
+    settling = 0.05 * (np.exp(-t / 1.6e-6) - np.exp(-t / 0.3e-6))
+    i, q = outputs(t, {WANTED: wanted * np.exp(0.3j), 3e6: 0.5 * np.exp(0.2j)}, tail=0)
+    write_trace(tmp_path / "run.txt", t, i + settling, q - settling)
+    write_trace(tmp_path / "alone.txt", t, blocker_i + settling, blocker_q - settling)
+    start, stop = linearity.window("1m", WANTED, half=False)
+    plain = linearity.wanted_gain(t, i + settling, q - settling, WANTED, 3e6, -60.0, start, stop)
+    assert abs(plain - 19.0) > 0.5
+    assert linearity.blocked_gain(tmp_path / "run.txt", tmp_path / "alone.txt", item) == pytest.approx(19.0, abs=0.005)
+    write_trace(tmp_path / "short.txt", t[:-3], blocker_i[:-3], blocker_q[:-3])
+    with pytest.raises(MeasurementError, match="grid"):
+        linearity.blocked_gain(tmp_path / "run.txt", tmp_path / "short.txt", item)
+    with pytest.raises(MeasurementError, match="missing"):
+        linearity.blocked_gain(tmp_path / "run.txt", tmp_path / "none.txt", item)
+
+
+def test_an_alone_point_needs_a_blocker():
+    assert point("alone:high:1m:3e6:-12.95").level_a == NONE
+    with pytest.raises(MeasurementError):
+        point("alone:high:1m:3e6:none")
