@@ -8,6 +8,7 @@ a product at the same offset below it are told apart.
 import json
 import math
 import os
+import re
 import shutil
 import sys
 import time
@@ -30,6 +31,7 @@ RANGES = {"high": 1, "low": 0}
 MODES = {"1m": 0, "2m": 1}  # RATE pin
 SCALE = {"1m": 1, "2m": 2}  # the 2 Mbps channel is twice as wide, and so are its tones
 MODEL_MODES = tuple(os.environ.get("LINEARITY_MODEL_MODES", "1m 2m").split())  # modes that the model runs
+MODEL_RANGES = tuple(os.environ.get("LINEARITY_MODEL_RANGES", "high low").split())
 
 # Two-tone test: f1 and f2 at 1 and 3 times SPACING above the LO, so 2 f1 - f2 falls SPACING below it.
 SPACING = 150e3
@@ -182,13 +184,21 @@ def between(low, high):
 
 
 def blocking(reference_db, levels, gains_db):
-    """Blocker level in dBm that takes 1 dB off the wanted tone's gain without a blocker, from the runs
-    on either side of it. The levels may come in any order."""
-    found = shares(reference_db, levels, gains_db)
-    for low, high in zip(found, found[1:]):
-        if low[1] < ONE_DB_SHARE <= high[1]:
-            return between(low, high)
-    raise MeasurementError(f"no two runs bracket a loss of 1 dB: {levels}")
+    """Blocker level in dBm that takes 1 dB off the wanted tone's gain without a blocker, from the first
+    two neighbouring runs that bracket it. The levels may come in any order.
+
+    Between runs that both lose gain the log of the share is interpolated. A lower run that gains
+    (the model can expand a little before it compresses) is joined by a straight line in dB.
+    """
+    if len(levels) < 2 or len(levels) != len(gains_db):
+        raise MeasurementError("a blocking level needs two or more runs")
+    pairs = sorted((level, reference_db - gain) for level, gain in zip(levels, gains_db))
+    for (low, low_loss), (high, high_loss) in zip(pairs, pairs[1:]):
+        if low_loss < 1 <= high_loss:
+            if low_loss > 0:
+                return between(*shares(reference_db, [low, high], [reference_db - low_loss, reference_db - high_loss]))
+            return low + (1 - low_loss) * (high - low) / (high_loss - low_loss)
+    raise MeasurementError(f"no two runs bracket a loss of 1 dB: {pairs}")
 
 
 def next_level(reference_db, levels, gains_db):
@@ -363,7 +373,9 @@ def transistor_points(folder, header, netlist, runs, workers=WORKERS):
                 failures.append(f"{item.name}: {error}")
                 continue
             save(folder / "points.json", results)
-            print(f"* {item.name}: {results[item.name]}", flush=True)
+            for key, value in results[item.name].items():
+                if isinstance(value, float):
+                    report(re.sub(r"[^a-z0-9]+", "_", f"{item.name}_{key}"), value)
     if failures:
         raise MeasurementError("; ".join(failures))
     return results
@@ -384,7 +396,11 @@ def model_runs(folder, header, runs, name):
 
 
 def search_step(reference_db, levels, gains_db):
-    """The next blocker level of a search, or None once one run lies close to 1 dB and two bracket it."""
+    """The next blocker level of a search, or None once one run lies close to 1 dB and two bracket it.
+
+    Runs that lose no gain give no share to interpolate, so the search then steps 3 dB up, and a
+    step is held within 6 dB of the runs made.
+    """
     losses = [reference_db - gain for gain in gains_db]
     nearest = min(range(len(losses)), key=lambda index: abs(losses[index] - 1))
     close = abs(losses[nearest] - 1) <= SEARCH_CLOSE
@@ -393,7 +409,13 @@ def search_step(reference_db, levels, gains_db):
     if close:
         # The nearest run is close but alone on its side, so the other side gets a run half a dB away.
         return round(levels[nearest] + (0.5 if losses[nearest] < 1 else -0.5), 2)
-    return round(next_level(reference_db, levels, gains_db), 2)
+    losing = [(level, gain) for level, gain, loss in zip(levels, gains_db, losses) if loss > 0]
+    if len(losing) < 2 and min(losses) < 1 <= max(losses):
+        return round(blocking(reference_db, levels, gains_db), 2)
+    if len(losing) < 2:
+        return round(max(levels) + 3 if max(losses) < 1 else min(levels) - 3, 2)
+    level = next_level(reference_db, [level for level, _ in losing], [gain for _, gain in losing])
+    return round(min(max(level, min(levels) - 6), max(levels) + 6), 2)
 
 
 def characterise(folder, header, band, mode):
@@ -441,7 +463,7 @@ def model():
     model_setup(folder, corner)
     results = {}
     for mode in MODEL_MODES:
-        for band in RANGES:
+        for band in MODEL_RANGES:
             figures = characterise(folder, header, band, mode)
             results[f"{band}_{mode}"] = figures
             save(folder / "results.json", results)
@@ -511,9 +533,11 @@ def chosen_points(folder, header):
             model_setup(place, "typ")
             figures = characterise(place, header, band, mode)
             runs.append(two_tone_run(band, mode, round(figures["iip3_dbm"] - BACKOFF, 2)))
-            runs.append(blocker_run(band, mode, BLOCKERS[0], round(figures["block_3m_dbm"], 2)))
-            runs.append(blocker_run(band, mode, BLOCKERS[0], NONE))
-            runs.append(blocker_run(band, mode, BLOCKERS[1], round(figures["block_10m_dbm"], 2)))
+            for blocker in BLOCKERS:
+                level = round(figures[f"block_{blocker / 1e6:g}m_dbm"], 2)
+                runs += [blocker_run(band, mode, blocker, level), alone_run(band, mode, blocker, level)]
+                if blocker == BLOCKERS[0]:
+                    runs.append(blocker_run(band, mode, blocker, NONE))
     if not runs:
         raise MeasurementError(f"the model runs none of the modes {MODEL_MODES}")
     return runs

@@ -1179,10 +1179,11 @@ gain is the output amplitude over the port amplitude, as in the specification's 
   and -22, -18 and -14 dBm in the low range, and its figure is the middle level's. The product's
   slope over the three is given beside it. The transistors run once, 20 dB under the model's IIP3.
 - **Blocking.** The blocker level that takes 1 dB off the wanted tone's gain without a blocker.
-  The model searches it: two runs 3 dB either side of a guess, then runs where the log of the
-  share that the blocker takes, 1 - g / g0, interpolates to 1 dB, until a run lies within 0.1 dB
-  of it and two runs bracket it. The transistors run once at the model's level and once without a
-  blocker.
+  Every blocker run has a twin with the blocker alone, which is subtracted from it before the
+  wanted tone is fitted. The model searches the level: two runs 2 dB either side of a guess, then
+  runs where the log of the share that the blocker takes, 1 - g / g0, interpolates to 1 dB, until
+  a run lies within 0.1 dB of it and two runs bracket it. The transistors run at the model's level
+  with and without the wanted tone, and once without a blocker.
 - **Model instance.** The model's benches place it through `bench/lib/model_dut.sp`, which holds
   its one instance line.
 
@@ -1201,6 +1202,11 @@ What failed on the way:
   -40 dBm, a slope of 2.5, because the slow settling of the TIA's input network leaks into the
   lowest offset. The model's runs now take off their pair at -60 dBm, scaled to the level. At
   -80 dBm that pair was at the simulator's tolerance and left a floor of its own.
+- **The blocker's own settling read as desensitisation.** Fitted on the run alone, the model's
+  wanted tone in the low range lost 0.36 dB at +1 dBm and gained 0.17 dB at +2.4 dBm. The
+  blocker is 50 to 60 dB above the wanted tone, and its settling and products at low offsets are
+  not orthogonal to the wanted tone over the window. The run of the blocker alone is now taken
+  off first.
 - **The stop time was printed to 6 digits.** The first window ended after the trace, so every run
   now goes 10 ns past its window.
 - **Blocking from a straight line in dB** between runs 1.5 dB apart read 0.07 dB off a known
