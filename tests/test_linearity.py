@@ -368,7 +368,7 @@ def test_an_alone_point_needs_a_blocker():
 def test_a_search_steps_up_past_runs_that_gain():
     assert linearity.search_step(18.0, [9.0, 13.0], [18.56, 16.73]) == pytest.approx(round(9.0 + 4.0 * 1.56 / 1.83, 2))
     assert linearity.search_step(18.0, [-20.0, -18.0], [18.0, 17.99]) == pytest.approx(-15.0)
-    assert linearity.search_step(18.0, [-2.0, 0.0], [15.0, 14.0]) == pytest.approx(-5.0)
+    assert linearity.search_step(18.0, [-2.0, 0.0], [15.0, 14.0]) == pytest.approx(-8.0)
 
 
 def test_blocking_past_a_run_that_gains():
