@@ -563,14 +563,16 @@ def wall_minutes(folder):
 
 
 def model_table(model_runs):
-    """Rows of the model's figures at every corner, range and mode that ran, from the first run that holds the corner."""
+    """Rows of the model's figures at every corner, range and mode that ran, each from the first run that holds it."""
     lines = ["| Corner | Range | Mode | IIP3 (dBm) | IM3 slope (dB/dB) | Blocking at 3 MHz (dBm) | Blocking at 10 MHz (dBm) | Gain at the wanted tone, no blocker (dB) |",
              "|---|---|---|---|---|---|---|---|"]
     found = 0
     for corner in CORNERS:
-        paths = [Path(folder) / "spec/linearity_model" / corner / "results.json" for folder in model_runs]
-        path = next((path for path in paths if path.is_file()), None)
-        results = load(path) if path else {}
+        results, path = {}, None
+        for candidate in reversed([Path(folder) / "spec/linearity_model" / corner / "results.json" for folder in model_runs]):
+            if candidate.is_file():
+                results.update(load(candidate))
+                path = candidate
         for mode in MODES:
             for band in RANGES:
                 figures = results.get(f"{band}_{mode}")

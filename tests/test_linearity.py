@@ -284,14 +284,14 @@ def test_the_command_writes_the_table_and_refuses_a_garbled_call(tmp_path, capsy
             linearity.main(arguments)
 
 
-def test_corners_from_two_model_runs_come_from_the_first_that_holds_each(tmp_path):
+def test_figures_from_two_model_runs_come_from_the_first_that_holds_each(tmp_path):
     place = tmp_path / "typ_alone/spec/linearity_model/typ"
     place.mkdir(parents=True)
     (place / "results.json").write_text(json.dumps({"high_1m": {"iip3_dbm": -3.0, "im3_slope": 2.9, "block_3m_dbm": -12.0,
                                                                  "block_10m_dbm": -12.5, "reference_db": 18.0}}))
     lines = table([tmp_path / "typ_alone", CASES / "model"]).splitlines()
     assert "| typ | high | 1 Mbps | -3.00 | 2.90 | -12.00 | -12.50 | 18.00 |" in lines
-    assert "| typ | low | 1 Mbps | not run | not run | not run | not run | not run |" in lines
+    assert "| typ | low | 1 Mbps | 6.20 | 3.02 | -1.90 | -2.30 | 7.10 |" in lines
     assert "| slow_hot | high | 1 Mbps | -5.10 | 3.02 | -13.50 | -14.00 | 17.60 |" in lines
 
 
