@@ -10,6 +10,7 @@ import math
 import os
 import re
 import shutil
+import subprocess
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor, as_completed
@@ -555,11 +556,20 @@ def load(path):
 
 
 def wall_minutes(folder):
-    """Minutes from the deck's writing to the log's, which ngspice closes at its end."""
+    """Minutes from the log's creation, where ngspice starts, to its last write, where it ends.
+
+    A queued run's deck is written long before it starts, so the deck's time is used only where the
+    file system keeps no creation time.
+    """
     deck_path, log = Path(folder) / "run.sp", Path(folder) / "run.log"
     if not deck_path.is_file() or not log.is_file():
         return None
-    return (log.stat().st_mtime - deck_path.stat().st_mtime) / 60
+    try:
+        born = float(subprocess.run(["stat", "-c", "%W", str(log)], capture_output=True, text=True, check=True).stdout)
+    except (OSError, ValueError, subprocess.CalledProcessError):
+        born = 0.0
+    start = born if born > 0 else deck_path.stat().st_mtime
+    return (log.stat().st_mtime - start) / 60
 
 
 def model_table(model_runs):
@@ -625,13 +635,13 @@ def check_table(transistor_runs, source):
             lines.append(f"| {heading} | {label} | {item.level_b:.2f} | not run | not run | | {source} | {wall} |")
             continue
         single = alone_run(item.band, item.mode, item.offset_b, item.level_b).name
+        theirs = modelled[reference]["gain_db"] - modelled[name]["gain_db"]
         if single not in places:
-            lines.append(f"| {heading}, blocker not taken off | {label} | {item.level_b:.2f} | not run | "
+            lines.append(f"| {heading}, transistors' blocker not taken off | {label} | {item.level_b:.2f} | {theirs:.2f} | "
                          f"{points[reference]['gain_db'] - result['gain_db']:.2f} | | {source} | {wall} |")
             continue
         gain = blocked_gain(places[name] / f"{name}.txt", places[single] / f"{single}.txt", item)
         ours = points[reference]["gain_db"] - gain
-        theirs = modelled[reference]["gain_db"] - modelled[name]["gain_db"]
         spent = points[single].get("wall_minutes", wall_minutes(places[single]))
         wall = f"{wall} + {spent:.0f}" if spent is not None else wall
         lines.append(f"| {heading} | {label} | {item.level_b:.2f} | {theirs:.2f} | {ours:.2f} | {ours - theirs:+.2f} | {source} | {wall} |")

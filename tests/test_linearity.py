@@ -241,7 +241,7 @@ def test_the_table_of_a_run():
     assert "| typ | high | 1 Mbps | -4.41 | 3.02 | -12.95 | -13.20 | 18.39 |" in lines
     assert "| fast_hot | low | 2 Mbps | not run | not run | not run | not run | not run |" in lines
     assert "| IIP3 from one level (dBm) | high | 1 Mbps | -24.40 | -4.50 | -7.50 | -3.00 | schematic | 30 |" in lines
-    assert "| Loss, blocker at 3 MHz (dB), blocker not taken off | high | 1 Mbps | -12.95 | not run | 2.50 | | schematic | 20 |" in lines
+    assert "| Loss, blocker at 3 MHz (dB), transistors' blocker not taken off | high | 1 Mbps | -12.95 | 1.00 | 2.50 | | schematic | 20 |" in lines
 
 
 def test_a_table_of_missing_or_garbled_results_fails(tmp_path):
@@ -330,7 +330,7 @@ def test_a_blocker_takes_its_reference_from_another_run(tmp_path):
     (place / "comparison.json").write_text(json.dumps({"block_high_1m_10m_+0.40": {"gain_db": 17.0},
                                                         "block_high_1m_3m_none": {"gain_db": 18.0}}))
     lines = table([CASES / "model", CASES / "transistors", tmp_path / "ten"]).splitlines()
-    assert "| Loss, blocker at 10 MHz (dB), blocker not taken off | high | 1 Mbps | 0.40 | not run | 3.10 | | schematic | 29 |" in lines
+    assert "| Loss, blocker at 10 MHz (dB), transistors' blocker not taken off | high | 1 Mbps | 0.40 | 1.00 | 3.10 | | schematic | 29 |" in lines
     lines = table([CASES / "model", tmp_path / "ten"]).splitlines()
     assert "| Loss, blocker at 10 MHz (dB) | high | 1 Mbps | 0.40 | not run | not run | | schematic | 29 |" in lines
 
