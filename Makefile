@@ -49,7 +49,7 @@ compression: setup extract
 	$(PYTHON) -m kinrx.compression
 
 # The model's IIP3 and blocking at the four corners, two at a time, then the transistors (extracted core) at
-# typ at the model's answers, two 3 to 4 us transients at a time, about 45 minutes each; the table is
+# typ at the model's answers, two 3 to 4 us transients at a time, 30 to 40 minutes each on the schematic; the table is
 # build/linearity/table.md. LINEARITY_POINTS=im3:high:1m:-26.3,block:high:1m:3e6:none runs only the points
 # named, LINEARITY_CORE=--schematic the schematic core.
 LINEARITY_CORE ?=

@@ -1187,6 +1187,50 @@ gain is the output amplitude over the port amplitude, as in the specification's 
 - **Model instance.** The model's benches place it through `bench/lib/model_dut.sp`, which holds
   its one instance line.
 
+### Run at typ and the corners
+
+The run below is of this branch with the model of branch model-states merged (its RATE port), on
+8 shared cores, at most two ngspice runs at a time. It was made step by step rather than by one
+`make linearity`: the model bench by corner (`signoff sim bench/linearity.toml linearity_model
+--corner C`, with `LINEARITY_MODEL_MODES` and `LINEARITY_MODEL_RANGES` to split it), the transistor
+points by `LINEARITY_POINTS=... signoff sim bench/linearity.toml linearity --corner typ
+--schematic`, and the table by `python3 -m kinrx.linearity table`. The transistors are the
+schematic core with the bias and the decode.
+
+MODEL_TABLE
+
+CHECK_TABLE
+
+- The model's two-tone figure is one level 20 dB under its IIP3 with its linear run taken off, and
+  the product's slope over three levels 4 dB apart is given beside it. The transistor point has a
+  single run, so the model beside it is read the same way. Taking the model's linear run off at
+  that level moves its IIP3 from -5.66 to -5.34 dBm.
+- The transistors' product, -52.0 dBc at -26.3 dBm, sits at the level of the floor that one run
+  leaves on the model (its pair at -60 dBm reads -53 dBc at the product's offset), so their IIP3
+  of -0.3 dBm is an estimate. A run of the pair at -60 dBm on the transistors (41 minutes) would
+  take that floor off. It was not run.
+- The 3 MHz point was placed at -12.95 dBm, the 1 dB level of the model as it was in main before
+  the merge. The merged model puts that level at -8.23 dBm at typ and loses 0.51 dB at -12.95 dBm,
+  where the transistors lose 1.43 dB, so their 1 dB level lies below -12.95 dBm. Fitted without
+  the run of the blocker alone, the transistors' loss read 1.10 dB.
+- The 2 Mbps mode and the transistor points of the low range and of 10 MHz were not run.
+
+What looked wrong in the model:
+
+- The committed cards in `model/cards/` predate the merged model. They carry `pole`, which the
+  model no longer declares and ngspice ignores with a warning, and none of `f_tia`, `q_tia`,
+  `zt_fast`, `f_tia_fast`, `q_tia_fast` or the antenna parameters. Every corner therefore runs the
+  TIA response and the 2 Mbps values of typ, and the corner figures above differ only through the
+  other parameters.
+- The model's gain at the wanted tone (500 kHz) is 1.86 dB under the schematic transistors'
+  (17.45 dB against 19.32 dB at typ, high range).
+- The model's IIP3 sits about 5 dB under the transistors'. The output stage is a tanh matched to
+  the TIA's 1 dB point, and the TIA clips harder than a tanh, so the model makes more IM3 below
+  compression than the transistors do.
+- In the low range a 10 MHz blocker at +9 dBm raises the model's wanted gain by 0.56 dB before it
+  compresses it, and the model's blocking levels in the low range lie at +6 to +18 dBm, where the
+  model's antenna and mixer are still linear and the transistors would not be.
+
 What failed on the way:
 
 - **The drawn core had no RATE pin at first.** At 62d13b3 `make extract` stopped because CF_ON and
