@@ -1197,9 +1197,35 @@ points by `LINEARITY_POINTS=... signoff sim bench/linearity.toml linearity --cor
 --schematic`, and the table by `python3 -m kinrx.linearity table`. The transistors are the
 schematic core with the bias and the decode.
 
-MODEL_TABLE
+Model, each corner's committed card (not run: the 2 Mbps mode everywhere, and the low range at
+slow_hot, whose search found no run past 1 dB up to +7 dBm):
 
-CHECK_TABLE
+| Corner | Range | Mode | IIP3 (dBm) | IM3 slope (dB/dB) | Blocking at 3 MHz (dBm) | Blocking at 10 MHz (dBm) | Gain at the wanted tone, no blocker (dB) |
+|---|---|---|---|---|---|---|---|
+| typ | high | 1 Mbps | -5.27 | 3.12 | -8.23 | -0.35 | 17.45 |
+| typ | low | 1 Mbps | 12.72 | 1.58 | -1.34 | 13.00 | -1.07 |
+| typ | high | 2 Mbps | not run | not run | not run | not run | not run |
+| typ | low | 2 Mbps | not run | not run | not run | not run | not run |
+| slow_cold | high | 1 Mbps | -7.50 | 3.27 | -11.14 | -2.83 | 16.81 |
+| slow_cold | low | 1 Mbps | 10.87 | 2.99 | 5.91 | 17.45 | -0.72 |
+| slow_cold | high | 2 Mbps | not run | not run | not run | not run | not run |
+| slow_cold | low | 2 Mbps | not run | not run | not run | not run | not run |
+| slow_hot | high | 1 Mbps | -3.36 | 3.13 | -11.23 | -3.79 | 16.29 |
+| slow_hot | low | 1 Mbps | not run | not run | not run | not run | not run |
+| slow_hot | high | 2 Mbps | not run | not run | not run | not run | not run |
+| slow_hot | low | 2 Mbps | not run | not run | not run | not run | not run |
+| fast_hot | high | 1 Mbps | -3.43 | 3.08 | -7.95 | 0.52 | 17.72 |
+| fast_hot | low | 1 Mbps | 16.28 | 3.01 | 11.01 | 19.65 | -1.44 |
+| fast_hot | high | 2 Mbps | not run | not run | not run | not run | not run |
+| fast_hot | low | 2 Mbps | not run | not run | not run | not run | not run |
+
+Transistor points at typ (schematic core) beside the model at the same levels:
+
+| Figure | Range | Mode | Level (dBm) | Model | Transistors | Transistors less model | Source | Wall time (min) |
+|---|---|---|---|---|---|---|---|---|
+| Loss, blocker at 3 MHz (dB) | high | 1 Mbps | -12.95 | 0.51 | 1.43 | +0.92 | schematic | 29 + 30 |
+| Gain at the wanted tone, no blocker (dB) | high | 1 Mbps | none | 17.45 | 19.32 | +1.86 | schematic | 27 |
+| IIP3 from one level (dBm) | high | 1 Mbps | -26.30 | -5.66 | -0.31 | +5.35 | schematic | 41 |
 
 - The model's two-tone figure is one level 20 dB under its IIP3 with its linear run taken off, and
   the product's slope over three levels 4 dB apart is given beside it. The transistor point has a
@@ -1227,9 +1253,13 @@ What looked wrong in the model:
 - The model's IIP3 sits about 5 dB under the transistors'. The output stage is a tanh matched to
   the TIA's 1 dB point, and the TIA clips harder than a tanh, so the model makes more IM3 below
   compression than the transistors do.
-- In the low range a 10 MHz blocker at +9 dBm raises the model's wanted gain by 0.56 dB before it
-  compresses it, and the model's blocking levels in the low range lie at +6 to +18 dBm, where the
-  model's antenna and mixer are still linear and the transistors would not be.
+- In the low range the model's gain at the wanted tone is -0.7 to -1.4 dB, 18 to 19 dB under the
+  high range, against a range step of 12 +/- 3 dB in the specification. The product's slope at
+  typ in the low range is 1.58, so that IIP3 is not a cubic's.
+- In the low range a 10 MHz blocker at +9 dBm raised the model's wanted gain by 0.56 dB before it
+  compressed it, and at slow_hot the loss at 3 MHz fell from 0.92 to 0.88 dB between +6.56 and
+  +7.06 dBm. The model's blocking levels in the low range reach +6 to +20 dBm, where its antenna
+  and mixer are still linear and the transistors would not be.
 
 What failed on the way:
 
