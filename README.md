@@ -188,6 +188,7 @@ Two commands do all the set-up on a fresh machine and need only the tools listed
 | `make rate2m` | the 2 Mbps mode's rows that need a receiver transient (conversion gain, range step, I/Q balance and the noise figure from 10 kHz to 1 MHz referred through the mode's own gain) at the four locked corners (`bench/rate2m.toml`), outside CI |
 | `make mim` | the MIM area from the netlists |
 | `make compression` | the model bench at typ, then the transistors in the low range at -30 dBm, -10 dBm and the model's P1dB with tones 250 kHz and 1 MHz above the LO, against the model (about 20 CPU-minutes a point, two at a time; `POINTS=250e3:-3.4` runs only the points named), outside CI |
+| `make linearity` | the model's in-channel IIP3 and its blocking levels at 3 and 10 MHz at the four locked corners in both ranges, then the transistors (extracted core) at typ at the model's answers, two transients at a time (`LINEARITY_POINTS=` names the points, `LINEARITY_CORE=--schematic` takes the schematic core); the table is `build/linearity/table.md`, outside CI |
 | `make cards` | the model bench at the four locked corners at once, and each fitted card in `model/cards/` (about six minutes alone on the machine) |
 | `make datasheet` | draws `doc/baseband_response.png`, `doc/noise_density.png`, `doc/compression.png` and `doc/kinrx_core.png` from the last sign-off run and `make compression` (`RUN=` another run folder, `PLOTS=` some of them) |
 | `make logic` | the control decode's testbench on the RTL and the synthesised gates (Icarus) |

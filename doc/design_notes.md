@@ -1333,3 +1333,141 @@ Runs, after `make layout extract`:
 The 2 Mbps corner is judged by its own row, corner_2m (section "2 Mbps mode"). iq_match at typ without samples reads 2.2e-5 deg and 3.1e-6 dB, and the standby bench at typ
 0.031 uA with EN low. The other corners, the noise, supply, match and in-channel records and the
 receiver's configuration as a whole were not run on this layout.
+
+## Linearity
+
+`make linearity` (`kinrx/linearity.py`, `bench/linearity.toml`) records the in-channel IIP3 and the
+blocking levels of the receiver, which the specification does not limit. The model runs at the
+four locked corners in both ranges and both modes, and the transistors run at typ at the model's
+answers. Levels are the available power of each tone at the matched 100 ohm antenna port, and the
+gain is the output amplitude over the port amplitude, as in the specification's gain.
+
+| Test | 1 Mbps | 2 Mbps |
+|---|---|---|
+| Two tones f1, f2, equal levels | LO + 150 kHz, LO + 450 kHz | LO + 300 kHz, LO + 900 kHz |
+| Product 2 f1 - f2 | LO - 150 kHz | LO - 300 kHz |
+| Wanted tone, -60 dBm | LO + 500 kHz | LO + 1 MHz |
+| Blockers | LO + 3 MHz, LO + 10 MHz | LO + 3 MHz, LO + 10 MHz |
+| Fit window | 0.8 to 4.13 us (two tones), 0.8 to 2.8 us (blocking) | 0.4 to 2.07 us, 0.4 to 1.4 us |
+
+- **Tones.** Every tone rises on a raised cosine over 0.3 us (0.15 us at 2 Mbps), so a blocker
+  does not kick the baseband pole at its start. Both tones are B sources in series in each leg of
+  the 100 ohm source (`bench/lib/linearity.sp`), with the LO, loads and supply of the conversion
+  stimulus.
+- **Sidebands.** Each output is fitted on its own (`kinrx/tone.py`), and the I and Q phasors at
+  each frequency are combined into the parts above and below the LO. The product and f1 then sit
+  at the same offset on either side of the LO and see the same channel filter. Every product of
+  the pair falls at an odd multiple of the spacing, and those are orthogonal over half a period of
+  the spacing, which sets the window.
+- **IIP3.** From one level with the 3:1 extrapolation, P + (P1 - P3) / 2, with P1 the output of
+  f1 and P3 that of the product. The model runs at -34, -30 and -26 dBm per tone in the high range
+  and -22, -18 and -14 dBm in the low range, and its figure is the middle level's. The product's
+  slope over the three is given beside it. The transistors run once, 20 dB under the model's IIP3.
+- **Blocking.** The blocker level that takes 1 dB off the wanted tone's gain without a blocker.
+  Every blocker run has a twin with the blocker alone, which is subtracted from it before the
+  wanted tone is fitted. The model searches the level: two runs 2 dB either side of a guess, then
+  runs where the log of the share that the blocker takes, 1 - g / g0, interpolates to 1 dB, until
+  a run lies within 0.1 dB of it and two runs bracket it. The transistors run at the model's level
+  with and without the wanted tone, and once without a blocker.
+- **Model instance.** The model's benches place it through `bench/lib/model_dut.sp`, which holds
+  its one instance line.
+
+### Run at typ and the corners
+
+The run below is of this branch with the model of branch model-states merged (its RATE port), on
+8 shared cores, at most two ngspice runs at a time. It was made step by step rather than by one
+`make linearity`: the model bench by corner (`signoff sim bench/linearity.toml linearity_model
+--corner C`, with `LINEARITY_MODEL_MODES` and `LINEARITY_MODEL_RANGES` to split it), the transistor
+points by `LINEARITY_POINTS=... signoff sim bench/linearity.toml linearity --corner typ
+--schematic`, and the table by `python3 -m kinrx.linearity table`. The transistors are the
+schematic core with the bias and the decode.
+
+Model, each corner's committed card (not run: the 2 Mbps mode everywhere, and the low range at
+slow_hot, whose search found no run past 1 dB up to +7 dBm):
+
+| Corner | Range | Mode | IIP3 (dBm) | IM3 slope (dB/dB) | Blocking at 3 MHz (dBm) | Blocking at 10 MHz (dBm) | Gain at the wanted tone, no blocker (dB) |
+|---|---|---|---|---|---|---|---|
+| typ | high | 1 Mbps | -5.27 | 3.12 | -8.23 | -0.35 | 17.45 |
+| typ | low | 1 Mbps | 12.72 | 1.58 | -1.34 | 13.00 | -1.07 |
+| typ | high | 2 Mbps | not run | not run | not run | not run | not run |
+| typ | low | 2 Mbps | not run | not run | not run | not run | not run |
+| slow_cold | high | 1 Mbps | -7.50 | 3.27 | -11.14 | -2.83 | 16.81 |
+| slow_cold | low | 1 Mbps | 10.87 | 2.99 | 5.91 | 17.45 | -0.72 |
+| slow_cold | high | 2 Mbps | not run | not run | not run | not run | not run |
+| slow_cold | low | 2 Mbps | not run | not run | not run | not run | not run |
+| slow_hot | high | 1 Mbps | -3.36 | 3.13 | -11.23 | -3.79 | 16.29 |
+| slow_hot | low | 1 Mbps | not run | not run | not run | not run | not run |
+| slow_hot | high | 2 Mbps | not run | not run | not run | not run | not run |
+| slow_hot | low | 2 Mbps | not run | not run | not run | not run | not run |
+| fast_hot | high | 1 Mbps | -3.43 | 3.08 | -7.95 | 0.52 | 17.72 |
+| fast_hot | low | 1 Mbps | 16.28 | 3.01 | 11.01 | 19.65 | -1.44 |
+| fast_hot | high | 2 Mbps | not run | not run | not run | not run | not run |
+| fast_hot | low | 2 Mbps | not run | not run | not run | not run | not run |
+
+Transistor points at typ (schematic core) beside the model at the same levels:
+
+| Figure | Range | Mode | Level (dBm) | Model | Transistors | Transistors less model | Source | Wall time (min) |
+|---|---|---|---|---|---|---|---|---|
+| Loss, blocker at 3 MHz (dB) | high | 1 Mbps | -12.95 | 0.51 | 1.43 | +0.92 | schematic | 29 + 30 |
+| Gain at the wanted tone, no blocker (dB) | high | 1 Mbps | none | 17.45 | 19.32 | +1.86 | schematic | 27 |
+| IIP3 from one level (dBm) | high | 1 Mbps | -26.30 | -5.66 | -0.31 | +5.35 | schematic | 41 |
+
+- The model's two-tone figure is one level 20 dB under its IIP3 with its linear run taken off, and
+  the product's slope over three levels 4 dB apart is given beside it. The transistor point has a
+  single run, so the model beside it is read the same way. Taking the model's linear run off at
+  that level moves its IIP3 from -5.66 to -5.34 dBm.
+- The transistors' product, -52.0 dBc at -26.3 dBm, sits at the level of the floor that one run
+  leaves on the model (its pair at -60 dBm reads -53 dBc at the product's offset), so their IIP3
+  of -0.3 dBm is an estimate. A run of the pair at -60 dBm on the transistors (41 minutes) would
+  take that floor off. It was not run.
+- The 3 MHz point was placed at -12.95 dBm, the 1 dB level of the model as it was in main before
+  the merge. The merged model puts that level at -8.23 dBm at typ and loses 0.51 dB at -12.95 dBm,
+  where the transistors lose 1.43 dB, so their 1 dB level lies below -12.95 dBm. Fitted without
+  the run of the blocker alone, the transistors' loss read 1.10 dB.
+- The 2 Mbps mode and the transistor points of the low range and of 10 MHz were not run.
+
+What looked wrong in the model:
+
+- The committed cards in `model/cards/` predate the merged model. They carry `pole`, which the
+  model no longer declares and ngspice ignores with a warning, and none of `f_tia`, `q_tia`,
+  `zt_fast`, `f_tia_fast`, `q_tia_fast` or the antenna parameters. Every corner therefore runs the
+  TIA response and the 2 Mbps values of typ, and the corner figures above differ only through the
+  other parameters.
+- The model's gain at the wanted tone (500 kHz) is 1.86 dB under the schematic transistors'
+  (17.45 dB against 19.32 dB at typ, high range).
+- The model's IIP3 sits about 5 dB under the transistors'. The output stage is a tanh matched to
+  the TIA's 1 dB point, and the TIA clips harder than a tanh, so the model makes more IM3 below
+  compression than the transistors do.
+- In the low range the model's gain at the wanted tone is -0.7 to -1.4 dB, 18 to 19 dB under the
+  high range, against a range step of 12 +/- 3 dB in the specification. The product's slope at
+  typ in the low range is 1.58, so that IIP3 is not a cubic's.
+- In the low range a 10 MHz blocker at +9 dBm raised the model's wanted gain by 0.56 dB before it
+  compressed it, and at slow_hot the loss at 3 MHz fell from 0.92 to 0.88 dB between +6.56 and
+  +7.06 dBm. The model's blocking levels in the low range reach +6 to +20 dBm, where its antenna
+  and mixer are still linear and the transistors would not be.
+
+What failed on the way:
+
+- **The drawn core had no RATE pin at first.** At 62d13b3 `make extract` stopped because CF_ON and
+  BIAS_EN had no label in the layout, so the transistor points of the run below use the schematic
+  core (`--schematic`). The drawn core now carries them, and `make linearity` takes the extracted
+  core unless `LINEARITY_CORE=--schematic` is given.
+- **A pair about the LO measured a harmonic.** The first pair sat at LO + 150 kHz and LO - 150 kHz,
+  which halves the window. Both fold onto one 150 kHz tone in each output, and since the receiver
+  limits at baseband its third harmonic stands in for the product, with a size that follows the
+  tones' phases (more than 3 dB across phases for a cubic, `tests/test_linearity.py`). Its
+  transistor run was stopped after 33 minutes. The pair now sits on one side of the LO.
+- **The model's product had a floor.** With the model of main, the product read -63 dBc at
+  -40 dBm, a slope of 2.5, because the slow settling of the TIA's input network leaks into the
+  lowest offset. The model's runs now take off their pair at -60 dBm, scaled to the level. At
+  -80 dBm that pair was at the simulator's tolerance and left a floor of its own.
+- **The blocker's own settling read as desensitisation.** Fitted on the run alone, the model's
+  wanted tone in the low range lost 0.36 dB at +1 dBm and gained 0.17 dB at +2.4 dBm. The
+  blocker is 50 to 60 dB above the wanted tone, and its settling and products at low offsets are
+  not orthogonal to the wanted tone over the window. The run of the blocker alone is now taken
+  off first.
+- **The stop time was printed to 6 digits.** The first window ended after the trace, so every run
+  now goes 10 ns past its window.
+- **Blocking from a straight line in dB** between runs 1.5 dB apart read 0.07 dB off a known
+  curve. The log of the share is interpolated instead, which is exact where the share grows as the
+  blocker's power.
