@@ -722,11 +722,14 @@ tests.
 Open covers
 -----------
 
-These covers stand in signoff/pending: the model's antenna and held-LO path
-(MC-6, MC-7), its compression against the transistors (MC-8, R-15: P1dB 1.2 dB
-optimistic at 250 kHz and 2.1 dB at 1 MHz, before the input shunt), its LO law,
-LO load and start-up (MC-9, MC-10), its gain prediction against the 0.5 dB aim
-(R-18), and its in-channel corner, 477 kHz in the low range at slow_cold.
+These covers stand in signoff/pending: the model's compression against the
+transistors (MC-8, R-15: P1dB 0.51 dB optimistic at 250 kHz and 1.02 dB at
+1 MHz), its LO law (MC-9), its gain prediction against the 0.5 dB aim (R-18),
+its in-channel corner, 477 kHz in the low range at slow_cold, the 2 Mbps TIA
+margin at the slow, hot crossing with bcs passives (AR-15), the 2 Mbps mode in
+the channel, run at typ only, and the linearity record's missing points. The
+model's antenna and held-LO path (MC-6, MC-7), its LO load and its start-up
+from EN low (MC-10) are carried and tested.
 
 CI has been timed on 8 cores only; a run on two cores is still to be made
 (DR-13, R-19).

@@ -29,7 +29,7 @@ ROWS = [
     ("noise_figure", "Noise figure, 10 to 500 kHz, estimate", "high range", "dB", "at most 20 (16 stretch)", 2),
     ("s11", "Differential S11, 2.40 / 2.44 / 2.48 GHz", "high range, typ", "dB", "at most -10 (stretch)", 1),
     ("supply_current", "Supply current, EN high", "LO running", "mA", "at most 1.0 at typ", 3),
-    ("standby_current", "Supply current, EN low", "LO stopped", "uA", "at most 10 (project row)", 4),
+    ("standby_current", "Supply current, EN low", "LO stopped", "uA", "at most 1.0 (project row)", 4),
     ("bias_start", "Bias reference current after start-up", "VDD ramps of 10 ns and 10 us", "uA", "at least 2", 2),
     ("start_time", "Start-up time, EN high until the reference is within 5% and every output within 10 mV", "outputs held at VDD until EN", "us", "none (datasheet figure)", 2),
     ("model_gain", "Model against transistors, conversion gain", "", "dB", "at most 1", 3),

@@ -32,37 +32,40 @@ The core (mixer, attenuator, both TIAs and both CMFBs) and the bias generator ar
 extracted. Every receiver figure below comes from those extracted layouts (wiring capacitance,
 parasitics "c") with the control decode (the flow's cells) and the transformer model as
 schematics, which is why sign-off labels the rows "met on the schematic". All figures come from
-`bash .ci/run` in a fresh clone of commit acc5861 with an empty HOME on this project's 8-core
+`bash .ci/run` in a fresh clone of commit 16fe6f7 with an empty HOME on this project's 8-core
 machine, unless another run is named. The datasheet, [doc/datasheet.md](doc/datasheet.md), gives
 them with their conditions.
 
 | Figure | Specification | typ | slow_cold | slow_hot | fast_hot | Status |
 |---|---|---|---|---|---|---|
-| Conversion gain, high range, 10 MHz offset method (dB) | 12 to 22 | 19.53 to 19.61 | 18.57 to 18.58 | 19.05 to 19.21 | 19.58 to 19.60 | met |
-| Range step, low below high (dB) | 9 to 15 | 11.18 to 11.22 | 10.38 to 10.41 | 10.32 to 10.38 | 11.76 to 11.79 | met |
-| I/Q phase, -50 dBm tone (deg) | 85 to 95 | 90.37 | 89.99 | 88.90 | 90.35 | met |
-| I/Q phase, 6 mismatch samples (deg) | 85 to 95 | 89.59 to 90.82 | | | | met |
-| I/Q gain difference (dB) | at most 1.0 | 0.076 | 0.018 | 0.155 | 0.026 | met |
-| I/Q gain difference, 6 mismatch samples (dB) | at most 1.0 | at most 0.097 | | | | met |
-| I minus Q transimpedance phase at 10 MHz, 100 samples, mean +/- 3 sigma (deg) | within +/-3 (project row) | -1.27 to 1.17 | -1.85 to 1.73 | -0.95 to 0.86 | -1.08 to 0.99 | met |
-| DC current in a mixer switch (uA) | at most 1.0 | 0.095 | 0.073 | 0.044 | 0.126 | met |
-| DC current in a mixer switch, 6 mismatch samples (uA) | at most 1.0 (project row) | at most 0.757 | | | | met |
-| Channel-filter corner, both ranges, fixture (kHz) | 480 to 900 | 642 to 685 | 522 to 551 | 531 to 563 | 799 to 854 | met |
-| TIA loop phase margin, worst state (deg) | at least 55 | 65.5 | 62.2 | 61.3 | 66.4 | met |
-| Common-mode loop phase margin (deg) | at least 55 | 77.1 | 76.8 | 79.4 | 76.7 | met |
-| Noise figure 10 to 500 kHz, estimate (dB) | at most 20 | 16.20 | 16.28 | 17.67 | 16.53 | met |
-| Noise figure, held 2 dB inside the row (dB) | at most 18.0 (project row) | 16.20 | 16.28 | 17.67 | 16.53 | met |
-| Noise figure, stretch (dB) | at most 16 | 16.20 | 16.28 | 17.67 | 16.53 | missed (stretch) |
+| Conversion gain, high range, 10 MHz offset method (dB) | 12 to 22 | 19.53 to 19.61 | 18.57 to 18.58 | 19.04 to 19.21 | 19.58 to 19.60 | met |
+| Range step, low below high (dB) | 9 to 15 | 11.18 to 11.22 | 10.38 to 10.41 | 10.32 to 10.37 | 11.77 to 11.79 | met |
+| I/Q phase, -50 dBm tone (deg) | 85 to 95 | 90.37 | 89.99 | 88.88 | 90.35 | met |
+| I/Q phase, 6 mismatch samples (deg) | 85 to 95 | 89.45 to 91.09 | | | | met |
+| I/Q gain difference (dB) | at most 1.0 | 0.075 | 0.017 | 0.166 | 0.025 | met |
+| I/Q gain difference, 6 mismatch samples (dB) | at most 1.0 | at most 0.140 | | | | met |
+| I minus Q transimpedance phase at 10 MHz, 100 samples, mean +/- 3 sigma (deg) | within +/-3 (project row) | -1.08 to 1.19 | -1.59 to 1.80 | -0.86 to 0.95 | -0.91 to 0.98 | met |
+| DC current in a mixer switch (uA) | at most 1.0 | 0.094 | 0.073 | 0.044 | 0.126 | met |
+| DC current in a mixer switch, 6 mismatch samples (uA) | at most 1.0 (project row) | at most 0.508 | | | | met |
+| Channel-filter corner, both ranges, fixture (kHz) | 480 to 900 | 641 to 684 | 521 to 550 | 530 to 562 | 797 to 853 | met |
+| Channel-filter corner, 2 Mbps, both ranges, fixture (kHz) | 960 to 1,800 (project row) | 1,242 to 1,409 | 977 to 1,108 | 1,006 to 1,133 | 1,562 to 1,761 | met |
+| TIA loop phase margin, worst state (deg) | at least 55 | 65.3 | 62.0 | 61.1 | 66.3 | met |
+| TIA loop phase margin, 2 Mbps, worst state (deg) | at least 55 (project row) | 64.8 | 69.2 | 60.8 | 63.9 | met |
+| Common-mode loop phase margin (deg) | at least 55 | 77.1 | 76.7 | 79.4 | 76.7 | met |
+| Common-mode loop phase margin, 2 Mbps (deg) | at least 55 (project row) | 85.1 | 83.9 | 87.5 | 84.1 | met |
+| Noise figure 10 to 500 kHz, estimate (dB) | at most 20 | 16.20 | 16.27 | 17.66 | 16.53 | met |
+| Noise figure, held 2 dB inside the row (dB) | at most 18.0 (project row) | 16.20 | 16.27 | 17.66 | 16.53 | met |
+| Noise figure, stretch (dB) | at most 16 | 16.20 | 16.27 | 17.66 | 16.53 | missed (stretch) |
 | Supply current of the receiver (mA) | at most 1.0 at typ | 0.730 | | | | met |
 | Bias reference current after start-up, receiver (uA) | at least 2 | 10.04 | 6.83 | 10.28 | 14.64 | met |
 | Bias reference current after start-up, bias block alone (uA) | at least 2 | 10.04 | 6.82 | 10.28 | 14.64 | met (signoff/bias.toml) |
 | Differential S11, 2.40 to 2.48 GHz (dB, stretch) | at most -10 | -13.5 to -11.4 | | | | met |
 | Channel-filter corner of the core alone, bias from the bench (kHz) | 480 to 900 | 688 | 567 | 562 | 886 | met (signoff/core.toml) |
-| Input P1dB, low range, lower of tones 250 kHz and 1 MHz above the LO (dBm, model) | at least -10 at typ | -3.08 | | | | met |
-| Model against transistors, conversion gain, predicted from block benches (dB) | at most 1.0 | 0.60 | 0.69 | 0.67 | 0.54 | met |
-| Supply current with EN low (uA) | at most 10 (project row) | 0.209 | 0.0016 | 0.679 | 4.81 | met |
+| Input P1dB, low range, lower of tones 250 kHz and 1 MHz above the LO (dBm, model) | at least -10 at typ | -3.80 | | | | met |
+| Model against transistors, conversion gain, predicted from block benches (dB) | at most 1.0 | 0.55 | 0.64 | 0.62 | 0.49 | met |
+| Supply current with EN low (uA) | at most 1.0 (project row) | 0.031 | 0.0007 | 0.087 | 0.687 | met |
 | Control logic bench and reset test, failed checks / unknown outputs | 0 / 0 | 0 / 0 | | | | met |
-| Routed control logic, worst slack at the slow / fast corner (ns) | at least 0 | 0.57 / 0.38 | | | | met |
+| Routed control logic, worst slack at the slow / fast corner (ns) | at least 0 | 0.58 / 0.39 | | | | met |
 | Routed control logic, DRC and routing violations | 0 | 0 | | | | met |
 
 The noise figure is an estimate from .noise with the I switches held on, as the specification
@@ -72,8 +75,10 @@ current binds only at typ. The I/Q phase and gain difference read in the specifi
 run include the settling of the shunt's capacitance; run to 900 ns the two channels agree within
 0.02 deg and 0.01 dB (design notes, "Noise margin"). The drawn core and the drawn bias generator
 pass the kit's DRC with zero errors and match their schematics in LVS (`signoff run
-signoff/core.toml` and `signoff run signoff/bias.toml`, SIGNOFF PASS in the same run). All six
-planted faults were caught in the same CI run: a missing via on the mixer's legn line (LVS of the
+signoff/core.toml` and `signoff run signoff/bias.toml`, SIGNOFF PASS in the same run). All seven
+planted faults were caught in the same CI run: the switched Cf section's switch and DC device on
+the output instead of the virtual ground in the core's schematic and layout together (the 1 Mbps
+corner), a missing via on the mixer's legn line (LVS of the
 core), a finger of the bias generator's core mirror left out (LVS of the bias block), a start-up
 injector wired to the wrong node in the bias schematic and layout together (the receiver's
 bias_start and the bias block's own row), the attenuator switch's gate on VSS in the core's
@@ -126,42 +131,58 @@ expected failures in `tests/test_model_states.py`.
 | Output common mode at typ | 0.46 V | supply bench, extracted core |
 | Conversion phase, 28 of 30 mismatch samples at typ | mean 89.99 deg, sigma 0.53 deg | `make mismatch`, schematic, before the input shunt, see the design notes |
 
+### 2 Mbps mode
+
+RATE high takes 16.7 of each TIA's 30 pF of Cf out. The fixture's rows of the mode run in CI
+(table above). The rows that need a receiver transient run in `make rate2m` (commit 688fd81, extracted core and
+bias, SIGNOFF PASS, 16 minutes), and `make inchannel`'s 2 Mbps mode ran at typ only:
+
+| Figure, 2 Mbps | Range | typ | slow_cold | slow_hot | fast_hot |
+|---|---|---|---|---|---|
+| Conversion gain, high range, 10 MHz offset method (dB) | 12 to 22 | 19.50 to 19.55 | 18.56 to 18.57 | 19.05 to 19.21 | 19.57 to 19.58 |
+| Range step (dB) | 9 to 15 | 11.18 to 11.21 | 10.39 to 10.40 | 10.30 to 10.33 | 11.76 to 11.77 |
+| I/Q phase / gain difference (deg / dB) | 85 to 95 / at most 1 | 90.37 / 0.046 | 89.94 / 0.017 | 89.86 / 0.161 | 90.51 / 0.010 |
+| Noise figure 10 kHz to 1 MHz, referred through its own gain, estimate (dB) | at most 20 | 16.52 | 16.21 | 18.08 | 16.86 |
+| In the channel: corner, high / low range, first order through 600 kHz and 1.2 MHz (kHz) | 960 to 1,800 | 1,041 / 1,014 | not run | not run | not run |
+
+In the channel the mode raises the corner 1.67 times where the fixture shows 2.06, so the slow
+corners may fall below 960 kHz there (pending item inchannel_2m). The TIA margin of the mode with
+the LO stopped reads 55.2 deg at the crossing of ss, 1.08 V and 85 C with bcs passives and
+53.8 deg over 12 mismatch samples there (pending item crossing_pm_tia_2m); every locked corner
+holds. With EN low the receiver draws at most 0.687 uA (fast_hot), against 4.81 uA before the
+standby pull-ups.
+
 ### CI time
 
-`bash .ci/run` of commit acc5861 in a fresh clone with an empty HOME on this project's 8-core
-machine took 24.5 minutes (1,469 s), with exit 0 and SIGNOFF PASS on all three configurations.
-For its first 8 minutes the machine also ran the last 8 minutes of `make inchannel` (eight
-ngspice runs), so that run was not alone. The spec group of signoff/kinrx.toml took 1,033 s and
-its faults 336 s, with signoff/core.toml and signoff/bias.toml (DRC, LVS, extraction, their rows
-and faults) beside them on one core, and its benches took 173 CPU-minutes. A second clean run, of
-76e2caa (README, doc/, the datasheet's plot script and its test changed since), alone on the same
-machine, gave the same figures to the last digit in 29.4 minutes (1,763 s: spec group 1,336 s,
-faults 328 s) and 217 CPU-minutes, so the time of one run varies by a quarter on this machine.
-Against the 182 CPU-minutes of the review's run of 23ac98b on another machine both runs are
-within 1.5 times (0.95 and 1.19 times); against the 135 of the clean run of 3d382f4 on this
-machine they are 1.28 and 1.61 times. CI has not been timed on 2 cores. The table comes from the
-first run and is printed by `python3 -m kinrx.timing build/signoff/kinrx` from its folder (each
-run's span from its deck to its log; a command bench's CPU time is the sum of the ngspice runs it
-made).
+`bash .ci/run` of commit 16fe6f7 in a fresh clone with an empty HOME on this project's 8-core
+machine took 37.9 minutes (2,274 s) with exit 0 and SIGNOFF PASS on all three configurations,
+over the specification's 30-minute aim. The spec group of signoff/kinrx.toml took 1,600 s and its
+faults 505 s, and its benches took 250 CPU-minutes, 1.37 times the 182 of the review's run of
+23ac98b, inside the 1.5 times that a two-core machine allows. The machine ran nothing else except
+in the run's last four minutes, when the model's linearity run started beside the faults and the
+drawn blocks' configurations. Every transient bench took 1.4 to 1.6 times its CPU time in the run
+of acc5861 (conversion 48.8 against 30.2 CPU-minutes for the same ten runs), and the model bench
+grew from 53.2 to 78.2 with its new block benches. The 2 Mbps mode adds 1 CPU-minute of .ac runs
+and its fault 0.2. CI has not been timed on 2 cores. The table is printed by `python3 -m
+kinrx.timing build/signoff/kinrx` from the run's folder.
 
 | Bench | Runs | Longest run (min) | Wall, summed (min) | CPU (min) |
 |---|---|---|---|---|
-| model | 4 | 7.1 | 27.6 | 53.2 |
-| conversion | 10 | 3.3 | 30.3 | 30.2 |
-| ranges | 4 | 6.1 | 23.8 | 23.8 |
-| startup | 4 | 3.6 | 13.7 | 13.6 |
-| noise | 4 | 3.0 | 11.3 | 11.6 |
-| supply | 10 | 1.1 | 9.9 | 9.8 |
-| iq_match | 400 | 0.0 | 7.5 | 7.5 |
-| match | 3 | 1.6 | 4.4 | 4.4 |
-| flow | 1 | 1.4 | 1.4 | 1.4 |
-| loop_tia, loop_cm, baseband, logic, standby | 17 | 0.2 | 1.0 | 1.0 |
-| fault: attenuator gate on VSS (layout and extraction rebuilt, model at typ) | 1 | 4.5 | 4.5 | 8.7 |
-| fault: start-up kick drain (bias redrawn, startup) | 4 | 2.1 | 8.0 | 7.9 |
+| model | 4 | 10.5 | 40.9 | 78.2 |
+| conversion | 10 | 5.4 | 48.9 | 48.8 |
+| ranges | 4 | 9.9 | 38.8 | 38.7 |
+| noise | 4 | 5.0 | 18.3 | 18.7 |
+| startup | 4 | 4.9 | 16.0 | 16.0 |
+| supply | 10 | 2.4 | 15.6 | 15.5 |
+| iq_match | 400 | 0.1 | 13.2 | 13.2 |
+| match | 3 | 2.8 | 7.4 | 7.3 |
+| flow | 1 | 1.8 | 1.8 | 1.8 |
+| loop_tia, loop_cm, baseband (both rates), logic, standby | 29 | 0.2 | 2.4 | 2.2 |
+| fault: start-up kick drain (bias redrawn, startup) | 4 | 3.4 | 6.7 | 6.7 |
+| fault: attenuator gate on VSS (layout and extraction rebuilt, model at typ) | 1 | | | 2.9 |
+| fault: switched Cf section on the output (layout and extraction rebuilt, baseband) | 4 | 0.1 | 0.2 | 0.2 |
 | fault: attenuator decoded in the wrong range (logic) | 1 | 0.1 | 0.1 | 0.1 |
-| all of signoff/kinrx.toml | 463 | | | 173 |
-| baseband of signoff/core.toml | 4 | 0.4 | 1.5 | 1.5 |
-| bias_alone of signoff/bias.toml, with its start-up fault | 8 | 1.1 | 6.6 | 4.8 |
+| all of signoff/kinrx.toml | 479 | | | 250 |
 
 The open items are listed in `signoff/pending`: the model's compression against the
 transistors, its LO law, its gain prediction against the 0.5 dB aim, and its in-channel corner,

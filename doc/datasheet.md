@@ -52,7 +52,7 @@ The figures below hold at four locked corners: typ (tt, 1.2 V, 27 C), slow_cold 
 attenuator, TIAs and CMFBs) and the bias generator are simulated from their extracted layouts,
 and the control and the transformer model as schematics; such figures are marked "extracted". Figures marked
 "model" come from the Verilog-A model, which the model bench fits at each corner. Every figure
-comes from `bash .ci/run` in a fresh clone of commit acc5861, unless another run is named.
+comes from `bash .ci/run` in a fresh clone of commit 16fe6f7, unless another run is named.
 
 ## Electrical characteristics
 
@@ -62,25 +62,25 @@ the baseband current at 10 MHz is referred through the TIA transimpedance at 100
 
 | Parameter | Conditions | typ | slow_cold | slow_hot | fast_hot | Unit | Specification | Source |
 |---|---|---|---|---|---|---|---|---|
-| Conversion gain, high range | -50 dBm, 10 MHz above the LO | 19.53 to 19.61 | 18.57 to 18.58 | 19.05 to 19.21 | 19.58 to 19.60 | dB | 12 to 22 | extracted core |
-| Range step, low below high | same tone | 11.18 to 11.22 | 10.38 to 10.41 | 10.32 to 10.38 | 11.76 to 11.79 | dB | 9 to 15 | extracted core |
-| I/Q phase | same tone | 90.37 | 89.99 | 88.90 | 90.35 | deg | 85 to 95 | extracted core |
-| I/Q gain difference | same tone | 0.076 | 0.018 | 0.155 | 0.026 | dB | at most 1 | extracted core |
-| I/Q phase, 6 mismatch samples | typ | 89.59 to 90.82 |  |  |  | deg | 85 to 95 | extracted core |
-| I minus Q transimpedance phase at 10 MHz, mean +/- 3 sigma of 100 samples |  | -1.27 to 1.17 | -1.85 to 1.73 | -0.95 to 0.86 | -1.08 to 0.99 | deg | within +/-3 (project row) | extracted core |
-| DC current in a mixer switch | LO running | 0.095 | 0.073 | 0.044 | 0.126 | uA | at most 1 | extracted core |
-| DC current in a mixer switch, 6 mismatch samples | typ | 0.080 to 0.757 |  |  |  | uA | at most 1 (project row) | extracted core |
-| Channel-filter corner, both ranges | baseband fixture | 642 to 685 | 522 to 551 | 531 to 563 | 799 to 854 | kHz | 480 to 900 | extracted core |
-| TIA loop phase margin, every state |  | 65.5 to 86.3 | 62.2 to 87.6 | 61.3 to 84.9 | 66.4 to 85.1 | deg | at least 55 | extracted core |
-| Common-mode loop phase margin |  | 77.1 | 76.8 | 79.4 | 76.7 | deg | at least 55 | extracted core |
-| Noise figure, 10 to 500 kHz, estimate | high range | 16.20 | 16.28 | 17.67 | 16.53 | dB | at most 20 (16 stretch) | extracted core |
+| Conversion gain, high range | -50 dBm, 10 MHz above the LO | 19.53 to 19.61 | 18.57 to 18.58 | 19.04 to 19.21 | 19.58 to 19.60 | dB | 12 to 22 | extracted core |
+| Range step, low below high | same tone | 11.18 to 11.22 | 10.38 to 10.41 | 10.32 to 10.37 | 11.77 to 11.79 | dB | 9 to 15 | extracted core |
+| I/Q phase | same tone | 90.37 | 89.99 | 88.88 | 90.35 | deg | 85 to 95 | extracted core |
+| I/Q gain difference | same tone | 0.075 | 0.017 | 0.166 | 0.025 | dB | at most 1 | extracted core |
+| I/Q phase, 6 mismatch samples | typ | 89.45 to 91.09 |  |  |  | deg | 85 to 95 | extracted core |
+| I minus Q transimpedance phase at 10 MHz, mean +/- 3 sigma of 100 samples |  | -1.08 to 1.19 | -1.59 to 1.80 | -0.86 to 0.95 | -0.91 to 0.97 | deg | within +/-3 (project row) | extracted core |
+| DC current in a mixer switch | LO running | 0.094 | 0.073 | 0.044 | 0.126 | uA | at most 1 | extracted core |
+| DC current in a mixer switch, 6 mismatch samples | typ | 0.117 to 0.508 |  |  |  | uA | at most 1 (project row) | extracted core |
+| Channel-filter corner, both ranges | baseband fixture | 641 to 684 | 521 to 550 | 530 to 562 | 797 to 853 | kHz | 480 to 900 | extracted core |
+| TIA loop phase margin, every state |  | 65.3 to 86.2 | 62.0 to 87.5 | 61.1 to 84.6 | 66.3 to 85.0 | deg | at least 55 | extracted core |
+| Common-mode loop phase margin |  | 77.1 | 76.7 | 79.4 | 76.7 | deg | at least 55 | extracted core |
+| Noise figure, 10 to 500 kHz, estimate | high range | 16.20 | 16.27 | 17.66 | 16.53 | dB | at most 20 (16 stretch) | extracted core |
 | Differential S11, 2.40 / 2.44 / 2.48 GHz | high range, typ | -13.5 to -11.4 |  |  |  | dB | at most -10 (stretch) | extracted core |
 | Supply current, EN high | LO running | 0.730 | 0.481 | 0.727 | 1.090 | mA | at most 1.0 at typ | extracted core |
-| Supply current, EN low | LO stopped | 0.2088 | 0.0016 | 0.6787 | 4.8149 | uA | at most 10 (project row) | extracted core |
+| Supply current, EN low | LO stopped | 0.0311 | 0.0007 | 0.0868 | 0.6875 | uA | at most 1.0 (project row) | extracted core |
 | Bias reference current after start-up | VDD ramps of 10 ns and 10 us | 10.04 | 6.83 | 10.28 | 14.64 | uA | at least 2 | extracted core |
-| Start-up time, EN high until the reference is within 5% and every output within 10 mV | outputs held at VDD until EN | 4.27 | 5.76 | 4.45 | 2.82 | us | none (datasheet figure) | extracted core |
-| Model against transistors, conversion gain |  | 0.598 | 0.688 | 0.673 | 0.544 | dB | at most 1 | model |
-| Input P1dB, low range | lower of tones 250 kHz and 1 MHz above the LO, typ | -3.08 |  |  |  | dBm | at least -10 | model |
+| Start-up time, EN high until the reference is within 5% and every output within 10 mV | outputs held at VDD until EN | 4.28 | 5.81 | 4.45 | 2.83 | us | none (datasheet figure) | extracted core |
+| Model against transistors, conversion gain |  | 0.553 | 0.643 | 0.617 | 0.491 | dB | at most 1 | model |
+| Input P1dB, low range | lower of tones 250 kHz and 1 MHz above the LO, typ | -3.80 |  |  |  | dBm | at least -10 | model |
 
 The table is printed by `scripts/datasheet_table.py` from that run's folder. Each corner gives
 one value, or the spread of several (both channels, both ranges, every loop state, mismatch
@@ -97,6 +97,19 @@ it would read lower by the difference of the two gains. The input shunt lowers t
 because it raises the current that the method reads at 10 MHz; inside the channel it changes
 the gain little and raises the fixture's output noise at slow_hot by 1.6%, so a figure referred
 through the in-channel gain gains nothing from it (design review AR-12).
+
+In the 2 Mbps mode (RATE high) on the same run and in `make rate2m` (commit 688fd81):
+
+| Parameter | Conditions | typ | slow_cold | slow_hot | fast_hot | Unit | Specification | Source |
+|---|---|---|---|---|---|---|---|---|
+| Channel-filter corner, both ranges | baseband fixture | 1,242 to 1,409 | 977 to 1,108 | 1,006 to 1,133 | 1,562 to 1,761 | kHz | 960 to 1,800 (project row) | extracted core |
+| TIA loop phase margin, every state | | 64.8 | 69.2 | 60.8 | 63.9 | deg | at least 55 (project row) | extracted core |
+| Common-mode loop phase margin | | 85.1 | 83.9 | 87.5 | 84.1 | deg | at least 55 (project row) | extracted core |
+| Conversion gain, high range | -50 dBm, 10 MHz above the LO | 19.50 to 19.55 | 18.56 to 18.57 | 19.05 to 19.21 | 19.57 to 19.58 | dB | 12 to 22 (project row) | extracted core, make rate2m |
+| Range step, low below high | same tone | 11.18 to 11.21 | 10.39 to 10.40 | 10.30 to 10.33 | 11.76 to 11.77 | dB | 9 to 15 (project row) | extracted core, make rate2m |
+| I/Q phase / gain difference | same tone | 90.37 / 0.046 | 89.94 / 0.017 | 89.86 / 0.161 | 90.51 / 0.010 | deg / dB | 85 to 95 / at most 1 | extracted core, make rate2m |
+| Noise figure, 10 kHz to 1 MHz, estimate | high range, referred through the 2 Mbps gain | 16.52 | 16.21 | 18.08 | 16.86 | dB | at most 20 (project row) | extracted core, make rate2m |
+| Channel corner in operation, high / low range | first order through 600 kHz and 1.2 MHz | 1,041 / 1,014 | not run | not run | not run | kHz | 960 to 1,800 | extracted core, `signoff sim bench/inchannel.toml inchannel --corner typ --at rate=1` at 375ed43 |
 
 ## Gain in the channel
 
@@ -132,10 +145,10 @@ corner depends a little on the tones chosen.
 
 | Parameter | Conditions | Value | Source |
 |---|---|---|---|
-| Load on each LO pin | typ | 78 to 121 fF | extracted core, review run at typ for design review MC-10, before the axis pins; its commit is not recorded |
+| Load on each LO pin | running mixer | 102 to 121 fF over the corners (115 fF at typ) | extracted core, the model bench's mixer runs (`c_lo` of the cards), CI run of 16fe6f7 |
 | Baseband output impedance, differential | typ, EN high | 620 ohm at 100 kHz, 1.42 kohm at 10 MHz | extracted core, same review run (design review MC-4) |
 | Baseband outputs with EN low | typ | float at about 0.17 V through about 60 kohm | extracted core, same review run (design review MC-3) |
-| Start-up time | EN high until the reference is within 5% and every output within 10 mV, outputs held at VDD until EN | 2.82 to 5.76 us over the corners (table above); the input shunt's capacitance doubled it | extracted core, start-up bench, CI run of acc5861 |
+| Start-up time | EN high until the reference is within 5% and every output within 10 mV, outputs held at VDD until EN, two of the four cases at each rate | 2.83 to 5.81 us over the corners (table above) | extracted core, start-up bench, CI run of 16fe6f7 |
 | Antenna DC path | | 3.2 ohm between ANT_P and ANT_N (the primary), none to ground | transformer model |
 
 ## Control logic
@@ -177,31 +190,46 @@ gives the fit of the CI run.
 
 | Parameter | typ | slow_cold | slow_hot | fast_hot |
 |---|---|---|---|---|
-| zt | 1.497e+04 | 1.631e+04 | 1.661e+04 | 1.363e+04 |
-| pole | 8.336e+05 | 6.522e+05 | 6.963e+05 | 1.032e+06 |
-| zin_r1 | 515.1 | 575.8 | 652.3 | 441.2 |
-| zin_l1 | 9.749e-06 | 1.514e-05 | 2.153e-05 | 6.116e-06 |
-| zin_r2 | 184.9 | 384.3 | 357.8 | 124.1 |
-| zin_c1 | 5.539e-11 | 3.506e-11 | 6.002e-11 | 5.897e-11 |
-| zin_r3 | 73 | 72.65 | 102.2 | 70.85 |
-| zin_l3 | 0.0001191 | 0.0001555 | 0.0001829 | 8.516e-05 |
-| zin_r4 | 149.5 | 120 | 159.7 | 140.6 |
-| gm_high | 0.0007551 | 0.0006707 | 0.0006365 | 0.0008132 |
-| r_mix_high | 1288 | 1369 | 1443 | 1271 |
-| c_mix_high | 9.099e-12 | 8.678e-12 | 8.416e-12 | 8.366e-12 |
-| gm_low | 0.0001998 | 0.0001998 | 0.0001877 | 0.0001991 |
-| r_mix_low | 1293 | 1338 | 1413 | 1333 |
-| c_mix_low | 6.382e-12 | 7.823e-12 | 5.942e-12 | 5.735e-12 |
+| zt | 1.496e+04 | 1.631e+04 | 1.659e+04 | 1.362e+04 |
+| f_tia | 1.542e+06 | 1.57e+06 | 1.234e+06 | 1.787e+06 |
+| q_tia | 0.4408 | 0.3602 | 0.4516 | 0.46 |
+| zt_fast | 1.462e+04 | 1.585e+04 | 1.637e+04 | 1.337e+04 |
+| f_tia_fast | 1.775e+06 | 1.874e+06 | 1.406e+06 | 2.04e+06 |
+| q_tia_fast | 0.7882 | 0.6582 | 0.8349 | 0.8138 |
+| zin_r1 | 514.4 | 575.1 | 651.1 | 63 |
+| zin_l1 | 9.883e-06 | 1.534e-05 | 2.199e-05 | 6.731e-05 |
+| zin_r2 | 187.9 | 388.7 | 366.7 | 504.2 |
+| zin_c1 | 5.549e-11 | 3.515e-11 | 6.016e-11 | 5.908e-11 |
+| zin_r3 | 73.01 | 72.66 | 102.2 | 1974 |
+| zin_l3 | 0.0001191 | 0.0001555 | 0.000183 | 0.0001247 |
+| zin_r4 | 149 | 119.6 | 159.2 | 140.2 |
+| gm_high | 0.0009431 | 0.0008719 | 0.0008118 | 0.00101 |
+| r_mix_high | 1221 | 1307 | 1400 | 1166 |
+| c_mix_high | 8.313e-12 | 7.872e-12 | 7.554e-12 | 7.811e-12 |
+| r_ant_high | 66.08 | 63.65 | 65.48 | 59.99 |
+| x_ant_high | 14.85 | -1.138 | -0.7583 | 29.56 |
+| gm_low | 0.000599 | 0.000583 | 0.0005392 | 0.0006249 |
+| r_mix_low | 1322 | 1325 | 1416 | 1336 |
+| c_mix_low | 5.592e-12 | 7.59e-12 | 5.602e-12 | 5.677e-12 |
+| r_ant_low | 16.11 | 17.3 | 17.6 | 15.04 |
+| x_ant_low | 11.07 | 10.95 | 11.09 | 11.04 |
+| r_ant_off | 68.14 | 60.67 | 62.08 | 68.76 |
+| x_ant_off | 4.78 | -7.764 | -7.424 | 20.3 |
+| f_ant | 2.45e+09 | 2.45e+09 | 2.45e+09 | 2.45e+09 |
+| c_lo | 1.149e-13 | 1.094e-13 | 1.023e-13 | 1.209e-13 |
+| mixing | 0.4467 | 0.4468 | 0.447 | 0.4465 |
+| tau_xfmr | 3.871e-10 | 3.82e-10 | 3.903e-10 | 3.956e-10 |
+| t_start | 1.843e-06 | 1.7e-06 | 2.312e-06 | 1.939e-06 |
 | swing | 1.178 | 0.9049 | 1.231 | 1.443 |
-| load_tau | 1.374e-07 | 1.504e-07 | 2.114e-07 | 1.358e-07 |
+| load_tau | 1.791e-07 | 1.91e-07 | 2.7e-07 | 2.019e-07 |
 | vcm | 0.4646 | 0.3436 | 0.5268 | 0.6121 |
 | idd | 0.0007296 | 0.0004804 | 0.0007272 | 0.001089 |
-| noise_white | 2.73e-17 | 2.476e-17 | 4.301e-17 | 2.936e-17 |
-| noise_corner | 5738 | 5895 | 5713 | 5895 |
-| noise_white_low | 5.642e-16 | 3.936e-16 | 6.73e-16 | 7.254e-16 |
-| noise_corner_low | 6790 | 6868 | 6768 | 7001 |
-| gain_error_db | 0.5978 | 0.6877 | 0.6729 | 0.5444 |
-| p1db_low_dbm | -3.082 | -5.765 | -2.915 | -0.9744 |
+| noise_white | 2.734e-17 | 2.5e-17 | 4.338e-17 | 2.911e-17 |
+| noise_corner | 5816 | 5913 | 5801 | 5958 |
+| noise_white_low | 5.719e-16 | 3.943e-16 | 6.739e-16 | 7.242e-16 |
+| noise_corner_low | 6880 | 6890 | 6871 | 7072 |
+| gain_error_db | 0.5529 | 0.6432 | 0.6168 | 0.4914 |
+| p1db_low_dbm | -3.805 | -6.932 | -3.827 | -1.66 |
 
 gm is the IF current per volt at the port, r_mix and c_mix the running mixer's differential output
 resistance and capacitance at baseband, zin_* the TIA input network, zt and pole the
