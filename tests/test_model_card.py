@@ -38,7 +38,16 @@ def test_each_locked_corner_has_a_generated_card(corner):
     assert {"gm_high", "gm_low", "zt", "f_tia", "q_tia", "zt_fast", "f_tia_fast", "q_tia_fast", "swing", "load_tau"} <= set(values) <= model_parameters()
 
 
-def test_the_readme_deck_gives_the_typ_cards_gain(tmp_path):
+def readme_gain(values, rate, frequency=300e3):
+    """The typ card's gain for the README deck's tone, in dB, at either rate."""
+    suffix = "_fast" if rate else ""
+    gain = (fit.port_share(values, "high") * values["gm_high"] * fit.division(values, "high", frequency)
+            * fit.transimpedance(values, frequency, suffix))
+    return 20 * math.log10(float(abs(gain)))
+
+
+@pytest.mark.parametrize("rate", [0, 1])
+def test_the_readme_deck_gives_the_typ_cards_gain(tmp_path, rate):
     for tool in ("openvaf", "ngspice"):
         assert shutil.which(tool), f"{tool} is not installed"
     compiled = subprocess.run(["openvaf", str(ROOT / "model/kinrx.va"), "-o", str(tmp_path / "kinrx.osdi")],
@@ -46,11 +55,18 @@ def test_the_readme_deck_gives_the_typ_cards_gain(tmp_path):
     assert compiled.returncode == 0, compiled.stdout + compiled.stderr
     (tmp_path / "model/cards").mkdir(parents=True)
     shutil.copy(CARDS / "typ.mod", tmp_path / "model/cards/typ.mod")
-    (tmp_path / "example.sp").write_text(readme_deck())
+    deck = readme_deck()
+    assert ".param rate=0" in deck
+    (tmp_path / "example.sp").write_text(deck.replace(".param rate=0", f".param rate={rate}"))
     result = subprocess.run(["ngspice", "-b", "example.sp"], cwd=tmp_path, capture_output=True, text=True,
                             timeout=600, env=dict(os.environ, OMP_NUM_THREADS="1"))
     log = tmp_path / "example.log"
     log.write_text(result.stdout + result.stderr)
     assert result.returncode == 0, result.stdout[-400:] + result.stderr[-400:]
-    expected = 20 * math.log10(float(fit.inchannel_gain(fit.card_parameters(CARDS / "typ.mod"), "high", 300e3)))
-    assert logged(log, "gain_db") == pytest.approx(expected, abs=0.2)
+    values = fit.card_parameters(CARDS / "typ.mod")
+    assert logged(log, "gain_db") == pytest.approx(readme_gain(values, rate), abs=0.2)
+
+
+def test_the_modes_differ_in_the_readme_deck_gain():
+    values = fit.card_parameters(CARDS / "typ.mod")
+    assert readme_gain(values, 1) - readme_gain(values, 0) > 0.3

@@ -111,16 +111,16 @@ The model's corner reads 1 to 2% low, and its 477 kHz in the low range at slow_c
 The model's parameters come from block benches at each corner (the TIAs' transimpedance, input
 impedance, DC transfer and compression, and the mixer with the transformer, attenuator and a
 network fitted to the TIA input), so its gain row is a prediction. It carries an in-channel gain
-for each range and the IF current division towards the 10 MHz offset, and reads 0.54 to 0.69 dB
+for each range and the IF current division towards the 10 MHz offset, and reads 0.49 to 0.64 dB
 below the transistors by the specification's method, inside the 1 dB row but not yet at the
-0.5 dB we aim for (its mixer bench still runs the schematic switches; pending item
-model_gain_aim). In the low range at typ (`make compression`, both tones, commit 245eb18, before
-the input shunt) the transistors compressed by 0.01 dB at -10 dBm and reached 1 dB at -4.3 dBm
-(250 kHz above the LO) and -2.4 dBm (1 MHz). The model's P1dB, -3.08 and -0.35 dBm, was optimistic
-by 1.2 and 2.1 dB, which stays open in `signoff/pending`; compression has not been rerun on the
-circuit with the shunt. The model still presents 100 ohm at the antenna at the LO in every state
-and passes baseband signals from the antenna when an LO phase is held high; both stand as
-expected failures in `tests/test_model_states.py`.
+0.5 dB we aim for except at fast_hot (its mixer bench still runs the schematic switches; pending
+item model_gain_aim). Its TIA is a second-order low-pass with a second set of values for RATE
+high, and it follows the antenna impedance in each range and with EN low, blocks baseband signals
+from the antenna with the LO static, loads its LO pins and starts after EN rises
+(`tests/test_model_states.py`, `tests/test_model_lo.py`). Its P1dB in the low range at typ is
+-3.80 dBm at 250 kHz and -1.38 dBm at 1 MHz above the LO, 0.51 and 1.02 dB above the transistors'
+-4.31 and -2.40 dBm (`make compression` at 245eb18, before the input shunt), which stays open in
+`signoff/pending`, as does its LO law (it scales its mixing by the supply).
 
 | Other figure | Value | Source |
 |---|---|---|
@@ -264,8 +264,8 @@ above the LO.
 
 Compile the model with OpenVAF and load it before the circuit is parsed. This deck, run from the
 project's root after `openvaf model/kinrx.va -o kinrx.osdi`, drives the typ card with a -40 dBm
-tone 300 kHz above the LO through a floating 100 ohm antenna and prints the high range's gain
-(19.7 dB); `tests/test_model_card.py` runs it.
+tone 300 kHz above the LO through a floating 100 ohm antenna and prints the high range's gain;
+`tests/test_model_card.py` runs it in both modes.
 
 ```
 * kinrx model: a -40 dBm tone 300 kHz above the LO in the high range
@@ -275,6 +275,9 @@ tone 300 kHz above the LO through a floating 100 ohm antenna and prints the high
 vdd vdd 0 {vdd}
 ven en 0 {vdd}
 vrange range 0 {vdd}
+* rate=1 selects the 2 Mbps channel
+.param rate=0
+vrate rate 0 {rate*vdd}
 v0 lo_0 0 pulse(0 {vdd} 0 {edge} {edge} {width} {period})
 v90 lo_90 0 pulse(0 {vdd} {period/4} {edge} {edge} {width} {period})
 v180 lo_180 0 pulse(0 {vdd} {period/2} {edge} {edge} {width} {period})
@@ -282,7 +285,7 @@ v270 lo_270 0 pulse(0 {vdd} {3*period/4} {edge} {edge} {width} {period})
 * 100 ohm antenna, floating; an EMF of 6.32 mV is -40 dBm available
 vant emf ant_n sin(0 6.32m {flo+300k})
 rant emf ant_p 100
-nrx ant_p ant_n lo_0 lo_90 lo_180 lo_270 range en 0 bbi_p bbi_n bbq_p bbq_n vdd 0 kinrx_fit
+nrx ant_p ant_n lo_0 lo_90 lo_180 lo_270 range en rate bbi_p bbi_n bbq_p bbq_n vdd 0 kinrx_fit
 
 .control
 pre_osdi kinrx.osdi
@@ -301,7 +304,7 @@ print gain_db
 | Mixer | IF current per volt at the port, with the mixer's output resistance and capacitance at baseband, in each range; the port reaches it through the transformer's first-order high-pass, and the LO wave is scaled by the supply | `gm_*`, `r_mix_*`, `c_mix_*`, `tau_xfmr`, `mixing` |
 | LO pins | a capacitor from each pin to VSS | `c_lo` |
 | TIA input | r3 + l3 across r4 + c1 and r1 + (l1 \|\| r2), fitted to the TIA's input impedance | `zin_*` |
-| TIA | transimpedance at DC and two poles, inverting, with a second set for RATE high | `zt`, `pole`, `pole2`, `zt_fast`, `pole_fast`, `pole2_fast` |
+| TIA | transimpedance at DC and a second-order low-pass, inverting, with a second set for RATE high | `zt`, `f_tia`, `q_tia`, `zt_fast`, `f_tia_fast`, `q_tia_fast` |
 | Output stage | tanh limit on the current into its load, y + tau dy/dt | `swing`, `load_tau` |
 | Noise | white and 1/f, referred to the port, in each range | `noise_*` |
 | Levels | output common mode, supply current, output resistance with EN high and low, start-up time after EN rises | `vcm`, `idd`, `rout`, `rout_off`, `t_start` |

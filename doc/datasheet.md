@@ -178,7 +178,8 @@ rules are left to the chip's fill.
 
 `model/kinrx.va` (OpenVAF) follows the signal path: a Norton IF current per range with the running
 mixer's output resistance and capacitance, a network for the TIA's input impedance that divides
-that current towards the 10 MHz offset, the transimpedance with one pole, an output stage that
+that current towards the 10 MHz offset, the transimpedance as a second-order low-pass (a second
+set for RATE high), an output stage that
 limits the current it drives into its load, and the added noise referred to the antenna port,
 white and 1/f. The README shows how to use it in a deck. The model bench fits it at each corner
 from block benches: the TIA bench (transimpedance, input impedance, DC transfer and compression
@@ -232,19 +233,20 @@ gives the fit of the CI run.
 | p1db_low_dbm | -3.805 | -6.932 | -3.827 | -1.66 |
 
 gm is the IF current per volt at the port, r_mix and c_mix the running mixer's differential output
-resistance and capacitance at baseband, zin_* the TIA input network, zt and pole the
-transimpedance at DC and its pole, swing and load_tau the output stage's limit and time constant,
+resistance and capacitance at baseband, zin_* the TIA input network, zt, f_tia and q_tia the
+transimpedance at DC and its second-order response (the `_fast` set for RATE high), r_ant_* and
+x_ant_* the antenna impedance in each range and with EN low, c_lo the LO pin load, t_start the
+start-up time, swing and load_tau the output stage's limit and time constant,
 vcm the output common mode, idd the supply current with EN high, and noise_white (V^2/Hz at the
 port) and noise_corner (Hz) the added noise, each for both ranges where named. gain_error_db and
 p1db_low_dbm are the model bench's figures at each corner; the specification judges P1dB at typ
 alone.
 
-The model's gain is a prediction from the block benches. It reads 0.54 to 0.69 dB below the
+The model's gain is a prediction from the block benches. It reads 0.49 to 0.64 dB below the
 transistors by the specification's method, because the mixer bench does (its schematic switches
-and a passive stand-in for the TIA above about 20 MHz), and 0.6 to 0.9 dB below them in the
-channel. The model presents 100 ohm at the antenna at the LO in every state (the transistors give
-S11 of -12.7 dB in the high range and -2.8 dB in the low range at typ) and passes baseband signals
-from the antenna when an LO phase is held high.
+and a passive stand-in for the TIA above about 20 MHz). It follows the antenna impedance in each
+range and with EN low and blocks baseband signals from the antenna with the LO static. It scales
+its mixing by the supply, so a lower LO costs it more gain than the transistors.
 
 ## Compression, low range, typ
 
