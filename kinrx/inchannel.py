@@ -16,7 +16,7 @@ import numpy as np
 from .fit import card_parameters
 from .gain import db
 from .post.model import compile_model
-from .spice import ROOT, command, deck, run_decks
+from .spice import ROOT, command, deck, header_rate, run_decks
 from .tone import fit_tones, quadrature
 from .values import by_corner, read_values, span
 from .wave import MeasurementError, read, report
@@ -110,15 +110,8 @@ def ranges_asked():
 
 
 def rate_asked(text=None):
-    """The rate of the corner's header (SIGNOFF_RATE, default 0): 0 for 1 Mbps, 1 for 2 Mbps."""
-    text = os.environ.get("SIGNOFF_RATE", "0") if text is None else text
-    try:
-        rate = float(text)
-    except ValueError:
-        raise MeasurementError(f"rate {text!r} is not a number") from None
-    if rate not in MODES:
-        raise MeasurementError(f"rate {text!r} is neither 0 nor 1")
-    return int(rate)
+    """The rate of the corner's header, whose tones the run takes."""
+    return header_rate(text)
 
 
 def simulate(source, folder, header, netlist, ranges, setup=None, rate=0):

@@ -21,7 +21,7 @@ import numpy as np
 
 from .fit import port_amplitude
 from .gain import db
-from .inchannel import card
+from .inchannel import card, environment
 from .post.model import compile_model
 from .spice import ROOT, command, deck, run
 from .tone import fit_tones
@@ -335,14 +335,6 @@ def point(text):
     if found is None:
         raise MeasurementError(f"point {text!r} is not im3:RANGE:MODE:LEVEL or block:RANGE:MODE:OFFSET:LEVEL")
     return found
-
-
-def environment():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    header = os.environ.get("SIGNOFF_HEADER")
-    if not header:
-        raise MeasurementError("SIGNOFF_HEADER must name the corner's header")
-    return folder, header, os.environ.get("SIGNOFF_NETLIST")
 
 
 def save(path, results):

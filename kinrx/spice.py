@@ -13,6 +13,18 @@ ROOT = Path(__file__).resolve().parents[1]
 FAILURE = re.compile(r"^\s*(error\b|.*\berror:|.*timestep too small|.*simulation\(s\) aborted|.*no such (vector|device))", re.I)
 
 
+def header_rate(text=None):
+    """The rate of the corner's header (SIGNOFF_RATE, default 0): 0 for 1 Mbps, 1 for 2 Mbps."""
+    text = os.environ.get("SIGNOFF_RATE", "0") if text is None else text
+    try:
+        rate = float(text)
+    except ValueError:
+        raise MeasurementError(f"rate {text!r} is not a number") from None
+    if rate not in (0, 1):
+        raise MeasurementError(f"rate {text!r} is neither 0 nor 1")
+    return int(rate)
+
+
 def header_parameters(header):
     """Names that the corner's header sets with .param."""
     names = set()

@@ -7,8 +7,8 @@ transient solves the receiver alone.
 import os
 
 from ..rf import integrate, noise_figure_db
-from ..spice import ROOT, bench_files, command, deck, run_decks
-from ..wave import MeasurementError, logged, read, report
+from ..spice import ROOT, bench_files, command, deck, header_rate, run_decks
+from ..wave import logged, read, report
 from .conversion import channels
 
 LOW = 10e3
@@ -18,13 +18,7 @@ SOURCE = 100.0
 
 def band_edge(rate_text):
     """Upper edge of the integration band for the rate that the corner's header sets."""
-    try:
-        rate = float(rate_text)
-    except ValueError:
-        raise MeasurementError(f"rate {rate_text!r} is not a number") from None
-    if rate not in HIGH:
-        raise MeasurementError(f"rate {rate_text!r} is neither 0 nor 1")
-    return HIGH[int(rate)]
+    return HIGH[header_rate(rate_text)]
 
 
 def main():
