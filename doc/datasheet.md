@@ -248,6 +248,43 @@ and a passive stand-in for the TIA above about 20 MHz). It follows the antenna i
 range and with EN low and blocks baseband signals from the antenna with the LO static. It scales
 its mixing by the supply, so a lower LO costs it more gain than the transistors.
 
+## Linearity
+
+The in-channel IIP3 comes from two equal tones 150 and 450 kHz above the LO (300 and 900 kHz at
+2 Mbps), with the 3:1 extrapolation from one level 20 dB under it. Blocking is the level of a
+blocker 3 or 10 MHz from the LO that takes 1 dB off the gain of a -60 dBm wanted tone 500 kHz
+above the LO (1 MHz at 2 Mbps). Levels are the available power at the 100 ohm antenna port. The
+figures are the model's, each corner's committed card (`make linearity`'s model step,
+`signoff sim bench/linearity.toml linearity_model` at 16fe6f7, four corners at once; the low range at slow_hot in the
+2 Mbps mode stopped because its search found no growing loss):
+
+| Corner | Range | Mode | IIP3 (dBm) | IM3 slope (dB/dB) | Blocking at 3 MHz (dBm) | Blocking at 10 MHz (dBm) | Gain at the wanted tone, no blocker (dB) |
+|---|---|---|---|---|---|---|---|
+| typ | high | 1 Mbps | -6.57 | 3.22 | -12.25 | -4.48 | 18.40 |
+| typ | low | 1 Mbps | 5.97 | 2.93 | -0.96 | 6.74 | 6.87 |
+| typ | high | 2 Mbps | -7.25 | 3.46 | -17.49 | -7.07 | 18.62 |
+| typ | low | 2 Mbps | 4.44 | 2.86 | -6.00 | 4.03 | 7.15 |
+| slow_cold | high | 1 Mbps | -8.46 | 3.17 | -14.37 | -7.09 | 17.15 |
+| slow_cold | low | 1 Mbps | 2.82 | 2.95 | -3.31 | 4.23 | 6.68 |
+| slow_cold | high | 2 Mbps | -10.25 | 3.37 | -19.42 | -9.82 | 17.34 |
+| slow_cold | low | 2 Mbps | 1.87 | 2.81 | -10.25 | 3.63 | 6.90 |
+| slow_hot | high | 1 Mbps | -7.34 | 3.36 | -11.24 | -4.34 | 16.87 |
+| slow_hot | low | 1 Mbps | 6.26 | 2.89 | -1.11 | 9.86 | 6.30 |
+| slow_hot | high | 2 Mbps | -5.31 | 3.78 | -15.67 | -6.42 | 17.45 |
+| slow_hot | low | 2 Mbps | not run | not run | not run | not run | not run |
+| fast_hot | high | 1 Mbps | -4.39 | 3.02 | -13.84 | -6.26 | 19.00 |
+| fast_hot | low | 1 Mbps | 7.93 | 2.94 | -1.91 | 5.60 | 6.86 |
+| fast_hot | high | 2 Mbps | -5.84 | 2.95 | -19.32 | -8.85 | 19.19 |
+| fast_hot | low | 2 Mbps | 6.12 | 2.93 | -7.46 | 2.98 | 7.14 |
+
+One transistor point per figure was run at typ in the high range at 1 Mbps, on the schematic
+core, against the model's cards as they were before the last fit (model gain at the wanted tone
+17.45 dB, now 18.40 dB): a 3 MHz blocker at -12.95 dBm takes 1.43 dB off the transistors' gain
+against 0.51 dB off the model's, so the transistors' 3 MHz blocking level is about 1 dB below the
+model's; the transistors' IIP3 from one level, -0.31 dBm, is 5.3 dB above the model's, whose tanh
+makes more third-order product below compression than the TIA does. The 10 MHz point, the low
+range and the 2 Mbps mode have no transistor point yet (design notes, "Linearity").
+
 ## Compression, low range, typ
 
 `make compression` drives the receiver on transistors (extracted core) in the low range at typ

@@ -1372,6 +1372,16 @@ gain is the output amplitude over the port amplitude, as in the specification's 
 - **Model instance.** The model's benches place it through `bench/lib/model_dut.sp`, which holds
   its one instance line.
 
+### Rerun with the final cards
+
+The model step was rerun on the merged model and its regenerated cards (`signoff sim
+bench/linearity.toml linearity_model --corner typ,slow_cold,slow_hot,fast_hot -j 4` at 16fe6f7,
+24 minutes, the first four beside the end of a CI run). Every corner gave both ranges and both
+modes except slow_hot, whose 2 Mbps low range stopped with "the loss does not grow from -10.5 to
+-8.47 dBm". The low range now reads 6.3 to 7.2 dB at the wanted tone, 11 to 12 dB under the high
+range, where the old cards gave about -1 dB. The datasheet's table comes from this run, and the
+tables below are the earlier ones.
+
 ### Run at typ and the corners
 
 The run below is of this branch with the model of branch model-states merged (its RATE port), on
