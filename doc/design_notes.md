@@ -174,6 +174,10 @@ alone 560 to 827 kHz), in 52 s.
 
 ## Margins to watch
 
+- The 2 Mbps fixture corner spreads 1.80:1 over the corners and ranges against the row's 1.875:1.
+  Over 30 mismatch samples (`signoff sim signoff/kinrx.toml baseband --at rate=1 --samples 30`
+  at 688fd81) the low range at slow_cold reaches 961.05 kHz against 960, and fast_hot 1,764.9 kHz
+  against 1,800. The mode's TIA margin at slow_hot is 58.9 deg over the same samples.
 - The start-up gate accepts an output common mode up to VCMREF + 0.30 V. At fast_hot the designed
   lift is 0.29 V (VCMREF 0.40 V, output common mode 0.69 V), because the input sinks follow the
   constant-gm current up with temperature. A change that raises the lift further will trip the
