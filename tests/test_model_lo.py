@@ -2,14 +2,13 @@
 
 import math
 import shutil
-import subprocess
 
 import pytest
 
-from kinrx.post.model import start_time
+from kinrx.post.model import compile_model, start_time
 from kinrx.spice import ROOT, deck, run
 from kinrx.tone import fit as tone_fit
-from kinrx.wave import MeasurementError, logged, read
+from kinrx.wave import logged, read
 
 CASE = ROOT / "tests/cases/model_lo.sp"
 CARD = ROOT / "model/cards/typ.mod"
@@ -20,16 +19,6 @@ CARD = ROOT / "model/cards/typ.mod"
 TRANSISTOR_LO_LOSS_DB = -0.437  # LO at 1.0 V against 1.2 V
 TRANSISTOR_LO_LOAD_FF = 114.9
 TRANSISTOR_START_US = 1.843  # every output within 10 mV
-
-
-def compile_model(folder):
-    try:
-        result = subprocess.run(["openvaf", str(ROOT / "model/kinrx.va"), "-o", str(folder / "kinrx.osdi")],
-                                capture_output=True, text=True)
-    except FileNotFoundError:
-        raise MeasurementError("openvaf is not installed") from None
-    if result.returncode:
-        raise MeasurementError(f"openvaf failed: {result.stdout[-400:]}{result.stderr[-400:]}")
 
 
 @pytest.fixture(scope="module")

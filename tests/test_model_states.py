@@ -1,12 +1,12 @@
 """The behavioural model against the transistors in the states that the model bench does not visit."""
 
 import math
-import subprocess
 
 import pytest
 
+from kinrx.post.model import compile_model
 from kinrx.spice import ROOT, deck, run
-from kinrx.wave import MeasurementError, logged
+from kinrx.wave import logged
 
 CASE = ROOT / "tests/cases/model_states.sp"
 FIGURES = ["vcm_v", "idd_on_ua", "idd_dead_ua", "zin_re_ohm", "zin_im_ohm", "zin_low_re_ohm", "zin_low_im_ohm",
@@ -40,13 +40,7 @@ def within(value, reference, factor):
 @pytest.fixture(scope="module")
 def figures(tmp_path_factory):
     folder = tmp_path_factory.mktemp("model_states")
-    try:
-        result = subprocess.run(["openvaf", str(ROOT / "model/kinrx.va"), "-o", str(folder / "kinrx.osdi")],
-                                capture_output=True, text=True)
-    except FileNotFoundError:
-        raise MeasurementError("openvaf is not installed") from None
-    if result.returncode:
-        raise MeasurementError(f"openvaf failed: {result.stdout[-400:]}{result.stderr[-400:]}")
+    compile_model(folder)
     log = run(deck(CASE, None, None, folder), [])
     return {name: logged(log, name) for name in FIGURES}
 
