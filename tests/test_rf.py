@@ -70,3 +70,10 @@ def test_band_edge_follows_the_rate():
 def test_band_edge_garbled_fails(text):
     with pytest.raises(MeasurementError):
         band_edge(text)
+
+
+def test_band_edge_reads_the_corners_rate(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_RATE", "1.0")
+    assert band_edge() == 1e6
+    monkeypatch.delenv("SIGNOFF_RATE")
+    assert band_edge() == 500e3

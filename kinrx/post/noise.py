@@ -4,8 +4,6 @@ Two decks run side by side: the fixture's .noise, and the conversion deck for th
 transient solves the receiver alone.
 """
 
-import os
-
 from ..rf import integrate, noise_figure_db
 from ..spice import ROOT, bench_files, command, deck, header_rate, run_decks
 from ..wave import logged, read, report
@@ -16,14 +14,14 @@ HIGH = {0: 500e3, 1: 1e6}  # channel edge by rate, 1 and 2 Mbps
 SOURCE = 100.0
 
 
-def band_edge(rate_text):
+def band_edge(rate_text=None):
     """Upper edge of the integration band for the rate that the corner's header sets."""
     return HIGH[header_rate(rate_text)]
 
 
 def main():
     folder, header, netlist = bench_files()
-    high = band_edge(os.environ.get("SIGNOFF_RATE", "0"))
+    high = band_edge()
     places = {name: folder / name for name in ("fixture", "gain")}
     for place in places.values():
         place.mkdir(exist_ok=True)
