@@ -10,7 +10,6 @@ import math
 import os
 import re
 import shutil
-import subprocess
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor, as_completed
@@ -24,6 +23,7 @@ from .gain import db
 from .inchannel import card, environment
 from .post.model import compile_model
 from .spice import ROOT, command, deck, run
+from .timing import deck_span
 from .tone import fit_tones
 from .wave import MeasurementError, read, report
 
@@ -548,20 +548,12 @@ def load(path):
 
 
 def wall_minutes(folder):
-    """Minutes from the log's creation, where ngspice starts, to its last write, where it ends.
-
-    A queued run's deck is written long before it starts, so the deck's time is used only where the
-    file system keeps no creation time.
-    """
+    """Minutes that ngspice ran the folder's deck, from its log's creation where the file system
+    keeps it, or None where the run left no deck and log."""
     deck_path, log = Path(folder) / "run.sp", Path(folder) / "run.log"
     if not deck_path.is_file() or not log.is_file():
         return None
-    try:
-        born = float(subprocess.run(["stat", "-c", "%W", str(log)], capture_output=True, text=True, check=True).stdout)
-    except (OSError, ValueError, subprocess.CalledProcessError):
-        born = 0.0
-    start = born if born > 0 else deck_path.stat().st_mtime
-    return (log.stat().st_mtime - start) / 60
+    return deck_span(deck_path, log) / 60
 
 
 def model_table(model_runs):
