@@ -331,5 +331,3 @@ CI run of commit acc5861 and of `make compression` at 245eb18 (before the input 
 - The core (with the attenuator) and the bias generator are drawn. The control decode is the
   flow's routed netlist repeated as kit cells, and the transformer is a lumped model.
 - Antenna and density rules of the core are not run by sign-off.
-- The supply current with EN low reaches 4.8 uA at fast_hot, from leakage multiplied by the TIA
-  mirrors (see the design notes).
