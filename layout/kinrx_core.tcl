@@ -213,9 +213,9 @@ proc cap {name key top bottom side offset {lead metal4}} {
     advance $width $height
 }
 
-# Substrate or well tie along the inner side of a row, led out at its left end.
-proc tie {type net x1 x2} {
-    set u [expr {$::row_u - 1.0}]
+# Substrate or well tie along the inner side of a row (or at u), led out at its left end.
+proc tie {type net x1 x2 {u ""}} {
+    if {$u eq ""} { set u [expr {$::row_u - 1.0}] }
     set diffusion [string map {cont ""} $type]
     urect $diffusion [expr {$x1 - 1.8}] [expr {$u - 0.5}] [expr {$x2 + 0.3}] [expr {$u + 0.5}]
     urect $type [expr {$x1 - 1.5}] [expr {$u - 0.2}] $x2 [expr {$u + 0.2}]
@@ -229,12 +229,17 @@ proc row {channel} {
     set ::row_height 0
 }
 
-# Closes a row: ties, wells, then the channel above it.
-proc end_row {kind {well ""}} {
+# Closes a row: ties, wells, then the channel above it. An n row with outer set gets a second
+# substrate tie along its outer side, 1 um beyond the devices, where the channel then starts.
+proc end_row {kind {well ""} {outer 0}} {
     set right [expr {$::cursor - $::gap + 1.0}]
     set ::widest [expr {max($::widest, $right)}]
     if {$kind eq "n"} {
         tie psubdiffcont VSS $::x_start $right
+        if {$outer} {
+            tie psubdiffcont VSS $::x_start $right [expr {$::row_u + $::row_height + 1.0}]
+            set ::row_height [expr {$::row_height + 1.5}]
+        }
     } elseif {$kind eq "p"} {
         tie nsubdiffcont $well $::x_start $right
         urect nwell [expr {$::x_start - 3.0}] [expr {$::row_u - 2.5}] [expr {$right + 1.0}] \
@@ -350,12 +355,14 @@ proc channel {name sign ports} {
     end_row p CTAIL
 
     # INPUT SHUNT
-    # One piece a row, ABBA between the two sides.
+    # One piece a row, ABBA between the two sides. The 20 um fingers reach 20.9 um beyond the
+    # inner tie, so the last row, with no tied row outside it, also gets a tie on its outer side
+    # (every part of N+Activ within 20 um of a substrate tie, LU.b).
     foreach k {0 1 2 3} side {p n n p} {
         set node [expr {$side eq "p" ? "DP" : "DN"}]
         row $name.s$k
         mos shunt$k nmos {*}[piece tia.shunt 2] VSS $node VSS
-        end_row n
+        end_row n "" [expr {$k == 3}]
     }
 
     # CAPACITOR UNITS
