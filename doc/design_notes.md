@@ -1289,7 +1289,7 @@ same wire. The sizes are the script's `mim(tia.cf)`, `mim(tia.cfsw)`, `mos(tia.c
 
 Figures of the drawn core against the previous layout (940b8ae, extracted with the same flow):
 
-| Figure | 940b8ae | Now |
+| Figure | 940b8ae | 70a2d8e |
 |---|---|---|
 | Outline (um) | 397.7 x 1463.4 | 430.6 x 1319.1 |
 | Area (um2) | 582,638 | 567,996 |
@@ -1337,6 +1337,21 @@ Runs, after `make layout extract`:
 The 2 Mbps corner is judged by its own row, corner_2m (section "2 Mbps mode"). iq_match at typ without samples reads 2.2e-5 deg and 3.1e-6 dB, and the standby bench at typ
 0.031 uA with EN low. The other corners, the noise, supply, match and in-channel records and the
 receiver's configuration as a whole were not run on this layout.
+
+## Substrate ties of the input shunt
+
+- **The outer edge of the last shunt row lay 20.9 um from a substrate tie.** Every part of N+Activ
+  must lie within 20 um of a substrate tie (the kit's latch-up rule LU.b). Each shunt row had its
+  tie on the inner side only, and its 20 um fingers reach 20.9 um beyond it. Rows s0 to s2 have the
+  next row's tie just outside them, but s3 has the resistor row, which has no tie. So in each half a
+  strip of 297.8 x 0.87 um at the outer edge of s3 was out of reach. The kit's deck, as sign-off runs
+  it, flags only an N+Activ region that is out of reach as a whole, and it passed this one.
+  Fix: the last shunt row of each half also has a tie along its outer side (`end_row n "" 1` in
+  `layout/kinrx_core.tcl`). This makes the block 3 um taller, 430.6 x 1322.1 um, and its wiring goes from
+  20,944 to 20,958 fF (`make extract` at 7632cdb). DRC and LVS of signoff/core.toml pass at 7632cdb.
+  A part-wise reading of LU.b and LU.a, run there with KLayout's Python on the GDS of `make layout`,
+  finds no N+Activ or P+Activ part out of reach in kinrx_core or bias. That script is not part
+  of the project, and CI does not run it.
 
 ## Linearity
 
