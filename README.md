@@ -125,7 +125,7 @@ from the antenna with the LO static, loads its LO pins and starts after EN rises
 | Other figure | Value | Source |
 |---|---|---|
 | MIM area of the core | 135,066 um2, largest unit 4,436 um2 | `make mim` at 70a2d8e, schematic and drawn netlists |
-| Area of the drawn core | 569,290 um2 (430.6 x 1322.1 um) | extracted layout, LVS of signoff/core.toml (`signoff run signoff/core.toml --only drc,lvs`) at 7632cdb |
+| Area of the drawn core | 569,288 um2 | extracted layout, LVS of signoff/core.toml in the CI run of 78cb420 |
 | Area of the drawn bias generator | 20,192 um2 | extracted layout, LVS of signoff/bias.toml in the CI run of 16fe6f7 |
 | Wiring capacitance of the core | 20,958 fF (20,846 fF kept in the reduced netlist) | extracted layout, `make extract` at 7632cdb |
 | Output common mode at typ | 0.46 V | supply bench, extracted core, CI run of 16fe6f7 |
